@@ -1,0 +1,136 @@
+# ---------------------------------------------------------------------------
+# blockspec.py  block YAML files and their checks
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from .kit import KNOWN_KITS
+
+
+class BlockError(ValueError):
+    """A block file that cannot be built; the message names file and key."""
+
+
+@dataclass
+class Block:
+    path: Path
+    cell: str
+    kit: str
+    primitive: str
+    device: str
+    width_nm: int
+    length_nm: int
+    ratios: list
+    fingers: int
+    trim_bits: int
+    pins: list
+    nets: dict
+
+    @property
+    def width_um(self):
+        return self.width_nm / 1000
+
+    @property
+    def length_um(self):
+        return self.length_nm / 1000
+
+
+PRIMITIVES = ("long_l", "mirror", "abba_pair", "guard_ring")
+DEVICES = ("nmos", "pmos")
+
+
+def _fail(path, key, problem):
+    raise BlockError(f"{path}: key '{key}': {problem}")
+
+
+def _length_nm(path, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        _fail(path, key, f"must be a number in um, got {value!r}")
+    if value <= 0:
+        _fail(path, key, f"must be positive, got {value}")
+    nm = round(value * 1000)
+    if abs(nm - value * 1000) > 1e-6 or nm % 10:
+        _fail(path, key, f"{value} um is off the 10 nm grid")
+    return nm
+
+
+def load_block(path):
+    path = Path(path)
+    try:
+        with open(path) as stream:
+            data = yaml.safe_load(stream)
+    except OSError as error:
+        raise BlockError(f"{path}: cannot be read ({error.strerror})") from None
+    except yaml.YAMLError as error:
+        raise BlockError(f"{path}: is not valid YAML ({error})") from None
+    if not isinstance(data, dict):
+        raise BlockError(f"{path}: must hold a mapping of keys")
+
+    for key in ("cell", "kit", "primitive", "device", "unit", "pins", "nets"):
+        if key not in data or data[key] in (None, "", []):
+            _fail(path, key, "is missing")
+
+    if data["kit"] not in KNOWN_KITS:
+        _fail(path, "kit", f"unknown kit '{data['kit']}' "
+                           f"(known: {', '.join(KNOWN_KITS)})")
+    if data["primitive"] not in PRIMITIVES:
+        _fail(path, "primitive", f"unknown primitive '{data['primitive']}'")
+    if data["device"] not in DEVICES:
+        _fail(path, "device", f"unknown device '{data['device']}'")
+    if data["cell"] != path.stem:
+        _fail(path, "cell", f"'{data['cell']}' differs from the file name")
+
+    unit = data["unit"]
+    if not isinstance(unit, dict):
+        _fail(path, "unit", "must hold w and l")
+    for key in ("w", "l"):
+        if key not in unit:
+            _fail(path, f"unit.{key}", "is missing")
+    width = _length_nm(path, "unit.w", unit["w"])
+    length = _length_nm(path, "unit.l", unit["l"])
+
+    pins = data["pins"]
+    if not isinstance(pins, list) or not all(isinstance(p, str) for p in pins):
+        _fail(path, "pins", "must be a list of names")
+    if len(set(pins)) != len(pins):
+        _fail(path, "pins", "names a pin twice")
+    if any(p != p.lower() for p in pins):
+        _fail(path, "pins", "pin names are lower case")
+
+    ratios = data.get("ratios", [1])
+    if (not isinstance(ratios, list) or not ratios
+            or any(isinstance(r, bool) or not isinstance(r, int) or r < 1
+                   for r in ratios)):
+        _fail(path, "ratios", f"must be positive whole numbers, got {ratios!r}")
+    fingers = data.get("fingers", 1)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        _fail(path, "fingers", f"must be a positive whole number, got {fingers!r}")
+    if data["primitive"] == "abba_pair" and fingers % 2:
+        _fail(path, "fingers", f"an ABBA pair needs an even count, got {fingers}")
+    trim_bits = data.get("trim_bits", 0)
+    if isinstance(trim_bits, bool) or not isinstance(trim_bits, int) or trim_bits < 0:
+        _fail(path, "trim_bits", f"must be a whole number, got {trim_bits!r}")
+
+    nets = data["nets"]
+    if not isinstance(nets, dict):
+        _fail(path, "nets", "must map roles to net names")
+    named = set()
+    for role, value in nets.items():
+        values = value if isinstance(value, list) else [value]
+        if isinstance(value, dict):
+            values = list(value.values())
+        for net in values:
+            if not isinstance(net, str):
+                _fail(path, f"nets.{role}", f"must be a net name, got {net!r}")
+            named.add(net)
+    missing = sorted(net for net in set(pins) - named)
+    if missing:
+        _fail(path, "pins", f"pins {missing} are on no net of 'nets'")
+
+    return Block(path=path, cell=data["cell"], kit=data["kit"],
+                 primitive=data["primitive"], device=data["device"],
+                 width_nm=width, length_nm=length, ratios=ratios,
+                 fingers=fingers, trim_bits=trim_bits, pins=pins, nets=nets)

@@ -1,0 +1,62 @@
+# ---------------------------------------------------------------------------
+# build.py  block YAML to Magic script, netlist and sidecar
+# ---------------------------------------------------------------------------
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from .backends import magic
+from .blockspec import BlockError, load_block
+from .cells import build_cell
+from .kit import KitError, load_kit
+from .netlist import render
+
+
+def build(block_path, out_dir):
+    """Write CELL.tcl, CELL.spice and CELL.match.json for one block.
+
+    Everything is computed before the first file is written, so a bad
+    block leaves no output behind.
+    """
+    block = load_block(block_path)
+    kit = load_kit(block.kit)
+    if kit.backend != "magic":
+        raise BlockError(f"{block.path}: key 'kit': kit '{kit.name}' has no "
+                         "back-end yet")
+    cell = build_cell(kit, block)
+    out_dir = Path(out_dir)
+    gds = out_dir / f"{cell.name}.gds"
+    script = magic.write_tcl(kit, cell, gds.as_posix(), out_dir.as_posix())
+    netlist = render(kit, block)
+    sidecar = json.dumps({"cell": cell.name,
+                          "sets": [s.as_dict() for s in cell.matched_sets]},
+                         indent=2) + "\n"
+
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / f"{cell.name}.tcl").write_text(script)
+    (out_dir / f"{cell.name}.spice").write_text(netlist)
+    (out_dir / f"{cell.name}.match.json").write_text(sidecar)
+    return cell
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="angtrim.build")
+    parser.add_argument("blocks", nargs="+", type=Path)
+    parser.add_argument("--out", type=Path, required=True)
+    args = parser.parse_args(argv)
+    for path in args.blocks:
+        try:
+            build(path, args.out)
+        except (BlockError, KitError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        except ValueError as error:
+            print(f"error: {path}: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

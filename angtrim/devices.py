@@ -1,0 +1,277 @@
+# ---------------------------------------------------------------------------
+# devices.py  MOS fingers, rows, local tracks and tap rings
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from .geometry import Rect, bounding_box
+
+
+# ---------------------------------------------------------------------------
+# Finger description
+# ---------------------------------------------------------------------------
+# A finger is one diffusion strip crossed by one or more gates in series:
+# nets = [t0, g1, t1, g2, t2, ...]. Each terminal is contacted and routed
+# up or down to a track; a terminal side of None leaves it uncontacted,
+# which suits the inner node of a cascode stack.
+
+@dataclass
+class Finger:
+    member: str | None
+    nets: list
+    gate_sides: list
+    terminal_sides: list
+
+    def __post_init__(self):
+        gates = len(self.nets) // 2
+        if len(self.nets) % 2 == 0 or gates < 1:
+            raise ValueError(f"finger nets {self.nets} must alternate "
+                             "terminal, gate, terminal")
+        if len(self.gate_sides) != gates:
+            raise ValueError("one gate side is needed per gate")
+        if len(self.terminal_sides) != gates + 1:
+            raise ValueError("one terminal side is needed per terminal")
+
+    @property
+    def gate_nets(self):
+        return self.nets[1::2]
+
+    @property
+    def terminal_nets(self):
+        return self.nets[0::2]
+
+
+def dummy_finger(gates, rail):
+    return Finger(None, [rail] * (2 * gates + 1), ["down"] * gates,
+                  ["down"] * (gates + 1))
+
+
+@dataclass
+class Stub:
+    x1: int
+    x2: int
+    y: int          # where the stub leaves the device
+    side: str       # 'up' or 'down'
+    net: str
+
+
+@dataclass
+class Row:
+    stubs: list = field(default_factory=list)
+    diffusion: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+
+
+# ---------------------------------------------------------------------------
+# Fingers and rows
+# ---------------------------------------------------------------------------
+
+def terminal_length(kit):
+    enclosure = max(kit.rule("diff_contact_enclosure"),
+                    kit.rule("contact_gate_space"))
+    length = enclosure + kit.rule("contact_size") + enclosure + 10
+    return max(kit.snap(length), kit.rule("diff_extension"))
+
+
+def gate_pad_reach(kit):
+    """Distance from the diffusion edge to the far edge of a gate pad."""
+    return (kit.rule("poly_contact_diff_space") + 65
+            + kit.rule("contact_size") + kit.rule("poly_contact_enclosure"))
+
+
+def finger_length(kit, finger, length):
+    gates = len(finger.gate_nets)
+    return terminal_length(kit) * (gates + 1) + length * gates
+
+
+def draw_finger(kit, cell, device, finger, x0, y0, width, length, row):
+    recipe = kit.device(device)
+    diff_layer = recipe["diff"]
+    contact_kind = f"{diff_layer}_route0"
+    terminal = terminal_length(kit)
+    size = kit.rule("contact_size")
+    enclosure_y = kit.rule("diff_contact_enclosure")
+    poly_enclosure = kit.rule("poly_contact_enclosure")
+    endcap = kit.rule("poly_endcap")
+    pad_gap = kit.rule("poly_contact_diff_space") + 65
+
+    if length < kit.rule("gate_length_min") or length % 10:
+        raise ValueError(f"gate length {length} nm is below the kit minimum "
+                         "or off the 10 nm grid")
+    if width < kit.rule("gate_width_min") or width % 10:
+        raise ValueError(f"gate width {width} nm is below the kit minimum "
+                         "or off the 10 nm grid")
+
+    total = finger_length(kit, finger, length)
+    diffusion = cell.add(diff_layer, Rect(x0, y0, x0 + total, y0 + width))
+    row.diffusion.append(diffusion)
+
+    # terminals
+    x = x0
+    for index, net in enumerate(finger.terminal_nets):
+        side = finger.terminal_sides[index]
+        if side is not None:
+            contact_x = x + (terminal - size) // 2
+            contact = Rect(contact_x, y0 + enclosure_y,
+                           contact_x + size, y0 + width - enclosure_y)
+            cell.contact(contact_kind, contact, net)
+            cell.add("route0", Rect(contact.x1, contact.y1 - 80,
+                                    contact.x2, contact.y2 + 80), net)
+            edge = contact.y1 - 80 if side == "down" else contact.y2 + 80
+            row.stubs.append(Stub(contact.x1, contact.x2, edge, side, net))
+        x += terminal + length
+
+    # gates
+    x = x0 + terminal
+    for index, net in enumerate(finger.gate_nets):
+        side = finger.gate_sides[index]
+        pad_x = x + (length - size) // 2
+        if side == "down":
+            pad = Rect(pad_x, y0 - pad_gap - size, pad_x + size, y0 - pad_gap)
+            poly = Rect(x, pad.y1 - poly_enclosure, x + length,
+                        y0 + width + endcap)
+            stub_y = pad.y1 - 80
+        else:
+            pad = Rect(pad_x, y0 + width + pad_gap,
+                       pad_x + size, y0 + width + pad_gap + size)
+            poly = Rect(x, y0 - endcap, x + length, pad.y2 + poly_enclosure)
+            stub_y = pad.y2 + 80
+        cell.add("poly", poly, net)
+        cell.contact("poly_route0", pad, net)
+        cell.add("route0", Rect(pad.x1, min(pad.y1 - 80, stub_y),
+                                pad.x2, max(pad.y2 + 80, stub_y)), net)
+        row.stubs.append(Stub(pad.x1, pad.x2, stub_y, side, net))
+        row.gates.append(Rect(x, y0, x + length, y0 + width))
+        x += length + terminal
+    return x0 + total
+
+
+def draw_row(kit, cell, device, fingers, width, length, x0=0, y0=0):
+    """Place fingers left to right at the kit's diffusion spacing."""
+    row = Row()
+    space = max(kit.rule("diff_space"), 300)
+    x = x0
+    for finger in fingers:
+        x = draw_finger(kit, cell, device, finger, x, y0, width, length,
+                        row) + space
+    return row
+
+
+# ---------------------------------------------------------------------------
+# Local tracks
+# ---------------------------------------------------------------------------
+# Each net that a row's stubs reach on one side owns one horizontal route1
+# track there. Stubs run on route0, so they pass under foreign tracks and
+# drop a route0-route1 via only on their own.
+
+TRACK_WIDTH = 290
+TRACK_PITCH = 520
+
+
+def route_tracks(kit, cell, row, width, y0=0):
+    pad_reach = gate_pad_reach(kit)
+    tracks = {}
+    order = {"down": [], "up": []}
+    for stub in row.stubs:
+        key = (stub.side, stub.net)
+        if key not in tracks:
+            order[stub.side].append(stub.net)
+            tracks[key] = []
+        tracks[key].append(stub)
+
+    rects = {}
+    for side, nets in order.items():
+        for index, net in enumerate(nets):
+            offset = pad_reach + 200 + index * TRACK_PITCH
+            if side == "down":
+                top = y0 - offset
+                track_y = (top - TRACK_WIDTH, top)
+            else:
+                bottom = y0 + width + offset
+                track_y = (bottom, bottom + TRACK_WIDTH)
+            stubs = tracks[(side, net)]
+            x1 = min(s.x1 for s in stubs) - 60
+            x2 = max(s.x2 for s in stubs) + 60
+            track = cell.add("route1", Rect(x1, track_y[0], x2, track_y[1]),
+                             net)
+            rects[(side, net)] = track
+            via_y = (track_y[0] + track_y[1]) // 2 - 85
+            via_y -= via_y % kit.grid
+            for stub in stubs:
+                via = Rect(stub.x1, via_y, stub.x2, via_y + 170)
+                if side == "down":
+                    cell.add("route0", Rect(stub.x1, via.y1, stub.x2, stub.y),
+                             net)
+                else:
+                    cell.add("route0", Rect(stub.x1, stub.y, stub.x2, via.y2),
+                             net)
+                cell.contact("route0_route1", via, net)
+    return rects
+
+
+# ---------------------------------------------------------------------------
+# Tap rings
+# ---------------------------------------------------------------------------
+
+RING_WIDTH = 410
+STRAP_WIDTH = 290
+
+
+@dataclass
+class Ring:
+    outer: Rect
+    inner: Rect
+    strap_inner: Rect
+
+
+def draw_ring(kit, cell, inner, tap, net):
+    """Closed tap ring just outside `inner`, with contacts and a route1 strap.
+
+    Tap-to-route0 contacts run along the sides and the route0-route1 vias
+    sit in the corners, because Magic cannot stack both on one spot of
+    route0.
+    """
+    width = RING_WIDTH
+    outer = inner.grown(width)
+    sides = [Rect(outer.x1, outer.y1, outer.x2, inner.y1),
+             Rect(outer.x1, inner.y2, outer.x2, outer.y2),
+             Rect(outer.x1, inner.y1, inner.x1, inner.y2),
+             Rect(inner.x2, inner.y1, outer.x2, inner.y2)]
+    for side in sides:
+        cell.add(tap, side, net)
+        cell.add("route0", side, net)
+
+    size = kit.rule("contact_size")
+    inset = (width - size) // 2
+    keep = width + 120
+    contacts = [Rect(outer.x1 + keep, outer.y1 + inset,
+                     outer.x2 - keep, outer.y1 + inset + size),
+                Rect(outer.x1 + keep, outer.y2 - inset - size,
+                     outer.x2 - keep, outer.y2 - inset),
+                Rect(outer.x1 + inset, outer.y1 + keep,
+                     outer.x1 + inset + size, outer.y2 - keep),
+                Rect(outer.x2 - inset - size, outer.y1 + keep,
+                     outer.x2 - inset, outer.y2 - keep)]
+    for contact in contacts:
+        cell.contact(f"{tap}_route0", contact, net)
+
+    strap_outer = outer.grown(-(width - STRAP_WIDTH) // 2)
+    strap_inner = inner.grown((width - STRAP_WIDTH) // 2)
+    for side in [Rect(strap_outer.x1, strap_outer.y1, strap_outer.x2,
+                      strap_inner.y1),
+                 Rect(strap_outer.x1, strap_inner.y2, strap_outer.x2,
+                      strap_outer.y2),
+                 Rect(strap_outer.x1, strap_inner.y1, strap_inner.x1,
+                      strap_inner.y2),
+                 Rect(strap_inner.x2, strap_inner.y1, strap_outer.x2,
+                      strap_inner.y2)]:
+        cell.add("route1", side, net)
+    for x in (outer.x1 + inset, outer.x2 - inset - size):
+        for y in (outer.y1 + inset, outer.y2 - inset - size):
+            cell.contact("route0_route1", Rect(x, y, x + size, y + size), net)
+    return Ring(outer, inner, strap_inner)
+
+
+def content_box(cell):
+    return bounding_box([s.rect for s in cell.shapes] +
+                        [c.rect for c in cell.contacts])

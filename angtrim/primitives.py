@@ -1,0 +1,187 @@
+# ---------------------------------------------------------------------------
+# primitives.py  long-L device, mirror, ABBA pair and guard ring
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from .devices import (Finger, content_box, draw_ring, draw_row,
+                      dummy_finger, route_tracks)
+from .geometry import Cell, Rect
+
+
+@dataclass
+class MatchedSet:
+    name: str
+    device: str
+    rail: str
+    members: list = field(default_factory=list)
+
+    def as_dict(self):
+        return {"name": self.name, "device": self.device, "rail": self.rail,
+                "members": self.members}
+
+
+# ---------------------------------------------------------------------------
+# Placement patterns
+# ---------------------------------------------------------------------------
+
+def centroid_counts(ratios):
+    """Finger counts for a one-row common-centroid pattern.
+
+    A palindrome holds at most one member with an odd count, so every count
+    is doubled when two or more are odd.
+    """
+    if not ratios or any(int(r) != r or r < 1 for r in ratios):
+        raise ValueError(f"ratios {ratios} must be positive whole numbers")
+    odd = sum(1 for r in ratios if r % 2)
+    scale = 2 if odd > 1 else 1
+    return [int(r) * scale for r in ratios]
+
+
+def centroid_sequence(names, counts):
+    """Interleave members evenly over half a row and mirror it."""
+    odd = [n for n, c in zip(names, counts) if c % 2]
+    if len(odd) > 1:
+        raise ValueError(f"members {odd} have odd counts; no palindrome")
+    halves = [c // 2 for c in counts]
+    total = sum(halves)
+    slots = []
+    for order, (name, half) in enumerate(zip(names, halves)):
+        for k in range(half):
+            slots.append(((k + 0.5) * total / half, order, name))
+    half_row = [name for _, _, name in sorted(slots)]
+    return half_row + odd + half_row[::-1]
+
+
+def abba_sequence(fingers):
+    if fingers < 2 or fingers % 2:
+        raise ValueError(f"an ABBA pair needs an even finger count, got {fingers}")
+    return ["a", "b", "b", "a"] * (fingers // 2)
+
+
+# ---------------------------------------------------------------------------
+# Guard ring
+# ---------------------------------------------------------------------------
+
+RING_GAP = 600
+
+
+def guard_ring(kit, cell, device, net, gap=RING_GAP, well_net=None):
+    """Close a tap ring around everything drawn so far in `cell`.
+
+    An NMOS set gets a substrate tie. A PMOS set gets a well tie inside its
+    own n-well, which is drawn here around the ring.
+    """
+    recipe = kit.device(device)
+    inner = content_box(cell).grown(gap)
+    inner = Rect(*(kit.snap(v) if v >= 0 else -kit.snap(-v)
+                   for v in (inner.x1, inner.y1, inner.x2, inner.y2)))
+    ring = draw_ring(kit, cell, inner, recipe["tap"], net)
+    if recipe["well"]:
+        cell.add(recipe["well"],
+                 ring.outer.grown(kit.rule("nwell_ntap_enclosure")),
+                 well_net or net)
+    return ring
+
+
+def join_rail(cell, tracks, rail, ring):
+    """Extend the rail's tracks sideways onto the ring's strap."""
+    for (side, net), track in tracks.items():
+        if net == rail:
+            cell.add("route1", Rect(ring.strap_inner.x1 - 10, track.y1,
+                                    ring.strap_inner.x2 + 10, track.y2), net)
+
+
+def pin_labels(cell, tracks, ports):
+    done = set()
+    for (side, net), track in tracks.items():
+        if net in ports and net not in done:
+            done.add(net)
+            x = track.x1
+            cell.label("route1", Rect(x, track.y1, x + 290, track.y2), net,
+                       pin=True)
+
+
+def ring_label(cell, ring, net):
+    outer = ring.outer
+    cell.label("route1", Rect(outer.x1 + 60, outer.y1 + 60,
+                              outer.x1 + 350, outer.y1 + 350), net, pin=True)
+
+
+# ---------------------------------------------------------------------------
+# Primitives
+# ---------------------------------------------------------------------------
+
+def long_l(kit, name, device, width, length, fingers, source, gate, drain,
+           rail):
+    """One device of `fingers` full-length gates with a dummy at each end."""
+    cell = Cell(name)
+    body = [Finger("a", [source, gate, drain], ["down"], ["down", "up"])
+            for _ in range(fingers)]
+    row = draw_row(kit, cell, device,
+                   [dummy_finger(1, rail)] + body + [dummy_finger(1, rail)],
+                   width, length)
+    tracks = route_tracks(kit, cell, row, width)
+    cell.matched_sets.append(MatchedSet(
+        "long_l", device, rail,
+        [{"name": "a", "gate": gate, "source": source, "drain": drain}]))
+    return cell, tracks
+
+
+def mirror(kit, name, device, width, length, ratios, rail, gate, outputs,
+           cascode_gate=None):
+    """Common-centroid mirror row, cascoded in the same diffusion if asked.
+
+    A cascode sits in series on each finger, so the inner node needs no
+    contact and every finger stays one strip.
+    """
+    if len(outputs) != len(ratios):
+        raise ValueError("one output net is needed per ratio")
+    counts = centroid_counts(ratios)
+    members = [f"m{i}" for i in range(len(ratios))]
+    drains = dict(zip(members, outputs))
+    fingers = []
+    for member in centroid_sequence(members, counts):
+        if cascode_gate:
+            fingers.append(Finger(member, [rail, gate, f"{member}_inner",
+                                           cascode_gate, drains[member]],
+                                  ["down", "up"], ["down", None, "up"]))
+        else:
+            fingers.append(Finger(member, [rail, gate, drains[member]],
+                                  ["down"], ["down", "up"]))
+    gates = 2 if cascode_gate else 1
+    cell = Cell(name)
+    row = draw_row(kit, cell, device,
+                   [dummy_finger(gates, rail)] + fingers +
+                   [dummy_finger(gates, rail)], width, length)
+    tracks = route_tracks(kit, cell, row, width)
+
+    cell.matched_sets.append(MatchedSet(
+        "mirror", device, rail,
+        [{"name": m, "gate": gate, "source": rail, "drain": drains[m]}
+         for m in members]))
+    if cascode_gate:
+        cell.matched_sets.append(MatchedSet(
+            "cascode", device, rail,
+            [{"name": m, "gate": cascode_gate, "drain": drains[m]}
+             for m in members]))
+    return cell, tracks
+
+
+def abba_pair(kit, name, device, width, length, fingers, source, gates,
+              drains, rail):
+    """Two devices as A B B A, repeated, with a dummy at each end."""
+    cell = Cell(name)
+    body = []
+    for member in abba_sequence(fingers):
+        body.append(Finger(member, [source, gates[member], drains[member]],
+                           ["down"], ["down", "up"]))
+    row = draw_row(kit, cell, device,
+                   [dummy_finger(1, rail)] + body + [dummy_finger(1, rail)],
+                   width, length)
+    tracks = route_tracks(kit, cell, row, width)
+    cell.matched_sets.append(MatchedSet(
+        "pair", device, rail,
+        [{"name": m, "gate": gates[m], "source": source, "drain": drains[m]}
+         for m in ("a", "b")]))
+    return cell, tracks

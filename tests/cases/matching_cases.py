@@ -1,0 +1,251 @@
+# ---------------------------------------------------------------------------
+# matching_cases.py  test layouts and sidecars for the matching check
+# ---------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+import klayout.db as kdb
+import yaml
+
+KIT = Path(__file__).resolve().parents[2] / "kits" / "sky130A.yaml"
+
+# ---------------------------------------------------------------------------
+# Geometry (nm)
+# ---------------------------------------------------------------------------
+# A finger is one diffusion strip with nets [t0, g1, t1, g2, t2, ...].
+# A terminal net of None is left without a contact, and a net whose name
+# starts with '_' is routed but carries no label.
+
+TERMINAL     = 400
+GATE_LENGTH  = 500
+GATE_WIDTH   = 1000
+FINGER_SPACE = 700
+SLOT         = 2 * TERMINAL + GATE_LENGTH + FINGER_SPACE
+CONTACT      = 170
+TRACK_START  = 2000
+TRACK_PITCH  = 600
+TRACK_WIDTH  = 290
+ROW_MARGIN   = 1500
+RING_SPACE   = 800
+RING_WIDTH   = 290
+IMPLANT      = 125
+RING_GAP     = 5
+
+
+def finger(*nets, shift=0):
+    return {"nets": list(nets), "shift": shift}
+
+
+DUMMY = finger("vss", "vss", "vss")
+GAP = None
+
+
+# ---------------------------------------------------------------------------
+# Drawing
+# ---------------------------------------------------------------------------
+
+class Drawing:
+    def __init__(self, cell):
+        self.layers = yaml.safe_load(KIT.read_text())["gds_layers"]
+        self.layout = kdb.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(cell)
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*self.layers[layer])
+        self.top.shapes(index).insert(kdb.Box(x1, y1, x2, y2))
+
+    def square(self, layer, x, y, size):
+        half = size // 2
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, layer, text, x, y):
+        index = self.layout.layer(*self.layers[layer])
+        self.top.shapes(index).insert(kdb.Text(text, kdb.Trans(x, y)))
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+def draw_finger(drawing, nets, x0, y0, stubs):
+    """Draw one finger and add (x, y, net) stubs that must reach a track."""
+    gates = len(nets) // 2
+    length = TERMINAL * (gates + 1) + GATE_LENGTH * gates
+    drawing.box("diff", x0, y0, x0 + length, y0 + GATE_WIDTH)
+    drawing.box("nsdm", x0 - IMPLANT, y0 - IMPLANT,
+                x0 + length + IMPLANT, y0 + GATE_WIDTH + IMPLANT)
+    step = TERMINAL + GATE_LENGTH
+    half = CONTACT // 2
+
+    for index, net in enumerate(nets[0::2]):
+        if net is not None:
+            x = x0 + index * step + TERMINAL // 2
+            drawing.square("licon", x, y0 + GATE_WIDTH // 2, CONTACT)
+            stubs.append((x, y0 + GATE_WIDTH // 2 - half, net))
+
+    for index, net in enumerate(nets[1::2]):
+        left = x0 + TERMINAL + index * step
+        x = left + GATE_LENGTH // 2
+        drawing.box("poly", left, y0 - 200, left + GATE_LENGTH,
+                    y0 + GATE_WIDTH + 500)
+        drawing.box("licon", x - half, y0 + GATE_WIDTH + 250,
+                    x + half, y0 + GATE_WIDTH + 250 + CONTACT)
+        stubs.append((x, y0 + GATE_WIDTH + 250, net))
+
+
+def draw_ring(drawing, inner, gap):
+    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+    sides = [(outer.left, outer.bottom, outer.right, inner.bottom),
+             (outer.left, inner.top, outer.right, outer.top),
+             (outer.left, inner.bottom, inner.left, inner.top),
+             (inner.right, inner.bottom, outer.right, inner.top)]
+    for number, (x1, y1, x2, y2) in enumerate(sides):
+        drawing.box("psdm", x1 - IMPLANT, y1 - IMPLANT,
+                    x2 + IMPLANT, y2 + IMPLANT)
+        if number == 1 and gap:
+            middle = (x1 + x2) // 2
+            drawing.box("tap", x1, y1, middle, y2)
+            drawing.box("tap", middle + RING_GAP, y1, x2, y2)
+        else:
+            drawing.box("tap", x1, y1, x2, y2)
+
+
+def draw_case(cell, rows, ring):
+    """Rows of fingers with met1 tracks above each row and one met2
+    column per net that joins the rows."""
+    drawing = Drawing(cell)
+    y0 = 0
+    straps = []
+    devices = kdb.Box()
+    for row in rows:
+        stubs = []
+        x0 = 0
+        for item in row:
+            if item is not None:
+                x = x0 + item["shift"]
+                draw_finger(drawing, item["nets"], x, y0, stubs)
+                gates = len(item["nets"]) // 2
+                devices += kdb.Box(x, y0, x + TERMINAL * (gates + 1)
+                                   + GATE_LENGTH * gates, y0 + GATE_WIDTH)
+                x0 += SLOT + (gates - 1) * (TERMINAL + GATE_LENGTH)
+            else:
+                x0 += SLOT
+        order = list(dict.fromkeys(net for _, _, net in stubs))
+        tracks = {net: y0 + TRACK_START + n * TRACK_PITCH
+                  for n, net in enumerate(order)}
+        for x, y, net in stubs:
+            drawing.box("li1", x - CONTACT // 2, y, x + CONTACT // 2,
+                        tracks[net] + CONTACT // 2)
+            drawing.square("mcon", x, tracks[net], CONTACT)
+        straps += [(net, y) for net, y in tracks.items()]
+        y0 += TRACK_START + len(order) * TRACK_PITCH + ROW_MARGIN
+
+    # tracks, columns and labels
+    nets = list(dict.fromkeys(net for net, _ in straps))
+    column_start = devices.right + 1000
+    half = TRACK_WIDTH // 2
+    for number, net in enumerate(nets):
+        column = column_start + number * TRACK_PITCH
+        levels = [y for name, y in straps if name == net]
+        for y in levels:
+            drawing.box("met1", -300, y - half, column + half, y + half)
+        if len(levels) > 1:
+            drawing.box("met2", column - half, min(levels) - half,
+                        column + half, max(levels) + half)
+            for y in levels:
+                drawing.square("via", column, y, 150)
+        if not net.startswith("_"):
+            drawing.label("met1_label", net, -150, levels[0])
+
+    if ring:
+        draw_ring(drawing, devices.enlarged(RING_SPACE, RING_SPACE),
+                  ring == "gap")
+    return drawing
+
+
+# ---------------------------------------------------------------------------
+# Cases
+# ---------------------------------------------------------------------------
+
+def member(name, gate, source=None, drain=None):
+    entry = {"name": name, "gate": gate}
+    if source:
+        entry["source"] = source
+    if drain:
+        entry["drain"] = drain
+    return entry
+
+
+def matched_set(name, members):
+    return {"name": name, "device": "nmos", "rail": "vss", "members": members}
+
+
+MIRROR = matched_set("mirror", [member("a", "vg", "vss", "d0"),
+                                member("b", "vg", "vss", "d1")])
+TRIPLE = matched_set("mirror", [member("a", "vg", "vss", "d0"),
+                                member("b", "vg", "vss", "d1"),
+                                member("c", "vg", "vss", "d2")])
+CASCODE = matched_set("cascode", [member("a", "vc", drain="d0"),
+                                  member("b", "vc", drain="d1")])
+
+
+def device_a(shift=0):
+    return finger("vss", "vg", "d0", shift=shift)
+
+
+def device_b(shift=0):
+    return finger("vss", "vg", "d1", shift=shift)
+
+
+def device_c(shift=0):
+    return finger("vss", "vg", "d2", shift=shift)
+
+
+def stack(drain, inner=None):
+    return finger("vss", "vg", inner, "vc", drain)
+
+
+STACK_DUMMY = finger("vss", "vss", "vss", "vss", "vss")
+ABBA = [DUMMY, device_a(), device_b(), device_b(), device_a(), DUMMY]
+
+# name: (rows, sets, ring)
+CASES = {
+    "abba": ([ABBA], [MIRROR], "closed"),
+    "abba_no_ring": ([ABBA], [MIRROR], None),
+    "abba_ring_gap": ([ABBA], [MIRROR], "gap"),
+    "abba_no_left_dummy": ([[GAP] + ABBA[1:]], [MIRROR], "closed"),
+    "abba_no_right_dummy": ([ABBA[:-1]], [MIRROR], "closed"),
+    "abba_shift_a": ([[DUMMY, device_a(5), device_b(), device_b(),
+                       device_a(5), DUMMY]], [MIRROR], "closed"),
+    "abba_shift_one_a": ([[DUMMY, device_a(5), device_b(), device_b(),
+                           device_a(), DUMMY]], [MIRROR], "closed"),
+    "dummy_off_rail": ([[finger("vss", "vb", "vss")] + ABBA[1:]], [MIRROR],
+                       "closed"),
+    "common_centroid": ([[DUMMY, device_b(), device_a(), device_a(),
+                          device_b(), DUMMY], ABBA], [MIRROR], "closed"),
+    "spread_a_far": ([[DUMMY, device_a(-20), device_b(-10), device_c(),
+                       device_c(), device_b(-10), device_a(-20), DUMMY]],
+                     [TRIPLE], "closed"),
+    "spread_b_far": ([[DUMMY, device_a(-10), device_b(-20), device_c(),
+                       device_c(), device_b(-20), device_a(-10), DUMMY]],
+                     [TRIPLE], "closed"),
+    "cascode": ([[STACK_DUMMY, stack("d0"), stack("d1"), stack("d1"),
+                  stack("d0"), STACK_DUMMY]], [MIRROR, CASCODE], "closed"),
+    "cascode_shared_inner": ([[STACK_DUMMY, stack("d0", "_xa"), stack("d1"),
+                               stack("d1"), stack("d0", "_xa"),
+                               STACK_DUMMY]], [MIRROR, CASCODE], "closed"),
+}
+
+
+def build(name, folder):
+    """Write NAME.gds and NAME.match.json into folder, return both paths."""
+    rows, sets, ring = CASES[name]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    gds = folder / f"{name}.gds"
+    sidecar = folder / f"{name}.match.json"
+    draw_case(name, rows, ring).write(gds)
+    sidecar.write_text(json.dumps({"cell": name, "sets": sets}, indent=2)
+                       + "\n")
+    return gds, sidecar

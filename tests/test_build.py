@@ -1,0 +1,102 @@
+# ---------------------------------------------------------------------------
+# test_build.py  block files, netlists and Magic scripts
+# ---------------------------------------------------------------------------
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from angtrim import build
+from angtrim.blockspec import BlockError, load_block
+from angtrim.primitives import centroid_counts, centroid_sequence
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "blocks"
+BLOCKS = sorted((ROOT / "blocks" / "sky130A").glob("*.yaml"))
+
+
+# ---------------------------------------------------------------------------
+# Bad block files
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, key", [
+    ("bad_kit", "kit"),
+    ("no_pins", "pins"),
+    ("negative_width", "unit.w"),
+    ("off_grid_length", "unit.l"),
+    ("odd_abba", "fingers"),
+])
+def test_bad_block_stops_build(tmp_path, case, key, capsys):
+    source = CASES / case / "mirror_test.yaml"
+    out = tmp_path / "out"
+    assert build.main([str(source), "--out", str(out)]) == 1
+    message = capsys.readouterr().err
+    assert message.count("error:") == 1
+    assert str(source) in message
+    assert f"key '{key}'" in message
+    assert not out.exists()
+
+
+def test_missing_block_file(tmp_path):
+    with pytest.raises(BlockError, match="cannot be read"):
+        load_block(tmp_path / "absent.yaml")
+
+
+def test_garbled_block_file(tmp_path):
+    path = tmp_path / "mirror_test.yaml"
+    path.write_text("cell: [unclosed\n")
+    with pytest.raises(BlockError, match="not valid YAML"):
+        load_block(path)
+
+
+# ---------------------------------------------------------------------------
+# Placement patterns
+# ---------------------------------------------------------------------------
+
+def centroid(sequence, name):
+    places = [i for i, item in enumerate(sequence) if item == name]
+    return sum(places) / len(places)
+
+
+def test_mirror_pattern_is_common_centroid():
+    counts = centroid_counts([1, 1, 4])
+    assert counts == [2, 2, 8]
+    sequence = centroid_sequence(["a", "b", "c"], counts)
+    assert sequence == list("ccabccccbacc")
+    assert {centroid(sequence, n) for n in "abc"} == {5.5}
+
+
+def test_one_odd_count_sits_in_the_middle():
+    sequence = centroid_sequence(["a", "b"], [3, 2])
+    assert sequence[2] == "a"
+    assert centroid(sequence, "a") == centroid(sequence, "b") == 2.0
+
+
+def test_two_odd_counts_have_no_palindrome():
+    with pytest.raises(ValueError, match="no palindrome"):
+        centroid_sequence(["a", "b"], [1, 1])
+
+
+# ---------------------------------------------------------------------------
+# Generated views
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("block", BLOCKS, ids=lambda p: p.stem)
+def test_committed_netlist_is_current(tmp_path, block):
+    build.build(block, tmp_path)
+    committed = ROOT / "views" / "sky130A" / f"{block.stem}.spice"
+    assert (tmp_path / f"{block.stem}.spice").read_text() == committed.read_text()
+
+
+@pytest.mark.parametrize("block", BLOCKS, ids=lambda p: p.stem)
+def test_sidecar_names_sets_without_geometry(tmp_path, block):
+    build.build(block, tmp_path)
+    sidecar = json.loads((tmp_path / f"{block.stem}.match.json").read_text())
+    assert sidecar["cell"] == block.stem
+    assert sidecar["sets"]
+    for matched in sidecar["sets"]:
+        assert set(matched) == {"name", "device", "rail", "members"}
+        for member in matched["members"]:
+            assert set(member) <= {"name", "gate", "source", "drain"}
