@@ -28,7 +28,7 @@ def build(block_path, out_dir):
     cell = build_cell(kit, block)
     out_dir = Path(out_dir)
     gds = out_dir / f"{cell.name}.gds"
-    script = magic.write_tcl(kit, cell, gds.as_posix(), out_dir.as_posix())
+    script = magic.write_tcl(kit, cell, gds.as_posix())
     netlist = render(kit, block)
     sidecar = json.dumps({"cell": cell.name,
                           "sets": [s.as_dict() for s in cell.matched_sets]},

@@ -74,7 +74,8 @@ def build_cell(kit, block):
             rail = part_nets["rail"]
             part, tracks = long_l(kit, f"{block.cell}_{kind}", kind, width,
                                   length, 1, part_nets["source"],
-                                  part_nets["gate"], part_nets["drain"], rail)
+                                  part_nets["gate"], part_nets["drain"], rail,
+                                  set_name=kind)
             ring = _ringed(kit, part, tracks, kind, rail, ports)
             ring_label(part, ring, rail)
             box = content_box(part)

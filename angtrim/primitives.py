@@ -113,7 +113,7 @@ def ring_label(cell, ring, net):
 # ---------------------------------------------------------------------------
 
 def long_l(kit, name, device, width, length, fingers, source, gate, drain,
-           rail):
+           rail, set_name="long_l"):
     """One device of `fingers` full-length gates with a dummy at each end."""
     cell = Cell(name)
     body = [Finger("a", [source, gate, drain], ["down"], ["down", "up"])
@@ -123,7 +123,7 @@ def long_l(kit, name, device, width, length, fingers, source, gate, drain,
                    width, length)
     tracks = route_tracks(kit, cell, row, width)
     cell.matched_sets.append(MatchedSet(
-        "long_l", device, rail,
+        set_name, device, rail,
         [{"name": "a", "gate": gate, "source": source, "drain": drain}]))
     return cell, tracks
 

@@ -12,13 +12,13 @@ from pathlib import Path
 import klayout.db as kdb
 import yaml
 
-LAYERS = ("nwell", "diff", "tap", "poly", "licon", "li1", "mcon", "met1",
-          "via", "met2", "via2", "met3", "nsdm", "psdm")
 ROUTES = ("li1", "met1", "met2", "met3")
-CONNECTIONS = (("nwell", "tap"), ("diff", "licon"), ("tap", "licon"),
-               ("poly", "licon"), ("li1", "licon"), ("li1", "mcon"),
-               ("met1", "mcon"), ("met1", "via"), ("met2", "via"),
-               ("met2", "via2"), ("met3", "via2"))
+CONDUCTORS = ("nwell", "tap", "poly", "licon", "li1", "mcon", "met1", "via",
+              "met2", "via2", "met3")
+LAYERS = CONDUCTORS + ("diff", "nsdm", "psdm")
+CONNECTIONS = ("nwell tap", "open_diff licon", "tap licon", "poly licon",
+               "li1 licon", "li1 mcon", "met1 mcon", "met1 via", "met2 via",
+               "met2 via2", "met3 via2")
 DEVICE_TYPES = ("nmos", "pmos")
 MEMBER_KEYS = ("name", "gate", "source", "drain")
 
@@ -70,44 +70,39 @@ class Report:
 # Input files
 # ---------------------------------------------------------------------------
 
-def load_kit(path):
+def read(path, what, parse, errors, language):
     path = Path(path)
     if not path.is_file():
-        raise MatchingInputError(f"{path}: kit file not found")
+        raise MatchingInputError(f"{path}: {what} not found")
     try:
-        kit = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise MatchingInputError(f"{path}: kit file is not valid YAML "
+        return path, parse(path.read_text())
+    except (UnicodeDecodeError, errors) as error:
+        raise MatchingInputError(f"{path}: {what} is not valid {language} "
                                  f"({error})") from None
+
+
+def load_kit(path):
+    path, kit = read(path, "kit file", yaml.safe_load, yaml.YAMLError, "YAML")
     table = kit.get("gds_layers") if isinstance(kit, dict) else None
     if not isinstance(table, dict):
         raise MatchingInputError(f"{path}: kit file has no gds_layers map")
-
     needed = LAYERS + tuple(f"{route}_label" for route in ROUTES)
-    missing = [name for name in needed
-               if not (isinstance(table.get(name), list)
-                       and len(table[name]) == 2
-                       and all(isinstance(v, int) for v in table[name]))]
+    missing = [name for name in needed if not (
+        isinstance(table.get(name), list) and len(table[name]) == 2
+        and all(type(value) is int for value in table[name]))]
     if missing:
         raise MatchingInputError(f"{path}: gds_layers lacks a (layer, "
                                  f"datatype) pair for {', '.join(missing)}")
     grid = kit.get("grid")
-    if isinstance(grid, bool) or not isinstance(grid, (int, float)) \
-            or grid <= 0:
+    if type(grid) not in (int, float) or grid <= 0:
         raise MatchingInputError(f"{path}: grid must be a positive length "
                                  "in nm")
     return {name: tuple(table[name]) for name in needed}, grid
 
 
 def load_sidecar(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MatchingInputError(f"{path}: sidecar not found")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise MatchingInputError(f"{path}: sidecar is not valid JSON "
-                                 f"({error})") from None
+    path, data = read(path, "sidecar", json.loads, json.JSONDecodeError,
+                      "JSON")
 
     def require(condition, text):
         if not condition:
@@ -134,7 +129,7 @@ def load_sidecar(path):
             unknown = sorted(set(member) - set(MEMBER_KEYS))
             require(not unknown, f"{where} member '{member['name']}' has "
                     f"unknown keys {', '.join(unknown)}")
-            require(all(isinstance(value, str) for value in member.values()),
+            require(all(isinstance(v, str) for v in member.values()),
                     f"{where} member '{member['name']}' has a net that is "
                     "not a string")
     return data
@@ -150,24 +145,21 @@ class Mos:
     gate: int | None
     diffusion: tuple
     box: kdb.Box
-    area2: int
-    moment_x: int
-    moment_y: int
+    moments: tuple      # twice the area, six times the x and y moments
 
 
 def polygon_moments(polygon):
-    """Twice the area and six times the first moments, exact in dbu."""
-    area2 = moment_x = moment_y = 0
+    sums = [0, 0, 0]
     contours = [list(polygon.each_point_hull())]
     contours += [list(polygon.each_point_hole(n))
                  for n in range(polygon.holes())]
     for points in contours:
         for start, end in zip(points, points[1:] + points[:1]):
             cross = start.x * end.y - end.x * start.y
-            area2 += cross
-            moment_x += (start.x + end.x) * cross
-            moment_y += (start.y + end.y) * cross
-    return area2, moment_x, moment_y
+            sums[0] += cross
+            sums[1] += (start.x + end.x) * cross
+            sums[2] += (start.y + end.y) * cross
+    return sums
 
 
 class Extraction:
@@ -186,46 +178,48 @@ class Extraction:
         l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
         region = {name: l2n.make_polygon_layer(layout.layer(*layers[name]),
                                                name) for name in LAYERS}
-        texts = {route: l2n.make_text_layer(
-                     layout.layer(*layers[f"{route}_label"]), f"{route}_label")
-                 for route in ROUTES}
+        texts = [l2n.make_text_layer(layout.layer(*layers[f"{route}_label"]),
+                                     f"{route}_label") for route in ROUTES]
         substrate = l2n.make_polygon_layer(layout.layer(), "substrate")
 
         # devices
         diff, poly, nwell = region["diff"], region["poly"], region["nwell"]
         nsdm, psdm = region["nsdm"], region["psdm"]
-        open_diff = diff - poly
-        recipes = {"nmos": (diff & poly & nsdm - nwell,
-                            open_diff & nsdm - nwell, substrate),
+        open_diff = region["open_diff"] = diff - poly
+        l2n.register(open_diff, "open_diff")
+        recipes = {"nmos": ((diff & poly & nsdm) - nwell,
+                            (open_diff & nsdm) - nwell, substrate),
                    "pmos": (diff & poly & psdm & nwell,
                             open_diff & psdm & nwell, nwell)}
         for kind, (gate, source_drain, bulk) in recipes.items():
             l2n.extract_devices(kdb.DeviceExtractorMOS4Transistor(kind),
                                 {"SD": source_drain, "G": gate, "P": poly,
-                                 "W": bulk, "tS": diff, "tD": diff,
+                                 "W": bulk, "tS": open_diff, "tD": open_diff,
                                  "tG": poly, "tB": bulk})
 
         # connectivity
-        for name in LAYERS:
-            if name not in ("nsdm", "psdm"):
-                l2n.connect(region[name])
-        for first, second in CONNECTIONS:
+        for name in CONDUCTORS + ("open_diff",):
+            l2n.connect(region[name])
+        for pair in CONNECTIONS:
+            first, second = pair.split()
             l2n.connect(region[first], region[second])
-        for route in ROUTES:
-            l2n.connect(region[route], texts[route])
+        for route, text in zip(ROUTES, texts):
+            l2n.connect(region[route], text)
         l2n.connect(substrate)
         l2n.connect_global(substrate, "substrate")
         l2n.extract_netlist()
 
         # A net carrying several labels is named 'a,b' by the extractor.
         circuit = l2n.netlist().top_circuit()
-        self.labels = {text.string for route in ROUTES
-                       for text in texts[route].each()}
+        self.labels = {text.string for layer in texts for text in layer.each()}
         self.names = {net.cluster_id: set(net.name.split(",")) & self.labels
                       for net in circuit.each_net()}
-        self.rings = {"nmos": (region["tap"] & psdm).merged(),
-                      "pmos": (region["tap"] & nsdm).merged()}
         self.nm = layout.dbu * 1000
+
+        # Copy the ring shapes out, because the extractor's regions die
+        # with it.
+        self.rings = {kind: list((region["tap"] & implant).merged().each())
+                      for kind, implant in (("nmos", psdm), ("pmos", nsdm))}
 
         self.devices = []
         self.joined = {}
@@ -236,34 +230,34 @@ class Extraction:
             nets = [device.net_for_terminal(terminal(name))
                     for name in ("G", "S", "D")]
             ids = [net.cluster_id if net else None for net in nets]
-            shapes = kdb.Region()
+            gates = kdb.Region()
             trans = device.trans.to_itrans(internal.dbu)
             abstract = internal.cell(device.device_abstract.cell_index())
             for shape in abstract.shapes(gate_layer).each():
                 if shape.property("TERMINAL_ID") == terminal("G"):
-                    shapes.insert(shape.polygon.transformed(trans))
-            moments = [polygon_moments(p) for p in shapes.each_merged()]
-            mos = Mos(device.device_class().name, ids[0], tuple(ids[1:]),
-                      shapes.bbox(), *(sum(m[n] for m in moments)
-                                       for n in range(3)))
+                    gates.insert(shape.polygon.transformed(trans))
+            moments = [polygon_moments(p) for p in gates.each_merged()]
             for net in set(ids) - {None}:
                 self.joined.setdefault(net, set()).add(len(self.devices))
-            self.devices.append(mos)
+            self.devices.append(Mos(device.device_class().name, ids[0],
+                                    tuple(ids[1:]), gates.bbox(),
+                                    tuple(map(sum, zip(*moments)))))
 
     def named(self, net, name):
         return name in self.names.get(net, ())
 
+    def unlabelled(self, net):
+        return net is not None and not self.names.get(net)
+
     def centroid(self, indexes):
         """Gate-area-weighted centroid in nm."""
-        area2 = sum(self.devices[i].area2 for i in indexes)
-        return tuple(Fraction(sum(getattr(self.devices[i], moment)
-                                  for i in indexes), 3 * area2) * self.nm
-                     for moment in ("moment_x", "moment_y"))
+        area2, x, y = map(sum, zip(*(self.devices[i].moments
+                                     for i in indexes)))
+        return Fraction(x, 3 * area2) * self.nm, \
+            Fraction(y, 3 * area2) * self.nm
 
-    def where(self, index):
-        centre = self.devices[index].box.center()
-        return f"({centre.x * self.nm / 1000:.3f}, " \
-               f"{centre.y * self.nm / 1000:.3f}) um"
+    def um(self, value):
+        return float(value) * self.nm / 1000
 
 
 # ---------------------------------------------------------------------------
@@ -273,12 +267,12 @@ class Extraction:
 def series_reaches(extraction, index, net, name, direct):
     """True if `net` is an unlabelled node shared with exactly one other
     device of the same type whose far terminal carries `name`."""
-    if net is None or extraction.names.get(net):
+    if not extraction.unlabelled(net):
         return False
-    others = extraction.joined.get(net, set()) - {index}
+    others = extraction.joined[net] - {index}
     if len(others) != 1:
         return False
-    other = next(iter(others))
+    other = others.pop()
     device = extraction.devices[other]
     if device.kind != extraction.devices[index].kind or direct(other):
         return False
@@ -311,7 +305,7 @@ def matches(extraction, index, member, kind, series=True):
 # Criteria of one set
 # ---------------------------------------------------------------------------
 
-def row_ends(extraction, kind, owner, dummies, low, high):
+def row_ends(extraction, kind, owner, low, high):
     """Devices next to the outermost members of the row between low and
     high, or None where the row ends.
 
@@ -320,41 +314,40 @@ def row_ends(extraction, kind, owner, dummies, low, high):
     stepped over.
     """
     devices = extraction.devices
-    line = sorted((i for i, d in enumerate(devices)
-                   if d.kind == kind and d.box.bottom < high
-                   and d.box.top > low),
+    line = sorted((i for i, d in enumerate(devices) if d.kind == kind
+                   and d.box.bottom < high and d.box.top > low),
                   key=lambda i: (devices[i].box.left, devices[i].box.bottom))
     stacked = set()
     for index in owner:
-        for net in devices[index].diffusion:
-            if net is not None and not extraction.names.get(net):
-                stacked |= extraction.joined.get(net, set())
+        for net in filter(extraction.unlabelled, devices[index].diffusion):
+            stacked |= extraction.joined[net]
     positions = [p for p, i in enumerate(line) if i in owner]
     ends = []
-    for start, step in ((positions[0] - 1, -1), (positions[-1] + 1, 1)):
-        position = start
+    for position, step in ((positions[0] - 1, -1), (positions[-1] + 1, 1)):
         while 0 <= position < len(line) and line[position] in stacked:
             position += step
         ends.append(line[position] if 0 <= position < len(line) else None)
-    return [end if end in dummies else None for end in ends]
+    return ends
 
 
 def check_set(extraction, entry, grid, sidecar):
     kind, rail = entry["device"], entry["rail"]
-    where = f"{sidecar}: set '{entry['name']}'"
+    devices = extraction.devices
 
     # members
     owner = {}
-    found = {}
+    found = {member["name"]: [] for member in entry["members"]}
     for member in entry["members"]:
-        found[member["name"]] = []
-        for index in range(len(extraction.devices)):
+        for index in range(len(devices)):
             if not matches(extraction, index, member, kind):
                 continue
             if index in owner:
+                centre = devices[index].box.center()
                 raise MatchingInputError(
-                    f"{where}: device at {extraction.where(index)} matches "
-                    f"members '{owner[index]}' and '{member['name']}'")
+                    f"{sidecar}: set '{entry['name']}': device at "
+                    f"({extraction.um(centre.x):.3f}, "
+                    f"{extraction.um(centre.y):.3f}) um matches members "
+                    f"'{owner[index]}' and '{member['name']}'")
             owner[index] = member["name"]
             found[member["name"]].append(index)
     members_ok = all(found.values())
@@ -373,13 +366,9 @@ def check_set(extraction, entry, grid, sidecar):
     centroid_ok = members_ok and (worst is None or worst < grid)
 
     # rows and dummies
-    dummies = {i for i, d in enumerate(extraction.devices)
-               if d.kind == kind and i not in owner
-               and all(extraction.named(net, rail)
-                       for net in (d.gate, *d.diffusion))}
     spans = []
-    for low, high in sorted((extraction.devices[i].box.bottom,
-                             extraction.devices[i].box.top) for i in owner):
+    for low, high in sorted((devices[i].box.bottom, devices[i].box.top)
+                            for i in owner):
         if spans and low < spans[-1][1]:
             spans[-1][1] = max(spans[-1][1], high)
         else:
@@ -387,36 +376,36 @@ def check_set(extraction, entry, grid, sidecar):
     rows = []
     enclosed = kdb.Box()
     for index in owner:
-        enclosed += extraction.devices[index].box
+        enclosed += devices[index].box
     for low, high in spans:
-        left, right = row_ends(extraction, kind, owner, dummies, low, high)
-        for end in (left, right):
-            if end is not None:
-                enclosed += extraction.devices[end].box
-        rows.append(RowResult(low * extraction.nm / 1000,
-                              high * extraction.nm / 1000,
-                              left is not None, right is not None))
+        ends = row_ends(extraction, kind, owner, low, high)
+        dummy = [end is not None and end not in owner
+                 and all(extraction.named(net, rail) for net in
+                         (devices[end].gate, *devices[end].diffusion))
+                 for end in ends]
+        for end, ok in zip(ends, dummy):
+            if ok:
+                enclosed += devices[end].box
+        rows.append(RowResult(extraction.um(low), extraction.um(high),
+                              *dummy))
     dummies_ok = bool(rows) and all(r.left_dummy and r.right_dummy
                                     for r in rows)
 
     # guard ring
     ring = False
-    if owner:
-        for polygon in extraction.rings[kind].each():
-            if polygon.holes() == 1:
-                hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0))))
-                ring = ring or (kdb.Region(enclosed) - hole).is_empty()
+    for polygon in extraction.rings[kind] if owner else []:
+        if polygon.holes() == 1:
+            hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0))))
+            ring = ring or (kdb.Region(enclosed) - hole).is_empty()
 
-    um = 1000
     return SetResult(
         name=entry["name"], device=kind,
         devices={name: len(indexes) for name, indexes in found.items()},
-        centroids={name: [float(v) / um for v in value]
+        centroids={name: [float(v) / 1000 for v in value]
                    for name, value in centroids.items()},
-        worst_offset=None if worst is None else float(worst) / um,
-        worst_pair=pair, limit=grid / um, rows=rows, ring=ring,
-        members_ok=members_ok, centroid_ok=centroid_ok,
-        dummies_ok=dummies_ok,
+        worst_offset=None if worst is None else float(worst) / 1000,
+        worst_pair=pair, limit=grid / 1000, rows=rows, ring=ring,
+        members_ok=members_ok, centroid_ok=centroid_ok, dummies_ok=dummies_ok,
         passed=members_ok and centroid_ok and dummies_ok and ring)
 
 
@@ -448,34 +437,32 @@ def check(gds_path, sidecar_path, kit_path):
                   passed=all(result.passed for result in sets))
 
 
-def verdict(ok):
-    return "PASS" if ok else "FAIL"
-
-
 def summary(report):
     lines = []
     for result in report.sets:
-        tag = f"{report.cell}/{result.name}"
-        counts = ", ".join(f"{name} {count}"
-                           for name, count in result.devices.items())
-        lines.append(f"{tag:28} members   devices {counts}  "
-                     f"{verdict(result.members_ok)}")
-        points = " ".join(f"{name}=({x:.4f}, {y:.4f})"
-                          for name, (x, y) in result.centroids.items())
-        lines.append(f"{tag:28} centroid  {points} um")
+        def line(criterion, text, ok=None):
+            verdict = "" if ok is None else ("  PASS" if ok else "  FAIL")
+            tag = f"{report.cell}/{result.name}"
+            lines.append(f"{tag:28} {criterion:9} {text}{verdict}")
+
+        line("members", "devices " + ", ".join(
+                 f"{name} {count}" for name, count in result.devices.items()),
+             result.members_ok)
+        line("centroid", " ".join(f"{name} ({x:.4f}, {y:.4f}) um" for name,
+                                  (x, y) in result.centroids.items()) or "none")
         worst = "none" if result.worst_offset is None else \
             f"{result.worst_offset:.4f} um ({'-'.join(result.worst_pair)})"
-        lines.append(f"{tag:28} worst     {worst}, limit below "
-                     f"{result.limit:.4f} um  {verdict(result.centroid_ok)}")
+        line("worst", f"{worst}, must be below {result.limit:.4f} um",
+             result.centroid_ok)
         for number, row in enumerate(result.rows, 1):
-            ends = [("dummy" if found else "missing")
+            ends = ["dummy" if found else "missing"
                     for found in (row.left_dummy, row.right_dummy)]
-            lines.append(f"{tag:28} dummies   row {number} (y {row.y_low:.3f} "
-                         f"to {row.y_high:.3f} um) left {ends[0]}, right "
-                         f"{ends[1]}  {verdict(row.left_dummy and row.right_dummy)}")
-        lines.append(f"{tag:28} ring      "
-                     f"{'closed' if result.ring else 'not found'}  "
-                     f"{verdict(result.ring)}")
+            line("dummies", f"row {number} (y {row.y_low:.3f} to "
+                 f"{row.y_high:.3f} um) left {ends[0]}, right {ends[1]}",
+                 row.left_dummy and row.right_dummy)
+        if not result.rows:
+            line("dummies", "no row of members", False)
+        line("ring", "closed" if result.ring else "not found", result.ring)
     return lines
 
 
@@ -491,34 +478,31 @@ def main(argv=None):
     parser.add_argument("sidecar", nargs="?", type=Path)
     args = parser.parse_args(argv)
 
-    if args.all:
-        if args.gds or args.sidecar:
-            parser.error("--all takes no GDS or sidecar")
-        sidecars = sorted(args.all.glob("*.match.json"))
-        jobs = [(path.with_name(path.name[:-len(".match.json")] + ".gds"),
-                 path) for path in sidecars]
-        if not jobs:
-            print(f"error: {args.all}: no *.match.json sidecar found",
-                  file=sys.stderr)
-    elif args.gds and args.sidecar:
+    if args.all and not (args.gds or args.sidecar):
+        jobs = [(path.with_name(path.name.removesuffix(".match.json")
+                                + ".gds"), path)
+                for path in sorted(args.all.glob("*.match.json"))]
+    elif args.gds and args.sidecar and not args.all:
         jobs = [(args.gds, args.sidecar)]
     else:
-        parser.error("a GDS and a sidecar are needed, or --all FOLDER")
+        parser.error("give a GDS and a sidecar, or --all FOLDER alone")
 
-    code = 0 if jobs else 2
-    reports, errors = [], []
+    code, reports, errors = 0, [], []
+    if not jobs:
+        errors.append(f"{args.all}: no *.match.json sidecar found")
+        code = 2
     for gds, sidecar in jobs:
         try:
             report = check(gds, sidecar, args.kit)
         except MatchingInputError as error:
-            print(f"error: {error}", file=sys.stderr)
             errors.append(str(error))
             code = 2
             continue
         reports.append(report)
         print("\n".join(summary(report)))
-        if not report.passed:
-            code = max(code, 1)
+        code = max(code, 0 if report.passed else 1)
+    for error in errors:
+        print(f"error: {error}", file=sys.stderr)
 
     if args.report:
         args.report.write_text(json.dumps(

@@ -31,6 +31,7 @@ RING_SPACE   = 800
 RING_WIDTH   = 290
 IMPLANT      = 125
 RING_GAP     = 5
+WELL_SPACE   = 330
 
 
 def finger(*nets, shift=0):
@@ -68,12 +69,12 @@ class Drawing:
         self.layout.write(str(path))
 
 
-def draw_finger(drawing, nets, x0, y0, stubs):
+def draw_finger(drawing, nets, x0, y0, implant, stubs):
     """Draw one finger and add (x, y, net) stubs that must reach a track."""
     gates = len(nets) // 2
     length = TERMINAL * (gates + 1) + GATE_LENGTH * gates
     drawing.box("diff", x0, y0, x0 + length, y0 + GATE_WIDTH)
-    drawing.box("nsdm", x0 - IMPLANT, y0 - IMPLANT,
+    drawing.box(implant, x0 - IMPLANT, y0 - IMPLANT,
                 x0 + length + IMPLANT, y0 + GATE_WIDTH + IMPLANT)
     step = TERMINAL + GATE_LENGTH
     half = CONTACT // 2
@@ -94,14 +95,14 @@ def draw_finger(drawing, nets, x0, y0, stubs):
         stubs.append((x, y0 + GATE_WIDTH + 250, net))
 
 
-def draw_ring(drawing, inner, gap):
+def draw_ring(drawing, inner, implant, gap):
     outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
     sides = [(outer.left, outer.bottom, outer.right, inner.bottom),
              (outer.left, inner.top, outer.right, outer.top),
              (outer.left, inner.bottom, inner.left, inner.top),
              (inner.right, inner.bottom, outer.right, inner.top)]
     for number, (x1, y1, x2, y2) in enumerate(sides):
-        drawing.box("psdm", x1 - IMPLANT, y1 - IMPLANT,
+        drawing.box(implant, x1 - IMPLANT, y1 - IMPLANT,
                     x2 + IMPLANT, y2 + IMPLANT)
         if number == 1 and gap:
             middle = (x1 + x2) // 2
@@ -111,10 +112,14 @@ def draw_ring(drawing, inner, gap):
             drawing.box("tap", x1, y1, x2, y2)
 
 
-def draw_case(cell, rows, ring):
+def draw_case(cell, rows, ring, device="nmos"):
     """Rows of fingers with met1 tracks above each row and one met2
     column per net that joins the rows."""
     drawing = Drawing(cell)
+    implant, ring_implant = ("nsdm", "psdm") if device == "nmos" else \
+        ("psdm", "nsdm")
+
+    # fingers and stubs
     y0 = 0
     straps = []
     devices = kdb.Box()
@@ -124,7 +129,7 @@ def draw_case(cell, rows, ring):
         for item in row:
             if item is not None:
                 x = x0 + item["shift"]
-                draw_finger(drawing, item["nets"], x, y0, stubs)
+                draw_finger(drawing, item["nets"], x, y0, implant, stubs)
                 gates = len(item["nets"]) // 2
                 devices += kdb.Box(x, y0, x + TERMINAL * (gates + 1)
                                    + GATE_LENGTH * gates, y0 + GATE_WIDTH)
@@ -158,9 +163,13 @@ def draw_case(cell, rows, ring):
         if not net.startswith("_"):
             drawing.label("met1_label", net, -150, levels[0])
 
+    inner = devices.enlarged(RING_SPACE, RING_SPACE)
     if ring:
-        draw_ring(drawing, devices.enlarged(RING_SPACE, RING_SPACE),
-                  ring == "gap")
+        draw_ring(drawing, inner, ring_implant, ring == "gap")
+    if device == "pmos":
+        margin = RING_WIDTH + WELL_SPACE
+        well = inner.enlarged(margin, margin)
+        drawing.box("nwell", well.left, well.bottom, well.right, well.top)
     return drawing
 
 
@@ -177,8 +186,8 @@ def member(name, gate, source=None, drain=None):
     return entry
 
 
-def matched_set(name, members):
-    return {"name": name, "device": "nmos", "rail": "vss", "members": members}
+def matched_set(name, members, device="nmos", rail="vss"):
+    return {"name": name, "device": device, "rail": rail, "members": members}
 
 
 MIRROR = matched_set("mirror", [member("a", "vg", "vss", "d0"),
@@ -207,9 +216,15 @@ def stack(drain, inner=None):
 
 
 STACK_DUMMY = finger("vss", "vss", "vss", "vss", "vss")
+PMOS_DUMMY = finger("vdd", "vdd", "vdd")
+PMOS_ABBA = [PMOS_DUMMY, finger("vdd", "vg", "d0"), finger("vdd", "vg", "d1"),
+             finger("vdd", "vg", "d1"), finger("vdd", "vg", "d0"), PMOS_DUMMY]
+PMOS_PAIR = matched_set("pair", [member("a", "vg", "vdd", "d0"),
+                                 member("b", "vg", "vdd", "d1")],
+                        device="pmos", rail="vdd")
 ABBA = [DUMMY, device_a(), device_b(), device_b(), device_a(), DUMMY]
 
-# name: (rows, sets, ring)
+# name: (rows, sets, ring[, device])
 CASES = {
     "abba": ([ABBA], [MIRROR], "closed"),
     "abba_no_ring": ([ABBA], [MIRROR], None),
@@ -235,17 +250,20 @@ CASES = {
     "cascode_shared_inner": ([[STACK_DUMMY, stack("d0", "_xa"), stack("d1"),
                                stack("d1"), stack("d0", "_xa"),
                                STACK_DUMMY]], [MIRROR, CASCODE], "closed"),
+    "pmos_abba": ([PMOS_ABBA], [PMOS_PAIR], "closed", "pmos"),
+    "pmos_as_nmos": ([PMOS_ABBA], [dict(PMOS_PAIR, device="nmos")], "closed",
+                     "pmos"),
 }
 
 
 def build(name, folder):
     """Write NAME.gds and NAME.match.json into folder, return both paths."""
-    rows, sets, ring = CASES[name]
+    rows, sets, ring, *device = CASES[name]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     gds = folder / f"{name}.gds"
     sidecar = folder / f"{name}.match.json"
-    draw_case(name, rows, ring).write(gds)
+    draw_case(name, rows, ring, *device).write(gds)
     sidecar.write_text(json.dumps({"cell": name, "sets": sets}, indent=2)
                        + "\n")
     return gds, sidecar

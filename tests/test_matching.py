@@ -1,0 +1,266 @@
+# ---------------------------------------------------------------------------
+# test_matching.py  centroid, dummy and guard ring check
+# ---------------------------------------------------------------------------
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from angtrim.checks.matching import MatchingInputError, check
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = ROOT / "kits" / "sky130A.yaml"
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+import matching_cases  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("matching")
+    return {name: matching_cases.build(name, folder)
+            for name in matching_cases.CASES}
+
+
+def run(cases, name):
+    gds, sidecar = cases[name]
+    return check(gds, sidecar, KIT)
+
+
+def only_set(report):
+    assert len(report.sets) == 1
+    return report.sets[0]
+
+
+def run_cli(*args):
+    return subprocess.run([sys.executable, "-m", "angtrim.checks.matching",
+                           "--kit", str(KIT), *map(str, args)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+# ---------------------------------------------------------------------------
+# Clean layouts
+# ---------------------------------------------------------------------------
+
+def test_abba_passes(cases):
+    result = only_set(run(cases, "abba"))
+    assert result.passed
+    assert result.devices == {"a": 2, "b": 2}
+    assert len(result.rows) == 1
+    assert result.rows[0].left_dummy and result.rows[0].right_dummy
+    assert result.ring
+
+
+def test_abba_centroid_matches_gate_positions(cases):
+    # A fingers sit in slots 1 and 4, B fingers in slots 2 and 3. Each gate
+    # starts 400 nm into its 2000 nm slot and is 500 nm long and 1000 nm
+    # wide, so its centre lies 650 nm into the slot and 500 nm up.
+    a_x = ((1 * 2000 + 650) + (4 * 2000 + 650)) / 2
+    b_x = ((2 * 2000 + 650) + (3 * 2000 + 650)) / 2
+    assert (a_x, b_x) == (5650, 5650)
+    result = only_set(run(cases, "abba"))
+    for name, expected_x in (("a", a_x), ("b", b_x)):
+        x, y = result.centroids[name]
+        assert abs(x * 1000 - expected_x) < 1
+        assert abs(y * 1000 - 500) < 1
+    assert result.worst_offset == 0
+
+
+def test_two_row_common_centroid_passes(cases):
+    result = only_set(run(cases, "common_centroid"))
+    assert result.passed
+    assert result.devices == {"a": 4, "b": 4}
+    assert len(result.rows) == 2
+
+
+def test_pmos_pair_passes(cases):
+    assert run(cases, "pmos_abba").passed
+
+
+def test_pmos_layout_has_no_nmos_members(cases):
+    result = only_set(run(cases, "pmos_as_nmos"))
+    assert result.devices == {"a": 0, "b": 0}
+    assert not result.passed
+
+
+# ---------------------------------------------------------------------------
+# Faults
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, failed", [
+    ("abba_no_ring", "ring"),
+    ("abba_ring_gap", "ring"),
+    ("abba_no_left_dummy", "left"),
+    ("abba_no_right_dummy", "right"),
+    ("dummy_off_rail", "left"),
+    ("abba_shift_a", "centroid"),
+])
+def test_fault_fails(cases, name, failed):
+    result = only_set(run(cases, name))
+    row = result.rows[0]
+    assert not result.passed
+    assert result.ring == (failed != "ring")
+    assert row.left_dummy == (failed != "left")
+    assert row.right_dummy == (failed != "right")
+    assert result.centroid_ok == (failed != "centroid")
+
+
+def test_one_grid_step_fails_and_half_step_passes(cases):
+    moved = only_set(run(cases, "abba_shift_a"))
+    assert moved.worst_offset == pytest.approx(0.005, abs=1e-9)
+    assert not moved.centroid_ok
+
+    half = only_set(run(cases, "abba_shift_one_a"))
+    assert half.worst_offset == pytest.approx(0.0025, abs=1e-9)
+    assert half.centroid_ok and half.passed
+
+
+@pytest.mark.parametrize("name, pair", [
+    ("spread_a_far", ["a", "c"]),
+    ("spread_b_far", ["b", "c"]),
+])
+def test_worst_offset_is_the_larger_one(cases, name, pair):
+    result = only_set(run(cases, name))
+    assert result.worst_pair == pair
+    assert result.worst_offset == pytest.approx(0.020, abs=1e-9)
+    assert not result.centroid_ok
+
+
+# ---------------------------------------------------------------------------
+# Cascode stacks
+# ---------------------------------------------------------------------------
+
+def test_cascode_member_found_through_series_device(cases):
+    report = run(cases, "cascode")
+    mirror, cascode = report.sets
+    assert mirror.devices == {"a": 2, "b": 2}
+    assert cascode.devices == {"a": 2, "b": 2}
+    assert report.passed
+
+
+def test_shared_inner_node_is_not_one_series_device(cases):
+    mirror, cascode = run(cases, "cascode_shared_inner").sets
+    assert mirror.devices == {"a": 0, "b": 2}
+    assert not mirror.members_ok and not mirror.passed
+    assert cascode.passed
+
+
+# ---------------------------------------------------------------------------
+# Input errors
+# ---------------------------------------------------------------------------
+
+def edited_sidecar(cases, tmp_path, edit):
+    data = json.loads(cases["abba"][1].read_text())
+    edit(data)
+    path = tmp_path / "edited.match.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_missing_gds(cases, tmp_path):
+    with pytest.raises(MatchingInputError, match="missing.gds"):
+        check(tmp_path / "missing.gds", cases["abba"][1], KIT)
+
+
+def test_missing_sidecar(cases, tmp_path):
+    with pytest.raises(MatchingInputError, match="missing.match.json"):
+        check(cases["abba"][0], tmp_path / "missing.match.json", KIT)
+
+
+def test_garbled_sidecar(cases, tmp_path):
+    path = tmp_path / "garbled.match.json"
+    path.write_text('{"cell": "abba", "sets": [')
+    with pytest.raises(MatchingInputError, match="not valid JSON"):
+        check(cases["abba"][0], path, KIT)
+
+
+def test_net_without_label(cases, tmp_path):
+    def edit(data):
+        data["sets"][0]["members"][0]["drain"] = "d9"
+    path = edited_sidecar(cases, tmp_path, edit)
+    with pytest.raises(MatchingInputError, match="'d9'"):
+        check(cases["abba"][0], path, KIT)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda data: data["sets"][0].update(device="bjt"), "unknown device"),
+    (lambda data: data["sets"][0].update(members=[]), "no members"),
+    (lambda data: data.update(sets=[]), "no matched sets"),
+    (lambda data: data.update(cell="nocell"), "no cell 'nocell'"),
+    (lambda data: data["sets"][0]["members"][0].update(drian="d0"),
+     "unknown keys"),
+    (lambda data: data["sets"][0]["members"][1].update(drain="d0"),
+     "matches members"),
+])
+def test_bad_sidecar(cases, tmp_path, edit, message):
+    path = edited_sidecar(cases, tmp_path, edit)
+    with pytest.raises(MatchingInputError, match=message):
+        check(cases["abba"][0], path, KIT)
+
+
+def test_kit_without_layers(cases, tmp_path):
+    kit = tmp_path / "nokit.yaml"
+    kit.write_text("kit: nokit\ngrid: 5\ngds_layers:\n  diff: [65, 20]\n")
+    with pytest.raises(MatchingInputError, match="gds_layers lacks"):
+        check(cases["abba"][0], cases["abba"][1], kit)
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def test_cli_pass_writes_report(cases, tmp_path):
+    gds, sidecar = cases["abba"]
+    report = tmp_path / "abba.json"
+    result = run_cli(gds, sidecar, "--report", report)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1] == "MATCHING PASS"
+    data = json.loads(report.read_text())
+    assert data["passed"] and data["reports"][0]["sets"][0]["ring"]
+
+
+def test_cli_fail(cases):
+    result = run_cli(*cases["abba_no_ring"])
+    assert result.returncode == 1
+    assert result.stdout.splitlines()[-1] == "MATCHING FAIL"
+
+
+@pytest.mark.parametrize("fault", ["missing_gds", "missing_sidecar",
+                                   "garbled_sidecar", "unlabelled_net",
+                                   "garbled_gds"])
+def test_cli_input_error(cases, tmp_path, fault):
+    gds, sidecar = cases["abba"]
+    bad = tmp_path / f"{fault}.bad"
+    if fault == "garbled_sidecar":
+        bad.write_text(sidecar.read_text()[:-20])
+    elif fault == "unlabelled_net":
+        bad.write_text(sidecar.read_text().replace('"d1"', '"d9"'))
+    elif fault == "garbled_gds":
+        bad.write_bytes(gds.read_bytes()[:100])
+    args = (bad, sidecar) if fault.endswith("gds") else (gds, bad)
+    result = run_cli(*args)
+    assert result.returncode == 2
+    assert str(bad) in result.stderr
+    assert len(result.stderr.splitlines()) == 1
+    assert result.stdout.splitlines()[-1] == "MATCHING FAIL"
+
+
+def test_cli_all(tmp_path):
+    folder = tmp_path / "build"
+    matching_cases.build("abba", folder)
+    matching_cases.build("cascode", folder)
+    assert run_cli("--all", folder).returncode == 0
+
+    matching_cases.build("abba_no_left_dummy", folder)
+    result = run_cli("--all", folder)
+    assert result.returncode == 1
+    assert "abba_no_left_dummy/mirror" in result.stdout
+
+
+def test_cli_all_without_sidecars(tmp_path):
+    result = run_cli("--all", tmp_path)
+    assert result.returncode == 2
+    assert "no *.match.json" in result.stderr
