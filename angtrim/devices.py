@@ -166,9 +166,10 @@ def draw_row(kit, cell, device, fingers, width, length, x0=0, y0=0):
 
 TRACK_WIDTH = 290
 TRACK_PITCH = 520
+JUMPER_VIA = 260
 
 
-def route_tracks(kit, cell, row, width, y0=0):
+def route_tracks(kit, cell, row, width, rails=(), y0=0):
     pad_reach = gate_pad_reach(kit)
     tracks = {}
     order = {"down": [], "up": []}
@@ -206,7 +207,37 @@ def route_tracks(kit, cell, row, width, y0=0):
                     cell.add("route0", Rect(stub.x1, stub.y, stub.x2, via.y2),
                              net)
                 cell.contact("route0_route1", via, net)
+
+    join_sides(kit, cell, rects, rails)
     return rects
+
+
+def join_sides(kit, cell, rects, rails):
+    """Join a net's tracks above and below the row with a route2 jumper.
+
+    Jumpers stand in columns beyond the right end of the row, one column a
+    net, so they cross foreign route1 tracks only on route2. Rails are left
+    alone because the ring strap joins them.
+    """
+    size = JUMPER_VIA
+    column = max(track.x2 for track in rects.values()) + 400
+    for net in sorted({net for side, net in rects} - set(rails)):
+        if ("up", net) not in rects or ("down", net) not in rects:
+            continue
+        vias = []
+        for side in ("down", "up"):
+            track = rects[(side, net)]
+            cell.add("route1", Rect(track.x2 - 60, track.y1,
+                                    column + size + 60, track.y2), net)
+            middle = (track.y1 + track.y2) // 2
+            y1 = middle - size // 2
+            y1 -= y1 % kit.grid
+            vias.append(cell.contact("route1_route2",
+                                     Rect(column, y1, column + size, y1 + size),
+                                     net))
+        cell.add("route2", Rect(column, vias[0].y1 - 30, column + size,
+                                vias[1].y2 + 30), net)
+        column += size + 400
 
 
 # ---------------------------------------------------------------------------

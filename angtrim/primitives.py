@@ -121,7 +121,7 @@ def long_l(kit, name, device, width, length, fingers, source, gate, drain,
     row = draw_row(kit, cell, device,
                    [dummy_finger(1, rail)] + body + [dummy_finger(1, rail)],
                    width, length)
-    tracks = route_tracks(kit, cell, row, width)
+    tracks = route_tracks(kit, cell, row, width, rails=[rail])
     cell.matched_sets.append(MatchedSet(
         set_name, device, rail,
         [{"name": "a", "gate": gate, "source": source, "drain": drain}]))
@@ -154,7 +154,7 @@ def mirror(kit, name, device, width, length, ratios, rail, gate, outputs,
     row = draw_row(kit, cell, device,
                    [dummy_finger(gates, rail)] + fingers +
                    [dummy_finger(gates, rail)], width, length)
-    tracks = route_tracks(kit, cell, row, width)
+    tracks = route_tracks(kit, cell, row, width, rails=[rail])
 
     cell.matched_sets.append(MatchedSet(
         "mirror", device, rail,
@@ -179,7 +179,7 @@ def abba_pair(kit, name, device, width, length, fingers, source, gates,
     row = draw_row(kit, cell, device,
                    [dummy_finger(1, rail)] + body + [dummy_finger(1, rail)],
                    width, length)
-    tracks = route_tracks(kit, cell, row, width)
+    tracks = route_tracks(kit, cell, row, width, rails=[rail])
     cell.matched_sets.append(MatchedSet(
         "pair", device, rail,
         [{"name": m, "gate": gates[m], "source": source, "drain": drains[m]}

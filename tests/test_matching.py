@@ -7,7 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
+import yaml
 
 from angtrim.checks.matching import MatchingInputError, check
 
@@ -264,3 +266,18 @@ def test_cli_all_without_sidecars(tmp_path):
     result = run_cli("--all", tmp_path)
     assert result.returncode == 2
     assert "no *.match.json" in result.stderr
+
+
+def test_gate_without_diffusion_terminals_stops_the_check(cases, tmp_path):
+    layout = kdb.Layout()
+    layout.read(str(cases["abba"][0]))
+    top = layout.top_cell()
+    layers = yaml.safe_load(KIT.read_text())["gds_layers"]
+    for name, box in (("diff", (60000, 0, 61000, 1000)),
+                      ("poly", (59800, -200, 61200, 1200)),
+                      ("nsdm", (59700, -300, 61300, 1300))):
+        top.shapes(layout.layer(*layers[name])).insert(kdb.Box(*box))
+    gds = tmp_path / "abba.gds"
+    layout.write(str(gds))
+    with pytest.raises(MatchingInputError, match="touches no diffusion"):
+        check(gds, cases["abba"][1], KIT)

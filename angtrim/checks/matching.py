@@ -209,6 +209,14 @@ class Extraction:
         l2n.connect_global(substrate, "substrate")
         l2n.extract_netlist()
 
+        # A shape that the extractor ignored is undecided geometry.
+        problems = [entry.message for entry in l2n.each_log_entry()
+                    if entry.severity in (kdb.Severity.Warning,
+                                          kdb.Severity.Error)]
+        if problems:
+            raise MatchingInputError(f"{gds}: device extraction reported "
+                                     f"{'; '.join(sorted(set(problems)))}")
+
         # A net carrying several labels is named 'a,b' by the extractor.
         circuit = l2n.netlist().top_circuit()
         self.labels = {text.string for layer in texts for text in layer.each()}
