@@ -24,7 +24,7 @@ SKY130_VIEWS := $(SKY130_CELLS:%=views/sky130A/%.spice)
 
 all: $(KITS)
 
-sky130A: $(SKY130_GDS) $(SKY130_CELLS:%=$(SKY130_BUILD)/%.spice)
+sky130A: $(SKY130_GDS) $(foreach ext,tcl spice match.json,$(SKY130_CELLS:%=$(SKY130_BUILD)/%.$(ext)))
 
 $(SKY130_BUILD)/%.tcl $(SKY130_BUILD)/%.spice $(SKY130_BUILD)/%.match.json &: \
 		blocks/sky130A/%.yaml templates/%.spice.j2 $(SOURCES)

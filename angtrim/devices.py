@@ -75,8 +75,8 @@ def terminal_length(kit):
 
 def gate_pad_reach(kit):
     """Distance from the diffusion edge to the far edge of a gate pad."""
-    return (kit.rule("poly_contact_diff_space") + 65
-            + kit.rule("contact_size") + kit.rule("poly_contact_enclosure"))
+    return (kit.rule("poly_contact_diff_space") + kit.rule("contact_size")
+            + kit.rule("poly_contact_enclosure"))
 
 
 def finger_length(kit, finger, length):
@@ -93,7 +93,8 @@ def draw_finger(kit, cell, device, finger, x0, y0, width, length, row):
     enclosure_y = kit.rule("diff_contact_enclosure")
     poly_enclosure = kit.rule("poly_contact_enclosure")
     endcap = kit.rule("poly_endcap")
-    pad_gap = kit.rule("poly_contact_diff_space") + 65
+    pad_gap = kit.rule("poly_contact_diff_space")
+    reach = kit.rule("route0_contact_enclosure")
 
     if length < kit.rule("gate_length_min") or length % 10:
         raise ValueError(f"gate length {length} nm is below the kit minimum "
@@ -115,9 +116,9 @@ def draw_finger(kit, cell, device, finger, x0, y0, width, length, row):
             contact = Rect(contact_x, y0 + enclosure_y,
                            contact_x + size, y0 + width - enclosure_y)
             cell.contact(contact_kind, contact, net)
-            cell.add("route0", Rect(contact.x1, contact.y1 - 80,
-                                    contact.x2, contact.y2 + 80), net)
-            edge = contact.y1 - 80 if side == "down" else contact.y2 + 80
+            cell.add("route0", Rect(contact.x1, contact.y1 - reach,
+                                    contact.x2, contact.y2 + reach), net)
+            edge = contact.y1 - reach if side == "down" else contact.y2 + reach
             row.stubs.append(Stub(contact.x1, contact.x2, edge, side, net))
         x += terminal + length
 
@@ -130,16 +131,16 @@ def draw_finger(kit, cell, device, finger, x0, y0, width, length, row):
             pad = Rect(pad_x, y0 - pad_gap - size, pad_x + size, y0 - pad_gap)
             poly = Rect(x, pad.y1 - poly_enclosure, x + length,
                         y0 + width + endcap)
-            stub_y = pad.y1 - 80
+            stub_y = pad.y1 - reach
         else:
             pad = Rect(pad_x, y0 + width + pad_gap,
                        pad_x + size, y0 + width + pad_gap + size)
             poly = Rect(x, y0 - endcap, x + length, pad.y2 + poly_enclosure)
-            stub_y = pad.y2 + 80
+            stub_y = pad.y2 + reach
         cell.add("poly", poly, net)
         cell.contact("poly_route0", pad, net)
-        cell.add("route0", Rect(pad.x1, min(pad.y1 - 80, stub_y),
-                                pad.x2, max(pad.y2 + 80, stub_y)), net)
+        cell.add("route0", Rect(pad.x1, min(pad.y1 - reach, stub_y),
+                                pad.x2, max(pad.y2 + reach, stub_y)), net)
         row.stubs.append(Stub(pad.x1, pad.x2, stub_y, side, net))
         row.gates.append(Rect(x, y0, x + length, y0 + width))
         x += length + terminal
@@ -164,13 +165,13 @@ def draw_row(kit, cell, device, fingers, width, length, x0=0, y0=0):
 # track there. Stubs run on route0, so they pass under foreign tracks and
 # drop a route0-route1 via only on their own.
 
-TRACK_WIDTH = 290
-TRACK_PITCH = 520
-JUMPER_VIA = 260
-
 
 def route_tracks(kit, cell, row, width, rails=(), y0=0):
-    pad_reach = gate_pad_reach(kit)
+    pad_reach = gate_pad_reach(kit) + kit.rule("track_clearance")
+    track_width = kit.rule("track_width")
+    pitch = kit.rule("track_pitch")
+    via_size = kit.rule("via0_size")
+    enclosure = kit.rule("route1_via0_enclosure")
     tracks = {}
     order = {"down": [], "up": []}
     for stub in row.stubs:
@@ -183,23 +184,23 @@ def route_tracks(kit, cell, row, width, rails=(), y0=0):
     rects = {}
     for side, nets in order.items():
         for index, net in enumerate(nets):
-            offset = pad_reach + 200 + index * TRACK_PITCH
+            offset = pad_reach + index * pitch
             if side == "down":
                 top = y0 - offset
-                track_y = (top - TRACK_WIDTH, top)
+                track_y = (top - track_width, top)
             else:
                 bottom = y0 + width + offset
-                track_y = (bottom, bottom + TRACK_WIDTH)
+                track_y = (bottom, bottom + track_width)
             stubs = tracks[(side, net)]
-            x1 = min(s.x1 for s in stubs) - 60
-            x2 = max(s.x2 for s in stubs) + 60
+            x1 = min(s.x1 for s in stubs) - enclosure
+            x2 = max(s.x2 for s in stubs) + enclosure
             track = cell.add("route1", Rect(x1, track_y[0], x2, track_y[1]),
                              net)
             rects[(side, net)] = track
-            via_y = (track_y[0] + track_y[1]) // 2 - 85
+            via_y = (track_y[0] + track_y[1] - via_size) // 2
             via_y -= via_y % kit.grid
             for stub in stubs:
-                via = Rect(stub.x1, via_y, stub.x2, via_y + 170)
+                via = Rect(stub.x1, via_y, stub.x2, via_y + via_size)
                 if side == "down":
                     cell.add("route0", Rect(stub.x1, via.y1, stub.x2, stub.y),
                              net)
@@ -219,33 +220,32 @@ def join_sides(kit, cell, rects, rails):
     net, so they cross foreign route1 tracks only on route2. Rails are left
     alone because the ring strap joins them.
     """
-    size = JUMPER_VIA
-    column = max(track.x2 for track in rects.values()) + 400
+    size = kit.rule("via1_size")
+    enclosure = kit.rule("route1_via1_enclosure")
+    space = kit.rule("jumper_space")
+    column = max(track.x2 for track in rects.values()) + space
     for net in sorted({net for side, net in rects} - set(rails)):
         if ("up", net) not in rects or ("down", net) not in rects:
             continue
         vias = []
         for side in ("down", "up"):
             track = rects[(side, net)]
-            cell.add("route1", Rect(track.x2 - 60, track.y1,
-                                    column + size + 60, track.y2), net)
+            cell.add("route1", Rect(track.x2 - enclosure, track.y1,
+                                    column + size + enclosure, track.y2), net)
             middle = (track.y1 + track.y2) // 2
             y1 = middle - size // 2
             y1 -= y1 % kit.grid
             vias.append(cell.contact("route1_route2",
                                      Rect(column, y1, column + size, y1 + size),
                                      net))
-        cell.add("route2", Rect(column, vias[0].y1 - 30, column + size,
-                                vias[1].y2 + 30), net)
-        column += size + 400
+        cell.add("route2", Rect(column, vias[0].y1 - enclosure, column + size,
+                                vias[1].y2 + enclosure), net)
+        column += size + space
 
 
 # ---------------------------------------------------------------------------
 # Tap rings
 # ---------------------------------------------------------------------------
-
-RING_WIDTH = 410
-STRAP_WIDTH = 290
 
 
 @dataclass
@@ -262,7 +262,8 @@ def draw_ring(kit, cell, inner, tap, net):
     sit in the corners, because Magic cannot stack both on one spot of
     route0.
     """
-    width = RING_WIDTH
+    width = kit.rule("ring_width")
+    strap = kit.rule("strap_width")
     outer = inner.grown(width)
     sides = [Rect(outer.x1, outer.y1, outer.x2, inner.y1),
              Rect(outer.x1, inner.y2, outer.x2, outer.y2),
@@ -274,7 +275,7 @@ def draw_ring(kit, cell, inner, tap, net):
 
     size = kit.rule("contact_size")
     inset = (width - size) // 2
-    keep = width + 120
+    keep = width + kit.rule("tap_contact_enclosure")
     contacts = [Rect(outer.x1 + keep, outer.y1 + inset,
                      outer.x2 - keep, outer.y1 + inset + size),
                 Rect(outer.x1 + keep, outer.y2 - inset - size,
@@ -286,8 +287,8 @@ def draw_ring(kit, cell, inner, tap, net):
     for contact in contacts:
         cell.contact(f"{tap}_route0", contact, net)
 
-    strap_outer = outer.grown(-(width - STRAP_WIDTH) // 2)
-    strap_inner = inner.grown((width - STRAP_WIDTH) // 2)
+    strap_outer = outer.grown(-(width - strap) // 2)
+    strap_inner = inner.grown((width - strap) // 2)
     for side in [Rect(strap_outer.x1, strap_outer.y1, strap_outer.x2,
                       strap_inner.y1),
                  Rect(strap_outer.x1, strap_inner.y2, strap_outer.x2,

@@ -74,8 +74,6 @@ def guard_ring(kit, cell, device, net, gap=RING_GAP, well_net=None):
     """
     recipe = kit.device(device)
     inner = content_box(cell).grown(gap)
-    inner = Rect(*(kit.snap(v) if v >= 0 else -kit.snap(-v)
-                   for v in (inner.x1, inner.y1, inner.x2, inner.y2)))
     ring = draw_ring(kit, cell, inner, recipe["tap"], net)
     if recipe["well"]:
         cell.add(recipe["well"],

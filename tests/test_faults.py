@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -27,3 +28,11 @@ def test_fault_applies_cleanly(patch):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "offset" not in result.stdout and "fuzz" not in result.stdout
+
+
+def test_committed_patches_are_current():
+    sys.path.insert(0, str(ROOT / "tests" / "faults"))
+    import make_patches
+    for name, fault in make_patches.FAULTS.items():
+        committed = (ROOT / "tests" / "faults" / f"{name}.patch").read_text()
+        assert committed == make_patches.patch_text(name, fault), name
