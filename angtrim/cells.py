@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 from .blockspec import BlockError
-from .devices import draw_ring, content_box
+from .devices import draw_ring
 from .geometry import Cell
 from .primitives import (abba_pair, guard_ring, join_rail, long_l, mirror,
                          pin_labels, ring_label)
@@ -26,7 +26,7 @@ def _ringed(kit, cell, tracks, device, rail, ports, well_net=None):
 
 
 def _substrate_ring(kit, cell, net):
-    inner = content_box(cell).grown(SUBSTRATE_GAP)
+    inner = cell.extent().grown(SUBSTRATE_GAP)
     return draw_ring(kit, cell, inner, "ptap", net)
 
 
@@ -78,7 +78,7 @@ def build_cell(kit, block):
                                   set_name=kind)
             ring = _ringed(kit, part, tracks, kind, rail, ports)
             ring_label(part, ring, rail)
-            box = content_box(part)
+            box = part.extent()
             cell.merge(part, x - box.x1, -box.y1)
             x += box.width + kit.rule("nwell_space")
     else:

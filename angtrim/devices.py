@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass, field
 
-from .geometry import Rect, bounding_box
+from .geometry import Rect
 
 
 # ---------------------------------------------------------------------------
@@ -302,8 +302,3 @@ def draw_ring(kit, cell, inner, tap, net):
         for y in (outer.y1 + inset, outer.y2 - inset - size):
             cell.contact("route0_route1", Rect(x, y, x + size, y + size), net)
     return Ring(outer, inner, strap_inner)
-
-
-def content_box(cell):
-    return bounding_box([s.rect for s in cell.shapes] +
-                        [c.rect for c in cell.contacts])

@@ -101,7 +101,6 @@ class Cell:
     contacts: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     instances: list = field(default_factory=list)
-    devices: list = field(default_factory=list)
     matched_sets: list = field(default_factory=list)
 
     def add(self, layer, rect, net=None):
@@ -130,22 +129,21 @@ class Cell:
         for label in other.labels:
             self.labels.append(Label(label.layer, label.rect.moved(dx, dy),
                                      label.text, label.pin))
-        for device in other.devices:
-            self.devices.append(device.moved(dx, dy))
         self.matched_sets.extend(other.matched_sets)
         for instance in other.instances:
             self.instances.append(Instance(instance.cell,
                                            instance.dx + dx,
                                            instance.dy + dy))
 
-    def extent(self):
-        rects = [s.rect for s in self.shapes] + [c.rect for c in self.contacts]
+    def flattened(self):
+        """A copy with every child cell merged in at its place."""
+        flat = Cell(self.name, list(self.shapes), list(self.contacts),
+                    list(self.labels), [], list(self.matched_sets))
         for instance in self.instances:
-            inner = instance.cell.extent()
-            rects.append(inner.moved(instance.dx, instance.dy))
-        return bounding_box(rects)
+            flat.merge(instance.cell.flattened(), instance.dx, instance.dy)
+        return flat
 
-    def nets(self):
-        names = {s.net for s in self.shapes if s.net}
-        names |= {c.net for c in self.contacts if c.net}
-        return names
+    def extent(self):
+        flat = self.flattened()
+        return bounding_box([s.rect for s in flat.shapes] +
+                            [c.rect for c in flat.contacts])

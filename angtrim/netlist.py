@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from .primitives import abba_sequence, centroid_counts
+from .primitives import centroid_counts
 
 TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "templates"
 

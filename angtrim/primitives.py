@@ -4,8 +4,7 @@
 
 from dataclasses import dataclass, field
 
-from .devices import (Finger, content_box, draw_ring, draw_row,
-                      dummy_finger, route_tracks)
+from .devices import Finger, draw_ring, draw_row, dummy_finger, route_tracks
 from .geometry import Cell, Rect
 
 
@@ -73,7 +72,7 @@ def guard_ring(kit, cell, device, net, gap=RING_GAP, well_net=None):
     own n-well, which is drawn here around the ring.
     """
     recipe = kit.device(device)
-    inner = content_box(cell).grown(gap)
+    inner = cell.extent().grown(gap)
     ring = draw_ring(kit, cell, inner, recipe["tap"], net)
     if recipe["well"]:
         cell.add(recipe["well"],
