@@ -40,6 +40,26 @@ class Block:
 
 PRIMITIVES = ("long_l", "mirror", "abba_pair", "guard_ring")
 DEVICES = ("nmos", "pmos")
+KEYS = ("cell", "kit", "primitive", "device", "unit", "ratios", "fingers",
+        "trim_bits", "pins", "nets")
+
+# Net roles of each primitive: a kind of value and whether it is required.
+# 'pair' maps members a and b to nets, 'device' holds one long-L device.
+NET = "net"
+NETS = "nets"
+PAIR = "pair"
+DEVICE = "device"
+ROLES = {
+    "long_l":     {"rail": (NET, True), "source": (NET, True),
+                   "gate": (NET, True), "drain": (NET, True)},
+    "mirror":     {"rail": (NET, True), "gate": (NET, True),
+                   "outputs": (NETS, True), "cascode_gate": (NET, False)},
+    "abba_pair":  {"rail": (NET, True), "source": (NET, True),
+                   "gates": (PAIR, True), "drains": (PAIR, True),
+                   "substrate": (NET, False)},
+    "guard_ring": {"nmos": (DEVICE, True), "pmos": (DEVICE, True)},
+}
+DEVICE_ROLES = ("rail", "source", "gate", "drain")
 
 
 def _fail(path, key, problem):
@@ -57,6 +77,41 @@ def _length_nm(path, key, value):
     return nm
 
 
+def _check_nets(path, primitive, device, nets):
+    """Check every net role of the primitive, return the nets named."""
+    roles = ROLES[primitive]
+    for role in nets:
+        if role not in roles:
+            _fail(path, f"nets.{role}", f"is not a role of {primitive} "
+                                        f"(known: {', '.join(roles)})")
+    named = set()
+    for role, (kind, required) in roles.items():
+        key = f"nets.{role}"
+        if role not in nets:
+            if required or (primitive == "abba_pair" and role == "substrate"
+                            and device == "pmos"):
+                _fail(path, key, "is missing")
+            continue
+        value = nets[role]
+        if kind == NET:
+            values = [value]
+        elif kind == NETS:
+            if not isinstance(value, list) or not value:
+                _fail(path, key, f"must be a list of net names, got {value!r}")
+            values = value
+        else:
+            wanted = ("a", "b") if kind == PAIR else DEVICE_ROLES
+            if not isinstance(value, dict) or sorted(value) != sorted(wanted):
+                _fail(path, key, f"must map exactly {', '.join(wanted)} "
+                                 f"to net names, got {value!r}")
+            values = list(value.values())
+        for net in values:
+            if not isinstance(net, str) or not net:
+                _fail(path, key, f"must be a net name, got {net!r}")
+        named |= set(values)
+    return named
+
+
 def load_block(path):
     path = Path(path)
     try:
@@ -69,6 +124,9 @@ def load_block(path):
     if not isinstance(data, dict):
         raise BlockError(f"{path}: must hold a mapping of keys")
 
+    unknown = sorted(set(data) - set(KEYS))
+    if unknown:
+        _fail(path, unknown[0], f"is not a block key (known: {', '.join(KEYS)})")
     for key in ("cell", "kit", "primitive", "device", "unit", "pins", "nets"):
         if key not in data or data[key] in (None, "", []):
             _fail(path, key, "is missing")
@@ -117,15 +175,14 @@ def load_block(path):
     nets = data["nets"]
     if not isinstance(nets, dict):
         _fail(path, "nets", "must map roles to net names")
-    named = set()
-    for role, value in nets.items():
-        values = value if isinstance(value, list) else [value]
-        if isinstance(value, dict):
-            values = list(value.values())
-        for net in values:
-            if not isinstance(net, str):
-                _fail(path, f"nets.{role}", f"must be a net name, got {net!r}")
-            named.add(net)
+    named = _check_nets(path, data["primitive"], data["device"], nets)
+    if data["primitive"] == "mirror":
+        outputs = nets["outputs"]
+        if len(outputs) != len(ratios):
+            _fail(path, "nets.outputs", f"names {len(outputs)} outputs for "
+                                        f"{len(ratios)} ratios")
+        if len(set(outputs)) != len(outputs):
+            _fail(path, "nets.outputs", "names an output twice")
     missing = sorted(net for net in set(pins) - named)
     if missing:
         _fail(path, "pins", f"pins {missing} are on no net of 'nets'")

@@ -7,6 +7,8 @@ import json
 import sys
 from pathlib import Path
 
+import jinja2
+
 from .backends import magic
 from .blockspec import BlockError, load_block
 from .cells import build_cell
@@ -52,7 +54,7 @@ def main(argv=None):
         except (BlockError, KitError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
-        except ValueError as error:
+        except (ValueError, jinja2.TemplateError) as error:
             print(f"error: {path}: {error}", file=sys.stderr)
             return 1
     return 0

@@ -8,9 +8,6 @@ from .geometry import Cell
 from .primitives import (abba_pair, guard_ring, join_rail, long_l, mirror,
                          pin_labels, ring_label)
 
-SUBSTRATE_GAP = 600
-
-
 def _net(block, role):
     try:
         return block.nets[role]
@@ -26,7 +23,11 @@ def _ringed(kit, cell, tracks, device, rail, ports, well_net=None):
 
 
 def _substrate_ring(kit, cell, net):
-    inner = cell.extent().grown(SUBSTRATE_GAP)
+    # The well tie inside the n-well counts as MV diffusion in the well, so
+    # the p-tap keeps the larger diffusion spacing from it.
+    gap = max(kit.rule("ring_gap"), kit.rule("ptap_nwell_space"),
+              kit.rule("ntap_ptap_space") - kit.rule("nwell_ntap_enclosure"))
+    inner = cell.extent().grown(kit.snap(gap))
     return draw_ring(kit, cell, inner, "ptap", net)
 
 

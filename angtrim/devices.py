@@ -150,7 +150,7 @@ def draw_finger(kit, cell, device, finger, x0, y0, width, length, row):
 def draw_row(kit, cell, device, fingers, width, length, x0=0, y0=0):
     """Place fingers left to right at the kit's diffusion spacing."""
     row = Row()
-    space = max(kit.rule("diff_space"), 300)
+    space = kit.rule("diff_space")
     x = x0
     for finger in fingers:
         x = draw_finger(kit, cell, device, finger, x, y0, width, length,
@@ -194,6 +194,8 @@ def route_tracks(kit, cell, row, width, rails=(), y0=0):
             stubs = tracks[(side, net)]
             x1 = min(s.x1 for s in stubs) - enclosure
             x2 = max(s.x2 for s in stubs) + enclosure
+            shortest = kit.snap(kit.rule("route1_min_area") / track_width)
+            x2 = max(x2, x1 + shortest)
             track = cell.add("route1", Rect(x1, track_y[0], x2, track_y[1]),
                              net)
             rects[(side, net)] = track

@@ -62,23 +62,41 @@ def abba_sequence(fingers):
 # Guard ring
 # ---------------------------------------------------------------------------
 
-RING_GAP = 600
-
-
-def guard_ring(kit, cell, device, net, gap=RING_GAP, well_net=None):
+def guard_ring(kit, cell, device, net, well_net=None):
     """Close a tap ring around everything drawn so far in `cell`.
 
     An NMOS set gets a substrate tie. A PMOS set gets a well tie inside its
     own n-well, which is drawn here around the ring.
     """
     recipe = kit.device(device)
+    diffusion = [s.rect for s in cell.shapes if s.layer == recipe["diff"]]
+    gap = max(kit.rule("ring_gap"), kit.rule("ndiff_ptap_space"))
     inner = cell.extent().grown(gap)
+    check_tap_reach(kit, cell.name, diffusion, inner)
     ring = draw_ring(kit, cell, inner, recipe["tap"], net)
     if recipe["well"]:
         cell.add(recipe["well"],
                  ring.outer.grown(kit.rule("nwell_ntap_enclosure")),
                  well_net or net)
     return ring
+
+
+def check_tap_reach(kit, name, diffusion, inner):
+    """Stop a cell whose diffusion lies beyond the latch-up reach of its ring.
+
+    The point of a rectangle farthest from every side of the ring is the
+    point nearest the ring's centre, so one point per rectangle is enough.
+    """
+    reach = kit.rule("tap_reach")
+    centre_x, centre_y = inner.center
+    for rect in diffusion:
+        x = min(max(centre_x, rect.x1), rect.x2)
+        y = min(max(centre_y, rect.y1), rect.y2)
+        distance = min(x - inner.x1, inner.x2 - x, y - inner.y1, inner.y2 - y)
+        if distance > reach:
+            raise ValueError(f"cell {name}: diffusion lies {distance / 1000:g} um "
+                             f"from its tap ring, beyond the kit's "
+                             f"{reach / 1000:g} um latch-up reach")
 
 
 def join_rail(cell, tracks, rail, ring):

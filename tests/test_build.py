@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import json
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -20,15 +21,24 @@ BLOCKS = sorted((ROOT / "blocks" / "sky130A").glob("*.yaml"))
 # Bad block files
 # ---------------------------------------------------------------------------
 
+def case_file(case):
+    (path,) = (CASES / case).glob("*.yaml")
+    return path
+
+
 @pytest.mark.parametrize("case, key", [
     ("bad_kit", "kit"),
     ("no_pins", "pins"),
     ("negative_width", "unit.w"),
     ("off_grid_length", "unit.l"),
     ("odd_abba", "fingers"),
+    ("unknown_key", "finger"),
+    ("gates_as_list", "nets.gates"),
+    ("device_without_drain", "nets.nmos"),
+    ("output_twice", "nets.outputs"),
 ])
 def test_bad_block_stops_build(tmp_path, case, key, capsys):
-    source = CASES / case / "mirror_test.yaml"
+    source = case_file(case)
     out = tmp_path / "out"
     assert build.main([str(source), "--out", str(out)]) == 1
     message = capsys.readouterr().err
@@ -36,6 +46,30 @@ def test_bad_block_stops_build(tmp_path, case, key, capsys):
     assert str(source) in message
     assert f"key '{key}'" in message
     assert not out.exists()
+
+
+def test_diffusion_beyond_tap_reach_stops_build(tmp_path, capsys):
+    source = case_file("beyond_tap_reach")
+    out = tmp_path / "out"
+    assert build.main([str(source), "--out", str(out)]) == 1
+    message = capsys.readouterr().err
+    assert str(source) in message and "latch-up reach" in message
+    assert not out.exists()
+
+
+def test_widest_long_l_within_tap_reach_builds(tmp_path):
+    # 25 um keeps the middle of the strip 13.4 um from the ring.
+    text = (ROOT / "blocks" / "sky130A" / "long_l_test.yaml").read_text()
+    block = tmp_path / "long_l_test.yaml"
+    block.write_text(text.replace("{w: 2.0, l: 20.0}", "{w: 25.0, l: 20.0}"))
+    build.build(block, tmp_path / "out")
+
+
+def test_mirror_without_cascode_gate_is_plain(tmp_path):
+    build.build(case_file("no_cascode_gate"), tmp_path)
+    netlist = (tmp_path / "mirror_test.spice").read_text()
+    assert netlist.count(" sky130_fd_pr__nfet_g5v0d10v5 ") == 12
+    assert "inner" not in netlist
 
 
 def test_missing_block_file(tmp_path):
@@ -87,6 +121,12 @@ def test_committed_netlist_is_current(tmp_path, block):
     build.build(block, tmp_path)
     committed = ROOT / "views" / "sky130A" / f"{block.stem}.spice"
     assert (tmp_path / f"{block.stem}.spice").read_text() == committed.read_text()
+
+
+def test_every_block_is_signed_off():
+    with open(ROOT / "signoff" / "vthref_sky130.toml", "rb") as stream:
+        config = tomllib.load(stream)
+    assert sorted(config["library"]["cells"]) == sorted(p.stem for p in BLOCKS)
 
 
 @pytest.mark.parametrize("block", BLOCKS, ids=lambda p: p.stem)

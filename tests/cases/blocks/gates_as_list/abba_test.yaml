@@ -2,12 +2,12 @@
 # abba_test.yaml  PMOS ABBA pair test cell
 # ---------------------------------------------------------------------------
 
-cell:       mirror_test
+cell:       abba_test
 kit:        sky130A
 primitive:  abba_pair
 device:     pmos
 unit:       {w: 4.0, l: 2.0}
-fingers:    3
+fingers:    2
 ratios:     [1, 1]
 trim_bits:  0
 pins:       [vdd, vss, tail, ina, inb, da, db]
@@ -15,5 +15,5 @@ nets:
   rail:       vdd
   substrate:  vss
   source:     tail
-  gates:      {a: ina, b: inb}
+  gates:      [ina, inb]
   drains:     {a: da, b: db}

@@ -1,0 +1,18 @@
+# ---------------------------------------------------------------------------
+# long_l_test.yaml  long-L NMOS test cell
+# ---------------------------------------------------------------------------
+
+cell:       long_l_test
+kit:        sky130A
+primitive:  long_l
+device:     nmos
+unit:       {w: 28.0, l: 20.0}
+fingers:    2
+ratios:     [1]
+trim_bits:  0
+pins:       [vss, s, g, d]
+nets:
+  rail:     vss
+  source:   s
+  gate:     g
+  drain:    d
