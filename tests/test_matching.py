@@ -11,7 +11,7 @@ import klayout.db as kdb
 import pytest
 import yaml
 
-from angtrim.checks.matching import MatchingInputError, check
+from angtrim.checks.matching import MatchingInputError, check, summary
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = ROOT / "kits" / "sky130A.yaml"
@@ -37,6 +37,10 @@ def only_set(report):
     return report.sets[0]
 
 
+def lines_of(report, criterion):
+    return [line for line in summary(report) if line.split()[1] == criterion]
+
+
 def run_cli(*args):
     return subprocess.run([sys.executable, "-m", "angtrim.checks.matching",
                            "--kit", str(KIT), *map(str, args)],
@@ -53,16 +57,18 @@ def test_abba_passes(cases):
     assert result.devices == {"a": 2, "b": 2}
     assert len(result.rows) == 1
     assert result.rows[0].left_dummy and result.rows[0].right_dummy
-    assert result.ring
+    assert result.rows[0].contiguous
+    assert result.ring and result.ring_nets == ["vss"]
+    assert result.nets == ["vss", "vg", "d0", "d1"] and result.nets_ok
 
 
 def test_abba_centroid_matches_gate_positions(cases):
     # A fingers sit in slots 1 and 4, B fingers in slots 2 and 3. Each gate
-    # starts 400 nm into its 2000 nm slot and is 500 nm long and 1000 nm
+    # starts 400 nm into its 1600 nm slot and is 500 nm long and 1000 nm
     # wide, so its centre lies 650 nm into the slot and 500 nm up.
-    a_x = ((1 * 2000 + 650) + (4 * 2000 + 650)) / 2
-    b_x = ((2 * 2000 + 650) + (3 * 2000 + 650)) / 2
-    assert (a_x, b_x) == (5650, 5650)
+    a_x = ((1 * 1600 + 650) + (4 * 1600 + 650)) / 2
+    b_x = ((2 * 1600 + 650) + (3 * 1600 + 650)) / 2
+    assert (a_x, b_x) == (4650, 4650)
     result = only_set(run(cases, "abba"))
     for name, expected_x in (("a", a_x), ("b", b_x)):
         x, y = result.centroids[name]
@@ -132,6 +138,124 @@ def test_worst_offset_is_the_larger_one(cases, name, pair):
 
 
 # ---------------------------------------------------------------------------
+# Dummy reach and row gaps
+# ---------------------------------------------------------------------------
+# Neighbouring gates in the cases are 1.100 um apart and the kit's
+# dummy_reach is 1.500 um.
+
+@pytest.mark.parametrize("name, left, right, left_gap, right_gap", [
+    ("abba", True, True, 1.100, 1.100),
+    ("left_dummy_at_reach", True, True, 1.500, 1.100),
+    ("left_dummy_past_reach", False, True, 1.505, 1.100),
+    ("right_dummy_past_reach", True, False, 1.100, 1.505),
+    ("left_dummy_far", False, True, 17.100, 1.100),
+])
+def test_dummy_within_reach(cases, name, left, right, left_gap, right_gap):
+    result = only_set(run(cases, name))
+    row = result.rows[0]
+    assert result.reach == pytest.approx(1.500)
+    assert (row.left_dummy, row.right_dummy) == (left, right)
+    assert row.left_gap == pytest.approx(left_gap, abs=1e-9)
+    assert row.right_gap == pytest.approx(right_gap, abs=1e-9)
+    assert row.contiguous
+    assert result.passed == (left and right)
+
+
+def test_far_dummy_is_reported_missing(cases):
+    lines = lines_of(run(cases, "left_dummy_far"), "dummies")
+    assert len(lines) == 1
+    assert "left missing (next device 17.100 um away)" in lines[0]
+    assert lines[0].endswith("FAIL")
+
+
+@pytest.mark.parametrize("name, widest, at, contiguous", [
+    ("row_apart_at_reach", 1.500, 4.100, True),
+    ("row_apart_past_reach", 1.505, 4.100, False),
+    ("row_apart_outer_wider", 1.500, 2.500, True),
+    ("row_apart_inner_wider", 1.500, 4.400, True),
+    ("row_split", 17.100, 4.100, False),
+])
+def test_gap_inside_row(cases, name, widest, at, contiguous):
+    result = only_set(run(cases, name))
+    row = result.rows[0]
+    assert row.left_dummy and row.right_dummy
+    assert result.centroid_ok
+    assert row.widest_gap == pytest.approx(widest, abs=1e-9)
+    assert row.widest_at == pytest.approx(at, abs=1e-9)
+    assert row.contiguous == contiguous
+    assert result.dummies_ok == contiguous and result.passed == contiguous
+
+
+def test_split_row_is_reported(cases):
+    lines = lines_of(run(cases, "row_split"), "spacing")
+    assert lines == [f"{'row_split/mirror':28} spacing   row 1 widest gap "
+                     "17.100 um at x 4.100 um, must be at most 1.500 um  FAIL"]
+
+
+def test_cascodes_beside_mirror_gates_stay_in_the_run(cases):
+    for result in run(cases, "cascode").sets:
+        row = result.rows[0]
+        assert row.contiguous and row.widest_gap == pytest.approx(1.100)
+        assert row.left_gap == pytest.approx(1.100)
+
+
+# ---------------------------------------------------------------------------
+# Guard ring tie and well
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, faults", [
+    ("ring_floating", ["tied to no labelled net"]),
+    ("pmos_ring_floating", ["tied to no labelled net"]),
+    ("pmos_well_at_ring", []),
+    ("pmos_well_short_of_ring", ["not wholly inside nwell"]),
+    ("pmos_well_inside_ring", ["not wholly inside nwell"]),
+    ("well_beside_ring", []),
+    ("well_over_ring", ["reaches into nwell"]),
+])
+def test_ring_tie_and_well(cases, name, faults):
+    report = run(cases, name)
+    result = only_set(report)
+    assert result.ring_faults == faults
+    assert result.ring == (not faults) and result.passed == (not faults)
+    line, = lines_of(report, "ring")
+    if faults:
+        assert f"closed, but {faults[0]}" in line and line.endswith("FAIL")
+    else:
+        assert "closed, tied to" in line and line.endswith("PASS")
+
+
+def test_missing_ring_is_reported_not_found(cases):
+    line, = lines_of(run(cases, "abba_no_ring"), "ring")
+    assert "not found" in line and line.endswith("FAIL")
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss angtrim:check:"
+                   "matching_ring_bar, a tap bar between two rows of one set "
+                   "gives the ring two holes and the check takes only rings "
+                   "with one hole")
+def test_ring_with_bar_between_rows_passes(cases):
+    result = only_set(run(cases, "ring_bar"))
+    assert result.ring and result.passed
+
+
+# ---------------------------------------------------------------------------
+# Nets under one label
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, split, text", [
+    ("rail_island", {"vss": 2}, "rail vss is split into 2 nets"),
+    ("drain_island", {"d0": 2}, "d0 is split into 2 nets"),
+])
+def test_label_on_several_nets_fails(cases, name, split, text):
+    report = run(cases, name)
+    result = only_set(report)
+    assert result.split_nets == split
+    assert not result.nets_ok and not result.passed
+    line, = lines_of(report, "nets")
+    assert text in line and line.endswith("FAIL")
+
+
+# ---------------------------------------------------------------------------
 # Cascode stacks
 # ---------------------------------------------------------------------------
 
@@ -196,6 +320,10 @@ def test_net_without_label(cases, tmp_path):
      "unknown keys"),
     (lambda data: data["sets"][0]["members"][1].update(drain="d0"),
      "matches members"),
+    (lambda data: data["sets"][0]["members"][1].update(name="a"),
+     "repeats member 'a'"),
+    (lambda data: data["sets"].append(dict(data["sets"][0])),
+     "repeats set 'mirror'"),
 ])
 def test_bad_sidecar(cases, tmp_path, edit, message):
     path = edited_sidecar(cases, tmp_path, edit)
@@ -207,6 +335,20 @@ def test_kit_without_layers(cases, tmp_path):
     kit = tmp_path / "nokit.yaml"
     kit.write_text("kit: nokit\ngrid: 5\ngds_layers:\n  diff: [65, 20]\n")
     with pytest.raises(MatchingInputError, match="gds_layers lacks"):
+        check(cases["abba"][0], cases["abba"][1], kit)
+
+
+@pytest.mark.parametrize("reach", [None, "1500", 0, -5, True])
+def test_kit_without_dummy_reach(cases, tmp_path, reach):
+    data = yaml.safe_load(KIT.read_text())
+    if reach is None:
+        del data["rules"]["dummy_reach"]
+    else:
+        data["rules"]["dummy_reach"] = reach
+    kit = tmp_path / "reachless.yaml"
+    kit.write_text(yaml.safe_dump(data))
+    with pytest.raises(MatchingInputError,
+                       match=r"reachless\.yaml: rules lack dummy_reach"):
         check(cases["abba"][0], cases["abba"][1], kit)
 
 
@@ -232,7 +374,7 @@ def test_cli_fail(cases):
 
 @pytest.mark.parametrize("fault", ["missing_gds", "missing_sidecar",
                                    "garbled_sidecar", "unlabelled_net",
-                                   "garbled_gds"])
+                                   "repeated_member", "garbled_gds"])
 def test_cli_input_error(cases, tmp_path, fault):
     gds, sidecar = cases["abba"]
     bad = tmp_path / f"{fault}.bad"
@@ -240,6 +382,8 @@ def test_cli_input_error(cases, tmp_path, fault):
         bad.write_text(sidecar.read_text()[:-20])
     elif fault == "unlabelled_net":
         bad.write_text(sidecar.read_text().replace('"d1"', '"d9"'))
+    elif fault == "repeated_member":
+        bad.write_text(sidecar.read_text().replace('"b"', '"a"'))
     elif fault == "garbled_gds":
         bad.write_bytes(gds.read_bytes()[:100])
     args = (bad, sidecar) if fault.endswith("gds") else (gds, bad)

@@ -5,6 +5,7 @@
 import argparse
 import json
 import sys
+from collections import Counter
 from dataclasses import asdict, dataclass
 from fractions import Fraction
 from pathlib import Path
@@ -38,20 +39,32 @@ class RowResult:
     y_high: float
     left_dummy: bool
     right_dummy: bool
+    left_gap: float | None      # to the next device past the run
+    right_gap: float | None
+    widest_gap: float | None    # between neighbours inside the run
+    widest_at: float | None     # x where that gap opens
+    contiguous: bool
 
 
 @dataclass
 class SetResult:
     name: str
     device: str
+    rail: str
     devices: dict
     centroids: dict
     worst_offset: float | None
     worst_pair: list
     limit: float
+    nets: list
+    split_nets: dict
+    reach: float
     rows: list
     ring: bool
+    ring_nets: list
+    ring_faults: list
     members_ok: bool
+    nets_ok: bool
     centroid_ok: bool
     dummies_ok: bool
     passed: bool
@@ -97,7 +110,12 @@ def load_kit(path):
     if type(grid) not in (int, float) or grid <= 0:
         raise MatchingInputError(f"{path}: grid must be a positive length "
                                  "in nm")
-    return {name: tuple(table[name]) for name in needed}, grid
+    rules = kit.get("rules")
+    reach = rules.get("dummy_reach") if isinstance(rules, dict) else None
+    if type(reach) not in (int, float) or reach <= 0:
+        raise MatchingInputError(f"{path}: rules lack dummy_reach, a "
+                                 "positive length in nm")
+    return {name: tuple(table[name]) for name in needed}, grid, reach
 
 
 def load_sidecar(path):
@@ -112,20 +130,27 @@ def load_sidecar(path):
             "sidecar has no cell name")
     sets = data.get("sets")
     require(isinstance(sets, list) and sets, "sidecar lists no matched sets")
+    seen = set()
     for entry in sets:
         require(isinstance(entry, dict) and isinstance(entry.get("name"), str),
                 "every set needs a name")
         where = f"set '{entry['name']}'"
+        require(entry["name"] not in seen, f"sidecar repeats {where}")
+        seen.add(entry["name"])
         require(entry.get("device") in DEVICE_TYPES,
                 f"{where} has unknown device type {entry.get('device')!r} "
                 f"(known: {', '.join(DEVICE_TYPES)})")
         require(isinstance(entry.get("rail"), str), f"{where} has no rail")
         members = entry.get("members")
         require(isinstance(members, list) and members, f"{where} has no members")
+        names = set()
         for member in members:
             require(isinstance(member, dict)
                     and isinstance(member.get("name"), str),
                     f"{where} has a member without a name")
+            require(member["name"] not in names,
+                    f"{where} repeats member '{member['name']}'")
+            names.add(member["name"])
             unknown = sorted(set(member) - set(MEMBER_KEYS))
             require(not unknown, f"{where} member '{member['name']}' has "
                     f"unknown keys {', '.join(unknown)}")
@@ -222,12 +247,27 @@ class Extraction:
         self.labels = {text.string for layer in texts for text in layer.each()}
         self.names = {net.cluster_id: set(net.name.split(",")) & self.labels
                       for net in circuit.each_net()}
+        self.spread = Counter(name for names in self.names.values()
+                              for name in names)
         self.nm = layout.dbu * 1000
 
-        # Copy the ring shapes out, because the extractor's regions die
-        # with it.
-        self.rings = {kind: list((region["tap"] & implant).merged().each())
-                      for kind, implant in (("nmos", psdm), ("pmos", nsdm))}
+        # Copy the ring and well shapes out, because the extractor's
+        # regions die with it.
+        tap = region["tap"]
+        tap_nets = []
+        for net in circuit.each_net():
+            shapes = l2n.shapes_of_net(net, tap, True)
+            if not shapes.is_empty():
+                tap_nets.append((self.names[net.cluster_id], shapes))
+        self.rings = {}
+        for kind, implant in (("nmos", psdm), ("pmos", nsdm)):
+            self.rings[kind] = []
+            for polygon in (tap & implant).merged().each():
+                touched = kdb.Region(polygon)
+                names = set().union(*(names for names, shapes in tap_nets
+                                      if shapes.interacting(touched).count()))
+                self.rings[kind].append((polygon, names))
+        self.nwell = kdb.Region(list(nwell.each()))
 
         self.devices = []
         self.joined = {}
@@ -313,13 +353,23 @@ def matches(extraction, index, member, kind, series=True):
 # Criteria of one set
 # ---------------------------------------------------------------------------
 
-def row_ends(extraction, kind, owner, low, high):
-    """Devices next to the outermost members of the row between low and
-    high, or None where the row ends.
+@dataclass
+class Run:
+    left: int | None            # device past each end, or None
+    right: int | None
+    left_gap: int | None        # gate edge to gate edge, layout units
+    right_gap: int | None
+    widest: int | None
+    widest_at: int | None
+
+
+def row_run(extraction, kind, owner, low, high):
+    """The run of members in the row between low and high, with the
+    devices next to its ends and the gaps in x along it.
 
     A device that shares an unlabelled diffusion node with a member is
-    part of that member's stack (a cascode in the same strip), so it is
-    stepped over.
+    part of that member's stack (a cascode in the same strip), so the run
+    takes it in.
     """
     devices = extraction.devices
     line = sorted((i for i, d in enumerate(devices) if d.kind == kind
@@ -330,15 +380,30 @@ def row_ends(extraction, kind, owner, low, high):
         for net in filter(extraction.unlabelled, devices[index].diffusion):
             stacked |= extraction.joined[net]
     positions = [p for p, i in enumerate(line) if i in owner]
-    ends = []
-    for position, step in ((positions[0] - 1, -1), (positions[-1] + 1, 1)):
-        while 0 <= position < len(line) and line[position] in stacked:
-            position += step
-        ends.append(line[position] if 0 <= position < len(line) else None)
-    return ends
+    first, last = positions[0], positions[-1]
+    while first > 0 and line[first - 1] in stacked:
+        first -= 1
+    while last + 1 < len(line) and line[last + 1] in stacked:
+        last += 1
+
+    # Boxes sorted by their left edge can still nest, so every gap is
+    # taken from the rightmost edge seen so far.
+    boxes = [devices[i].box for i in line[first:last + 1]]
+    edge, widest, widest_at = boxes[0].right, None, None
+    for box in boxes[1:]:
+        if widest is None or box.left - edge > widest:
+            widest, widest_at = box.left - edge, edge
+        edge = max(edge, box.right)
+
+    left = line[first - 1] if first > 0 else None
+    right = line[last + 1] if last + 1 < len(line) else None
+    left_gap = None if left is None else \
+        boxes[0].left - devices[left].box.right
+    right_gap = None if right is None else devices[right].box.left - edge
+    return Run(left, right, left_gap, right_gap, widest, widest_at)
 
 
-def check_set(extraction, entry, grid, sidecar):
+def check_set(extraction, entry, grid, reach, sidecar):
     kind, rail = entry["device"], entry["rail"]
     devices = extraction.devices
 
@@ -359,6 +424,13 @@ def check_set(extraction, entry, grid, sidecar):
             owner[index] = member["name"]
             found[member["name"]].append(index)
     members_ok = all(found.values())
+
+    # nets
+    nets = list(dict.fromkeys([rail] + [value for member in entry["members"]
+                                        for key, value in member.items()
+                                        if key != "name"]))
+    split = {name: extraction.spread[name] for name in nets
+             if extraction.spread[name] > 1}
 
     # centroids
     centroids = {name: extraction.centroid(indexes)
@@ -381,40 +453,66 @@ def check_set(extraction, entry, grid, sidecar):
             spans[-1][1] = max(spans[-1][1], high)
         else:
             spans.append([low, high])
+
+    def near(gap):
+        return gap is not None and gap * extraction.nm <= reach + 1e-6
+
+    def um(value):
+        return None if value is None else extraction.um(value)
+
     rows = []
     enclosed = kdb.Box()
     for index in owner:
         enclosed += devices[index].box
     for low, high in spans:
-        ends = row_ends(extraction, kind, owner, low, high)
-        dummy = [end is not None and end not in owner
-                 and all(extraction.named(net, rail) for net in
-                         (devices[end].gate, *devices[end].diffusion))
-                 for end in ends]
-        for end, ok in zip(ends, dummy):
+        run = row_run(extraction, kind, owner, low, high)
+        dummy = []
+        for end, gap in ((run.left, run.left_gap), (run.right, run.right_gap)):
+            ok = end is not None and near(gap) and all(
+                extraction.named(net, rail) for net in
+                (devices[end].gate, *devices[end].diffusion))
             if ok:
                 enclosed += devices[end].box
-        rows.append(RowResult(extraction.um(low), extraction.um(high),
-                              *dummy))
-    dummies_ok = bool(rows) and all(r.left_dummy and r.right_dummy
-                                    for r in rows)
+            dummy.append(ok)
+        rows.append(RowResult(
+            extraction.um(low), extraction.um(high), *dummy,
+            left_gap=um(run.left_gap), right_gap=um(run.right_gap),
+            widest_gap=um(run.widest), widest_at=um(run.widest_at),
+            contiguous=run.widest is None or near(run.widest)))
+    dummies_ok = bool(rows) and all(
+        r.left_dummy and r.right_dummy and r.contiguous for r in rows)
 
     # guard ring
-    ring = False
-    for polygon in extraction.rings[kind] if owner else []:
-        if polygon.holes() == 1:
-            hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0))))
-            ring = ring or (kdb.Region(enclosed) - hole).is_empty()
+    ring, ring_nets, ring_faults = False, [], []
+    for polygon, names in extraction.rings[kind] if owner else []:
+        if polygon.holes() != 1:
+            continue
+        hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0))))
+        if not (kdb.Region(enclosed) - hole).is_empty():
+            continue
+        faults = []
+        if not names:
+            faults.append("tied to no labelled net")
+        body = kdb.Region(polygon)
+        if kind == "pmos" and not (body - extraction.nwell).is_empty():
+            faults.append("not wholly inside nwell")
+        if kind == "nmos" and not (body & extraction.nwell).is_empty():
+            faults.append("reaches into nwell")
+        if not ring and (not ring_faults or not faults):
+            ring, ring_nets, ring_faults = not faults, sorted(names), faults
 
     return SetResult(
-        name=entry["name"], device=kind,
+        name=entry["name"], device=kind, rail=rail,
         devices={name: len(indexes) for name, indexes in found.items()},
         centroids={name: [float(v) / 1000 for v in value]
                    for name, value in centroids.items()},
         worst_offset=None if worst is None else float(worst) / 1000,
-        worst_pair=pair, limit=grid / 1000, rows=rows, ring=ring,
-        members_ok=members_ok, centroid_ok=centroid_ok, dummies_ok=dummies_ok,
-        passed=members_ok and centroid_ok and dummies_ok and ring)
+        worst_pair=pair, limit=grid / 1000, nets=nets, split_nets=split,
+        reach=reach / 1000, rows=rows, ring=ring, ring_nets=ring_nets,
+        ring_faults=ring_faults, members_ok=members_ok, nets_ok=not split,
+        centroid_ok=centroid_ok, dummies_ok=dummies_ok,
+        passed=members_ok and not split and centroid_ok and dummies_ok
+        and ring)
 
 
 # ---------------------------------------------------------------------------
@@ -422,7 +520,7 @@ def check_set(extraction, entry, grid, sidecar):
 # ---------------------------------------------------------------------------
 
 def check(gds_path, sidecar_path, kit_path):
-    layers, grid = load_kit(kit_path)
+    layers, grid, reach = load_kit(kit_path)
     sidecar = load_sidecar(sidecar_path)
     if not Path(gds_path).is_file():
         raise MatchingInputError(f"{gds_path}: GDS not found")
@@ -438,7 +536,7 @@ def check(gds_path, sidecar_path, kit_path):
                     f"{sidecar_path}: set '{entry['name']}' names net "
                     f"'{net}', which no label in {gds_path} gives")
 
-    sets = [check_set(extraction, entry, grid, sidecar_path)
+    sets = [check_set(extraction, entry, grid, reach, sidecar_path)
             for entry in sidecar["sets"]]
     return Report(cell=sidecar["cell"], gds=str(gds_path),
                   sidecar=str(sidecar_path), sets=sets,
@@ -456,6 +554,13 @@ def summary(report):
         line("members", "devices " + ", ".join(
                  f"{name} {count}" for name, count in result.devices.items()),
              result.members_ok)
+        split = [f"{'rail ' if name == result.rail else ''}{name} is split "
+                 f"into {count} nets"
+                 for name, count in result.split_nets.items()]
+        others = ", ".join(result.nets[1:])
+        joined = f"rail {result.rail} and nets {others} each on one net" \
+            if others else f"rail {result.rail} on one net"
+        line("nets", ", ".join(split) or joined, result.nets_ok)
         line("centroid", " ".join(f"{name} ({x:.4f}, {y:.4f}) um" for name,
                                   (x, y) in result.centroids.items()) or "none")
         worst = "none" if result.worst_offset is None else \
@@ -463,14 +568,29 @@ def summary(report):
         line("worst", f"{worst}, must be below {result.limit:.4f} um",
              result.centroid_ok)
         for number, row in enumerate(result.rows, 1):
-            ends = ["dummy" if found else "missing"
-                    for found in (row.left_dummy, row.right_dummy)]
+            ends = []
+            for found, gap in ((row.left_dummy, row.left_gap),
+                               (row.right_dummy, row.right_gap)):
+                if found or gap is None or gap <= result.reach + 1e-9:
+                    ends.append("dummy" if found else "missing")
+                else:
+                    ends.append(f"missing (next device {gap:.3f} um away)")
             line("dummies", f"row {number} (y {row.y_low:.3f} to "
                  f"{row.y_high:.3f} um) left {ends[0]}, right {ends[1]}",
                  row.left_dummy and row.right_dummy)
+            widest = "none" if row.widest_gap is None else \
+                f"{row.widest_gap:.3f} um at x {row.widest_at:.3f} um"
+            line("spacing", f"row {number} widest gap {widest}, must be at "
+                 f"most {result.reach:.3f} um", row.contiguous)
         if not result.rows:
             line("dummies", "no row of members", False)
-        line("ring", "closed" if result.ring else "not found", result.ring)
+        if result.ring:
+            text = f"closed, tied to {', '.join(result.ring_nets)}"
+        elif result.ring_faults:
+            text = f"closed, but {' and '.join(result.ring_faults)}"
+        else:
+            text = "not found"
+        line("ring", text, result.ring)
     return lines
 
 

@@ -15,12 +15,14 @@ KIT = Path(__file__).resolve().parents[2] / "kits" / "sky130A.yaml"
 # ---------------------------------------------------------------------------
 # A finger is one diffusion strip with nets [t0, g1, t1, g2, t2, ...].
 # A terminal net of None is left without a contact, and a net whose name
-# starts with '_' is routed but carries no label.
+# starts with '_' is routed but carries no label. Gates of neighbouring
+# fingers are 2 * TERMINAL + FINGER_SPACE = 1100 nm apart, 400 nm inside
+# the kit's dummy_reach of 1500 nm.
 
 TERMINAL     = 400
 GATE_LENGTH  = 500
 GATE_WIDTH   = 1000
-FINGER_SPACE = 700
+FINGER_SPACE = 300
 SLOT         = 2 * TERMINAL + GATE_LENGTH + FINGER_SPACE
 CONTACT      = 170
 TRACK_START  = 2000
@@ -32,6 +34,7 @@ RING_WIDTH   = 290
 IMPLANT      = 125
 RING_GAP     = 5
 WELL_SPACE   = 330
+TIE_INSET    = 400
 
 
 def finger(*nets, shift=0):
@@ -112,18 +115,31 @@ def draw_ring(drawing, inner, implant, gap):
             drawing.box("tap", x1, y1, x2, y2)
 
 
-def draw_case(cell, rows, ring, device="nmos"):
+def draw_case(cell, rows, ring, device="nmos", well_margin=None,
+              well_overlap=None, relabel=None):
     """Rows of fingers with met1 tracks above each row and one met2
-    column per net that joins the rows."""
+    column per net that joins the rows.
+
+    ring is None, 'closed', 'gap' (a cut in the top side), 'floating' (no
+    contact to the rail) or 'bar' (a tap bar between the first two rows).
+    well_margin sets how far the n-well of a pmos case reaches past the
+    ring's inner edge, well_overlap draws an n-well box that overlaps the
+    right side of the ring by that much, and relabel maps a net to the
+    label text written for it.
+    """
     drawing = Drawing(cell)
     implant, ring_implant = ("nsdm", "psdm") if device == "nmos" else \
         ("psdm", "nsdm")
+    rail = "vss" if device == "nmos" else "vdd"
+    relabel = relabel or {}
 
     # fingers and stubs
     y0 = 0
+    starts = []
     straps = []
     devices = kdb.Box()
     for row in rows:
+        starts.append(y0)
         stubs = []
         x0 = 0
         for item in row:
@@ -161,15 +177,38 @@ def draw_case(cell, rows, ring, device="nmos"):
             for y in levels:
                 drawing.square("via", column, y, 150)
         if not net.startswith("_"):
-            drawing.label("met1_label", net, -150, levels[0])
+            drawing.label("met1_label", relabel.get(net, net), -150,
+                          levels[0])
 
+    # guard ring and its tie to the rail track of the top row
     inner = devices.enlarged(RING_SPACE, RING_SPACE)
     if ring:
         draw_ring(drawing, inner, ring_implant, ring == "gap")
+    if ring and ring != "floating":
+        x = devices.right + TIE_INSET
+        y = inner.top + RING_WIDTH // 2
+        track = max(y for name, y in straps if name == rail)
+        drawing.square("licon", x, y, CONTACT)
+        drawing.box("li1", x - CONTACT // 2, min(y, track) - CONTACT // 2,
+                    x + CONTACT // 2, max(y, track) + CONTACT // 2)
+        drawing.square("mcon", x, track, CONTACT)
+    if ring == "bar":
+        y = starts[1] - ROW_MARGIN // 2
+        half = RING_WIDTH // 2
+        drawing.box("tap", inner.left, y - half, inner.right, y + half)
+        drawing.box(ring_implant, inner.left, y - half - IMPLANT,
+                    inner.right, y + half + IMPLANT)
+
+    # n-well
     if device == "pmos":
-        margin = RING_WIDTH + WELL_SPACE
+        margin = RING_WIDTH + WELL_SPACE if well_margin is None \
+            else well_margin
         well = inner.enlarged(margin, margin)
         drawing.box("nwell", well.left, well.bottom, well.right, well.top)
+    if well_overlap is not None:
+        outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+        left = outer.right - well_overlap
+        drawing.box("nwell", left, outer.bottom, left + 2000, outer.top)
     return drawing
 
 
@@ -223,8 +262,24 @@ PMOS_PAIR = matched_set("pair", [member("a", "vg", "vdd", "d0"),
                                  member("b", "vg", "vdd", "d1")],
                         device="pmos", rail="vdd")
 ABBA = [DUMMY, device_a(), device_b(), device_b(), device_a(), DUMMY]
+PMOS = {"device": "pmos"}
 
-# name: (rows, sets, ring[, device])
+
+def abba_apart(outer, inner):
+    """ABBA with the A-B gaps widened by outer and the B-B gap by inner,
+    keeping both centroids in place."""
+    return [DUMMY, device_a(), device_b(outer), device_b(outer + inner),
+            device_a(2 * outer + inner), finger(*DUMMY["nets"],
+                                                shift=2 * outer + inner)]
+
+
+def island(nets):
+    """Label each stand-in net with its name less the trailing x, so the
+    island carries the name of the real net."""
+    return {"relabel": {net: net.rstrip("x") for net in nets}}
+
+
+# name: (rows, sets, ring[, options for draw_case])
 CASES = {
     "abba": ([ABBA], [MIRROR], "closed"),
     "abba_no_ring": ([ABBA], [MIRROR], None),
@@ -250,20 +305,56 @@ CASES = {
     "cascode_shared_inner": ([[STACK_DUMMY, stack("d0", "_xa"), stack("d1"),
                                stack("d1"), stack("d0", "_xa"),
                                STACK_DUMMY]], [MIRROR, CASCODE], "closed"),
-    "pmos_abba": ([PMOS_ABBA], [PMOS_PAIR], "closed", "pmos"),
+    "pmos_abba": ([PMOS_ABBA], [PMOS_PAIR], "closed", PMOS),
     "pmos_as_nmos": ([PMOS_ABBA], [dict(PMOS_PAIR, device="nmos")], "closed",
-                     "pmos"),
+                     PMOS),
+
+    # dummy reach, 400 nm of extra space brings a gap to 1500 nm
+    "left_dummy_at_reach": ([[finger(*DUMMY["nets"], shift=-400)]
+                             + ABBA[1:]], [MIRROR], "closed"),
+    "left_dummy_past_reach": ([[finger(*DUMMY["nets"], shift=-405)]
+                               + ABBA[1:]], [MIRROR], "closed"),
+    "right_dummy_past_reach": ([ABBA[:-1] + [finger(*DUMMY["nets"],
+                                                    shift=405)]],
+                               [MIRROR], "closed"),
+    "left_dummy_far": ([[DUMMY] + [GAP] * 10 + ABBA[1:]], [MIRROR], "closed"),
+    "row_split": ([ABBA[:3] + [GAP] * 10 + ABBA[3:]], [MIRROR], "closed"),
+    "row_apart_at_reach": ([abba_apart(0, 400)], [MIRROR], "closed"),
+    "row_apart_past_reach": ([abba_apart(0, 405)], [MIRROR], "closed"),
+    "row_apart_outer_wider": ([abba_apart(400, 300)], [MIRROR], "closed"),
+    "row_apart_inner_wider": ([abba_apart(300, 400)], [MIRROR], "closed"),
+
+    # guard ring ties and well
+    "ring_floating": ([ABBA], [MIRROR], "floating"),
+    "pmos_ring_floating": ([PMOS_ABBA], [PMOS_PAIR], "floating", PMOS),
+    "pmos_well_at_ring": ([PMOS_ABBA], [PMOS_PAIR], "closed",
+                          dict(PMOS, well_margin=RING_WIDTH)),
+    "pmos_well_short_of_ring": ([PMOS_ABBA], [PMOS_PAIR], "closed",
+                                dict(PMOS, well_margin=RING_WIDTH - 5)),
+    "pmos_well_inside_ring": ([PMOS_ABBA], [PMOS_PAIR], "closed",
+                              dict(PMOS, well_margin=-RING_SPACE // 2)),
+    "well_beside_ring": ([ABBA], [MIRROR], "closed", {"well_overlap": 0}),
+    "well_over_ring": ([ABBA], [MIRROR], "closed", {"well_overlap": 5}),
+    "ring_bar": ([[DUMMY, device_b(), device_a(), device_a(), device_b(),
+                   DUMMY], ABBA], [MIRROR], "bar"),
+
+    # nets under one label
+    "rail_island": ([[finger("vssx", "vssx", "vssx")] + ABBA[1:-1]
+                     + [finger("vssx", "vssx", "vssx")]], [MIRROR], "closed",
+                    island(["vssx"])),
+    "drain_island": ([ABBA[:-2] + [finger("vss", "vg", "d0x"), DUMMY]],
+                     [MIRROR], "closed", island(["d0x"])),
 }
 
 
 def build(name, folder):
     """Write NAME.gds and NAME.match.json into folder, return both paths."""
-    rows, sets, ring, *device = CASES[name]
+    rows, sets, ring, *options = CASES[name]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     gds = folder / f"{name}.gds"
     sidecar = folder / f"{name}.match.json"
-    draw_case(name, rows, ring, *device).write(gds)
+    draw_case(name, rows, ring, **(options[0] if options else {})).write(gds)
     sidecar.write_text(json.dumps({"cell": name, "sets": sets}, indent=2)
                        + "\n")
     return gds, sidecar
