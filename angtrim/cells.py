@@ -3,85 +3,62 @@
 # ---------------------------------------------------------------------------
 
 from .blockspec import BlockError
-from .devices import draw_ring
 from .geometry import Cell
 from .primitives import (abba_pair, guard_ring, join_rail, long_l, mirror,
-                         pin_labels, ring_label)
-
-def _net(block, role):
-    try:
-        return block.nets[role]
-    except KeyError:
-        raise BlockError(f"{block.path}: key 'nets.{role}': is missing") from None
+                         pin_labels, ring_label, substrate_ring,
+                         well_clearance)
 
 
-def _ringed(kit, cell, tracks, device, rail, ports, well_net=None):
-    ring = guard_ring(kit, cell, device, rail, well_net=well_net)
+def _ringed(kit, cell, tracks, device, rail, ports):
+    ring = guard_ring(kit, cell, device, rail)
     join_rail(cell, tracks, rail, ring)
     pin_labels(cell, tracks, ports - {rail})
+    ring_label(cell, ring, rail)
     return ring
 
 
-def _substrate_ring(kit, cell, net):
-    # The well tie inside the n-well counts as MV diffusion in the well, so
-    # the p-tap keeps the larger diffusion spacing from it.
-    gap = max(kit.rule("ring_gap"), kit.rule("ptap_nwell_space"),
-              kit.rule("ntap_ptap_space") - kit.rule("nwell_ntap_enclosure"))
-    inner = cell.extent().grown(kit.snap(gap))
-    return draw_ring(kit, cell, inner, "ptap", net)
-
-
 def build_cell(kit, block):
+    """Draw the test cell of a block whose nets blockspec has checked."""
     ports = set(block.pins)
+    nets = block.nets
     device = block.device
     width, length = block.width_nm, block.length_nm
 
     if block.primitive == "long_l":
-        rail = _net(block, "rail")
         cell, tracks = long_l(kit, block.cell, device, width, length,
-                              block.fingers, _net(block, "source"),
-                              _net(block, "gate"), _net(block, "drain"), rail)
-        ring = _ringed(kit, cell, tracks, device, rail, ports)
-        ring_label(cell, ring, rail)
+                              block.fingers, nets["source"], nets["gate"],
+                              nets["drain"], nets["rail"])
+        _ringed(kit, cell, tracks, device, nets["rail"], ports)
 
     elif block.primitive == "mirror":
-        rail = _net(block, "rail")
         cell, tracks = mirror(kit, block.cell, device, width, length,
-                              block.ratios, rail, _net(block, "gate"),
-                              _net(block, "outputs"),
-                              block.nets.get("cascode_gate"))
-        ring = _ringed(kit, cell, tracks, device, rail, ports)
-        ring_label(cell, ring, rail)
+                              block.ratios, nets["rail"], nets["gate"],
+                              nets["outputs"], nets.get("cascode_gate"))
+        _ringed(kit, cell, tracks, device, nets["rail"], ports)
 
     elif block.primitive == "abba_pair":
-        rail = _net(block, "rail")
-        gates = _net(block, "gates")
-        drains = _net(block, "drains")
         cell, tracks = abba_pair(kit, block.cell, device, width, length,
-                                 block.fingers, _net(block, "source"),
-                                 gates, drains, rail)
-        ring = _ringed(kit, cell, tracks, device, rail, ports)
-        ring_label(cell, ring, rail)
+                                 block.fingers, nets["source"], nets["gates"],
+                                 nets["drains"], nets["rail"])
+        _ringed(kit, cell, tracks, device, nets["rail"], ports)
         if device == "pmos":
-            substrate = _net(block, "substrate")
-            outer = _substrate_ring(kit, cell, substrate)
-            ring_label(cell, outer, substrate)
+            ring = substrate_ring(kit, cell, nets["substrate"])
+            ring_label(cell, ring, nets["substrate"])
 
     elif block.primitive == "guard_ring":
         cell = Cell(block.cell)
         x = 0
         for kind in ("nmos", "pmos"):
-            part_nets = _net(block, kind)
-            rail = part_nets["rail"]
+            part_nets = nets[kind]
             part, tracks = long_l(kit, f"{block.cell}_{kind}", kind, width,
                                   length, 1, part_nets["source"],
-                                  part_nets["gate"], part_nets["drain"], rail,
-                                  set_name=kind)
-            ring = _ringed(kit, part, tracks, kind, rail, ports)
-            ring_label(part, ring, rail)
+                                  part_nets["gate"], part_nets["drain"],
+                                  part_nets["rail"], set_name=kind)
+            _ringed(kit, part, tracks, kind, part_nets["rail"], ports)
             box = part.extent()
             cell.merge(part, x - box.x1, -box.y1)
-            x += box.width + kit.rule("nwell_space")
+            x += box.width + well_clearance(kit)
+
     else:
         raise BlockError(f"{block.path}: key 'primitive': "
                          f"'{block.primitive}' has no test cell")

@@ -254,6 +254,7 @@ def join_sides(kit, cell, rects, rails):
 class Ring:
     outer: Rect
     inner: Rect
+    strap_outer: Rect
     strap_inner: Rect
 
 
@@ -300,7 +301,9 @@ def draw_ring(kit, cell, inner, tap, net):
                  Rect(strap_inner.x2, strap_inner.y1, strap_outer.x2,
                       strap_inner.y2)]:
         cell.add("route1", side, net)
-    for x in (outer.x1 + inset, outer.x2 - inset - size):
-        for y in (outer.y1 + inset, outer.y2 - inset - size):
-            cell.contact("route0_route1", Rect(x, y, x + size, y + size), net)
-    return Ring(outer, inner, strap_inner)
+    via = kit.rule("via0_size")
+    inset = (width - via) // 2
+    for x in (outer.x1 + inset, outer.x2 - inset - via):
+        for y in (outer.y1 + inset, outer.y2 - inset - via):
+            cell.contact("route0_route1", Rect(x, y, x + via, y + via), net)
+    return Ring(outer, inner, strap_outer, strap_inner)

@@ -81,6 +81,23 @@ def guard_ring(kit, cell, device, net, well_net=None):
     return ring
 
 
+def well_clearance(kit):
+    """Space from an n-well with its well tie to the next p-tap.
+
+    The well tie counts as MV diffusion in the well, so the p-tap keeps
+    the larger diffusion spacing from it.
+    """
+    return kit.snap(max(kit.rule("ring_gap"), kit.rule("ptap_nwell_space"),
+                        kit.rule("ntap_ptap_space")
+                        - kit.rule("nwell_ntap_enclosure")))
+
+
+def substrate_ring(kit, cell, net):
+    """Close a p-tap ring around a cell that holds an n-well."""
+    return draw_ring(kit, cell, cell.extent().grown(well_clearance(kit)),
+                     "ptap", net)
+
+
 def check_tap_reach(kit, name, diffusion, inner):
     """Stop a cell whose diffusion lies beyond the latch-up reach of its ring.
 
@@ -103,8 +120,8 @@ def join_rail(cell, tracks, rail, ring):
     """Extend the rail's tracks sideways onto the ring's strap."""
     for (side, net), track in tracks.items():
         if net == rail:
-            cell.add("route1", Rect(ring.strap_inner.x1 - 10, track.y1,
-                                    ring.strap_inner.x2 + 10, track.y2), net)
+            cell.add("route1", Rect(ring.strap_outer.x1, track.y1,
+                                    ring.strap_outer.x2, track.y2), net)
 
 
 def pin_labels(cell, tracks, ports):
@@ -112,15 +129,16 @@ def pin_labels(cell, tracks, ports):
     for (side, net), track in tracks.items():
         if net in ports and net not in done:
             done.add(net)
-            x = track.x1
-            cell.label("route1", Rect(x, track.y1, x + 290, track.y2), net,
-                       pin=True)
+            cell.label("route1", Rect(track.x1, track.y1,
+                                      track.x1 + track.height, track.y2),
+                       net, pin=True)
 
 
 def ring_label(cell, ring, net):
-    outer = ring.outer
-    cell.label("route1", Rect(outer.x1 + 60, outer.y1 + 60,
-                              outer.x1 + 350, outer.y1 + 350), net, pin=True)
+    corner = ring.strap_outer
+    size = ring.strap_inner.x1 - corner.x1
+    cell.label("route1", Rect(corner.x1, corner.y1, corner.x1 + size,
+                              corner.y1 + size), net, pin=True)
 
 
 # ---------------------------------------------------------------------------

@@ -68,7 +68,7 @@ Each primitive has a test cell under its own guard ring. The test cells below ar
    * - guard_ring_test
      - one NMOS in a p-tap ring and one PMOS in an n-tap ring, W = 2 µm, L = 1 µm
      - vss vdd gn dn gp dp
-     - 132.8
+     - 127.2
 
 4. Matching check
 =================
