@@ -2,9 +2,16 @@
 # Makefile  views, checks and sign-off of angtrim
 # ---------------------------------------------------------------------------
 
-PYTHON  ?= python3
 SIGNOFF ?= signoff
 KITS    := sky130A
+
+# The packages go into a virtual environment of the checkout, which the
+# first target that needs Python makes. Sign-off runs the bench scripts
+# with the python3 of PATH, so that one is the environment's too.
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+STAMP   := $(VENV)/installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    = magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -12,22 +19,44 @@ MAGIC    = magic -dnull -noconsole -rcfile $(MAGICRC)
 SOURCES := $(wildcard angtrim/*.py angtrim/backends/*.py) kits/sky130A.yaml
 
 # ---------------------------------------------------------------------------
+# Python environment
+# ---------------------------------------------------------------------------
+
+$(STAMP): pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# ---------------------------------------------------------------------------
 # Cells per kit
 # ---------------------------------------------------------------------------
 
-SKY130_CELLS := $(basename $(notdir $(wildcard blocks/sky130A/*.yaml)))
-SKY130_BUILD := build/sky130A
-SKY130_GDS   := $(SKY130_CELLS:%=$(SKY130_BUILD)/%.gds)
-SKY130_VIEWS := $(SKY130_CELLS:%=views/sky130A/%.spice)
+# A block file that names a primitive has a layout; the others are
+# circuits, built as netlists until their layout exists.
+SKY130_BLOCKS   := $(wildcard blocks/sky130A/*.yaml)
+SKY130_CELLS    := $(basename $(notdir $(shell grep -l '^primitive:' $(SKY130_BLOCKS))))
+SKY130_CIRCUITS := $(basename $(notdir $(filter-out $(SKY130_CELLS:%=blocks/sky130A/%.yaml),$(SKY130_BLOCKS))))
+SKY130_BUILD    := build/sky130A
+SKY130_GDS      := $(SKY130_CELLS:%=$(SKY130_BUILD)/%.gds)
+SKY130_NETLISTS := $(SKY130_CIRCUITS:%=$(SKY130_BUILD)/%.spice)
+SKY130_VIEWS    := $(SKY130_CELLS:%=views/sky130A/%.spice) $(SKY130_CIRCUITS:%=views/sky130A/%.spice)
 
-.PHONY: all sky130A views match test check signoff pending clean
+.PHONY: all sky130A views match test check signoff pending clean distclean
 
 all: $(KITS)
 
-sky130A: $(SKY130_GDS) $(foreach ext,tcl spice match.json,$(SKY130_CELLS:%=$(SKY130_BUILD)/%.$(ext)))
+sky130A: $(SKY130_GDS) $(foreach ext,tcl spice match.json,$(SKY130_CELLS:%=$(SKY130_BUILD)/%.$(ext))) \
+		$(SKY130_NETLISTS)
 
 $(SKY130_BUILD)/%.tcl $(SKY130_BUILD)/%.spice $(SKY130_BUILD)/%.match.json &: \
-		blocks/sky130A/%.yaml templates/%.spice.j2 $(SOURCES)
+		blocks/sky130A/%.yaml templates/%.spice.j2 $(SOURCES) | $(STAMP)
+	$(PYTHON) -m angtrim.build $< --out $(SKY130_BUILD)
+
+# A circuit's netlist holds those of its blocks, so it follows every block
+# file and template.
+$(SKY130_NETLISTS): $(SKY130_BUILD)/%.spice: blocks/sky130A/%.yaml $(SKY130_BLOCKS) \
+		$(wildcard templates/*.spice.j2) $(SOURCES) | $(STAMP)
 	$(PYTHON) -m angtrim.build $< --out $(SKY130_BUILD)
 
 # Magic exits 0 even when it cannot write, so the GDS itself is tested.
@@ -50,10 +79,10 @@ views/sky130A/%.spice: $(SKY130_BUILD)/%.spice
 # Checks
 # ---------------------------------------------------------------------------
 
-match: $(SKY130_GDS) $(SKY130_CELLS:%=$(SKY130_BUILD)/%.match.json)
+match: $(SKY130_GDS) $(SKY130_CELLS:%=$(SKY130_BUILD)/%.match.json) | $(STAMP)
 	$(PYTHON) -m angtrim.checks.matching --kit kits/sky130A.yaml --all $(SKY130_BUILD)
 
-test:
+test: | $(STAMP)
 	$(PYTHON) -m pytest -q
 
 signoff: all
@@ -62,7 +91,16 @@ signoff: all
 pending:
 	@cat signoff/pending
 
-check: test all match signoff pending
+# Each step prints its wall time, which CI reports.
+check:
+	@for step in test all match signoff pending; do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$step || exit 1; \
+	    echo "=== $$step: $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build
+
+distclean: clean
+	rm -rf $(VENV)

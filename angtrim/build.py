@@ -12,6 +12,7 @@ import jinja2
 from .backends import magic
 from .blockspec import BlockError, load_block
 from .cells import build_cell
+from .circuit import is_circuit, load_circuit, netlist_file
 from .kit import KitError, load_kit
 from .netlist import render
 
@@ -20,8 +21,17 @@ def build(block_path, out_dir):
     """Write CELL.tcl, CELL.spice and CELL.match.json for one block.
 
     Everything is computed before the first file is written, so a bad
-    block leaves no output behind.
+    block leaves no output behind. A circuit block has no layout yet and
+    gives its netlist only.
     """
+    if is_circuit(block_path):
+        circuit = load_circuit(block_path)
+        netlist = netlist_file(load_kit(circuit.kit), circuit)
+        out_dir = Path(out_dir)
+        out_dir.mkdir(parents=True, exist_ok=True)
+        (out_dir / f"{circuit.cell}.spice").write_text(netlist)
+        return circuit
+
     block = load_block(block_path)
     kit = load_kit(block.kit)
     if kit.backend != "magic":

@@ -5,7 +5,7 @@ vthref design review findings
 1. Scope
 ========
 
-The architecture of vthref was reviewed before any design work by reviewers who had no part in it, and a second set of cases was raised later from the plan and the specification. Each finding below came with a worked failing case. The plan was fixed for the first eight, and no limit of the specification was changed. A finding is open until the test or run that covers it exists and passes.
+The architecture of vthref was reviewed before any design work by reviewers who had no part in it, a second set of cases was raised later from the plan and the specification, and the plan change that followed (V25b and the N-bit trim) was reviewed once more. Each finding below came with a worked failing case. The plan was fixed for every finding, and no limit of the specification was changed. A finding is open until the test or run that covers it exists and passes. "Schematic" below means the sky130A schematic of vthref, and the TC study is doc/tc_study.rst.
 
 2. Findings of the first review
 ===============================
@@ -29,13 +29,13 @@ The table below lists the findings of the first review with the test or run that
    * - 2
      - V25 that follows T^m/R27 alone leaves 74 to 104 ppm/°C on ihp-sg13g2 and 138 to 172 ppm/°C on sky130A with the real resistor coefficient, and the thesis condition a = tcr·T0 mixes units.
      - high
-     - The linearity condition is derived afresh in the hand model, which reports whether each kit can meet it. An explicit curvature correction is designed, and the tt schematic must reach 30 ppm/°C with a continuous scale before the trim is sized.
-     - Open. Hand-model test and the tc bench at tt on the schematic of both kits.
+     - The linearity condition is derived afresh in the hand model, which reports whether each kit can meet it. An explicit curvature correction is designed, and the tt schematic must reach 30 ppm/°C with a continuous scale before the trim is sized (20 ppm/°C since the third review).
+     - Closed on sky130A: tests/test_handmodel.py (the derived condition, met by neither sky130A model set, and the convex V25a it predicts), the continuous-scale table of the TC study (section 4) and the tc bench at every corner. Open on ihp-sg13g2.
    * - 3
      - Equal width steps of the 3-bit trim give V25 steps of 9 % to 4 %, so a corner needing -15 % keeps 62 ppm/°C, and on ihp-sg13g2 half a step costs at least 52 ppm/°C.
      - high
-     - R27 is made a ratio with a resistor of the same type, the code table follows the square-root law with matched up and down ranges, half the largest step costs at most 15 ppm/°C, and codes 0 and 7 are simulated at the extreme corners.
-     - Open. Code-table test of the trim module and the tc bench at every corner.
+     - R27 is made a ratio with a resistor of the same type, the code table follows the square-root law with matched up and down ranges, half the largest step costs at most 15 ppm/°C, and codes 0 and 7 are simulated at the extreme corners. Case 10 replaced the resistor ratio and the 3 bits with an N-bit trim over the whole spread.
+     - Closed on sky130A: tests/test_trim.py (code table and selection), the code table of the TC study (section 5) and the tc bench at every corner, which sweeps code 0 and code 63 in its coarse pass. Open on ihp-sg13g2.
    * - 4
      - With M1B at 1:1, I_ext rises about 19 % but V25 and Vref hardly move, and the trim search absorbs the rest, so the fault can pass the tc and spread rows.
      - high
@@ -60,12 +60,12 @@ The table below lists the findings of the first review with the test or run that
      - The sign-off model set of sky130A gives a flat res_xhigh_po (2.581 Mohm at -40, 27 and 125 °C for 0.35 µm by 350 µm), while the libs.tech/ngspice set gives 2.220, 1.999 and 1.763 Mohm, so a design trimmed on the first can miss by over 100 ppm/°C.
      - medium
      - Sign-off keeps the combined set. The tc_alt_models bench repeats the trim search with the libs.tech/ngspice set, and the datasheet shows both.
-     - Open. The tc_alt_models bench and its project row.
+     - The tc_alt_models bench and its project row, met on the schematic at every corner. The datasheet is not written yet.
 
 3. Cases of the second review
 =============================
 
-The cases below were raised from the plan and the specification without simulation. Each was worked through the plan as written. Cases 9, 11 and 12 hold as stated (case 9 by a square-law calculation of the MR1 and MR2 currents). Case 10 holds in its argument, but its percentages were not recomputed. None of the parts that they concern is built yet, so each stands as a row of signoff/pending, and the fix given is the one that the part must carry.
+The cases below were raised from the plan and the specification without simulation. Each was worked through the plan as written. Cases 9, 11 and 12 hold as stated (case 9 by a square-law calculation of the MR1 and MR2 currents). Case 10 holds in its argument, but its percentages were not recomputed. Cases 11 and 12 concern parts that are not built yet, so each stands as a row of signoff/pending, and the fix given is the one that the part must carry.
 
 .. list-table::
    :header-rows: 1
@@ -80,12 +80,12 @@ The cases below were raised from the plan and the specification without simulati
      - MR2 is diode-connected from vref to P and carries the current of MR1. With k = (W/L)MR1/(W/L)MR2, the square law gives an MR2 overdrive of V25·(k + sqrt(k² + k)), a fixed multiple of V25 at every temperature. The MR1/MR2 ratio therefore only rescales V25 and cannot correct curvature, so ihp-sg13g2 stays at 74 to 104 ppm/°C.
      - high
      - The curvature correction must add a term that is not proportional to V25, for example a weak-inversion gate-source difference (a kT/q term) weighted against the T^m/R27 term.
-     - Open (angtrim:review:curvature_term). The tc bench at tt on the schematic of both kits with a continuous scale.
+     - Closed on sky130A: the V25b chain of the PTAT generator, the V25b relation of tests/test_handmodel.py, and the V25b options and continuous-scale tables of the TC study (sections 3 and 4). Open on ihp-sg13g2.
    * - 10
      - Deriving the current of MG211 or MD24 from I_ext leaves V25 following 1/R or sqrt(1/R), and removing R entirely also removes the 1/µ slope. The trim must absorb the resistor spread, about 30 % on sky130A and 49 % on ihp-sg13g2, while a half step of 15 ppm/°C is about 1 % of V25, so seven steps cover at most 15 %.
      - high
      - V25 stays proportional to 1/R27, and the binary code × unit trim gets enough bits to cover the whole resistor and mobility spread in V25 steps of about 2 %.
-     - Open (angtrim:review:trim_range). Code-table test and the tc bench at every corner.
+     - Closed on sky130A: the 6-bit trim, whose code table and largest step are in the TC study (section 5), and the tc and tc_alt_models benches at every corner, which choose codes inside the range. Open on ihp-sg13g2.
    * - 11
      - The interdigitated resistor array is drawn ABAB, so A is centred at 2 and B at 3 for four segments, and a linear sheet-resistance gradient gives a ratio error. The matching check looks for gates and MOS dummies and cannot judge a resistor set, while DRC, LVS and every simulated row pass because no gradient is simulated.
      - medium
@@ -96,3 +96,45 @@ The cases below were raised from the plan and the specification without simulati
      - high
      - Row supply rails run horizontally on route2, on tracks reserved from signals, and route3 carries only vertical tracks and top-cell pins.
      - Open (angtrim:router:supply_rails). LVS of the first block with more than one row. The primitive test cells hold one row each with their straps on route1, so they do not exercise this case.
+
+4. Review of the plan change for V25b and the N-bit trim
+========================================================
+
+The change that followed cases 9 and 10 was reviewed once by a reviewer who had no part in it, from the requirements, the plan, the change and the script behind its TC table. The findings below were worked in numbers from the plan's own values and textbook device constants. The plan was fixed for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - With only the source of MR25 on V25b (0.31 V to 0.58 V) and MD24 at vss, the overdrive of MR25 is negative at every temperature, so I_MR25 has nowhere to go and vref runs to a rail. Moving MD24 onto the node as well makes the node sink about 0.3 µA, which moves the V25b densities by a factor of 4 and lets the trim code move V25b.
+     - high
+     - MD24 and MR25 share one source node, driven by a low-impedance V25b source that sinks both currents, while the chain drives only the buffer's gate.
+     - Built: MD24 and MR25 sit on v25b, which a flipped follower drives (MF copies the chain's top device, MS sinks the load). The V25b relation of tests/test_handmodel.py holds at tt. The region report at ss, -40 °C, 2.7 V is open (start-up and bench issue).
+   * - 14
+     - MR2's source sits at P = V25 with its bulk at vss, so its threshold rises by 0.13 V to 0.20 V and dVref/dV25 is 1.27 to 1.40. A V25b sized from the TC table overshoots the slope, and the trim, which acts on V25a only, cannot take it back.
+     - medium
+     - MR2 sits in an isolated p-well, or the hand model, the TC study and the V25b sizing carry the body term with the kit's coefficient.
+     - MR2 keeps its bulk at vss. The hand model takes VthN of MR2 from the operating point, body term included (the Vref relation of tests/test_handmodel.py), and V25b is sized by simulation of the whole schematic (TC study, section 3).
+   * - 15
+     - With the flat sign-off resistor every split with a + b near 0.45 V gives about 2 ppm/°C at m = 1.0, but with the resistor's real coefficient only b near 0.43 V passes, and the two model sets differ in R27 by 29 %.
+     - medium
+     - V25b is chosen with the libs.tech/ngspice set, the 20 ppm/°C target at tt holds for both sets at the same V25b, and the trim range covers the 29 % as well as the corners.
+     - The V25b options and continuous-scale tables of the TC study (sections 3 and 4) on both model sets, and the tc_alt_models bench, whose chosen codes lie inside the range at every corner.
+   * - 16
+     - 63 units of 200 µm² add about 23 pF to a self-biased mirror node, and a 150 nA branch needs about 190 µs to move it at ss and -40 °C, so a part trimmed to a high code misses the start-up row.
+     - medium
+     - The trim unit is sized from the accuracy of the least significant bit (near 10 µm²), and the startup bench also runs at the lowest and highest codes.
+     - The unit is 1 µm by 10 µm (10 µm²), 630 µm² of gate for all 63 units. The startup bench at three codes is open.
+   * - 17
+     - One tc run of 64 codes at 34 temperatures and 5 corners is 10,880 points, run twice on sky130A and again under a fault, which at 30 ms to 50 ms a point takes 11 to 27 minutes of CI.
+     - medium
+     - The tc bench searches coarse then fine, the TC study shows at tt and the extreme corners that a full sweep picks the same code, and the first CI runs record the time per point.
+     - The tc bench sweeps 23 of the 64 codes. The full-sweep comparison and the measured time per point are in the TC study (section 6), and CI prints the wall time of every step.
+
+Finding 2 gave 138 to 172 ppm/°C for sky130A with the libs.tech/ngspice resistor. Recomputed with the three resistor values of the plan's device table, the figures are 44 to 85 ppm/°C. The conclusion of finding 2 stands.

@@ -10,11 +10,13 @@ import pytest
 
 from angtrim import build
 from angtrim.blockspec import BlockError, load_block
+from angtrim.circuit import is_circuit
 from angtrim.primitives import centroid_counts, centroid_sequence
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "blocks"
-BLOCKS = sorted((ROOT / "blocks" / "sky130A").glob("*.yaml"))
+ALL_BLOCKS = sorted((ROOT / "blocks" / "sky130A").glob("*.yaml"))
+BLOCKS = [path for path in ALL_BLOCKS if not is_circuit(path)]
 
 
 # ---------------------------------------------------------------------------
@@ -116,7 +118,7 @@ def test_two_odd_counts_have_no_palindrome():
 # Generated views
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("block", BLOCKS, ids=lambda p: p.stem)
+@pytest.mark.parametrize("block", ALL_BLOCKS, ids=lambda p: p.stem)
 def test_committed_netlist_is_current(tmp_path, block):
     build.build(block, tmp_path)
     committed = ROOT / "views" / "sky130A" / f"{block.stem}.spice"

@@ -8,10 +8,12 @@ from pathlib import Path
 import pytest
 
 from angtrim.checks.matching import check
+from angtrim.circuit import is_circuit
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "sky130A"
-CELLS = sorted(p.stem for p in (ROOT / "blocks" / "sky130A").glob("*.yaml"))
+CELLS = sorted(p.stem for p in (ROOT / "blocks" / "sky130A").glob("*.yaml")
+               if not is_circuit(p))
 
 
 @pytest.fixture(scope="module")

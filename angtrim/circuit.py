@@ -1,0 +1,306 @@
+# ---------------------------------------------------------------------------
+# circuit.py  circuit block files and their schematic netlists
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+import yaml
+
+from .blockspec import BlockError, _length_nm
+from .kit import KNOWN_KITS
+
+TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "templates"
+
+KEYS = ("cell", "kit", "pins", "sets", "resistors", "trim_bits", "blocks",
+        "params")
+SET_KEYS = ("device", "unit", "stack", "ratios")
+RESISTOR_KEYS = ("w", "l")
+DEVICES = ("nmos", "pmos")
+
+
+@dataclass
+class DeviceSet:
+    name: str
+    device: str
+    width_nm: int
+    length_nm: int
+    stack: int
+    ratios: dict
+
+    @property
+    def width_um(self):
+        return self.width_nm / 1000
+
+    @property
+    def length_um(self):
+        return self.length_nm / 1000
+
+    @property
+    def square_ratio(self):
+        """W/L of one unit with its stack, the unit of every member."""
+        return self.width_nm / (self.length_nm * self.stack)
+
+
+@dataclass
+class Circuit:
+    path: Path
+    cell: str
+    kit: str
+    pins: list
+    sets: dict
+    resistors: dict
+    trim_bits: int
+    blocks: list = field(default_factory=list)
+    params: dict = field(default_factory=dict)
+
+    def member(self, name):
+        """The set that holds member `name`, and its unit count."""
+        for device_set in self.sets.values():
+            if name in device_set.ratios:
+                return device_set, device_set.ratios[name]
+        raise BlockError(f"{self.path}: no set has a member '{name}'")
+
+    def square_ratio(self, name):
+        """W/L of a whole member: units in parallel, each a stack."""
+        device_set, units = self.member(name)
+        return units * device_set.square_ratio
+
+
+def _fail(path, key, problem):
+    raise BlockError(f"{path}: key '{key}': {problem}")
+
+
+def _whole(path, key, value, least):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        _fail(path, key, f"must be a whole number of at least {least}, "
+                         f"got {value!r}")
+    return value
+
+
+def _mapping(path, key, value, allowed):
+    if not isinstance(value, dict) or not value:
+        _fail(path, key, "must be a mapping")
+    unknown = sorted(set(value) - set(allowed))
+    if unknown:
+        _fail(path, f"{key}.{unknown[0]}", f"is not a known key "
+                                          f"(known: {', '.join(allowed)})")
+    return value
+
+
+def _name(path, key, value):
+    if not isinstance(value, str) or not value.isidentifier() or value != value.lower():
+        _fail(path, key, f"must be a lower-case name, got {value!r}")
+    return value
+
+
+def _load_set(path, name, data):
+    key = f"sets.{name}"
+    _mapping(path, key, data, SET_KEYS)
+    for required in ("device", "unit"):
+        if required not in data:
+            _fail(path, f"{key}.{required}", "is missing")
+    if data["device"] not in DEVICES:
+        _fail(path, f"{key}.device", f"unknown device {data['device']!r} "
+                                     f"(known: {', '.join(DEVICES)})")
+    unit = _mapping(path, f"{key}.unit", data["unit"], ("w", "l"))
+    for size in ("w", "l"):
+        if size not in unit:
+            _fail(path, f"{key}.unit.{size}", "is missing")
+    # A set without ratios holds only devices that the template places
+    # by unit count, such as trim bits and logic.
+    ratios = data.get("ratios", {})
+    if not isinstance(ratios, dict):
+        _fail(path, f"{key}.ratios", "must map member names to unit counts")
+    for member, units in ratios.items():
+        _name(path, f"{key}.ratios", member)
+        _whole(path, f"{key}.ratios.{member}", units, 1)
+    return DeviceSet(name=name, device=data["device"],
+                     width_nm=_length_nm(path, f"{key}.unit.w", unit["w"]),
+                     length_nm=_length_nm(path, f"{key}.unit.l", unit["l"]),
+                     stack=_whole(path, f"{key}.stack", data.get("stack", 1), 1),
+                     ratios=dict(ratios))
+
+
+def load_circuit(path):
+    path = Path(path)
+    try:
+        with open(path) as stream:
+            data = yaml.safe_load(stream)
+    except OSError as error:
+        raise BlockError(f"{path}: cannot be read ({error.strerror})") from None
+    except yaml.YAMLError as error:
+        raise BlockError(f"{path}: is not valid YAML ({error})") from None
+    if not isinstance(data, dict):
+        raise BlockError(f"{path}: must hold a mapping of keys")
+
+    unknown = sorted(set(data) - set(KEYS))
+    if unknown:
+        _fail(path, unknown[0], f"is not a circuit key (known: {', '.join(KEYS)})")
+    for key in ("cell", "kit", "pins"):
+        if key not in data or data[key] in (None, "", []):
+            _fail(path, key, "is missing")
+    if data["kit"] not in KNOWN_KITS:
+        _fail(path, "kit", f"unknown kit '{data['kit']}' "
+                           f"(known: {', '.join(KNOWN_KITS)})")
+    if data["cell"] != path.stem:
+        _fail(path, "cell", f"'{data['cell']}' differs from the file name")
+
+    pins = data["pins"]
+    if not isinstance(pins, list):
+        _fail(path, "pins", "must be a list of names")
+    for pin in pins:
+        _name(path, "pins", pin)
+    if len(set(pins)) != len(pins):
+        _fail(path, "pins", "names a pin twice")
+
+    sets = {name: _load_set(path, _name(path, "sets", name), value)
+            for name, value in (data.get("sets") or {}).items()}
+    resistors = {}
+    for name, value in (data.get("resistors") or {}).items():
+        key = f"resistors.{_name(path, 'resistors', name)}"
+        _mapping(path, key, value, RESISTOR_KEYS)
+        for size in RESISTOR_KEYS:
+            if size not in value:
+                _fail(path, f"{key}.{size}", "is missing")
+        resistors[name] = (_length_nm(path, f"{key}.w", value["w"]),
+                           _length_nm(path, f"{key}.l", value["l"]))
+
+    # every instance name once
+    seen = {}
+    for device_set in sets.values():
+        for member in device_set.ratios:
+            if member in seen:
+                _fail(path, f"sets.{device_set.name}.ratios.{member}",
+                      f"is also a member of {seen[member]}")
+            seen[member] = f"set {device_set.name}"
+    for name in resistors:
+        if name in seen:
+            _fail(path, f"resistors.{name}", f"is also a member of {seen[name]}")
+
+    blocks = data.get("blocks") or []
+    if not isinstance(blocks, list):
+        _fail(path, "blocks", "must be a list of cell names")
+    for child in blocks:
+        _name(path, "blocks", child)
+        if not (path.parent / f"{child}.yaml").is_file():
+            _fail(path, "blocks", f"cell '{child}' has no block file beside this one")
+
+    params = data.get("params") or {}
+    if not isinstance(params, dict):
+        _fail(path, "params", "must map names to numbers")
+    for name, value in params.items():
+        _name(path, "params", name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            _fail(path, f"params.{name}", f"must be a number, got {value!r}")
+
+    return Circuit(path=path, cell=data["cell"], kit=data["kit"], pins=pins,
+                   sets=sets, resistors=resistors,
+                   trim_bits=_whole(path, "trim_bits", data.get("trim_bits", 0), 0),
+                   blocks=blocks, params=params)
+
+
+def is_circuit(path):
+    """A block file without a primitive describes a circuit."""
+    try:
+        with open(path) as stream:
+            data = yaml.safe_load(stream)
+    except (OSError, yaml.YAMLError):
+        return False
+    return isinstance(data, dict) and "primitive" not in data
+
+
+# ---------------------------------------------------------------------------
+# Netlist
+# ---------------------------------------------------------------------------
+
+class Writer:
+    """Instance lines for a template, from the sizes in the block file."""
+
+    def __init__(self, kit, circuit):
+        self.kit = kit
+        self.circuit = circuit
+        self.used = set()
+
+    def _instances(self, name, device_set, units, d, g, s, b):
+        if name in self.used:
+            raise BlockError(f"{self.circuit.path}: instance '{name}' is "
+                             "written twice by the template")
+        self.used.add(name)
+        model = self.kit.device(device_set.device)["model"]
+        size = f"w={device_set.width_um:g} l={device_set.length_um:g}"
+        lines = []
+        for index in range(units):
+            stack = device_set.stack
+            nodes = ([d] + [f"{name}_{index}_{k}" for k in range(1, stack)] + [s])
+            for k in range(stack):
+                suffix = f"_{k}" if stack > 1 else ""
+                lines.append(f"x{name}_{index}{suffix} {nodes[k]} {g} "
+                             f"{nodes[k + 1]} {b} {model} {size}")
+        return "\n".join(lines)
+
+    def mos(self, member, d, g, s, b):
+        device_set, units = self.circuit.member(member)
+        return self._instances(member, device_set, units, d, g, s, b)
+
+    def unit(self, set_name, name, units, d, g, s, b):
+        try:
+            device_set = self.circuit.sets[set_name]
+        except KeyError:
+            raise BlockError(f"{self.circuit.path}: no set '{set_name}'") from None
+        return self._instances(name, device_set, units, d, g, s, b)
+
+    def res(self, name, a, b, substrate):
+        try:
+            width, length = self.circuit.resistors[name]
+        except KeyError:
+            raise BlockError(f"{self.circuit.path}: no resistor '{name}'") from None
+        if name in self.used:
+            raise BlockError(f"{self.circuit.path}: instance '{name}' is "
+                             "written twice by the template")
+        self.used.add(name)
+        model = self.kit.device("res")["model"]
+        return f"x{name} {a} {b} {substrate} {model} w={width / 1000:g} l={length / 1000:g}"
+
+    def unused(self):
+        named = {m for s in self.circuit.sets.values() for m in s.ratios}
+        return sorted((named | set(self.circuit.resistors)) - self.used)
+
+
+def render_circuit(kit, circuit, template_dir=TEMPLATE_DIR, loader=None):
+    """The subcircuit of the cell, preceded by those of its blocks."""
+    loader = loader or (lambda child: load_circuit(circuit.path.parent / f"{child}.yaml"))
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(template_dir)),
+        undefined=jinja2.StrictUndefined, trim_blocks=True,
+        lstrip_blocks=True, keep_trailing_newline=True)
+    writer = Writer(kit, circuit)
+    template = environment.get_template(f"{circuit.cell}.spice.j2")
+    body = template.render(cell=circuit.cell, pins=circuit.pins,
+                           trim_bits=circuit.trim_bits, params=circuit.params,
+                           mos=writer.mos, unit=writer.unit, res=writer.res)
+    body = body.lstrip("\n")
+    unused = writer.unused()
+    if unused:
+        raise BlockError(f"{circuit.path}: the template never places "
+                         f"{', '.join(unused)}")
+    first = body.splitlines()[0] if body else ""
+    if first.split()[:2] != [".subckt", circuit.cell] or first.split()[2:] != circuit.pins:
+        raise BlockError(f"{circuit.path}: the template's first line must be "
+                         f"'.subckt {circuit.cell} {' '.join(circuit.pins)}'")
+
+    children = []
+    for child in circuit.blocks:
+        children.append(render_circuit(kit, loader(child), template_dir, loader))
+    return "\n".join(children + [body])
+
+
+def netlist_file(kit, circuit, template_dir=TEMPLATE_DIR):
+    source = (f"templates/{circuit.cell}.spice.j2 and "
+              f"blocks/{circuit.kit}/{circuit.cell}.yaml")
+    if circuit.blocks:
+        source += " with its blocks"
+    head = (f"* {circuit.cell}.spice  schematic netlist of {circuit.cell}\n"
+            f"* generated by angtrim.circuit from {source}\n\n")
+    return head + render_circuit(kit, circuit, template_dir)

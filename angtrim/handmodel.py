@@ -1,0 +1,410 @@
+# ---------------------------------------------------------------------------
+# handmodel.py  thesis relations of vthref against the operating point
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from .circuit import load_circuit
+from .spice import SpiceError, header, netlist, run
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCK = ROOT / "blocks" / "sky130A"
+BOLTZMANN_Q = 8.617333e-5          # V/K
+KELVIN = 273.15
+T0 = 300.0                         # K, reference of the linearity condition
+
+PMOS = "msky130_fd_pr__pfet_g5v0d10v5"
+NMOS = "msky130_fd_pr__nfet_g5v0d10v5"
+
+# Device of each block member whose operating point the model reads. For
+# a stack the unit next to the source is read, because its threshold is
+# the one of the whole stack with the source at its own bulk.
+PROBES = {
+    "m1a":   ("xext",  "xm1a_0",     PMOS),
+    "m1b":   ("xext",  "xm1b_0",     PMOS),
+    "md30":  ("xptat", "xmd30_0_{last}", PMOS),
+    "mg211": ("xptat", "xmg211_0_{last}", PMOS),
+    "md24":  ("xptat", "xmd24_0_{last}", NMOS),
+    "mr25":  ("xptat", "xmr25_0",    NMOS),
+    "mr2":   ("",      "xmr2_0",     NMOS),
+}
+NODES = {"vdd": "vdd", "n3": "xdut.xext.n3", "a30": "xdut.xptat.a30",
+         "v25": "xdut.v25", "v25b": "xdut.xptat.v25b", "p": "xdut.p",
+         "vref": "vref"}
+PARAMETERS = ("id", "vth", "vgs", "gm", "gmbs")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclass
+class Relation:
+    name: str
+    hand: float
+    simulated: float
+    tolerance: float
+    unit: str
+    reason: str
+
+    @property
+    def error(self):
+        return self.simulated - self.hand
+
+    @property
+    def holds(self):
+        return math.isfinite(self.simulated) and abs(self.error) <= self.tolerance
+
+
+# ---------------------------------------------------------------------------
+# Sizes
+# ---------------------------------------------------------------------------
+
+class Sizes:
+    """W/L of every member of vthref and its blocks, from the block files."""
+
+    def __init__(self, block_dir=BLOCK):
+        self.cells = {name: load_circuit(Path(block_dir) / f"{name}.yaml")
+                      for name in ("vthref", "vth_extractor", "ptat_generator",
+                                   "opamp")}
+        self.bits = self.cells["vthref"].trim_bits
+
+    def ratio(self, member):
+        for cell in self.cells.values():
+            for device_set in cell.sets.values():
+                if member in device_set.ratios:
+                    return cell.square_ratio(member)
+        raise ModelError(f"no block has a member '{member}'")
+
+    def units(self, member):
+        for cell in self.cells.values():
+            for device_set in cell.sets.values():
+                if member in device_set.ratios:
+                    return device_set.ratios[member]
+        raise ModelError(f"no block has a member '{member}'")
+
+    def stack(self, member):
+        for cell in self.cells.values():
+            for device_set in cell.sets.values():
+                if member in device_set.ratios:
+                    return device_set.stack
+        raise ModelError(f"no block has a member '{member}'")
+
+    def gamma_ratio(self, code):
+        """S_G30 S_G211 / (S_D111 S_D30), with the trim units of `code`."""
+        ptat = self.cells["ptat_generator"]
+        unit = ptat.sets["gamma"].square_ratio
+        g30 = self.ratio("mg30") + code * unit
+        return g30 * self.ratio("mg211") / (self.ratio("md111") * self.ratio("md30"))
+
+    def chain(self):
+        """(top units, bottom units) of each V25b stage, from vss upwards."""
+        stages = int(self.cells["ptat_generator"].params["chain_stages"])
+        return [(self.ratio(f"mct{k}"), self.ratio(f"mcb{k}")) for k in range(1, stages + 1)]
+
+
+# ---------------------------------------------------------------------------
+# Operating point
+# ---------------------------------------------------------------------------
+
+def _probes(sizes):
+    probes = dict(PROBES)
+    for stage in range(1, len(sizes.chain()) + 1):
+        probes[f"mct{stage}"] = ("xptat", f"xmct{stage}_0", NMOS)
+    return probes
+
+
+def _probe(sizes, member, parameter):
+    block, device, model = _probes(sizes)[member]
+    device = device.format(last=sizes.stack(member) - 1)
+    path = ".".join(part for part in ("xdut", block, device, model) if part)
+    return f"@m.{path}[{parameter}]"
+
+
+def op_deck(cells, sizes, process, temp, models, code):
+    trims = " ".join(f"trim{bit}" for bit in range(sizes.bits))
+    sources = "\n".join(f"vt{bit} trim{bit} 0 {{vdd*{(code >> bit) & 1}}}"
+                        for bit in range(sizes.bits))
+    prints = [f"print v({node})" for node in NODES.values()]
+    prints += [f"print {_probe(sizes, member, parameter)}"
+               for member in _probes(sizes) for parameter in PARAMETERS]
+    return "\n".join([
+        "* hand model operating point",
+        header(process, None, models).rstrip(),
+        ".option reltol=1e-5", f".temp {temp}", ".param vdd=3.3", cells,
+        f"xdut vdd 0 vref {trims} vthref", "vdd vdd 0 {vdd}", sources,
+        ".nodeset v(xdut.nbias)=0.8", ".control", "op", *prints, ".endc",
+        ".end", ""])
+
+
+def operating_point(process="tt", temp=27, models="combined", code=None,
+                    changes=None, folder=None):
+    """Node voltages and device values of vthref, keyed as name.parameter."""
+    if folder is None:
+        with tempfile.TemporaryDirectory(prefix="angtrim-hand-") as scratch:
+            return operating_point(process, temp, models, code, changes, scratch)
+    sizes = Sizes()
+    code = 2 ** (sizes.bits - 1) if code is None else code
+    folder = Path(folder)
+    cells = netlist("vthref", changes=changes, folder=folder)
+    log = run(op_deck(cells, sizes, process, temp, models, code), folder)
+
+    wanted = {f"v({node})" for node in NODES.values()}
+    wanted |= {_probe(sizes, member, parameter)
+               for member in _probes(sizes) for parameter in PARAMETERS}
+    printed = {}
+    for line in log.splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep and name.strip() in wanted:
+            try:
+                printed[name.strip()] = float(value)
+            except ValueError:
+                raise ModelError(f"unparsed line in {folder}/run.log: {line!r}") from None
+    values = {"temp": float(temp), "code": code}
+    for key, node in NODES.items():
+        values[key] = _take(printed, f"v({node})", folder)
+    for member in _probes(sizes):
+        for parameter in PARAMETERS:
+            values[f"{member}.{parameter}"] = _take(
+                printed, _probe(sizes, member, parameter), folder)
+    return values
+
+
+def _take(printed, name, folder):
+    if name not in printed:
+        raise ModelError(f"{folder}/run.log does not print {name}")
+    return printed[name]
+
+
+# ---------------------------------------------------------------------------
+# Relations
+# ---------------------------------------------------------------------------
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_Q * (temp_c + KELVIN)
+
+
+def extractor_condition(sizes, op):
+    """I1/(W/L)M1A against 4·I2/(W/L)M1B, as a ratio that is 1 when met."""
+    current_1 = op["m1a.id"] * sizes.units("m1a")
+    current_2 = op["m1b.id"] * sizes.units("m1b")
+    return (current_1 / sizes.ratio("m1a")) / (4 * current_2 / sizes.ratio("m1b"))
+
+
+def chain_kappa(sizes, op):
+    """Mean of Id/(Ut·(gm + gmbs)) over the chain's top devices.
+
+    A weak-inversion device whose source moves against its bulk changes its
+    current by a factor e per kappa·Ut, with kappa = n/(1 + dVth/dVsb).
+    """
+    ut = thermal_voltage(op["temp"])
+    values = [op[f"mct{k}.id"] / (ut * (op[f"mct{k}.gm"] + op[f"mct{k}.gmbs"]))
+              for k in range(1, len(sizes.chain()) + 1)]
+    return sum(values) / len(values)
+
+
+def gamma(sizes, code):
+    return 1 + math.sqrt(sizes.gamma_ratio(code))
+
+
+def v25b(sizes, op_chain_kappa, temp_c):
+    """Self-cascode chain: each stage adds kappa·Ut·ln(1 + j·S_top/S_bottom)."""
+    stages = sizes.chain()
+    total = 0.0
+    for index, (top, bottom) in enumerate(stages):
+        above = len(stages) - index
+        total += math.log(1 + above * top / bottom)
+    return op_chain_kappa * thermal_voltage(temp_c) * total
+
+
+def vref(sizes, v25, vth_mr2):
+    """V25 + VthN(MR2, body term included) + the square-law overdrive of MR2."""
+    k = sizes.ratio("mr1") / sizes.ratio("mr2")
+    return v25 + vth_mr2 + v25 * (k + math.sqrt(k * k + k))
+
+
+def mobility_exponent(beta_cold, beta_hot, cold_c, hot_c):
+    """m of mu ∝ T^-m from two values of beta."""
+    if beta_cold <= 0 or beta_hot <= 0:
+        raise ModelError("beta must be positive")
+    return -math.log(beta_hot / beta_cold) / math.log((hot_c + KELVIN) / (cold_c + KELVIN))
+
+
+def linearity_roots(m):
+    """x = tcr·T0 for which V25a ∝ T^m/R(T) has no curvature at T0.
+
+    The second derivative vanishes where 2x² - 2mx + m(m - 1) = 0; an
+    empty tuple means no resistor coefficient can make it linear.
+    """
+    discriminant = m * m - 2 * m * (m - 1)
+    if discriminant < 0:
+        return ()
+    root = math.sqrt(discriminant)
+    return ((m - root) / 2, (m + root) / 2)
+
+
+def curvature_sign(m, tcr):
+    """+1 where V25a ∝ T^m/R(T) is convex at T0, -1 where it is concave."""
+    x = tcr * T0
+    return 1.0 if 2 * x * x - 2 * m * x + m * (m - 1) > 0 else -1.0
+
+
+def v25a_exponent(v25a_cold, v25a_hot, cold_c, hot_c):
+    if v25a_cold <= 0 or v25a_hot <= 0:
+        raise ModelError("V25a must be positive")
+    return math.log(v25a_hot / v25a_cold) / math.log((hot_c + KELVIN) / (cold_c + KELVIN))
+
+
+def beta(op, member, stack):
+    """Square-law beta of a diode-connected member from its operating point."""
+    overdrive = op[f"{member}.vgs"] - op[f"{member}.vth"]
+    if overdrive <= 0:
+        raise ModelError(f"{member} is not above threshold")
+    return 2 * op[f"{member}.id"] / overdrive ** 2 * stack
+
+
+def relations(sizes, op, cold=None, hot=None, tcr=0.0):
+    """The relations of the thesis, each with the operating point's value."""
+    code = op["code"]
+    found = []
+
+    found.append(Relation(
+        "extractor condition I1/(W/L)M1A over 4·I2/(W/L)M1B", 1.0,
+        extractor_condition(sizes, op), 0.05, "",
+        "the I2 sink sits 0.6 V higher than the diode it copies, so "
+        "channel-length modulation leaves a few percent"))
+
+    found.append(Relation(
+        "extracted voltage against VthP of M1A", op["m1a.vth"],
+        op["vdd"] - op["n3"], 0.20, "V",
+        "the loop runs in moderate inversion, where the square law gives way "
+        "to 2·n·Ut·ln 4 and less (about 0.15 V at n = 1.5)"))
+
+    found.append(Relation(
+        "gamma from the four mirror ratios", gamma(sizes, code),
+        (op["vdd"] - op["a30"]) / op["md30.vth"], 0.10, "",
+        "MG211 runs at Vov = VthP only to within 10 %, and gamma - 1 follows "
+        "its overdrive"))
+
+    kappa = chain_kappa(sizes, op)
+    found.append(Relation(
+        "V25b from the self-cascode chain", v25b(sizes, kappa, op["temp"]),
+        op["v25b"], 0.02, "V",
+        "the top devices are near moderate inversion, which bends the "
+        "logarithm by a few percent"))
+
+    found.append(Relation(
+        "Vref against VthN + V25, VthN of MR2 with its body term",
+        op["mr2.vth"] + op["v25"], op["vref"], 0.08, "V",
+        "MR2 runs below threshold, so its Vgs is VthN less a few n·Ut "
+        "rather than VthN plus the square-law overdrive of equation 2.62"))
+
+    if cold is not None and hot is not None:
+        m_n = mobility_exponent(beta(cold, "md24", sizes.stack("md24")),
+                                beta(hot, "md24", sizes.stack("md24")),
+                                cold["temp"], hot["temp"])
+        m_p = mobility_exponent(beta(cold, "md30", sizes.stack("md30")),
+                                beta(hot, "md30", sizes.stack("md30")),
+                                cold["temp"], hot["temp"])
+        m = (m_n + m_p) / 2
+        simulated = v25a_exponent(cold["v25"] - cold["v25b"], hot["v25"] - hot["v25b"],
+                                  cold["temp"], hot["temp"])
+        found.append(Relation(
+            "V25a temperature exponent, m + tcr·T0 law", m - tcr * T0, simulated,
+            0.7, "",
+            "MG25 runs below threshold, so R27 sees more than (gamma - 1)·VthP "
+            "and the excess grows with temperature"))
+        middle = op["v25"] - op["v25b"]
+        cold_v25a = cold["v25"] - cold["v25b"]
+        hot_v25a = hot["v25"] - hot["v25b"]
+        share = (op["temp"] - cold["temp"]) / (hot["temp"] - cold["temp"])
+        bend = middle - (cold_v25a + share * (hot_v25a - cold_v25a))
+        found.append(Relation(
+            "V25a curvature sign, +1 convex", curvature_sign(m, tcr),
+            -1.0 if bend > 0 else 1.0, 0.0, "",
+            "the sign of 2x² - 2mx + m(m - 1) at x = tcr·T0"))
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Linearity condition as the thesis writes it
+# ---------------------------------------------------------------------------
+
+def thesis_a(sizes, op):
+    """Coefficient a of equation 2.36, in A/V², from the sizes and KN.
+
+    a = Cox·(W/L)MR25·sqrt(2λ/(Cox·(W/L)MD24))·µ0N/sqrt(3) with
+    λ = (W/L)MG32/(W/L)MD111·(W/L)MG24/(W/L)MD32·Cox/2·(W/L)MG211, so
+    Cox cancels inside the root and µ0N·Cox is the KN of MD24.
+    """
+    mirror = (sizes.ratio("mg32") / sizes.ratio("md111")
+              * sizes.ratio("mg24") / sizes.ratio("md32"))
+    kn = beta(op, "md24", sizes.stack("md24")) / sizes.ratio("md24")
+    return (sizes.ratio("mr25")
+            * math.sqrt(mirror * sizes.ratio("mg211") / sizes.ratio("md24"))
+            * kn / math.sqrt(3))
+
+
+def report(sizes, ops, tcrs):
+    cold, middle, hot = ops
+    lines = ["relation                                                      "
+             "hand        sim      error  tolerance  holds"]
+    for relation in relations(sizes, middle, cold, hot):
+        lines.append(f"{relation.name:<60} {relation.hand:9.4f} {relation.simulated:9.4f} "
+                     f"{relation.error:+9.4f} {relation.tolerance:9.3f}  "
+                     f"{'yes' if relation.holds else 'NO'}")
+    m_n = mobility_exponent(beta(cold, "md24", sizes.stack("md24")),
+                            beta(hot, "md24", sizes.stack("md24")),
+                            cold["temp"], hot["temp"])
+    m_p = mobility_exponent(beta(cold, "md30", sizes.stack("md30")),
+                            beta(hot, "md30", sizes.stack("md30")),
+                            cold["temp"], hot["temp"])
+    m = (m_n + m_p) / 2
+    roots = linearity_roots(m)
+    lines.append("")
+    lines.append(f"m of NMOS {m_n:.3f}, of PMOS {m_p:.3f}, of sqrt(µN·µP) {m:.3f} "
+                 f"(beta of MD24 and MD30 at {cold['temp']:g} and {hot['temp']:g} °C)")
+    lines.append(f"thesis a (equation 2.36) = {thesis_a(sizes, middle):.3e} A/V², "
+                 f"a quantity in A/V², against tcr·T0, a number")
+    needed = ", ".join(f"{root / T0:+.2e}/K" for root in roots) or "none"
+    lines.append(f"derived condition 2x² - 2mx + m(m - 1) = 0 needs tcr of {needed}")
+    for name, tcr in tcrs.items():
+        met = any(abs(tcr * T0 - root) < 0.05 for root in roots)
+        lines.append(f"  {name:<34} tcr {tcr:+.2e}/K  x = {tcr * T0:+.3f}  "
+                     f"{'met' if met else 'not met'}, V25a "
+                     f"{'convex' if curvature_sign(m, tcr) > 0 else 'concave'}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="angtrim.handmodel")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--models", default="combined")
+    args = parser.parse_args(argv)
+    try:
+        sizes = Sizes()
+        ops = [operating_point(args.corner, temp, args.models) for temp in (-40, 27, 125)]
+        print(f"hand model at {args.corner}, {args.models} models, code "
+              f"{ops[1]['code']}, 3.3 V")
+        print(report(sizes, ops, RESISTOR_TCR))
+    except (ModelError, SpiceError) as error:
+        print(f"angtrim.handmodel: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+# Linear temperature coefficient of res_xhigh_po near 300 K in each model
+# set, from the 0.35 um by 350 um resistor at -40, 27 and 125 °C.
+RESISTOR_TCR = {
+    "sky130A libs.tech/combined (sign-off)": 0.0,
+    "sky130A libs.tech/ngspice": (1.763 - 2.220) / (1.999 * 165),
+}
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,96 @@
+# ---------------------------------------------------------------------------
+# tc_alt_models.py  tc bench on the sky130A libs.tech/ngspice models
+# ---------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+sys.path.insert(0, str(ROOT / "benches"))
+import tc_post  # noqa: E402
+
+DECK = ROOT / "benches" / "tc.sp"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+RESISTORS = {"typ": "typical", "typical": "typical", "nom": "typical",
+             "high": "high", "low": "low"}
+OPTIONS = "reltol=1e-5"
+
+
+class BenchError(Exception):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def header(pdk_root, process, resistor):
+    """The process corner of libs.tech/ngspice with the resistor corner."""
+    library = Path(pdk_root) / "sky130A" / "libs.tech" / "ngspice"
+    if not (library / "sky130.lib.spice").is_file():
+        raise BenchError(f"no libs.tech/ngspice model set under {library}")
+    files = [library / "corners" / f"{process}.spice",
+             library / "r+c" / f"res_{resistor}__cap_{resistor}.spice",
+             library / "r+c" / f"res_{resistor}__cap_{resistor}__lin.spice",
+             library / "corners" / process / "specialized_cells.spice"]
+    for path in files:
+        if not path.is_file():
+            raise BenchError(f"model file {path} is missing")
+    lines = [".param mc_mm_switch=0", ".param mc_pr_switch=0"]
+    lines += [f'.include "{path}"' for path in files]
+    return "\n".join(lines), library / "spinit"
+
+
+def deck(models, netlist, temp, vdd):
+    body = DECK.read_text().split("\n", 1)[1]
+    return "\n".join([
+        "* tc_alt_models  tc bench on the libs.tech/ngspice model set",
+        models,
+        f".option {OPTIONS}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f'.include "{netlist}"',
+        body])
+
+
+def main():
+    try:
+        folder = Path(setting("SIGNOFF_DIR"))
+        process = setting("SIGNOFF_PROCESS")
+        if process not in PROCESSES:
+            raise BenchError(f"unknown process corner '{process}'")
+        resistor = RESISTORS.get(setting("SIGNOFF_RES"))
+        if resistor is None:
+            raise BenchError(f"unknown resistor corner '{os.environ['SIGNOFF_RES']}'")
+        temp = float(setting("SIGNOFF_TEMP"))
+        vdd = float(setting("SIGNOFF_VDD"))
+        netlist = Path(setting("SIGNOFF_NETLIST"))
+        models, spinit = header(setting("PDK_ROOT"), process, resistor)
+
+        # the model set's own ngspice settings, as the kit ships them
+        (folder / ".spiceinit").write_text(spinit.read_text())
+        (folder / "tc_alt_models.sp").write_text(deck(models, netlist, temp, vdd))
+        run = subprocess.run(["ngspice", "-b", "tc_alt_models.sp"], cwd=folder,
+                             capture_output=True, text=True)
+        (folder / "tc_alt_models.log").write_text(run.stdout + run.stderr)
+        errors = [line for line in (run.stdout + run.stderr).splitlines()
+                  if line.lower().startswith("error")]
+        if run.returncode != 0 or errors:
+            raise BenchError(f"ngspice failed ({run.returncode}): "
+                             f"{errors[0] if errors else 'see tc_alt_models.log'}")
+    except (BenchError, ValueError, OSError) as error:
+        print(f"tc_alt_models: error: {error}", file=sys.stderr)
+        return 1
+    return tc_post.main(["--block", str(ROOT / "blocks" / "sky130A" / "vthref.yaml")])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -6,7 +6,9 @@ Each primitive is a Python function that draws its cell from the rules in the ki
 
 ## 1. Status
 
-The library core, the Magic back-end and four primitives (long-L device, mirror, ABBA pair, guard ring) are built on sky130A. Five test cells, each under its own guard ring, pass DRC, LVS and extraction in sign-off. The matching check reads the built GDS and judges centroid, dummies and guard ring of every matched set. The primitives, the test cells and the matching check are described in doc/primitives.rst. The reference circuit, the trim and resistor arrays and the ihp-sg13g2 back-end are not built yet. Every open item stands in signoff/pending, which CI prints, and no release is cut while that list holds a row.
+The library core, the Magic back-end and four primitives (long-L device, mirror, ABBA pair, guard ring) are built on sky130A. Five test cells, each under its own guard ring, pass DRC, LVS and extraction in sign-off. The matching check reads the built GDS and judges centroid, dummies and guard ring of every matched set. The primitives, the test cells and the matching check are described in doc/primitives.rst.
+
+The core of the reference (Vth extractor, PTAT generator with V25a, V25b and a 6-bit trim, two-stage op-amp and the top cell `vthref`) exists on sky130A as a schematic. Sign-off runs the tc and tc_alt_models benches on it at the five locked corners, and the hand model of the thesis relations is compared with its operating point. The TC study that sized the trim is doc/tc_study.rst. The start-up circuit, the bias outputs, the other benches, every layout of the reference, the trim and resistor array primitives and the ihp-sg13g2 back-end are not built yet. Every open item stands in signoff/pending, which CI prints, and no release is cut while that list holds a row.
 
 ## 2. Tools
 
@@ -16,25 +18,28 @@ The tools below must be on PATH. They are used where they are installed, and non
 |---|---|
 | signoff | the project's sign-off command (DRC, LVS, extraction, specification rows, faults) |
 | magic | writes the sky130A layouts from the generated Tcl scripts |
-| netgen, ngspice, klayout | called by signoff |
-| python3 (3.11 or later), make, patch | build and tests |
+| ngspice | benches, hand model and TC study; also called by signoff |
+| netgen, klayout | called by signoff |
+| python3 (3.11 or later, with venv and pip), make, patch | build and tests |
 
 `signoff run signoff/vthref_sky130.toml` judges what has been built. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the expected state while items are open.
 
-The Python packages are Jinja2, PyYAML and klayout, with pytest for the tests, all installed from PyPI by `pip install -e '.[test]'`. Every package named by the requirements is served, so none is replaced. The kits are read from $PDK_ROOT.
+The Python packages are Jinja2, PyYAML and klayout, with pytest for the tests. The first make target that needs them makes a virtual environment in .venv and installs them there from PyPI (`pip install -e '.[test]'`), so nothing is installed by hand. Every package named by the requirements is served, so none is replaced. The kits are read from $PDK_ROOT.
 
 ## 3. Commands
 
-The two commands below are all that a fresh machine needs after the packages are installed.
+The two commands below are all that a fresh clone needs on a machine with the tools above.
 
 | Command | Result |
 |---|---|
-| `make` | builds every view of every cell for each kit that has a back-end, into build/KIT/ |
+| `make` | makes .venv, then builds every view of every cell for each kit that has a back-end, into build/KIT/ |
 | `make check` | runs the unit tests, builds every view, runs the matching check and sign-off, and prints signoff/pending |
 
-The test command is `make test` (pytest). Other targets are `make match` (the matching check on every built cell), `make signoff`, `make views` (refreshes the committed netlists in views/ from the build) and `make clean`.
+The test command is `make check`. Other targets are `make test` (pytest alone), `make match` (the matching check on every built cell), `make signoff`, `make views` (refreshes the committed netlists in views/ from the build), `make clean` and `make distclean` (also removes .venv).
 
-CI runs .ci/run, which installs the packages into .venv, runs `make test`, builds, runs the matching check and `signoff run signoff/vthref_sky130.toml`, prints signoff/pending and the wall time of every step.
+The TC study and the hand model run outside CI, as `python3 -m angtrim.study` and `python3 -m angtrim.handmodel` from the environment (.venv/bin/python). doc/tc_study.rst names the command behind each of its figures.
+
+CI runs .ci/run, which installs any missing system package, runs `make check` and prints the wall time of every step.
 
 ## 4. Repository
 
@@ -44,11 +49,12 @@ The folders are listed below.
 |---|---|
 | angtrim/ | the package: kit files, cell model, devices, primitives, test cells, back-ends, netlists, checks |
 | kits/ | kit files with layer maps, rules and device recipes |
-| blocks/KIT/ | block YAML files |
+| blocks/KIT/ | block YAML files: primitive test cells and the circuit blocks of vthref |
 | templates/ | Jinja2 templates of the schematic netlists |
+| benches/ | ngspice decks of the benches and their scripts |
 | views/KIT/ | committed schematic netlists, generated by angtrim.netlist (`make views`) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | primitives datasheet, design review table |
+| doc/ | primitives datasheet, design review table, TC study |
 | tests/ | pytest tests, tests/cases/ (inputs written here), tests/faults/ (planted faults) |
 | .ci/run | the CI script |
 
