@@ -290,10 +290,36 @@ def render_circuit(kit, circuit, template_dir=TEMPLATE_DIR, loader=None):
         raise BlockError(f"{circuit.path}: the template's first line must be "
                          f"'.subckt {circuit.cell} {' '.join(circuit.pins)}'")
 
-    children = []
-    for child in circuit.blocks:
-        children.append(render_circuit(kit, loader(child), template_dir, loader))
-    return "\n".join(children + [body])
+    children = {child: loader(child) for child in circuit.blocks}
+    _check_body(circuit, body, children)
+    rendered = [render_circuit(kit, child, template_dir, loader)
+                for child in children.values()]
+    return "\n".join(rendered + [body])
+
+
+def _check_body(circuit, body, children):
+    """Every pin is wired and every block placed with its pin count."""
+    lines = [line.split() for line in body.splitlines()[1:]
+             if line.strip() and not line.startswith(("*", ".ends"))]
+    used = {node for fields in lines for node in fields[1:]}
+    unwired = [pin for pin in circuit.pins if pin not in used]
+    if unwired:
+        raise BlockError(f"{circuit.path}: the template leaves pins "
+                         f"{', '.join(unwired)} unconnected")
+    placed = set()
+    for fields in lines:
+        name = fields[-1]
+        if fields[0].startswith("x") and name in children:
+            wanted = len(children[name].pins)
+            if len(fields) - 2 != wanted:
+                raise BlockError(f"{circuit.path}: instance {fields[0]} of "
+                                 f"{name} has {len(fields) - 2} nodes for "
+                                 f"{wanted} pins")
+            placed.add(name)
+    missing = [name for name in children if name not in placed]
+    if missing:
+        raise BlockError(f"{circuit.path}: the template never places the "
+                         f"blocks {', '.join(missing)}")
 
 
 def netlist_file(kit, circuit, template_dir=TEMPLATE_DIR):

@@ -29,11 +29,13 @@ PROBES = {
     "m1b":   ("xext",  "xm1b_0",     PMOS),
     "md30":  ("xptat", "xmd30_0_{last}", PMOS),
     "mg211": ("xptat", "xmg211_0_{last}", PMOS),
+    "mg25":  ("xptat", "xmg25_0",    PMOS),
     "md24":  ("xptat", "xmd24_0_{last}", NMOS),
     "mr25":  ("xptat", "xmr25_0",    NMOS),
     "mr2":   ("",      "xmr2_0",     NMOS),
 }
 NODES = {"vdd": "vdd", "n3": "xdut.xext.n3", "a30": "xdut.xptat.a30",
+         "s25": "xdut.xptat.s25",
          "v25": "xdut.v25", "v25b": "xdut.xptat.v25b", "p": "xdut.p",
          "vref": "vref"}
 PARAMETERS = ("id", "vth", "vgs", "gm", "gmbs")
@@ -73,6 +75,7 @@ class Sizes:
                       for name in ("vthref", "vth_extractor", "ptat_generator",
                                    "opamp")}
         self.bits = self.cells["vthref"].trim_bits
+        self.nominal_code = int(self.cells["vthref"].params["nominal_code"])
 
     def ratio(self, member):
         for cell in self.cells.values():
@@ -149,7 +152,7 @@ def operating_point(process="tt", temp=27, models="combined", code=None,
         with tempfile.TemporaryDirectory(prefix="angtrim-hand-") as scratch:
             return operating_point(process, temp, models, code, changes, scratch)
     sizes = Sizes()
-    code = 2 ** (sizes.bits - 1) if code is None else code
+    code = sizes.nominal_code if code is None else code
     folder = Path(folder)
     cells = netlist("vthref", changes=changes, folder=folder)
     log = run(op_deck(cells, sizes, process, temp, models, code), folder)
@@ -260,12 +263,49 @@ def v25a_exponent(v25a_cold, v25a_hot, cold_c, hot_c):
     return math.log(v25a_hot / v25a_cold) / math.log((hot_c + KELVIN) / (cold_c + KELVIN))
 
 
-def beta(op, member, stack):
-    """Square-law beta of a diode-connected member from its operating point."""
+def beta(op, member):
+    """Square-law beta of a saturated member from its operating point.
+
+    For a stack the probe is the unit next to the source, whose Vgs is
+    that of the whole stack, so this is the beta of the whole member.
+    """
     overdrive = op[f"{member}.vgs"] - op[f"{member}.vth"]
     if overdrive <= 0:
         raise ModelError(f"{member} is not above threshold")
-    return 2 * op[f"{member}.id"] / overdrive ** 2 * stack
+    return 2 * op[f"{member}.id"] / overdrive ** 2
+
+
+def exponent(cold, hot, cold_c, hot_c):
+    """Exponent of a positive quantity that goes as T^e between two points."""
+    if cold <= 0 or hot <= 0:
+        raise ModelError("an exponent needs positive values")
+    return math.log(hot / cold) / math.log((hot_c + KELVIN) / (cold_c + KELVIN))
+
+
+def mobility(cold, hot):
+    """m of NMOS (MD24), PMOS (MG211) and their geometric mean."""
+    m_n = mobility_exponent(beta(cold, "md24"), beta(hot, "md24"),
+                            cold["temp"], hot["temp"])
+    m_p = mobility_exponent(beta(cold, "mg211"), beta(hot, "mg211"),
+                            cold["temp"], hot["temp"])
+    return m_n, m_p, (m_n + m_p) / 2
+
+
+def v25a_exponent_hand(op, cold, hot, tcr):
+    """Exponent of V25a from the thesis law, with MG25's term kept.
+
+    V25a = I25·Ron25. Ron25 goes as 1/(µN·Vov25) with Vov25 ∝ VthP·sqrt(µP/µN),
+    so as T^(m - e) where e is the exponent of VthP. The thesis takes
+    I25 = (gamma - 1)·VthP/R27 (equation 2.29), which goes as T^(e - tcr·T0).
+    R27 sees in fact (gamma - 1)·VthP plus VthP - Vsg(MG25), the amount by
+    which MG25 runs below threshold, a weak-inversion term taken as ∝ T.
+    """
+    _, _, m = mobility(cold, hot)
+    e = exponent(cold["md30.vth"], hot["md30.vth"], cold["temp"], hot["temp"])
+    thesis_part = (op["vdd"] - op["a30"]) - op["md30.vth"]
+    below = (op["vdd"] - op["s25"]) - thesis_part
+    current = (thesis_part * e + below) / (thesis_part + below) - tcr * T0
+    return current + m - e, m - tcr * T0
 
 
 def relations(sizes, op, cold=None, hot=None, tcr=0.0):
@@ -305,20 +345,15 @@ def relations(sizes, op, cold=None, hot=None, tcr=0.0):
         "rather than VthN plus the square-law overdrive of equation 2.62"))
 
     if cold is not None and hot is not None:
-        m_n = mobility_exponent(beta(cold, "md24", sizes.stack("md24")),
-                                beta(hot, "md24", sizes.stack("md24")),
-                                cold["temp"], hot["temp"])
-        m_p = mobility_exponent(beta(cold, "md30", sizes.stack("md30")),
-                                beta(hot, "md30", sizes.stack("md30")),
-                                cold["temp"], hot["temp"])
-        m = (m_n + m_p) / 2
+        _, _, m = mobility(cold, hot)
         simulated = v25a_exponent(cold["v25"] - cold["v25b"], hot["v25"] - hot["v25b"],
                                   cold["temp"], hot["temp"])
+        hand, _ = v25a_exponent_hand(op, cold, hot, tcr)
         found.append(Relation(
-            "V25a temperature exponent, m + tcr·T0 law", m - tcr * T0, simulated,
-            0.7, "",
-            "MG25 runs below threshold, so R27 sees more than (gamma - 1)·VthP "
-            "and the excess grows with temperature"))
+            "V25a temperature exponent, T^m/R27 law with MG25's term", hand,
+            simulated, 0.5, "",
+            "the square-law Ron25 of MR25 and MD24 misses their moderate "
+            "inversion, which leaves 0.4 to 0.5 at the nominal code"))
         middle = op["v25"] - op["v25b"]
         cold_v25a = cold["v25"] - cold["v25b"]
         hot_v25a = hot["v25"] - hot["v25b"]
@@ -344,31 +379,30 @@ def thesis_a(sizes, op):
     """
     mirror = (sizes.ratio("mg32") / sizes.ratio("md111")
               * sizes.ratio("mg24") / sizes.ratio("md32"))
-    kn = beta(op, "md24", sizes.stack("md24")) / sizes.ratio("md24")
+    kn = beta(op, "md24") / sizes.ratio("md24")
     return (sizes.ratio("mr25")
             * math.sqrt(mirror * sizes.ratio("mg211") / sizes.ratio("md24"))
             * kn / math.sqrt(3))
 
 
-def report(sizes, ops, tcrs):
+def report(sizes, ops, tcrs, tcr):
     cold, middle, hot = ops
     lines = ["relation                                                      "
              "hand        sim      error  tolerance  holds"]
-    for relation in relations(sizes, middle, cold, hot):
+    for relation in relations(sizes, middle, cold, hot, tcr):
         lines.append(f"{relation.name:<60} {relation.hand:9.4f} {relation.simulated:9.4f} "
                      f"{relation.error:+9.4f} {relation.tolerance:9.3f}  "
                      f"{'yes' if relation.holds else 'NO'}")
-    m_n = mobility_exponent(beta(cold, "md24", sizes.stack("md24")),
-                            beta(hot, "md24", sizes.stack("md24")),
-                            cold["temp"], hot["temp"])
-    m_p = mobility_exponent(beta(cold, "md30", sizes.stack("md30")),
-                            beta(hot, "md30", sizes.stack("md30")),
-                            cold["temp"], hot["temp"])
-    m = (m_n + m_p) / 2
+    m_n, m_p, m = mobility(cold, hot)
     roots = linearity_roots(m)
+    _, thesis = v25a_exponent_hand(middle, cold, hot, tcr)
+    simulated = v25a_exponent(cold["v25"] - cold["v25b"], hot["v25"] - hot["v25b"],
+                              cold["temp"], hot["temp"])
     lines.append("")
     lines.append(f"m of NMOS {m_n:.3f}, of PMOS {m_p:.3f}, of sqrt(µN·µP) {m:.3f} "
-                 f"(beta of MD24 and MD30 at {cold['temp']:g} and {hot['temp']:g} °C)")
+                 f"(beta of MD24 and MG211 at {cold['temp']:g} and {hot['temp']:g} °C)")
+    lines.append(f"V25a exponent by the thesis law alone (m - tcr·T0) {thesis:.3f}, "
+                 f"simulated {simulated:.3f}")
     lines.append(f"thesis a (equation 2.36) = {thesis_a(sizes, middle):.3e} A/V², "
                  f"a quantity in A/V², against tcr·T0, a number")
     needed = ", ".join(f"{root / T0:+.2e}/K" for root in roots) or "none"
@@ -384,14 +418,15 @@ def report(sizes, ops, tcrs):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="angtrim.handmodel")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--models", default="combined")
+    parser.add_argument("--models", default="combined", choices=sorted(MODEL_SET_NAMES))
     args = parser.parse_args(argv)
     try:
         sizes = Sizes()
         ops = [operating_point(args.corner, temp, args.models) for temp in (-40, 27, 125)]
         print(f"hand model at {args.corner}, {args.models} models, code "
               f"{ops[1]['code']}, 3.3 V")
-        print(report(sizes, ops, RESISTOR_TCR))
+        tcr = RESISTOR_TCR[MODEL_SET_NAMES[args.models]]
+        print(report(sizes, ops, RESISTOR_TCR, tcr))
     except (ModelError, SpiceError) as error:
         print(f"angtrim.handmodel: error: {error}", file=sys.stderr)
         return 1
@@ -404,6 +439,10 @@ RESISTOR_TCR = {
     "sky130A libs.tech/combined (sign-off)": 0.0,
     "sky130A libs.tech/ngspice": (1.763 - 2.220) / (1.999 * 165),
 }
+
+
+MODEL_SET_NAMES = {"combined": "sky130A libs.tech/combined (sign-off)",
+                   "ngspice": "sky130A libs.tech/ngspice"}
 
 
 if __name__ == "__main__":

@@ -81,7 +81,7 @@ def spinit():
     path = pdk_root() / "sky130A" / "libs.tech" / "ngspice" / "spinit"
     if not path.is_file():
         raise SpiceError(f"{path} is missing")
-    return path.read_text()
+    return path.read_text() + "set num_threads=1\n"
 
 
 def _merge(data, changes):
@@ -131,7 +131,8 @@ def run(deck, folder):
                             capture_output=True, text=True, env=environment)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    errors = [line for line in log.splitlines()
+              if line.lower().lstrip().startswith("error") or "aborted" in line.lower()]
     if result.returncode != 0 or errors:
         raise SpiceError(f"ngspice failed in {folder}: "
                          f"{errors[0] if errors else result.returncode}")

@@ -157,7 +157,7 @@ def continuous(process, models="combined", code=None, changes=None,
 
 
 def nominal_code():
-    return 2 ** (_bits() - 1)
+    return int(load_circuit(BLOCK / "vthref.yaml").params["nominal_code"])
 
 
 # ---------------------------------------------------------------------------

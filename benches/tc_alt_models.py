@@ -46,7 +46,7 @@ def header(pdk_root, process, resistor):
             raise BenchError(f"model file {path} is missing")
     lines = [".param mc_mm_switch=0", ".param mc_pr_switch=0"]
     lines += [f'.include "{path}"' for path in files]
-    return "\n".join(lines), library / "spinit"
+    return "\n".join(lines)
 
 
 def deck(models, netlist, temp, vdd):
@@ -73,16 +73,18 @@ def main():
         temp = float(setting("SIGNOFF_TEMP"))
         vdd = float(setting("SIGNOFF_VDD"))
         netlist = Path(setting("SIGNOFF_NETLIST"))
-        models, spinit = header(setting("PDK_ROOT"), process, resistor)
+        models = header(setting("PDK_ROOT"), process, resistor)
 
-        # the model set's own ngspice settings, as the kit ships them
-        (folder / ".spiceinit").write_text(spinit.read_text())
+        # Sweeps of an earlier run in the folder would count as this one's.
+        for old in folder.glob("tc_code_*"):
+            old.unlink()
         (folder / "tc_alt_models.sp").write_text(deck(models, netlist, temp, vdd))
         run = subprocess.run(["ngspice", "-b", "tc_alt_models.sp"], cwd=folder,
                              capture_output=True, text=True)
         (folder / "tc_alt_models.log").write_text(run.stdout + run.stderr)
         errors = [line for line in (run.stdout + run.stderr).splitlines()
-                  if line.lower().startswith("error")]
+                  if line.lower().lstrip().startswith("error")
+                  or "aborted" in line.lower()]
         if run.returncode != 0 or errors:
             raise BenchError(f"ngspice failed ({run.returncode}): "
                              f"{errors[0] if errors else 'see tc_alt_models.log'}")

@@ -87,6 +87,12 @@ def tc_by_code(folder, bits):
                             f"(0 .. {count - 1})")
         results[int(match.group(1))] = sweep_tc(path)
 
+    # A sweep that stopped early leaves the search undecided, wherever it is.
+    stopped = [code for code, value in sorted(results.items()) if value is None]
+    if stopped:
+        raise PostError(f"sweeps of codes {', '.join(map(str, stopped))} stopped "
+                        f"before {TEMP_STOP:g} degC in {folder}")
+
     missing = [code for code in coarse_codes(bits) if code not in results]
     if missing:
         raise PostError(f"coarse codes not swept in {folder}: "
@@ -122,8 +128,7 @@ def main(argv=None):
     print(f"{'code':>4}  {'tc_ppm':>13}")
     for each in sorted(results):
         value = results[each]
-        shown = "not converged" if value is None else f"{value:.3f}"
-        print(f"{each:4d}  {shown:>13}")
+        print(f"{each:4d}  {value:13.3f}")
 
     # Figures
     print(f"tc_ppm = {tc:.3f}")

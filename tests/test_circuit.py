@@ -10,7 +10,7 @@ import yaml
 
 from angtrim import build
 from angtrim.blockspec import BlockError
-from angtrim.circuit import is_circuit, load_circuit, netlist_file
+from angtrim.circuit import is_circuit, load_circuit, netlist_file, render_circuit
 from angtrim.kit import load_kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -135,3 +135,35 @@ def test_trim_bits_agree():
     assert top.trim_bits == ptat.trim_bits
     assert [p for p in top.pins if p.startswith("trim")] == \
         [p for p in ptat.pins if p.startswith("trim")]
+
+
+def test_unplaced_block_fails(tmp_path):
+    templates = tmp_path / "templates"
+    templates.mkdir()
+    for path in (ROOT / "templates").glob("*.j2"):
+        text = path.read_text()
+        if path.name == "vthref.spice.j2":
+            text = "\n".join(l for l in text.splitlines() if not l.startswith("xamp"))
+        (templates / path.name).write_text(text)
+    circuit = load_circuit(BLOCKS / "vthref.yaml")
+    with pytest.raises(BlockError, match="never places the blocks opamp"):
+        render_circuit(load_kit("sky130A"), circuit, templates)
+
+
+def test_unwired_trim_pins_fail(tmp_path):
+    templates = tmp_path / "templates"
+    templates.mkdir()
+    for path in (ROOT / "templates").glob("*.j2"):
+        text = path.read_text()
+        if path.name == "ptat_generator.spice.j2":
+            text = text.replace("'trim' ~ bit", "'vss'")
+        (templates / path.name).write_text(text)
+    circuit = load_circuit(BLOCKS / "ptat_generator.yaml")
+    with pytest.raises(BlockError, match="leaves pins trim0"):
+        render_circuit(load_kit("sky130A"), circuit, templates)
+
+
+def test_block_placed_with_wrong_pin_count_fails(tmp_path):
+    path = changed(tmp_path, "opamp", lambda d: d.update(pins=d["pins"] + ["spare"]))
+    with pytest.raises(BlockError, match="has 6 nodes for 7 pins"):
+        render_circuit(load_kit("sky130A"), load_circuit(path.parent / "vthref.yaml"))

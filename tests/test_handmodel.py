@@ -114,3 +114,11 @@ def test_relation_just_past_its_tolerance_fails():
 def test_missing_probe_fails(sizes):
     with pytest.raises(ModelError, match="does not print"):
         handmodel._take({}, "v(vref)", "run")
+
+
+def test_doubled_mobility_exponent_is_caught(sizes, points, monkeypatch):
+    m_n, m_p, m = handmodel.mobility(points[-40], points[125])
+    monkeypatch.setattr(handmodel, "mobility",
+                        lambda cold, hot: (2 * m_n, 2 * m_p, 2 * m))
+    found = {r.name: r for r in relations(sizes, points[27], points[-40], points[125])}
+    assert not found["V25a temperature exponent, T^m/R27 law with MG25's term"].holds

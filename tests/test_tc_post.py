@@ -86,13 +86,11 @@ def test_least_tc_code_is_chosen(tmp_path, block, monkeypatch, capsys):
     assert figures == ["tc_ppm = 3.000", "trim_code = 21"]
 
 
-def test_unconverged_code_is_passed_over(tmp_path, block, monkeypatch,
-                                         capsys):
+@pytest.mark.parametrize("code", [BEST, 60])
+def test_unconverged_code_fails(tmp_path, block, monkeypatch, capsys, code):
     folder = swept_folder(tmp_path, searched_codes())
-    write_code(folder, BEST, [(t, 1.0) for t in TEMPS[:10]])
-    status, figures, err = run(block, folder, monkeypatch, capsys)
-    assert status == 0
-    assert figures == ["tc_ppm = 5.000", "trim_code = 20"]
+    write_code(folder, code, [(t, 1.0) for t in TEMPS[:10]])
+    assert_fails(block, folder, monkeypatch, capsys, f"sweeps of codes {code} stopped")
 
 
 def test_script_from_project_root(tmp_path, block):
