@@ -13,6 +13,8 @@ PYTHON  := $(VENV)/bin/python
 STAMP   := $(VENV)/installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+.DEFAULT_GOAL := all
+
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    = magic -dnull -noconsole -rcfile $(MAGICRC)
 
