@@ -122,3 +122,14 @@ def test_doubled_mobility_exponent_is_caught(sizes, points, monkeypatch):
                         lambda cold, hot: (2 * m_n, 2 * m_p, 2 * m))
     found = {r.name: r for r in relations(sizes, points[27], points[-40], points[125])}
     assert not found["V25a temperature exponent, T^m/R27 law with MG25's term"].holds
+
+
+# Listed miss angtrim:model:v25b_chain_order: the V25b sum with the chain's
+# current build-up counted from the top lands 4 mV from the right one,
+# inside the 20 mV tolerance, so that mistake goes unseen.
+@pytest.mark.xfail(strict=True, reason="listed miss angtrim:model:v25b_chain_order")
+def test_reversed_chain_build_up_is_caught(sizes, points, monkeypatch):
+    stages = sizes.chain()
+    monkeypatch.setattr(Sizes, "chain", lambda self: list(reversed(stages)))
+    found = {r.name: r for r in relations(sizes, points[27])}
+    assert not found["V25b from the self-cascode chain"].holds
