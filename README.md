@@ -24,7 +24,7 @@ The tools below must be on PATH. They are used where they are installed, and non
 
 `signoff run signoff/vthref_sky130.toml` judges what has been built. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the expected state while items are open.
 
-The Python packages are Jinja2, PyYAML and klayout, with pytest for the tests. The first make target that needs them makes a virtual environment in .venv and installs them there from PyPI (`pip install -e '.[test]'`), so nothing is installed by hand. Every package named by the requirements is served, so none is replaced. The kits are read from $PDK_ROOT.
+The Python packages are Jinja2, PyYAML and klayout, with pytest for the tests. The first make target that needs them makes a virtual environment in .venv and installs them there from PyPI (`pip install -e '.[test]'`), so a fresh clone needs no separate install step. Every package named by the requirements is served, so none is replaced. The kits are read from $PDK_ROOT.
 
 ## 3. Commands
 
