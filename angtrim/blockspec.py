@@ -112,7 +112,8 @@ def _check_nets(path, primitive, device, nets):
     return named
 
 
-def load_block(path):
+def read_block_file(path):
+    """The mapping of a block file, or a BlockError that names the file."""
     path = Path(path)
     try:
         with open(path) as stream:
@@ -123,6 +124,12 @@ def load_block(path):
         raise BlockError(f"{path}: is not valid YAML ({error})") from None
     if not isinstance(data, dict):
         raise BlockError(f"{path}: must hold a mapping of keys")
+    return data
+
+
+def load_block(path):
+    path = Path(path)
+    data = read_block_file(path)
 
     unknown = sorted(set(data) - set(KEYS))
     if unknown:

@@ -8,7 +8,7 @@ from pathlib import Path
 import jinja2
 import yaml
 
-from .blockspec import BlockError, _length_nm
+from .blockspec import BlockError, _length_nm, read_block_file
 from .kit import KNOWN_KITS
 
 TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "templates"
@@ -125,15 +125,7 @@ def _load_set(path, name, data):
 
 def load_circuit(path):
     path = Path(path)
-    try:
-        with open(path) as stream:
-            data = yaml.safe_load(stream)
-    except OSError as error:
-        raise BlockError(f"{path}: cannot be read ({error.strerror})") from None
-    except yaml.YAMLError as error:
-        raise BlockError(f"{path}: is not valid YAML ({error})") from None
-    if not isinstance(data, dict):
-        raise BlockError(f"{path}: must hold a mapping of keys")
+    data = read_block_file(path)
 
     unknown = sorted(set(data) - set(KEYS))
     if unknown:

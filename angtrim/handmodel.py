@@ -225,17 +225,9 @@ def v25b(sizes, op_chain_kappa, temp_c):
     return op_chain_kappa * thermal_voltage(temp_c) * total
 
 
-def vref(sizes, v25, vth_mr2):
-    """V25 + VthN(MR2, body term included) + the square-law overdrive of MR2."""
-    k = sizes.ratio("mr1") / sizes.ratio("mr2")
-    return v25 + vth_mr2 + v25 * (k + math.sqrt(k * k + k))
-
-
 def mobility_exponent(beta_cold, beta_hot, cold_c, hot_c):
     """m of mu ∝ T^-m from two values of beta."""
-    if beta_cold <= 0 or beta_hot <= 0:
-        raise ModelError("beta must be positive")
-    return -math.log(beta_hot / beta_cold) / math.log((hot_c + KELVIN) / (cold_c + KELVIN))
+    return -exponent(beta_cold, beta_hot, cold_c, hot_c)
 
 
 def linearity_roots(m):
@@ -255,12 +247,6 @@ def curvature_sign(m, tcr):
     """+1 where V25a ∝ T^m/R(T) is convex at T0, -1 where it is concave."""
     x = tcr * T0
     return 1.0 if 2 * x * x - 2 * m * x + m * (m - 1) > 0 else -1.0
-
-
-def v25a_exponent(v25a_cold, v25a_hot, cold_c, hot_c):
-    if v25a_cold <= 0 or v25a_hot <= 0:
-        raise ModelError("V25a must be positive")
-    return math.log(v25a_hot / v25a_cold) / math.log((hot_c + KELVIN) / (cold_c + KELVIN))
 
 
 def beta(op, member):
@@ -346,7 +332,7 @@ def relations(sizes, op, cold=None, hot=None, tcr=0.0):
 
     if cold is not None and hot is not None:
         _, _, m = mobility(cold, hot)
-        simulated = v25a_exponent(cold["v25"] - cold["v25b"], hot["v25"] - hot["v25b"],
+        simulated = exponent(cold["v25"] - cold["v25b"], hot["v25"] - hot["v25b"],
                                   cold["temp"], hot["temp"])
         hand, _ = v25a_exponent_hand(op, cold, hot, tcr)
         found.append(Relation(
@@ -396,7 +382,7 @@ def report(sizes, ops, tcrs, tcr):
     m_n, m_p, m = mobility(cold, hot)
     roots = linearity_roots(m)
     _, thesis = v25a_exponent_hand(middle, cold, hot, tcr)
-    simulated = v25a_exponent(cold["v25"] - cold["v25b"], hot["v25"] - hot["v25b"],
+    simulated = exponent(cold["v25"] - cold["v25b"], hot["v25"] - hot["v25b"],
                               cold["temp"], hot["temp"])
     lines.append("")
     lines.append(f"m of NMOS {m_n:.3f}, of PMOS {m_p:.3f}, of sqrt(µN·µP) {m:.3f} "

@@ -12,8 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-import yaml  # noqa: E402
-
+from angtrim.blockspec import BlockError, read_block_file  # noqa: E402
 from angtrim.trim import (TrimError, box_tc_ppm, coarse_codes,  # noqa: E402
                           read_sweep, select_code)
 
@@ -35,14 +34,9 @@ class Parser(argparse.ArgumentParser):
 
 def trim_bits(path):
     try:
-        with open(path) as stream:
-            data = yaml.safe_load(stream)
-    except OSError as error:
-        raise PostError(f"{path}: cannot be read ({error.strerror})") from None
-    except yaml.YAMLError as error:
-        raise PostError(f"{path}: is not valid YAML ({error})") from None
-    if not isinstance(data, dict):
-        raise PostError(f"{path}: must hold a mapping of keys")
+        data = read_block_file(path)
+    except BlockError as error:
+        raise PostError(str(error)) from None
     if "trim_bits" not in data:
         raise PostError(f"{path}: key 'trim_bits' is missing")
     bits = data["trim_bits"]
