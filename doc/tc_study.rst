@@ -329,7 +329,7 @@ The table below gives the code that the tc bench chooses and its box TC at the f
      - 3.38
      - 8
      - 5.34
-   * - ss (high resistors, 2.7 V, VDD of the corner)
+   * - ss (high resistors, 2.7 V)
      - 30
      - 2.49
      - 9
