@@ -61,10 +61,11 @@ $(SKY130_NETLISTS): $(SKY130_BUILD)/%.spice: blocks/sky130A/%.yaml $(SKY130_BLOC
 		$(wildcard templates/*.spice.j2) $(SOURCES) | $(STAMP)
 	$(PYTHON) -m angtrim.build $< --out $(SKY130_BUILD)
 
-# Magic exits 0 even when it cannot write, so the GDS itself is tested.
+# Magic exits 0 even when it cannot write, so the GDS itself is tested. It
+# crashes when HOME is unset, so it gets the build folder in that case.
 $(SKY130_BUILD)/%.gds: $(SKY130_BUILD)/%.tcl
 	rm -f $@
-	$(MAGIC) $< > $(SKY130_BUILD)/$*.magic.log 2>&1
+	HOME="$${HOME:-$(CURDIR)/$(SKY130_BUILD)}" $(MAGIC) $< > $(SKY130_BUILD)/$*.magic.log 2>&1
 	test -s $@ || { tail -20 $(SKY130_BUILD)/$*.magic.log; exit 1; }
 
 # ---------------------------------------------------------------------------
