@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .circuit import load_circuit
-from .spice import SpiceError, header, netlist, run
+from .spice import OPTIONS, SpiceError, header, netlist, run
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "blocks" / "sky130A"
@@ -139,7 +139,7 @@ def op_deck(cells, sizes, process, temp, models, code):
     return "\n".join([
         "* hand model operating point",
         header(process, None, models).rstrip(),
-        ".option reltol=1e-5", f".temp {temp}", ".param vdd=3.3", cells,
+        f".option {OPTIONS}", f".temp {temp}", ".param vdd=3.3", cells,
         f"xdut vdd 0 vref {trims} vthref", "vdd vdd 0 {vdd}", sources,
         ".nodeset v(xdut.nbias)=0.8", ".control", "op", *prints, ".endc",
         ".end", ""])

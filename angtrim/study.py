@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .circuit import load_circuit
-from .spice import MODEL_SETS, PROCESSES, SpiceError, header, netlist, run
+from .spice import MODEL_SETS, OPTIONS, PROCESSES, SpiceError, header, netlist, run
 from .trim import (TrimError, box_tc_ppm, code_table, coarse_codes, fine_codes,
                    read_sweep, select_code)
 
@@ -54,7 +54,7 @@ def sweep_deck(cells, process, resistor, models, codes, bits):
     return "\n".join([
         "* study sweep of vref over temperature",
         header(process, resistor, models).rstrip(),
-        f".option {OPTIONS_LINE}",
+        f".option {OPTIONS}",
         f".temp 27",
         f".param vdd={VDD[process]}",
         cells,
@@ -69,8 +69,6 @@ def sweep_deck(cells, process, resistor, models, codes, bits):
         ".endc",
         ".end", ""])
 
-
-OPTIONS_LINE = "reltol=1e-5"
 
 
 def sweep(process, models="combined", codes=(0,), changes=None, resistor=None,
@@ -264,7 +262,7 @@ def op_v25a(process, models, codes, folder):
     deck = "\n".join([
         "* study operating point of V25a per code",
         header(process, None, models).rstrip(),
-        f".option {OPTIONS_LINE}", ".temp 27", f".param vdd={VDD[process]}",
+        f".option {OPTIONS}", ".temp 27", f".param vdd={VDD[process]}",
         cells, _instance(bits), ".nodeset v(xdut.nbias)=0.8", ".control",
         f"foreach code {' '.join(map(str, codes))}", _alters(bits), "  op",
         "  let v25a = v(xdut.v25) - v(xdut.xptat.v25b)",

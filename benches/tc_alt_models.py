@@ -14,11 +14,11 @@ if str(ROOT) not in sys.path:
 sys.path.insert(0, str(ROOT / "benches"))
 import tc_post  # noqa: E402
 
+from angtrim.spice import OPTIONS, PROCESSES, SpiceError, header  # noqa: E402
+
 DECK = ROOT / "benches" / "tc.sp"
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RESISTORS = {"typ": "typical", "typical": "typical", "nom": "typical",
              "high": "high", "low": "low"}
-OPTIONS = "reltol=1e-5"
 
 
 class BenchError(Exception):
@@ -30,23 +30,6 @@ def setting(name):
     if not value:
         raise BenchError(f"{name} is not set")
     return value
-
-
-def header(pdk_root, process, resistor):
-    """The process corner of libs.tech/ngspice with the resistor corner."""
-    library = Path(pdk_root) / "sky130A" / "libs.tech" / "ngspice"
-    if not (library / "sky130.lib.spice").is_file():
-        raise BenchError(f"no libs.tech/ngspice model set under {library}")
-    files = [library / "corners" / f"{process}.spice",
-             library / "r+c" / f"res_{resistor}__cap_{resistor}.spice",
-             library / "r+c" / f"res_{resistor}__cap_{resistor}__lin.spice",
-             library / "corners" / process / "specialized_cells.spice"]
-    for path in files:
-        if not path.is_file():
-            raise BenchError(f"model file {path} is missing")
-    lines = [".param mc_mm_switch=0", ".param mc_pr_switch=0"]
-    lines += [f'.include "{path}"' for path in files]
-    return "\n".join(lines)
 
 
 def deck(models, netlist, temp, vdd):
@@ -73,7 +56,7 @@ def main():
         temp = float(setting("SIGNOFF_TEMP"))
         vdd = float(setting("SIGNOFF_VDD"))
         netlist = Path(setting("SIGNOFF_NETLIST"))
-        models = header(setting("PDK_ROOT"), process, resistor)
+        models = header(process, resistor, "ngspice")
 
         # Sweeps of an earlier run in the folder would count as this one's.
         for old in folder.glob("tc_code_*"):
@@ -88,7 +71,7 @@ def main():
         if run.returncode != 0 or errors:
             raise BenchError(f"ngspice failed ({run.returncode}): "
                              f"{errors[0] if errors else 'see tc_alt_models.log'}")
-    except (BenchError, ValueError, OSError) as error:
+    except (BenchError, SpiceError, ValueError, OSError) as error:
         print(f"tc_alt_models: error: {error}", file=sys.stderr)
         return 1
     return tc_post.main(["--block", str(ROOT / "blocks" / "sky130A" / "vthref.yaml")])

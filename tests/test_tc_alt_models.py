@@ -51,7 +51,7 @@ def test_missing_setting_fails(corner, monkeypatch, capsys, name):
     ("SIGNOFF_PROCESS", "xx", "unknown process corner"),
     ("SIGNOFF_RES", "wcs", "unknown resistor corner"),
     ("SIGNOFF_TEMP", "cold", "could not convert"),
-    ("PDK_ROOT", "/nonexistent", "no libs.tech/ngspice model set"),
+    ("PDK_ROOT", "/nonexistent", "is missing"),
 ])
 def test_bad_setting_fails(corner, monkeypatch, capsys, name, value, reason):
     monkeypatch.setenv(name, value)
