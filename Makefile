@@ -44,7 +44,7 @@ SKY130_GDS      := $(SKY130_CELLS:%=$(SKY130_BUILD)/%.gds)
 SKY130_NETLISTS := $(SKY130_CIRCUITS:%=$(SKY130_BUILD)/%.spice)
 SKY130_VIEWS    := $(SKY130_CELLS:%=views/sky130A/%.spice) $(SKY130_CIRCUITS:%=views/sky130A/%.spice)
 
-.PHONY: all sky130A views match test check signoff pending clean distclean
+.PHONY: all sky130A views match test check signoff pending regions clean distclean
 
 all: $(KITS)
 
@@ -93,6 +93,13 @@ signoff: all
 
 pending:
 	@cat signoff/pending
+
+# Every transistor of the schematic at ss, -40 °C and 2.7 V, both resistor
+# corners. The report is written before the exit status is known, so a
+# failing run still leaves its tables.
+regions: | $(STAMP)
+	$(PYTHON) -m angtrim.regions --process ss --temp -40 --vdd 2.7 --resistor both \
+		--out doc/region_report.rst
 
 # Each step prints its wall time, which CI reports.
 check:

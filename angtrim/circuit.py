@@ -15,7 +15,9 @@ TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "templates"
 
 KEYS = ("cell", "kit", "pins", "sets", "resistors", "trim_bits", "blocks",
         "params")
-SET_KEYS = ("device", "unit", "stack", "ratios")
+SET_KEYS = ("device", "unit", "stack", "ratios", "region")
+REGIONS = ("saturation", "linear", "off", "switch", "trim")
+PLACEMENTS = ("members", "units")
 RESISTOR_KEYS = ("w", "l")
 DEVICES = ("nmos", "pmos")
 
@@ -28,6 +30,11 @@ class DeviceSet:
     length_nm: int
     stack: int
     ratios: dict
+    regions: dict = field(default_factory=lambda: _regions(None, None, None))
+
+    def region(self, member):
+        """Intended region of a ratio member, or of a device placed by unit count."""
+        return self.regions["members" if member in self.ratios else "units"]
 
     @property
     def width_um(self):
@@ -120,7 +127,27 @@ def _load_set(path, name, data):
                      width_nm=_length_nm(path, f"{key}.unit.w", unit["w"]),
                      length_nm=_length_nm(path, f"{key}.unit.l", unit["l"]),
                      stack=_whole(path, f"{key}.stack", data.get("stack", 1), 1),
-                     ratios=dict(ratios))
+                     ratios=dict(ratios),
+                     regions=_regions(path, f"{key}.region", data.get("region")))
+
+
+def _regions(path, key, value):
+    """One region for the whole set, or one for members and one for units."""
+    regions = dict.fromkeys(PLACEMENTS, "saturation")
+    if value is None:
+        return regions
+    if isinstance(value, dict):
+        _mapping(path, key, value, PLACEMENTS)
+        chosen = value
+    else:
+        chosen = dict.fromkeys(PLACEMENTS, value)
+    for placement, region in chosen.items():
+        if region not in REGIONS:
+            where = key if not isinstance(value, dict) else f"{key}.{placement}"
+            _fail(path, where, f"unknown region {region!r} "
+                               f"(known: {', '.join(REGIONS)})")
+        regions[placement] = region
+    return regions
 
 
 def load_circuit(path):
