@@ -16,7 +16,7 @@ TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "templates"
 KEYS = ("cell", "kit", "pins", "sets", "resistors", "trim_bits", "blocks",
         "params")
 SET_KEYS = ("device", "unit", "stack", "ratios", "region")
-REGIONS = ("saturation", "linear", "off", "switch", "trim")
+REGIONS = ("saturation", "linear", "conducting", "cutoff", "switch", "trim")
 PLACEMENTS = ("members", "units")
 RESISTOR_KEYS = ("w", "l")
 DEVICES = ("nmos", "pmos")
@@ -34,6 +34,8 @@ class DeviceSet:
 
     def region(self, member):
         """Intended region of a ratio member, or of a device placed by unit count."""
+        if member in self.regions:
+            return self.regions[member]
         return self.regions["members" if member in self.ratios else "units"]
 
     @property
@@ -128,16 +130,18 @@ def _load_set(path, name, data):
                      length_nm=_length_nm(path, f"{key}.unit.l", unit["l"]),
                      stack=_whole(path, f"{key}.stack", data.get("stack", 1), 1),
                      ratios=dict(ratios),
-                     regions=_regions(path, f"{key}.region", data.get("region")))
+                     regions=_regions(path, f"{key}.region", data.get("region"),
+                                      ratios))
 
 
-def _regions(path, key, value):
-    """One region for the whole set, or one for members and one for units."""
+def _regions(path, key, value, ratios=()):
+    """One region for the whole set, or one for members and one for units,
+    with single members named apart where they differ."""
     regions = dict.fromkeys(PLACEMENTS, "saturation")
     if value is None:
         return regions
     if isinstance(value, dict):
-        _mapping(path, key, value, PLACEMENTS)
+        _mapping(path, key, value, PLACEMENTS + tuple(ratios))
         chosen = value
     else:
         chosen = dict.fromkeys(PLACEMENTS, value)

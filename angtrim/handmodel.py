@@ -140,8 +140,8 @@ def op_deck(cells, sizes, process, temp, models, code):
         "* hand model operating point",
         header(process, None, models).rstrip(),
         f".option {OPTIONS}", f".temp {temp}", ".param vdd=3.3", cells,
-        f"xdut vdd 0 vref {trims} vthref", "vdd vdd 0 {vdd}", sources,
-        ".nodeset v(xdut.nbias)=0.8", ".control", "op", *prints, ".endc",
+        f"xdut vdd 0 vref vdd vdd vdd vdd {trims} vthref", "vdd vdd 0 {vdd}",
+        sources, ".control", "op", *prints, ".endc",
         ".end", ""])
 
 

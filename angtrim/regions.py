@@ -187,6 +187,7 @@ def judge(devices, readings, temp_c):
     for device in devices:
         state = states[device.name]
         intent = device.region
+        intent = {"conducting": "on", "cutoff": "off"}.get(intent, intent)
         if intent == "trim":
             intent = "saturation" if _gate_switched_on(device, devices, states) else "off"
         stacked = (device.scope, device.member, device.unit)

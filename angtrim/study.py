@@ -37,7 +37,7 @@ def _bits():
 def _instance(bits):
     trims = " ".join(f"trim{bit}" for bit in range(bits))
     sources = "\n".join(f"et{bit} trim{bit} 0 vdd 0 0" for bit in range(bits))
-    return f"xdut vdd 0 vref {trims} vthref\nvdd vdd 0 {{vdd}}\n{sources}\n"
+    return f"xdut vdd 0 vref vdd vdd vdd vdd {trims} vthref\nvdd vdd 0 {{vdd}}\n{sources}\n"
 
 
 def _alters(bits):
@@ -59,7 +59,6 @@ def sweep_deck(cells, process, resistor, models, codes, bits):
         f".param vdd={VDD[process]}",
         cells,
         _instance(bits),
-        ".nodeset v(xdut.nbias)=0.8",
         ".control",
         f"foreach code {' '.join(map(str, codes))}",
         _alters(bits),
@@ -263,7 +262,7 @@ def op_v25a(process, models, codes, folder):
         "* study operating point of V25a per code",
         header(process, None, models).rstrip(),
         f".option {OPTIONS}", ".temp 27", f".param vdd={VDD[process]}",
-        cells, _instance(bits), ".nodeset v(xdut.nbias)=0.8", ".control",
+        cells, _instance(bits), ".control",
         f"foreach code {' '.join(map(str, codes))}", _alters(bits), "  op",
         "  let v25a = v(xdut.v25) - v(xdut.xptat.v25b)",
         "  echo v25a_$code = $&v25a", "end", ".endc", ".end", ""])

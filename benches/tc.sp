@@ -3,7 +3,7 @@
 * the models are loaded once for the whole search. Every swept code leaves
 * a file tc_code_N that benches/tc_post.py judges.
 
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 vthref
+xdut vdd 0 vref vdd vdd vdd vdd trim0 trim1 trim2 trim3 trim4 trim5 vthref
 vdd vdd 0 {vdd}
 
 * trim pins
@@ -13,9 +13,6 @@ et2 trim2 0 vdd 0 0
 et3 trim3 0 vdd 0 0
 et4 trim4 0 vdd 0 0
 et5 trim5 0 vdd 0 0
-
-* running state of the extractor loop until the start-up circuit exists
-.nodeset v(xdut.nbias)=0.8
 
 .control
 set besttc = 1e9

@@ -79,9 +79,33 @@ def test_committed_intents():
 
 def test_one_region_covers_members_and_units(tmp_path):
     path = changed(tmp_path, "ptat_generator",
-                   lambda d: d["sets"]["gamma"].update(region="off"))
+                   lambda d: d["sets"]["gamma"].update(region="cutoff"))
     gamma = load_circuit(path).sets["gamma"]
-    assert gamma.region("md111") == "off" and gamma.region("mt3") == "off"
+    assert gamma.region("md111") == "cutoff" and gamma.region("mt3") == "cutoff"
+
+
+def test_one_member_named_apart(tmp_path):
+    path = changed(tmp_path, "ptat_generator",
+                   lambda d: d["sets"]["chain"].update(
+                       region={"members": "saturation", "mcb2": "conducting"}))
+    chain = load_circuit(path).sets["chain"]
+    assert chain.region("mcb2") == "conducting"
+    assert chain.region("mcb3") == "saturation"
+
+
+def test_region_of_a_member_of_another_set_fails(tmp_path):
+    path = changed(tmp_path, "ptat_generator",
+                   lambda d: d["sets"]["chain"].update(region={"md111": "linear"}))
+    with pytest.raises(BlockError, match=re.escape("key 'sets.chain.region.md111'")):
+        load_circuit(path)
+
+
+def test_yaml_off_is_not_a_region(tmp_path):
+    # YAML 1.1 reads a bare off as false, hence the name cutoff
+    path = changed(tmp_path, "ptat_generator",
+                   lambda d: d["sets"]["linear"].update(region=False))
+    with pytest.raises(BlockError, match="unknown region False"):
+        load_circuit(path)
 
 
 @pytest.mark.parametrize("region, key", [
