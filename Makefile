@@ -44,7 +44,7 @@ SKY130_GDS      := $(SKY130_CELLS:%=$(SKY130_BUILD)/%.gds)
 SKY130_NETLISTS := $(SKY130_CIRCUITS:%=$(SKY130_BUILD)/%.spice)
 SKY130_VIEWS    := $(SKY130_CELLS:%=views/sky130A/%.spice) $(SKY130_CIRCUITS:%=views/sky130A/%.spice)
 
-.PHONY: all sky130A views match test check signoff pending regions clean distclean
+.PHONY: all sky130A views match test check signoff pending regions mc clean distclean
 
 all: $(KITS)
 
@@ -100,6 +100,12 @@ pending:
 regions: | $(STAMP)
 	$(PYTHON) -m angtrim.regions --process ss --temp -40 --vdd 2.7 --resistor both \
 		--out doc/region_report.rst
+
+# Mismatch of the untrimmed vref with more samples than sign-off draws. The
+# statistic fails above 3 sigma/mean of 2 %.
+mc: | $(STAMP)
+	$(SIGNOFF) sim signoff/vthref_sky130.toml vref --samples 300 -j 2 --out build/signoff/mc
+	$(PYTHON) benches/mc_stats.py build/signoff/mc/spec/vref --samples 300
 
 # Each step prints its wall time, which CI reports.
 check:

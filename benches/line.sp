@@ -1,0 +1,38 @@
+* line.sp  line regulation of vref from 2.7 to 3.6 V
+
+xdut vdd 0 vref ibias0 ibias1 ibias2 ibias3 trim0 trim1 trim2 trim3 trim4 trim5 vthref
+vdd vdd 0 {vdd}
+
+* bias outputs on the supply
+vb0 ibias0 vdd 0
+vb1 ibias1 vdd 0
+vb2 ibias2 vdd 0
+vb3 ibias3 vdd 0
+
+* nominal code 16
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 0
+vt4 trim4 vdd 0
+vt5 trim5 0 0
+
+.control
+save i(vdd) v(vref)
+dc vdd 2.7 3.6 0.05
+let idd = -i(vdd)
+print v(vref) idd
+
+* A parked block holds vref flat, so no figure is printed unless every
+* point runs.
+let idd_low = vecmin(idd)
+let vref_low = vecmin(v(vref))
+let vref_high = vecmax(v(vref))
+if idd_low < 0.3e-6 or vref_low < 1.0 or vref_high > 1.45
+  echo "error: vthref is not running (vref $&vref_low to $&vref_high V, least supply current $&idd_low A)"
+else
+  let line_mv_per_v = (vref_high - vref_low) / 0.9 * 1e3
+  print line_mv_per_v
+end
+.endc
+.end
