@@ -41,5 +41,5 @@
 {{ mos('mpf', 'af', 'pbias', 'vdd', 'vdd') }}
 {{ mos('mf', 'af', 'g' ~ stages, 'v25b', 'vss') }}
 {{ mos('ms', 'v25b', 'af', 'vss', 'vss') }}
-{{ mos('mcf', 'vdd', 'af', 'vdd', 'vdd') }}
+{{ mos('mcf', 'vss', 'af', 'vss', 'vss') }}
 .ends
