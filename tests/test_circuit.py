@@ -35,7 +35,8 @@ def changed(tmp_path, cell, change):
 # ---------------------------------------------------------------------------
 
 def test_circuits_are_found():
-    assert [p.stem for p in CIRCUITS] == ["opamp", "ptat_generator",
+    assert [p.stem for p in CIRCUITS] == ["bias_distribution", "opamp",
+                                          "ptat_generator", "startup",
                                           "vth_extractor", "vthref"]
 
 
