@@ -357,7 +357,7 @@ The results below are from `signoff sim signoff/vthref_sky130.toml loadstep --sc
      - 0.762
      - 10.35
      - 0.602
-     - 0.016
+     - 0.017
      - 0
 
 The other outputs dip by 7 % to 13 % for well under a microsecond while vcas recovers. vref sees the step only through nbias, and moves by less than 0.1 µV.
