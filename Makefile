@@ -44,7 +44,7 @@ SKY130_GDS      := $(SKY130_CELLS:%=$(SKY130_BUILD)/%.gds)
 SKY130_NETLISTS := $(SKY130_CIRCUITS:%=$(SKY130_BUILD)/%.spice)
 SKY130_VIEWS    := $(SKY130_CELLS:%=views/sky130A/%.spice) $(SKY130_CIRCUITS:%=views/sky130A/%.spice)
 
-.PHONY: all sky130A views match test check signoff pending regions mc clean distclean
+.PHONY: all sky130A views match test check signoff pending regions mc handmodel clean distclean
 
 all: $(KITS)
 
@@ -87,6 +87,10 @@ match: $(SKY130_GDS) $(SKY130_CELLS:%=$(SKY130_BUILD)/%.match.json) | $(STAMP)
 
 test: | $(STAMP)
 	$(PYTHON) -m pytest -q
+
+# Thesis relations against the operating point, the M1B fault's catch
+handmodel: | $(STAMP)
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_handmodel.py
 
 signoff: all
 	$(SIGNOFF) run signoff/vthref_sky130.toml
