@@ -1,0 +1,9 @@
+* no_gate_on_inn.spice  inverting pin wired to a drain only
+.subckt opamp vdd vss pbias inp inn out
+xmi1_0 inn d1 tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5
+xmcc_0 d2 out d2 d2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20
+.ends
+
+.subckt vthref vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5
+xamp vdd vss pbias v25 p vref opamp
+.ends
