@@ -164,7 +164,7 @@ The branch currents at tt, 27 °C and 3.3 V with the outputs at 0.6 V are given 
 
 The bias bench (benches/bias.sp) holds the four outputs at 0.6 V, runs an operating point, then moves them to VDD and runs a second one. Each mismatch row takes one value a run, so ibiasN_na is the current at 0.6 V, and the current at VDD is printed as ibiasN_vdd_na. ibias_shift_pct is the largest change of one output between the two ends. Without mismatch the four outputs are equal, so one column stands for all four in the tables below.
 
-The first table is from `signoff sim signoff/vthref_sky130.toml bias --schematic --samples 0`, at each corner's own temperature and supply.
+The first table is from `signoff sim signoff/vthref_sky130.toml bias --schematic --samples 0`, at each corner's own temperature and supply. The runs of this document were made at nominal code 16 and before the op-amp was resized, neither of which touches the bias chain, and the mismatch figures of the final schematic are in section 6 of the schematic results.
 
 .. list-table::
    :header-rows: 1

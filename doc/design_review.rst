@@ -25,7 +25,7 @@ The table below lists the findings of the first review with the test or run that
      - With 0.2 V of overdrive, each stacked PMOS of the extractor loop needs 1.39 V at ss and -40 °C, so two of them leave nothing for the I2 sink at 2.7 V and every bias current follows VDD.
      - high
      - Each stacked loop device is held at or below 1.25 V at that crossing (about 70 mV of overdrive at 27 °C), or at most one source-gate voltage sits above a sink. The hand model states the moderate-inversion error.
-     - Open. Region check of every transistor at ss, -40 °C, 2.7 V with both resistor corners, on the schematic and after extraction.
+     - Closed on the sky130A schematic for the extractor loop: the region report (angtrim.regions, ``make regions``, tests/test_regions.py) reads every transistor at ss, -40 °C, 2.7 V with both resistor corners, and every loop and sink device is in its intended region. The report still fails on MR1, whose drain element leaves the linear region by 10 mV to 13 mV (a listed miss, section 7 of the schematic results). Open after extraction and on ihp-sg13g2.
    * - 2
      - V25 that follows T^m/R27 alone leaves 74 to 104 ppm/°C on ihp-sg13g2 and 138 to 172 ppm/°C on sky130A with the real resistor coefficient, and the thesis condition a = tcr·T0 mixes units.
      - high
@@ -40,22 +40,22 @@ The table below lists the findings of the first review with the test or run that
      - With M1B at 1:1, I_ext rises about 19 % but V25 and Vref hardly move, and the trim search absorbs the rest, so the fault can pass the tc and spread rows.
      - high
      - The fault is simulated on the schematic first. A tc or spread entry is written only where that row catches it, and the extractor hand-model test catches it as a command fault.
-     - Open. A fault entry with the extractor hand-model command, and the schematic run of the patch.
+     - Closed on sky130A: the m1b_one_to_one fault entry runs ``make handmodel``, whose extractor relation fails on the patched copy. The schematic run of the patch is in section 8 of the schematic results: the tc and spread rows pass with it, so they carry no entry and stand as a listed miss.
    * - 5
      - With the injector removed, the reference operating point can itself converge to zero current, so the parked flag stays 0. A generator left off alone still draws 68 % of the reference supply current.
      - high
      - The reference operating point uses .nodeset on every self-biased node. The parked flag tests vref within 1 % and the branch current of each self-biased loop after both ramps. t_start_us comes from the 10 µs ramp only.
-     - Open. The startup bench and the start-up-removed fault.
+     - Closed on the sky130A schematic: the startup bench (benches/startup.sp with benches/startup_post.py and tests/test_startup_post.py) at three codes, both ramps and both supplies at every corner, and the startup_removed fault entry on spec:startup_parked, which parks at all ten points.
    * - 6
      - An NMOS Miller capacitor sees only 0.1 V to 0.35 V and gives 44 fF instead of 1.12 pF at tt (15 fF at ss, -40 °C), which collapses the phase margin.
      - high
      - The capacitor is a MOS device held in accumulation or strong inversion at its operating point, its value is read at every corner, and the phase margin must be at least 45° with 0.5 pF and 5 pF on vref.
-     - Open. The stability bench at every corner.
+     - Closed on the sky130A schematic: the stability bench (benches/stability.py) at every corner at -40 °C and 125 °C with 0.5 pF and 5 pF, and the Miller capacitance read at the operating point (doc/stability.rst).
    * - 7
      - A start-up resistor that passes at most 20 nA at 3.6 V, ff and 125 °C needs at least 158 Mohm, which is 60,700 µm² of rhigh and exceeds the 50,000 µm² stretch row.
      - medium
      - The start-up pull-up is a long-L MOS load or a mirror of the core current.
-     - Open. The area figure of sign-off and the start-up current in the supply bench.
+     - Open for the area. On the sky130A schematic the pull-up is a long-L PMOS (60 devices of 0.42 µm by 20 µm) below a PMOS diode, with no resistor, and its steady current, printed by the supply bench as istart_max_na, is 17.8 nA at most over the corners at 3.6 V. The area figure waits for the layout.
    * - 8
      - The sign-off model set of sky130A gives a flat res_xhigh_po (2.581 Mohm at -40, 27 and 125 °C for 0.35 µm by 350 µm), while the libs.tech/ngspice set gives 2.220, 1.999 and 1.763 Mohm, so a design trimmed on the first can miss by over 100 ppm/°C.
      - medium
@@ -130,7 +130,7 @@ The change that followed cases 9 and 10 was reviewed once by a reviewer who had 
      - 63 units of 200 µm² add about 23 pF to a self-biased mirror node, and a 150 nA branch needs about 190 µs to move it at ss and -40 °C, so a part trimmed to a high code misses the start-up row.
      - medium
      - The trim unit is sized from the accuracy of the least significant bit (near 10 µm²), and the startup bench also runs at the lowest and highest codes.
-     - The unit is 1 µm by 10 µm (10 µm²), 630 µm² of gate for all 63 units. The startup bench at three codes is open.
+     - The unit is 1 µm by 10 µm (10 µm²), 630 µm² of gate for all 63 units. The startup bench runs codes 19, 0 and 63 at every corner at -40 °C, and the slowest start from the 10 µs ramp is 149.9 µs (ss, 2.7 V), with at most 3.5 µs between the codes of one corner (schematic results, section 4).
    * - 17
      - One tc run of 64 codes at 34 temperatures and 5 corners is 10,880 points, run twice on sky130A and again under a fault, which at 30 ms to 50 ms a point takes 11 to 27 minutes of CI.
      - medium

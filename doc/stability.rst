@@ -295,7 +295,7 @@ At tt, 27 °C the bench agrees with a conventional break (a 1 TH choke and a 1 T
 6. Commands
 ===========
 
-Every figure of sections 3 and 4 comes from the schematic (views/sky130A/vthref.spice) with the combined model set, reltol = 1e-5 and the nominal code. The table below names the command behind each figure.
+Every figure of sections 3 and 4 comes from the schematic (views/sky130A/vthref.spice) with the combined model set, reltol = 1e-5 and the nominal code of that run, 16. The nominal code has since moved to 19, and the phase margins of the final schematic are in section 5 of the schematic results. The table below names the command behind each figure.
 
 .. list-table::
    :header-rows: 1
