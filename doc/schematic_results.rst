@@ -7,7 +7,7 @@ vthref schematic results, sky130A
 
 The sky130A schematic of vthref is complete: the Vth extractor with its start-up circuit, the PTAT generator with V25a, V25b and the 6-bit trim, the two-stage op-amp, the output pair MR1 and MR2, and the bias distribution with four cascoded 100 nA sinks. Every block is a YAML file in blocks/sky130A/ with one Jinja2 template, and no block holds an ideal element. The figures below are those of this schematic with the combined model set, reltol = 1e-5 and the nominal trim code 19, the code that the tc bench chooses at tt. Unless a section names another command, every figure comes from one run of ``signoff run signoff/vthref_sky130.toml`` (``make signoff``) at commit 7fe0d9f, which left SIGNOFF OPEN with every row of the specification met on the schematic and the faults check passing 4 of 4. The benches are described in doc/benches.rst, doc/bias.rst and doc/stability.rst, and the bench of each row is named in its table.
 
-The start-up circuit senses the extractor current and pulls the diode stack of the extractor loop (net start) down while that current is missing. Its blocks are listed in the table below.
+The start-up circuit senses the extractor current and pulls the diode stack of the extractor loop (net start) down while that current is missing. Its devices are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -29,9 +29,9 @@ The start-up circuit senses the extractor current and pulls the diode stack of t
      - NMOS 2 µm by 2 µm, gate on the detector node
      - injector from net start to vss
 
-In the running state MSD holds the detector within a few millivolts of vss, MSI is cut off, and the only steady current of the block is that of MSL and MSU, at most 17.8 nA over the corners at 3.6 V (section 3). A long-L load alone, with its gate on vss and the full supply across it, would need about 180 devices in series for the same largest current, because it has to give its least current with only the start-up voltage of the injector across it.
+In the running state MSD holds the detector within a few millivolts of vss, MSI is cut off, and the only steady current of the block is that of MSL and MSU, at most 17.8 nA over the corners at 3.6 V (section 3). A long-L load alone, with its gate on vss and the full supply across it, would need about 180 devices in series for the same largest current (a scratch simulation of the load alone at ff, -40 °C and 3.6 V).
 
-Two changes to the core came from the transients of this issue. A sink MRS (NMOS 1.4 µm by 10 µm, gate on nbias) now draws about 10 nA from node P, because with vref low nothing else discharged P, which then floated to vdd through the gate capacitance of the op-amp input and held the output loop at vref = 0. The follower that drives V25b rang at about 2 MHz, so its high-impedance node carries a PMOS gate capacitor (MCF, 2 units of 10 µm by 10 µm) with its well on vss, held in accumulation. An earlier version of MCF against vdd cost 20 dB of supply rejection at 1 kHz.
+Two changes to the core came from the first transients of the whole block. A sink MRS (NMOS 1.4 µm by 10 µm, gate on nbias) now draws about 10 nA from node P, because with vref low nothing else discharged P, which then floated to vdd through the gate capacitance of the op-amp input and held the output loop at vref = 0. The follower that drives V25b rang at about 2 MHz, so its high-impedance node carries a PMOS gate capacitor (MCF, 2 units of 10 µm by 10 µm) with its well on vss, held in accumulation. An earlier version of MCF against vdd cost 20 dB of supply rejection at 1 kHz.
 
 2. Temperature coefficient and trim
 ===================================
@@ -280,7 +280,7 @@ The vref bench solves the operating point at the nominal code, and the spread ro
      - 0.0157
      - 0.01, stretch
 
-``make mc`` runs the same bench with 300 samples and gives a mean of 1.2274 V, sigma of 7.98 mV and 3 sigma/mean of 1.95 %, within the 2 % of the row by only 2.5 % of it. The spread therefore needs its budget checked device by device before layout, because extraction adds no mismatch but any resizing redraws every sample. The bias outputs miss their stretch rows, and most of their spread is common to all four outputs, because it comes from the extractor's MNE diode that every copy of I_ext shares (doc/bias.rst, section 5). This stands as a listed miss (angtrim:bias:mismatch_stretch).
+``make mc`` runs the same bench with 300 samples and gives a mean of 1.2274 V, sigma of 7.98 mV and 3 sigma/mean of 1.95 %, within the 2 % of the row by only 2.5 % of it. The spread therefore needs its budget checked device by device before layout, because every change of the netlist redraws the samples. The bias outputs miss their stretch rows, and most of their spread is common to all four outputs, because it comes from the extractor's MNE diode that every copy of I_ext shares (doc/bias.rst, section 5). This stands as a listed miss (angtrim:bias:mismatch_stretch).
 
 The table below gives the output noise and the load step per corner. The load step moves ibias0 from 0.6 V to VDD and back with 100 ns edges, and the two project rows hold the settling of ibias0 and of the other outputs to at most 5 µs.
 
