@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from angtrim.circuit import load_circuit
 from angtrim.spice import OPTIONS, SpiceError, header, netlist, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -165,19 +166,14 @@ def test_noise_of_the_output_resistor(tmp_path, monkeypatch, capsys):
 # Against a second simulation at tt
 # ---------------------------------------------------------------------------
 
-INSTANCE = """\
-xdut vdd 0 vref ibias0 ibias1 ibias2 ibias3 trim0 trim1 trim2 trim3 trim4 trim5 vthref
-vb0 ibias0 vdd 0
-vb1 ibias1 vdd 0
-vb2 ibias2 vdd 0
-vb3 ibias3 vdd 0
-vt0 trim0 0 0
-vt1 trim1 0 0
-vt2 trim2 0 0
-vt3 trim3 0 0
-vt4 trim4 vdd 0
-vt5 trim5 0 0
-"""
+# The second simulation applies the nominal code of the block file, which
+# tests/test_bench_codes.py holds every bench to.
+NOMINAL = int(load_circuit(ROOT / "blocks" / "sky130A" / "vthref.yaml")
+              .params["nominal_code"])
+INSTANCE = "\n".join(
+    ["xdut vdd 0 vref ibias0 ibias1 ibias2 ibias3 trim0 trim1 trim2 trim3 trim4 trim5 vthref"]
+    + [f"vb{index} ibias{index} vdd 0" for index in range(4)]
+    + [f"vt{bit} trim{bit} {'vdd' if (NOMINAL >> bit) & 1 else 0} 0" for bit in range(6)]) + "\n"
 
 
 def plain_deck(models, cells, temp, lines):
