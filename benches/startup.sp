@@ -28,10 +28,13 @@ vpg dpg 0 1
 xpp dpp xdut.pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2
 vpp dpp 0 0
 
-* running state for the reference operating point; the ramps start
-* from the operating point at 0 V, where only the zero state exists
-.nodeset v(xdut.nbias)=0.8 v(xdut.pbias)={vdd-1.1} v(xdut.start)={vdd-2.2}
-+ v(xdut.p)=0.35 v(xdut.v25)=0.35 v(vref)=1.2
+* running state for the reference operating point, from the hand relations
+* with the tt thresholds at -40 C (VthN 0.863 V, |VthP| 1.172 V, V25 0.35 V):
+* nbias at VthN, pbias and start one and two |VthP| below vdd, P at V25 and
+* vref at VthN + V25; the ramps start from the operating point at 0 V, where
+* only the zero state exists
+.nodeset v(xdut.nbias)=0.863 v(xdut.pbias)={vdd-1.172} v(xdut.start)={vdd-2.344}
++ v(xdut.p)=0.35 v(xdut.v25)=0.35 v(vref)=1.213
 
 .control
 set wr_singlescale
