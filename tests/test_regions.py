@@ -508,9 +508,8 @@ def test_every_device_of_the_schematic_is_judged(schematic, schematic_report):
         assert all(math.isfinite(v.margin) for v in corner.verdicts)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at ss, -40 °C, 2.7 V MR1 is pinched "
-                   "at its drain element, MCB2 to MCB4 of the V25b chain sit below 4·Ut, "
-                   "and the Miller capacitor MCC has no region key (off)")
+@pytest.mark.xfail(strict=True, reason="listed miss angtrim:circuit:mr1_region: at ss, "
+                   "-40 °C, 2.7 V MR1 is pinched at its drain element")
 def test_schematic_is_in_its_intended_regions(schematic_report):
     failures = [f"{c.resistor}: {v.device.name}" for c in schematic_report
                 for v in c.failures]
