@@ -38,8 +38,9 @@ class Block:
         return self.length_nm / 1000
 
 
-PRIMITIVES = ("long_l", "mirror", "abba_pair", "guard_ring")
-DEVICES = ("nmos", "pmos")
+PRIMITIVES = ("long_l", "mirror", "abba_pair", "trim_array",
+              "resistor_array", "guard_ring")
+DEVICES = ("nmos", "pmos", "res")
 KEYS = ("cell", "kit", "primitive", "device", "unit", "ratios", "fingers",
         "trim_bits", "pins", "nets")
 
@@ -49,6 +50,7 @@ NET = "net"
 NETS = "nets"
 PAIR = "pair"
 DEVICE = "device"
+ENDS = "ends"
 ROLES = {
     "long_l":     {"rail": (NET, True), "source": (NET, True),
                    "gate": (NET, True), "drain": (NET, True)},
@@ -57,6 +59,10 @@ ROLES = {
     "abba_pair":  {"rail": (NET, True), "source": (NET, True),
                    "gates": (PAIR, True), "drains": (PAIR, True),
                    "substrate": (NET, False)},
+    "trim_array": {"rail": (NET, True), "drain": (NET, True),
+                   "gate": (NET, True), "bit_gates": (NETS, True),
+                   "substrate": (NET, False)},
+    "resistor_array": {"rail": (NET, True), "ends": (ENDS, True)},
     "guard_ring": {"nmos": (DEVICE, True), "pmos": (DEVICE, True)},
 }
 DEVICE_ROLES = ("rail", "source", "gate", "drain")
@@ -88,8 +94,7 @@ def _check_nets(path, primitive, device, nets):
     for role, (kind, required) in roles.items():
         key = f"nets.{role}"
         if role not in nets:
-            if required or (primitive == "abba_pair" and role == "substrate"
-                            and device == "pmos"):
+            if required or (role == "substrate" and device == "pmos"):
                 _fail(path, key, "is missing")
             continue
         value = nets[role]
@@ -99,6 +104,13 @@ def _check_nets(path, primitive, device, nets):
             if not isinstance(value, list) or not value:
                 _fail(path, key, f"must be a list of net names, got {value!r}")
             values = value
+        elif kind == ENDS:
+            if (not isinstance(value, list) or not value
+                    or any(not isinstance(pair, list) or len(pair) != 2
+                           for pair in value)):
+                _fail(path, key, "must be a list of [start, end] net pairs, "
+                                 f"got {value!r}")
+            values = [net for pair in value for net in pair]
         else:
             wanted = ("a", "b") if kind == PAIR else DEVICE_ROLES
             if not isinstance(value, dict) or sorted(value) != sorted(wanted):
@@ -145,6 +157,9 @@ def load_block(path):
         _fail(path, "primitive", f"unknown primitive '{data['primitive']}'")
     if data["device"] not in DEVICES:
         _fail(path, "device", f"unknown device '{data['device']}'")
+    if (data["device"] == "res") != (data["primitive"] == "resistor_array"):
+        _fail(path, "device", f"'{data['device']}' does not suit a "
+                              f"{data['primitive']}")
     if data["cell"] != path.stem:
         _fail(path, "cell", f"'{data['cell']}' differs from the file name")
 
@@ -190,6 +205,19 @@ def load_block(path):
                                         f"{len(ratios)} ratios")
         if len(set(outputs)) != len(outputs):
             _fail(path, "nets.outputs", "names an output twice")
+    if data["primitive"] == "trim_array":
+        if len(nets["bit_gates"]) != trim_bits:
+            _fail(path, "nets.bit_gates", f"names {len(nets['bit_gates'])} "
+                                          f"gates for {trim_bits} trim bits")
+        if len(ratios) != 1:
+            _fail(path, "ratios", "holds one count, the base device's units")
+    if data["primitive"] == "resistor_array":
+        ends = [net for pair in nets["ends"] for net in pair]
+        if len(nets["ends"]) != len(ratios):
+            _fail(path, "nets.ends", f"names {len(nets['ends'])} resistors "
+                                     f"for {len(ratios)} segment counts")
+        if len(set(ends)) != len(ends) or nets["rail"] in ends:
+            _fail(path, "nets.ends", "names a net twice")
     missing = sorted(net for net in set(pins) - named)
     if missing:
         _fail(path, "pins", f"pins {missing} are on no net of 'nets'")

@@ -3,16 +3,38 @@
 # ---------------------------------------------------------------------------
 
 from .blockspec import BlockError
-from .geometry import Cell
+from .devices import draw_ring
+from .geometry import Cell, Rect
 from .primitives import (abba_pair, guard_ring, join_rail, long_l, mirror,
-                         pin_labels, ring_label, substrate_ring,
-                         well_clearance)
+                         pin_labels, resistor_array, ring_label,
+                         substrate_ring, trim_array, well_clearance)
 
 
 def _ringed(kit, cell, tracks, device, rail, ports):
     ring = guard_ring(kit, cell, device, rail)
     join_rail(cell, tracks, rail, ring)
     pin_labels(cell, tracks, ports - {rail})
+    ring_label(cell, ring, rail)
+    return ring
+
+
+def _resistor_ring(kit, cell, tracks, rail, ports):
+    """Substrate ring around a resistor array, its rail tracks joined."""
+    recipe = kit.device("res")
+    gap = max(kit.rule("ring_gap"), kit.rule("res_diff_space"))
+    ring = draw_ring(kit, cell, cell.extent().grown(gap), recipe["tap"], rail)
+    for side_tracks in tracks.values():
+        track = side_tracks[rail]
+        cell.add("route1", Rect(ring.strap_outer.x1, track.y1,
+                                ring.strap_outer.x2, track.y2), rail)
+    done = set()
+    for side_tracks in tracks.values():
+        for net, track in side_tracks.items():
+            if net in ports and net != rail and net not in done:
+                done.add(net)
+                cell.label("route1", Rect(track.x1, track.y1,
+                                          track.x1 + track.height, track.y2),
+                           net, pin=True)
     ring_label(cell, ring, rail)
     return ring
 
@@ -44,6 +66,21 @@ def build_cell(kit, block):
         if device == "pmos":
             ring = substrate_ring(kit, cell, nets["substrate"])
             ring_label(cell, ring, nets["substrate"])
+
+    elif block.primitive == "trim_array":
+        cell, tracks = trim_array(kit, block.cell, device, width, length,
+                                  block.ratios[0], block.trim_bits,
+                                  nets["rail"], nets["drain"], nets["gate"],
+                                  nets["bit_gates"])
+        _ringed(kit, cell, tracks, device, nets["rail"], ports)
+        if device == "pmos":
+            ring = substrate_ring(kit, cell, nets["substrate"])
+            ring_label(cell, ring, nets["substrate"])
+
+    elif block.primitive == "resistor_array":
+        cell, tracks = resistor_array(kit, block.cell, width, length,
+                                      block.ratios, nets["ends"], nets["rail"])
+        _resistor_ring(kit, cell, tracks, nets["rail"], ports)
 
     elif block.primitive == "guard_ring":
         cell = Cell(block.cell)

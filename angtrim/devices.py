@@ -307,3 +307,119 @@ def draw_ring(kit, cell, inner, tap, net):
         for y in (outer.y1 + inset, outer.y2 - inset - via):
             cell.contact("route0_route1", Rect(x, y, x + via, y + via), net)
     return Ring(outer, inner, strap_outer, strap_inner)
+
+
+# ---------------------------------------------------------------------------
+# Resistor segments
+# ---------------------------------------------------------------------------
+# A segment is one straight body of the kit's resistor, standing upright,
+# with a contact head at each end. Each head leaves a route0 stub towards
+# its side's tracks.
+
+
+def segment_body(kit, length):
+    """Drawn body of a segment whose model length is `length`.
+
+    The kit's extraction counts a share of each head in l, as its own
+    resistor cell does, so the body is drawn that much shorter.
+    """
+    if length % 10:
+        raise ValueError(f"segment length {length} nm is off the 10 nm grid")
+    body = length - 2 * kit.rule("res_head_share")
+    if body < kit.rule("res_length_min"):
+        raise ValueError(f"segment length {length} nm leaves a body below "
+                         f"the kit minimum of {kit.rule('res_length_min')} nm")
+    return body
+
+
+def draw_segment(kit, cell, x0, length, nets, stubs):
+    """Segment of model length `length` at x0, body from y = 0 up.
+
+    `nets` are the nets of the lower and the upper head. Returns the
+    body's top edge.
+    """
+    recipe = kit.device("res")
+    width = kit.rule("res_width")
+    head = kit.rule("res_head")
+    stub = kit.rule("contact_size")
+    length = segment_body(kit, length)
+    cell.add(recipe["body"], Rect(x0, 0, x0 + width, length))
+    stub_x = x0 + (width - stub) // 2
+    stub_x -= stub_x % kit.grid
+    for net, (y1, y2, side) in zip(nets, ((-head, 0, "down"),
+                                          (length, length + head, "up"))):
+        cell.contact(recipe["head"], Rect(x0, y1, x0 + width, y2), net)
+        # the stub starts inside the head, whose contact carries route0
+        middle = (y1 + y2) // 2
+        middle -= middle % kit.grid
+        stubs.append(Stub(stub_x, stub_x + stub, middle, side, net))
+    return length
+
+
+def packed_tracks(kit, cell, stubs, side, edge, reserved=()):
+    """Route1 tracks on one side of a row, several nets to a level.
+
+    A net's track spans its stubs. Each reserved net has a level of its
+    own, nearest the row; the others share levels where their spans keep
+    the track spacing apart (left-edge packing). Returns the tracks by net.
+    """
+    track_width = kit.rule("track_width")
+    pitch = kit.rule("track_pitch")
+    space = pitch - track_width
+    enclosure = kit.rule("route1_via0_enclosure")
+    via_size = kit.rule("via0_size")
+    shortest = kit.snap(kit.rule("route1_min_area") / track_width)
+    start = kit.rule("track_clearance")
+
+    spans = {}
+    for stub in stubs:
+        if stub.side != side:
+            continue
+        x1, x2 = stub.x1 - enclosure, stub.x2 + enclosure
+        if stub.net in spans:
+            old = spans[stub.net]
+            x1, x2 = min(x1, old[0]), max(x2, old[1])
+        spans[stub.net] = (x1, x2)
+    for net, (x1, x2) in spans.items():
+        spans[net] = (x1, max(x2, x1 + shortest))
+
+    levels = []
+    for net in reserved:
+        if net in spans:
+            levels.append([net])
+    shared = []             # (level index, right end of its last span)
+    for net in sorted((n for n in spans if n not in reserved),
+                      key=lambda n: (spans[n][0], spans[n][1], n)):
+        for entry in shared:
+            if entry[1] + space <= spans[net][0]:
+                levels[entry[0]].append(net)
+                entry[1] = spans[net][1]
+                break
+        else:
+            levels.append([net])
+            shared.append([len(levels) - 1, spans[net][1]])
+
+    tracks = {}
+    for index, nets in enumerate(levels):
+        offset = start + index * pitch
+        if side == "down":
+            y1 = edge - offset - track_width
+        else:
+            y1 = edge + offset
+        for net in nets:
+            x1, x2 = spans[net]
+            tracks[net] = cell.add("route1", Rect(x1, y1, x2, y1 + track_width),
+                                   net)
+    for stub in stubs:
+        if stub.side != side:
+            continue
+        track = tracks[stub.net]
+        via_y = (track.y1 + track.y2 - via_size) // 2
+        via_y -= via_y % kit.grid
+        via = Rect(stub.x1, via_y, stub.x2, via_y + via_size)
+        if side == "down":
+            cell.add("route0", Rect(stub.x1, via.y1, stub.x2, stub.y), net=stub.net)
+        else:
+            cell.add("route0", Rect(stub.x1, stub.y, stub.x2, via.y2), net=stub.net)
+        cell.contact("route0_route1", via, stub.net)
+    return tracks

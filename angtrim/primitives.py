@@ -1,10 +1,12 @@
 # ---------------------------------------------------------------------------
-# primitives.py  long-L device, mirror, ABBA pair and guard ring
+# primitives.py  long-L device, mirror, ABBA pair, binary trim array,
+#                resistor array and guard ring
 # ---------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
 
-from .devices import Finger, draw_ring, draw_row, dummy_finger, route_tracks
+from .devices import (Finger, draw_ring, draw_row, draw_segment, dummy_finger,
+                      packed_tracks, route_tracks)
 from .geometry import Cell, Rect
 
 
@@ -217,4 +219,93 @@ def abba_pair(kit, name, device, width, length, fingers, source, gates,
         "pair", device, rail,
         [{"name": m, "gate": gates[m], "source": source, "drain": drains[m]}
          for m in ("a", "b")]))
+    return cell, tracks
+
+
+def trim_array(kit, name, device, width, length, base, bits, rail, drain,
+               base_gate, bit_gates):
+    """Base device and binary bits in one common-centroid row.
+
+    Bit k has 2^k units. Every member with an even count is split in two
+    halves about the centre of the row; bit 0, a single unit, sits on the
+    centre itself, so the base must have an even count. Sources are on
+    the rail, drains on one net, and each gate on its own net.
+    """
+    if bits < 1 or len(bit_gates) != bits:
+        raise ValueError(f"a trim array of {bits} bits needs one gate net a "
+                         f"bit, got {bit_gates}")
+    if base < 2 or base % 2:
+        raise ValueError(f"the base device needs an even count of units, "
+                         f"got {base}; bit 0 holds the centre of the row")
+    members = ["base"] + [f"b{k}" for k in range(bits)]
+    counts = [base] + [2 ** k for k in range(bits)]
+    gates = dict(zip(members, [base_gate] + list(bit_gates)))
+    fingers = [Finger(member, [rail, gates[member], drain], ["down"],
+                      ["down", "up"])
+               for member in centroid_sequence(members, counts)]
+    cell = Cell(name)
+    row = draw_row(kit, cell, device,
+                   [dummy_finger(1, rail)] + fingers + [dummy_finger(1, rail)],
+                   width, length)
+    tracks = route_tracks(kit, cell, row, width, rails=[rail])
+    cell.matched_sets.append(MatchedSet(
+        "trim", device, rail,
+        [{"name": m, "gate": gates[m], "source": rail, "drain": drain}
+         for m in members]))
+    return cell, tracks
+
+
+def series_nets(member, count, ends):
+    """Lower and upper head nets of each segment of one resistor.
+
+    Strap j joins segments j and j + 1, above the row when j is even and
+    below when it is odd, so the straps of one resistor alternate sides
+    and the resistor's two ends are free heads of its first and last
+    segment.
+    """
+    def strap(j):
+        if j < 0:
+            return ends[0]
+        if j >= count - 1:
+            return ends[1]
+        return f"{member}_s{j}"
+    heads = []
+    for k in range(count):
+        up = strap(k) if k % 2 == 0 else strap(k - 1)
+        down = strap(k) if k % 2 == 1 else strap(k - 1)
+        heads.append((down, up))
+    return heads
+
+
+def resistor_array(kit, name, width, length, counts, ends, rail):
+    """Resistors of equal segments in one mirror-symmetric row.
+
+    The segments of all resistors interleave in a palindrome, so every
+    resistor's body centroid is the row's centre; a dummy segment with
+    both heads on the rail closes each end. Each resistor's segments are
+    joined in series by route1 straps on alternate sides of the row.
+    """
+    if width != kit.rule("res_width"):
+        raise ValueError(f"segment width {width} nm is not the kit's "
+                         f"resistor width {kit.rule('res_width')} nm")
+    if len(ends) != len(counts):
+        raise ValueError("one pair of end nets is needed per resistor")
+    members = [f"r{i}" for i in range(len(counts))]
+    sequence = centroid_sequence(members, list(counts))
+    heads = {}
+    for member, count, pair in zip(members, counts, ends):
+        heads[member] = iter(series_nets(member, count, pair))
+    pitch = width + kit.rule("res_space")
+    cell = Cell(name)
+    stubs = []
+    slots = [None] + sequence + [None]
+    for index, member in enumerate(slots):
+        nets = (rail, rail) if member is None else next(heads[member])
+        top = draw_segment(kit, cell, index * pitch, length, nets, stubs)
+    head = kit.rule("res_head")
+    tracks = {"down": packed_tracks(kit, cell, stubs, "down", -head, [rail]),
+              "up": packed_tracks(kit, cell, stubs, "up", top + head, [rail])}
+    cell.matched_sets.append(MatchedSet(
+        "resistors", "res", rail,
+        [{"name": m, "ends": list(pair)} for m, pair in zip(members, ends)]))
     return cell, tracks

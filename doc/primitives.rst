@@ -7,7 +7,9 @@ angtrim layout primitives
 
 Every primitive is drawn by angtrim from the rule numbers in the kit file, as rows of MOS fingers with local routing. A finger is one diffusion strip crossed by one or more gates in series, so a cascode sits in the same strip as the device that it cascodes and its inner node needs no contact. Terminals are contacted to route0 and run as vertical stubs to horizontal route1 tracks above and below the row, one track for each net on each side. A net with tracks on both sides (a diode-connected mirror input) is joined by a route2 jumper beyond the right end of the row. Each matched set has a dummy finger at both ends of its row, with gate, source and drain on the rail, and sits inside a closed tap ring with a route1 strap.
 
-On sky130A the devices are the 5 V devices sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5. Route0 to route3 are li1 and met1 to met3.
+Resistors are rows of upright segments of equal length. Each segment is one straight body with a contact head at each end, and route0 stubs run from the heads to route1 tracks above and below the row. The segments of one resistor are joined in series by route1 straps on alternate sides of the row. Straps and end tracks of different nets share a track level wherever their spans stay a track space apart, and the rail owns the level next to the row on each side.
+
+On sky130A the devices are the 5 V devices sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 and the resistor sky130_fd_pr__res_xhigh_po at its narrowest model width of 0.35 µm. Route0 to route3 are li1 and met1 to met3. Magic extracts a resistor's l as its body plus 80 nm of each head, so a segment is drawn 0.16 µm shorter than its model length, as in the kit's own resistor cell, and the extracted l equals the schematic's.
 
 2. Primitives
 =============
@@ -30,11 +32,19 @@ The primitives below are built on sky130A. The ihp-sg13g2 back-end is not built 
    * - ABBA pair
      - A B B A, repeated for more fingers, an even finger count
      - type, W, L, fingers
+   * - binary trim array
+     - base device and bits of 1, 2, 4 up to 2^(N-1) units in a one-row palindrome, each gate on its own net, one dummy at each end
+     - type, unit W and L, base units, bits
+   * - interdigitated resistor array
+     - segments of all resistors in a one-row palindrome, series straps on route1, a dummy segment with both heads on the rail at each end, a p-tap ring
+     - segment W and L, segment count per resistor
    * - guard ring
      - a closed p-tap ring for NMOS, an n-tap ring inside its own n-well for PMOS
      - type, enclosed box
 
-A build stops with one error that names the block file and the key when a key is unknown or missing, a net role does not belong to the primitive, a length is not positive or off the 10 nm grid, or a diffusion lies farther than the kit's latch-up reach (15 µm on sky130A) from its ring.
+In the trim array every member with an even count is split in two halves about the centre of the row. Bit 0 has one unit and sits on the centre itself, so its centroid is the row's without a half-width device, and the base must hold an even count of units. A mirror-symmetric resistor row puts at most one resistor's odd count in the middle, so two resistors with odd segment counts are given twice the segments at half the length.
+
+A build stops with one error that names the block file and the key when a key is unknown or missing, a net role does not belong to the primitive, a length is not positive or off the 10 nm grid, or a diffusion lies farther than the kit's latch-up reach (15 µm on sky130A) from its ring. A trim array whose gate list does not hold one net a bit, a resistor array whose end pairs do not match its segment counts or put an end on the rail, a segment width other than the kit's resistor width, and a segment whose body falls below the kit's 0.5 µm also stop the build.
 
 3. Test cells
 =============
@@ -65,6 +75,14 @@ Each primitive has a test cell under its own guard ring. The test cells below ar
      - PMOS ABBA pair, W = 4 µm, L = 2 µm, 2 fingers each, with a substrate ring around the n-well
      - vdd vss tail ina inb da db
      - 293.3
+   * - trim_array_test
+     - NMOS 6-bit trim array with a base of 2 units, unit W = 1 µm, L = 10 µm (65 units and 2 dummies), the unit, base and bit count of the PTAT generator's trim
+     - vss d g t0 to t5
+     - 6694.6
+   * - resistor_array_test
+     - res_xhigh_po segments of 0.35 µm by 50 µm, 34 for R_ext (1700 µm) and 42 for R27 (2100 µm), and 2 dummies
+     - vss ea eb pa pb
+     - 3978.6
    * - guard_ring_test
      - one NMOS in a p-tap ring and one PMOS in an n-tap ring, W = 2 µm, L = 1 µm
      - vss vdd gn dn gp dp

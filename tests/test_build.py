@@ -38,6 +38,11 @@ def case_file(case):
     ("gates_as_list", "nets.gates"),
     ("device_without_drain", "nets.nmos"),
     ("output_twice", "nets.outputs"),
+    ("trim_gates_short", "nets.bit_gates"),
+    ("resistor_as_nmos", "device"),
+    ("resistor_one_end", "nets.ends"),
+    ("resistor_ends_count", "nets.ends"),
+    ("resistor_end_on_rail", "nets.ends"),
 ])
 def test_bad_block_stops_build(tmp_path, case, key, capsys):
     source = case_file(case)
@@ -56,6 +61,20 @@ def test_diffusion_beyond_tap_reach_stops_build(tmp_path, capsys):
     assert build.main([str(source), "--out", str(out)]) == 1
     message = capsys.readouterr().err
     assert str(source) in message and "latch-up reach" in message
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("case, text", [
+    ("trim_odd_base", "even count of units, got 3"),
+    ("resistor_wide", "segment width 690 nm"),
+    ("resistor_short", "body below the kit minimum"),
+])
+def test_array_that_cannot_be_drawn_stops_build(tmp_path, case, text, capsys):
+    source = case_file(case)
+    out = tmp_path / "out"
+    assert build.main([str(source), "--out", str(out)]) == 1
+    message = capsys.readouterr().err
+    assert str(source) in message and text in message
     assert not out.exists()
 
 
@@ -140,4 +159,4 @@ def test_sidecar_names_sets_without_geometry(tmp_path, block):
     for matched in sidecar["sets"]:
         assert set(matched) == {"name", "device", "rail", "members"}
         for member in matched["members"]:
-            assert set(member) <= {"name", "gate", "source", "drain"}
+            assert set(member) <= {"name", "gate", "source", "drain", "ends"}

@@ -6,7 +6,7 @@ from ..geometry import Rect
 
 # Layers are painted before contacts, because a contact painted last keeps
 # its own type where it overlaps the layers that it joins.
-PAINT_ORDER = ["nwell", "ndiff", "pdiff", "ptap", "ntap", "poly",
+PAINT_ORDER = ["nwell", "ndiff", "pdiff", "ptap", "ntap", "poly", "xres",
                "route0", "route1", "route2", "route3"]
 
 

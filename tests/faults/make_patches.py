@@ -38,6 +38,44 @@ FAULTS = {
              "                   fingers + [dummy_finger(gates, rail)], "
              "width, length)\n"),
         ],
+    },    "trim_bit_short": {
+        "file": "angtrim/primitives.py",
+        "says": ["the trim array's gate track of bit 1 is joined to that of",
+                 "bit 2 by a route2 bar beside the centre of the row, which",
+                 "the schematic does not have."],
+        "edits": [
+            ("        [dummy_finger(1, rail)] + fingers + [dummy_finger(1, rail)],\n"
+             "                   width, length)\n"
+             "    tracks = route_tracks(kit, cell, row, width, rails=[rail])\n",
+             "        [dummy_finger(1, rail)] + fingers + [dummy_finger(1, rail)],\n"
+             "                   width, length)\n"
+             "    tracks = route_tracks(kit, cell, row, width, rails=[rail])\n"
+             "    size = kit.rule(\"via1_size\")\n"
+             "    low = tracks[(\"down\", bit_gates[1])]\n"
+             "    high = tracks[(\"down\", bit_gates[2])]\n"
+             "    x = (max(low.x1, high.x1) + min(low.x2, high.x2)) // 2 + 2000\n"
+             "    x -= x % kit.grid\n"
+             "    margin = kit.rule(\"route1_via1_enclosure\")\n"
+             "    vias = []\n"
+             "    for track in (low, high):\n"
+             "        y = (track.y1 + track.y2 - size) // 2\n"
+             "        y -= y % kit.grid\n"
+             "        via = cell.contact(\"route1_route2\",\n"
+             "                           Rect(x, y, x + size, y + size))\n"
+             "        cell.add(\"route1\", via.grown(margin))\n"
+             "        vias.append(via)\n"
+             "    cell.add(\"route2\", Rect(x - margin, vias[0].y1 - margin,\n"
+             "                            x + size + margin, vias[1].y2 + margin))\n"),
+        ],
+    },
+    "resistor_spacing": {
+        "file": "angtrim/primitives.py",
+        "says": ["the resistor array's segments stand a quarter of the kit's",
+                 "body spacing apart, below its precision-resistor spacing rule."],
+        "edits": [
+            ("    pitch = width + kit.rule(\"res_space\")\n",
+             "    pitch = width + kit.rule(\"res_space\") // 4\n"),
+        ],
     },
 }
 

@@ -1,0 +1,11 @@
+# a resistor array of transistors
+cell:       resistor_array_test
+kit:        sky130A
+primitive:  resistor_array
+device:     nmos
+unit:       {w: 0.35, l: 50.0}
+ratios:     [2, 2]
+pins:       [vss, ea, eb, pa, pb]
+nets:
+  rail:  vss
+  ends:  [[ea, eb], [pa, pb]]

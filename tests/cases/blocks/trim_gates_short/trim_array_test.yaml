@@ -1,0 +1,14 @@
+# five gate nets for six trim bits
+cell:       trim_array_test
+kit:        sky130A
+primitive:  trim_array
+device:     nmos
+unit:       {w: 1.0, l: 10.0}
+ratios:     [2]
+trim_bits:  6
+pins:       [vss, d, g, t0, t1, t2, t3, t4]
+nets:
+  rail:       vss
+  drain:      d
+  gate:       g
+  bit_gates:  [t0, t1, t2, t3, t4]

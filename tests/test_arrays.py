@@ -1,0 +1,116 @@
+# ---------------------------------------------------------------------------
+# test_arrays.py  trim array and resistor array generators
+# ---------------------------------------------------------------------------
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+import yaml
+
+from angtrim.blockspec import load_block
+from angtrim.cells import build_cell
+from angtrim.devices import segment_body
+from angtrim.kit import load_kit
+from angtrim.primitives import centroid_sequence, series_nets
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ROOT / "blocks" / "sky130A"
+
+
+def block_file(name):
+    return yaml.safe_load((BLOCKS / f"{name}.yaml").read_text())
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit("sky130A")
+
+
+# ---------------------------------------------------------------------------
+# Test cells against the circuit
+# ---------------------------------------------------------------------------
+
+def test_trim_test_cell_is_the_ptat_generators_trim():
+    cell = block_file("trim_array_test")
+    gamma = block_file("ptat_generator")["sets"]["gamma"]
+    assert cell["unit"] == gamma["unit"]
+    assert cell["ratios"] == [gamma["ratios"]["mg30"]]
+    assert cell["trim_bits"] == block_file("ptat_generator")["trim_bits"]
+
+
+def test_resistor_test_cell_holds_rext_and_r27():
+    cell = block_file("resistor_array_test")
+    rext = block_file("vth_extractor")["resistors"]["rext"]
+    r27 = block_file("ptat_generator")["resistors"]["r27"]
+    assert cell["unit"]["w"] == rext["w"] == r27["w"]
+    segment = cell["unit"]["l"]
+    assert [count * segment for count in cell["ratios"]] == [rext["l"], r27["l"]]
+
+
+# ---------------------------------------------------------------------------
+# Trim array
+# ---------------------------------------------------------------------------
+
+def test_trim_row_is_a_palindrome_with_bit_zero_in_the_middle():
+    names = ["base", "b0", "b1", "b2"]
+    sequence = centroid_sequence(names, [2, 1, 2, 4])
+    assert sequence == sequence[::-1]
+    assert sequence[len(sequence) // 2] == "b0"
+    assert sequence.count("b0") == 1
+
+
+def test_trim_cell_has_every_unit_and_two_dummies(kit):
+    cell = build_cell(kit, load_block(BLOCKS / "trim_array_test.yaml"))
+    gates = [s for s in cell.shapes if s.layer == "poly"]
+    assert len(gates) == 2 + 63 + 2
+    (matched,) = cell.matched_sets
+    assert [m["gate"] for m in matched.members] == ["g"] + [f"t{k}" for k in range(6)]
+
+
+# ---------------------------------------------------------------------------
+# Resistor array
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("count, heads", [
+    (1, [("a", "b")]),
+    (3, [("a", "r_s0"), ("r_s1", "r_s0"), ("r_s1", "b")]),
+    (4, [("a", "r_s0"), ("r_s1", "r_s0"), ("r_s1", "r_s2"), ("b", "r_s2")]),
+])
+def test_series_straps_alternate_sides(count, heads):
+    assert series_nets("r", count, ("a", "b")) == heads
+
+
+def test_segment_body_leaves_the_head_share(kit):
+    # the extraction counts 80 nm of each head, so 50 um is drawn 49.84 um
+    assert segment_body(kit, 50000) == 49840
+    assert segment_body(kit, 660) == 500
+    with pytest.raises(ValueError, match="below the kit minimum"):
+        segment_body(kit, 650)
+    with pytest.raises(ValueError, match="off the 10 nm grid"):
+        segment_body(kit, 50005)
+
+
+def test_resistor_row_ends_in_dummies(kit):
+    cell = build_cell(kit, load_block(BLOCKS / "resistor_array_test.yaml"))
+    heads = sorted((c.rect.x1, c.rect.y1, c.net) for c in cell.contacts
+                   if c.kind == "xres_route0")
+    assert len(heads) == 2 * (34 + 42 + 2)
+    assert [net for _, _, net in heads[:2] + heads[-2:]] == ["vss"] * 4
+    assert all(net != "vss" for _, _, net in heads[2:-2])
+
+
+def test_extracted_segments_have_the_schematic_length():
+    subprocess.run(["make", "-s", "sky130A", "views"], cwd=ROOT, check=True)
+    subprocess.run(["signoff", "extract", "signoff/vthref_sky130.toml",
+                    "resistor_array_test"], cwd=ROOT, check=True,
+                   capture_output=True)
+    extracted = (ROOT / "build" / "extracted" /
+                 "resistor_array_test.spice").read_text()
+    schematic = (ROOT / "views" / "sky130A" /
+                 "resistor_array_test.spice").read_text()
+    drawn = re.findall(r"res_xhigh_po\S* .*?l=([0-9.]+)", extracted)
+    wanted = re.findall(r"res_xhigh_po .*?l=([0-9.]+)", schematic)
+    assert len(drawn) == len(wanted) + 2
+    assert {float(value) for value in drawn} == {float(value) for value in wanted} == {50.0}

@@ -6,9 +6,9 @@ Each primitive is a Python function that draws its cell from the rules in the ki
 
 ## 1. Status
 
-The library core, the Magic back-end and four primitives (long-L device, mirror, ABBA pair, guard ring) are built on sky130A. Five test cells, each under its own guard ring, pass DRC, LVS and extraction in sign-off. The matching check reads the built GDS and judges centroid, dummies and guard ring of every matched set. The primitives, the test cells and the matching check are described in doc/primitives.rst.
+The library core, the Magic back-end and all six primitives (long-L device, mirror, ABBA pair, binary trim array, interdigitated resistor array, guard ring) are built on sky130A. Seven test cells, each under its own guard ring, pass DRC, LVS and extraction in sign-off. The matching check reads the built GDS and judges centroid, dummies and guard ring of every matched set of transistors or resistor segments. The primitives, the test cells and the matching check are described in doc/primitives.rst.
 
-The whole reference exists on sky130A as a schematic: Vth extractor with its start-up circuit, PTAT generator with V25a, V25b and a 6-bit trim, two-stage op-amp, bias distribution with four cascoded 100 nA sinks, and the top cell `vthref`. Sign-off runs every bench of the specification on it at the five locked corners, and the hand model of the thesis relations is compared with its operating point. The TC study that sized the trim is doc/tc_study.rst, and the figures of every bench per corner are in doc/schematic_results.rst. Every layout of the reference, the trim and resistor array primitives and the ihp-sg13g2 back-end are not built yet. Every open item stands in signoff/pending, which CI prints, and no release is cut while that list holds a row.
+The whole reference exists on sky130A as a schematic: Vth extractor with its start-up circuit, PTAT generator with V25a, V25b and a 6-bit trim, two-stage op-amp, bias distribution with four cascoded 100 nA sinks, and the top cell `vthref`. Sign-off runs every bench of the specification on it at the five locked corners, and the hand model of the thesis relations is compared with its operating point. The TC study that sized the trim is doc/tc_study.rst, and the figures of every bench per corner are in doc/schematic_results.rst. Every layout of the reference and the ihp-sg13g2 back-end are not built yet. Every open item stands in signoff/pending, which CI prints, and no release is cut while that list holds a row.
 
 ## 2. Tools
 
