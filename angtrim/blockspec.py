@@ -216,8 +216,10 @@ def load_block(path):
         if len(nets["ends"]) != len(ratios):
             _fail(path, "nets.ends", f"names {len(nets['ends'])} resistors "
                                      f"for {len(ratios)} segment counts")
-        if len(set(ends)) != len(ends) or nets["rail"] in ends:
-            _fail(path, "nets.ends", "names a net twice")
+        if nets["rail"] in ends:
+            _fail(path, "nets.ends", "puts an end on the rail")
+        if any(start == end for start, end in nets["ends"]):
+            _fail(path, "nets.ends", "puts both ends of a resistor on one net")
     missing = sorted(net for net in set(pins) - named)
     if missing:
         _fail(path, "pins", f"pins {missing} are on no net of 'nets'")

@@ -101,6 +101,18 @@ def test_resistor_row_ends_in_dummies(kit):
     assert all(net != "vss" for _, _, net in heads[2:-2])
 
 
+def test_resistors_may_share_an_end(kit, tmp_path):
+    # two resistors from one supply, as R_ext and R27 are
+    text = (BLOCKS / "resistor_array_test.yaml").read_text()
+    block = tmp_path / "resistor_array_test.yaml"
+    block.write_text(text.replace("[[ea, eb], [pa, pb]]", "[[ea, eb], [ea, pb]]")
+                     .replace("[vss, ea, eb, pa, pb]", "[vss, ea, eb, pb]")
+                     .replace("ratios:     [34, 42]", "ratios:     [4, 6]"))
+    cell = build_cell(kit, load_block(block))
+    tracks = [s for s in cell.shapes if s.layer == "route1" and s.net == "ea"]
+    assert len(tracks) == 1
+
+
 def test_extracted_segments_have_the_schematic_length():
     subprocess.run(["make", "-s", "sky130A", "views"], cwd=ROOT, check=True)
     subprocess.run(["signoff", "extract", "signoff/vthref_sky130.toml",

@@ -43,6 +43,7 @@ def case_file(case):
     ("resistor_one_end", "nets.ends"),
     ("resistor_ends_count", "nets.ends"),
     ("resistor_end_on_rail", "nets.ends"),
+    ("resistor_ends_joined", "nets.ends"),
 ])
 def test_bad_block_stops_build(tmp_path, case, key, capsys):
     source = case_file(case)
