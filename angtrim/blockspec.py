@@ -28,6 +28,7 @@ class Block:
     trim_bits: int
     pins: list
     nets: dict
+    rows: int = 1
 
     @property
     def width_um(self):
@@ -42,7 +43,7 @@ PRIMITIVES = ("long_l", "mirror", "abba_pair", "trim_array",
               "resistor_array", "guard_ring")
 DEVICES = ("nmos", "pmos", "res")
 KEYS = ("cell", "kit", "primitive", "device", "unit", "ratios", "fingers",
-        "trim_bits", "pins", "nets")
+        "trim_bits", "rows", "pins", "nets")
 
 # Net roles of each primitive: a kind of value and whether it is required.
 # 'pair' maps members a and b to nets, 'device' holds one long-L device.
@@ -194,6 +195,13 @@ def load_block(path):
     if isinstance(trim_bits, bool) or not isinstance(trim_bits, int) or trim_bits < 0:
         _fail(path, "trim_bits", f"must be a whole number, got {trim_bits!r}")
 
+    rows = data.get("rows", 1)
+    if (isinstance(rows, bool) or not isinstance(rows, int) or rows < 1
+            or rows % 2 == 0):
+        _fail(path, "rows", f"must be an odd whole number, got {rows!r}")
+    if rows != 1 and data["primitive"] != "trim_array":
+        _fail(path, "rows", f"a {data['primitive']} is drawn in one row")
+
     nets = data["nets"]
     if not isinstance(nets, dict):
         _fail(path, "nets", "must map roles to net names")
@@ -227,4 +235,5 @@ def load_block(path):
     return Block(path=path, cell=data["cell"], kit=data["kit"],
                  primitive=data["primitive"], device=data["device"],
                  width_nm=width, length_nm=length, ratios=ratios,
-                 fingers=fingers, trim_bits=trim_bits, pins=pins, nets=nets)
+                 fingers=fingers, trim_bits=trim_bits, pins=pins, nets=nets,
+                 rows=rows)

@@ -68,11 +68,18 @@ def build_cell(kit, block):
             ring_label(cell, ring, nets["substrate"])
 
     elif block.primitive == "trim_array":
-        cell, tracks = trim_array(kit, block.cell, device, width, length,
-                                  block.ratios[0], block.trim_bits,
-                                  nets["rail"], nets["drain"], nets["gate"],
-                                  nets["bit_gates"])
-        _ringed(kit, cell, tracks, device, nets["rail"], ports)
+        cell, tracks, rails = trim_array(kit, block.cell, device, width,
+                                         length, block.ratios[0],
+                                         block.trim_bits, nets["rail"],
+                                         nets["drain"], nets["gate"],
+                                         nets["bit_gates"], block.rows)
+        ring = guard_ring(kit, cell, device, nets["rail"])
+        for track in rails:
+            cell.add("route1", Rect(ring.strap_outer.x1, track.y1,
+                                    ring.strap_outer.x2, track.y2),
+                     nets["rail"])
+        pin_labels(cell, tracks, ports - {nets["rail"]})
+        ring_label(cell, ring, nets["rail"])
         if device == "pmos":
             ring = substrate_ring(kit, cell, nets["substrate"])
             ring_label(cell, ring, nets["substrate"])

@@ -245,6 +245,36 @@ def join_sides(kit, cell, rects, rails):
         column += size + space
 
 
+def join_rows(kit, cell, tracks, rails):
+    """Join each net's tracks in several rows with one route2 column.
+
+    Columns stand beyond everything drawn so far on the right, one a net,
+    and each track runs on route1 out to its net's column. Rails are left
+    alone because the ring strap joins them.
+    """
+    size = kit.rule("via1_size")
+    enclosure = kit.rule("route1_via1_enclosure")
+    space = kit.rule("jumper_space")
+    drawn = [s.rect.x2 for s in cell.shapes if s.layer in ("route1", "route2")]
+    column = max(drawn) + space
+    for net in sorted(set(tracks) - set(rails)):
+        if len(tracks[net]) < 2:
+            continue
+        vias = []
+        for track in sorted(tracks[net], key=lambda rect: rect.y1):
+            cell.add("route1", Rect(track.x2 - enclosure, track.y1,
+                                    column + size + enclosure, track.y2), net)
+            middle = (track.y1 + track.y2) // 2
+            y1 = middle - size // 2
+            y1 -= y1 % kit.grid
+            vias.append(cell.contact("route1_route2",
+                                     Rect(column, y1, column + size, y1 + size),
+                                     net))
+        cell.add("route2", Rect(column, vias[0].y1 - enclosure, column + size,
+                                vias[-1].y2 + enclosure), net)
+        column += size + space
+
+
 # ---------------------------------------------------------------------------
 # Tap rings
 # ---------------------------------------------------------------------------

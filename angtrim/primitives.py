@@ -6,7 +6,7 @@
 from dataclasses import dataclass, field
 
 from .devices import (Finger, draw_ring, draw_row, draw_segment, dummy_finger,
-                      packed_tracks, route_tracks)
+                      finger_length, join_rows, packed_tracks, route_tracks)
 from .geometry import Cell, Rect
 
 
@@ -222,37 +222,110 @@ def abba_pair(kit, name, device, width, length, fingers, source, gates,
     return cell, tracks
 
 
-def trim_array(kit, name, device, width, length, base, bits, rail, drain,
-               base_gate, bit_gates):
-    """Base device and binary bits in one common-centroid row.
+def spread_sequence(names, counts):
+    """Members spread evenly along one row, with no symmetry of their own."""
+    total = sum(counts)
+    slots = []
+    for order, (name, count) in enumerate(zip(names, counts)):
+        for k in range(count):
+            slots.append(((k + 0.5) * total / count, order, name))
+    return [name for _, _, name in sorted(slots)]
 
-    Bit k has 2^k units. Every member with an even count is split in two
-    halves about the centre of the row; bit 0, a single unit, sits on the
-    centre itself, so the base must have an even count. Sources are on
-    the rail, drains on one net, and each gate on its own net.
+
+def trim_rows(names, counts, rows):
+    """Member sequences of an odd number of rows about one centroid.
+
+    Each pair of outer rows holds the same units, the lower row in the
+    reverse order of the upper one, so the pair is point-symmetric about
+    the centre of the array. The middle row is a palindrome and holds the
+    one odd count. Units move from the middle row to the outer pairs, the
+    largest member first, and the split that leaves the rows closest in
+    length is kept among those whose lengths differ by an even count, so
+    that the rows can be centred on one another by whole finger pitches.
+    """
+    if rows < 1 or rows % 2 == 0:
+        raise ValueError(f"a trim array needs an odd number of rows, got {rows}")
+    pairs = rows // 2
+    outer = [count // rows for count in counts]
+
+    def middle(per_row):
+        return [c - 2 * pairs * o for c, o in zip(counts, per_row)]
+
+    splits = [list(outer)]
+    while pairs:
+        left = middle(outer)
+        spare = [i for i, c in enumerate(left) if c >= 2 * pairs]
+        if not spare:
+            break
+        outer[max(spare, key=lambda i: (left[i], -i))] += 1
+        splits.append(list(outer))
+    splits = [s for s in splits if (sum(middle(s)) - sum(s)) % 2 == 0]
+    if not splits:
+        raise ValueError(f"trim rows of {counts} cannot share one centre")
+    outer = min(splits, key=lambda s: abs(sum(middle(s)) - sum(s)))
+
+    sequences = [centroid_sequence(names, middle(outer))]
+    present = [(n, o) for n, o in zip(names, outer) if o]
+    for _ in range(pairs):
+        upper = spread_sequence([n for n, _ in present],
+                                [o for _, o in present])
+        sequences = [upper] + sequences + [upper[::-1]]
+    return sequences
+
+
+def trim_array(kit, name, device, width, length, base, bits, rail, drain,
+               base_gate, bit_gates, rows=1):
+    """Base device and binary bits about one centroid, in `rows` rows.
+
+    Bit k has 2^k units. Bit 0, a single unit, sits at the centre of the
+    middle row, so the base must have an even count. Sources are on the
+    rail, drains on one net and each gate on its own net. Rows of unequal
+    length are centred on one another.
     """
     if bits < 1 or len(bit_gates) != bits:
         raise ValueError(f"a trim array of {bits} bits needs one gate net a "
                          f"bit, got {bit_gates}")
     if base < 2 or base % 2:
         raise ValueError(f"the base device needs an even count of units, "
-                         f"got {base}; bit 0 holds the centre of the row")
+                         f"got {base}; bit 0 holds the centre of the array")
     members = ["base"] + [f"b{k}" for k in range(bits)]
     counts = [base] + [2 ** k for k in range(bits)]
     gates = dict(zip(members, [base_gate] + list(bit_gates)))
-    fingers = [Finger(member, [rail, gates[member], drain], ["down"],
-                      ["down", "up"])
-               for member in centroid_sequence(members, counts)]
+
+    sequences = trim_rows(members, counts, rows)
+    finger_pitch = (finger_length(kit, dummy_finger(1, rail), length)
+                    + kit.rule("diff_space"))
+    longest = max(len(sequence) for sequence in sequences)
+    parts = []
+    for sequence in sequences:
+        part = Cell(f"{name}_row")
+        fingers = [Finger(member, [rail, gates[member], drain], ["down"],
+                          ["down", "up"]) for member in sequence]
+        row = draw_row(kit, part, device, [dummy_finger(1, rail)] + fingers +
+                       [dummy_finger(1, rail)], width, length)
+        parts.append((part, route_tracks(kit, part, row, width, rails=[rail]),
+                      (longest - len(sequence)) // 2 * finger_pitch))
+
+    boxes = [part.extent() for part, _, _ in parts]
+    space = kit.rule("track_pitch") - kit.rule("track_width")
+    pitch = (max(box.y2 for box in boxes) - min(box.y1 for box in boxes)
+             + space)
     cell = Cell(name)
-    row = draw_row(kit, cell, device,
-                   [dummy_finger(1, rail)] + fingers + [dummy_finger(1, rail)],
-                   width, length)
-    tracks = route_tracks(kit, cell, row, width, rails=[rail])
+    tracks = {}
+    by_net = {}
+    for index, (part, part_tracks, dx) in enumerate(parts):
+        dy = -index * pitch
+        cell.merge(part, dx, dy)
+        for key, rect in part_tracks.items():
+            moved = rect.moved(dx, dy)
+            tracks.setdefault(key, moved)
+            by_net.setdefault(key[1], []).append(moved)
+    join_rows(kit, cell, by_net, [rail])
     cell.matched_sets.append(MatchedSet(
         "trim", device, rail,
         [{"name": m, "gate": gates[m], "source": rail, "drain": drain}
          for m in members]))
-    return cell, tracks
+    return cell, tracks, by_net[rail]
 
 
 def series_nets(member, count, ends):

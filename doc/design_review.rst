@@ -90,7 +90,7 @@ The cases below were raised from the plan and the specification without simulati
      - The interdigitated resistor array is drawn ABAB, so A is centred at 2 and B at 3 for four segments, and a linear sheet-resistance gradient gives a ratio error. The matching check looks for gates and MOS dummies and cannot judge a resistor set, while DRC, LVS and every simulated row pass because no gradient is simulated.
      - medium
      - Resistor segments are placed in a mirror-symmetric pattern (ABBA), and the matching check is extended to resistor-body centroids and tied dummy segments, with an ABAB case that must fail.
-     - Open (angtrim:check:matching_resistor_sets). The resistor-array test cell and its matching-check cases.
+     - Closed on sky130A: the resistor array places its segments in a mirror-symmetric row with a tied dummy segment at each end, and the matching check judges body centroids, dummy segments and the ring of every resistor set; its ABAB case fails and resistor_array_test passes. Open on ihp-sg13g2 (angtrim:check:matching_resistor_sets).
    * - 12
      - Vertical signal tracks and the row supply rails share route3. A net from row 1 to row 3 crosses both rails of row 2 on one layer and shorts to vdd and vss, so no block with connected rows can pass LVS.
      - high

@@ -33,8 +33,8 @@ The primitives below are built on sky130A. The ihp-sg13g2 back-end is not built 
      - A B B A, repeated for more fingers, an even finger count
      - type, W, L, fingers
    * - binary trim array
-     - base device and bits of 1, 2, 4 up to 2^(N-1) units in a one-row palindrome, each gate on its own net, one dummy at each end
-     - type, unit W and L, base units, bits
+     - base device and bits of 1, 2, 4 up to 2^(N-1) units about one centroid in an odd number of rows, each gate on its own net, one dummy at each end of every row
+     - type, unit W and L, base units, bits, rows
    * - interdigitated resistor array
      - segments of all resistors in a one-row palindrome, series straps on route1, a dummy segment with both heads on the rail at each end, a p-tap ring
      - segment W and L, segment count per resistor
@@ -42,7 +42,7 @@ The primitives below are built on sky130A. The ihp-sg13g2 back-end is not built 
      - a closed p-tap ring for NMOS, an n-tap ring inside its own n-well for PMOS
      - type, enclosed box
 
-In the trim array every member with an even count is split in two halves about the centre of the row. Bit 0 has one unit and sits on the centre itself, so its centroid is the row's without a half-width device, and the base must hold an even count of units. A mirror-symmetric resistor row puts at most one resistor's odd count in the middle, so two resistors with odd segment counts are given twice the segments at half the length.
+In the trim array the middle row is a palindrome, and each pair of outer rows holds the same units with the lower row in the reverse order of the upper one, so every member other than bit 0 is split in halves that are point-symmetric about the centre of the array. Bit 0 has one unit and sits on the centre itself, so its centroid is the array's without a half-width device, and the base must hold an even count of units. Units move from the middle row to the outer rows, the largest bit first, until the rows are as long as each other as parity allows, and shorter rows are centred by whole finger pitches. Each net's tracks in the rows are joined by one route2 column beyond the right end of the rows. A mirror-symmetric resistor row puts at most one resistor's odd count in the middle, so two resistors with odd segment counts are given twice the segments at half the length.
 
 A build stops with one error that names the block file and the key when a key is unknown or missing, a net role does not belong to the primitive, a length is not positive or off the 10 nm grid, or a diffusion lies farther than the kit's latch-up reach (15 µm on sky130A) from its ring. A trim array whose gate list does not hold one net a bit, a resistor array whose end pairs do not match its segment counts or put an end on the rail, a segment width other than the kit's resistor width, and a segment whose body falls below the kit's 0.5 µm also stop the build.
 
@@ -76,9 +76,9 @@ Each primitive has a test cell under its own guard ring. The test cells below ar
      - vdd vss tail ina inb da db
      - 293.3
    * - trim_array_test
-     - NMOS 6-bit trim array with a base of 2 units, unit W = 1 µm, L = 10 µm (65 units and 2 dummies), the unit, base and bit count of the PTAT generator's trim
+     - NMOS 6-bit trim array with a base of 2 units, unit W = 1 µm, L = 10 µm, the unit, base and bit count of the PTAT generator's trim, in three rows of 21, 23 and 21 units with 6 dummies
      - vss d g t0 to t5
-     - 6694.6
+     - 5996.6
    * - resistor_array_test
      - res_xhigh_po segments of 0.35 µm by 50 µm, 34 for R_ext (1700 µm) and 42 for R27 (2100 µm), and 2 dummies
      - vss ea eb pa pb
@@ -91,7 +91,7 @@ Each primitive has a test cell under its own guard ring. The test cells below ar
 4. Matching check
 =================
 
-The matching check (angtrim.checks.matching, run by `make match`) reads each built GDS with klayout.db, extracts its MOS devices and nets, and judges every matched set that the generator lists in the sidecar file CELL.match.json. The sidecar names the sets and the nets of their members and never gives geometry. A set passes when every condition below holds.
+The matching check (angtrim.checks.matching, run by `make match`) reads each built GDS with klayout.db, extracts its MOS devices, resistor segments and nets, and judges every matched set that the generator lists in the sidecar file CELL.match.json. The sidecar names the sets and the nets of their members and never gives geometry. A MOS member is named by its gate, source and drain nets. A resistor member is named by its two end nets, and its segments are found by following the series chain from one end to the other through unlabelled nodes, each of which must join exactly two segments. A resistor body is the poly under the kit's poly-resistor marker, and the poly beyond it forms the heads that carry the terminals. A set passes when every condition below holds.
 
 .. list-table::
    :header-rows: 1
@@ -99,15 +99,19 @@ The matching check (angtrim.checks.matching, run by `make match`) reads each bui
 
    * - Condition
      - Rule
+   * - members
+     - every member is found; a resistor chain that is open, branches, joins a labelled net or another device, or reuses a segment is reported with the place where the walk stopped
    * - nets
      - the rail and every member net each label exactly one extracted net
    * - centroid
-     - the gate-area centroids of all members lie less than one grid step (5 nm) apart in x and in y
+     - the gate-area centroids (body-area centroids for resistors) of all members lie less than one grid step (5 nm) apart in x and in y
    * - dummies
-     - every row of the set has a dummy at both ends, with gate, source and drain on the rail
+     - every row of the set has a dummy at both ends, a transistor with gate, source and drain on the rail, or a segment with both heads on the rail
    * - spacing
-     - from dummy to dummy, no gap between the gates of neighbouring devices in a row is wider than 1.5 µm (dummy_reach in the kit file)
+     - from dummy to dummy, no gap between the gates or bodies of neighbouring devices in a row is wider than 1.5 µm (dummy_reach in the kit file)
    * - ring
-     - a closed tap ring of the set's tap type encloses the members and their dummies, is tied to a labelled net, and lies wholly inside the n-well for PMOS and wholly outside it for NMOS
+     - a closed tap ring of the set's tap type encloses the members and their dummies, is tied to the set's rail, and lies wholly inside the n-well for PMOS and wholly outside it for NMOS and resistors
 
-An unreadable GDS or sidecar, a repeated set or member name, a net that no label gives, a device that matches two members, or a warning of the device extraction stops the check with exit code 2, and a failed condition gives exit code 1. A closed ring with a tap bar between two rows of one set has two holes and fails today, which is a listed miss.
+An unreadable GDS or sidecar, a repeated set or member name, a resistor member without two distinct end nets, a net that no label gives, a device that matches two members, a resistor body that does not touch exactly two heads, or a warning of the device extraction stops the check with exit code 2, and a failed condition gives exit code 1. An ABAB resistor row fails on the centroid, because its two members lie one segment pitch apart. A closed ring with a tap bar between two rows of one set has two holes and fails today, which is a listed miss.
+
+The check was run on every built test cell by `make match` (MATCHING PASS). The resistor set of resistor_array_test finds 34 and 42 segments, both centroids at (32.130, 24.920) µm, and a widest gap of 0.480 µm. The trim set of trim_array_test finds all seven members with one centroid at (136.100, -6.450) µm over its three rows.

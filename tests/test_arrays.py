@@ -13,7 +13,7 @@ from angtrim.blockspec import load_block
 from angtrim.cells import build_cell
 from angtrim.devices import segment_body
 from angtrim.kit import load_kit
-from angtrim.primitives import centroid_sequence, series_nets
+from angtrim.primitives import centroid_sequence, series_nets, trim_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "blocks" / "sky130A"
@@ -61,10 +61,41 @@ def test_trim_row_is_a_palindrome_with_bit_zero_in_the_middle():
     assert sequence.count("b0") == 1
 
 
-def test_trim_cell_has_every_unit_and_two_dummies(kit):
-    cell = build_cell(kit, load_block(BLOCKS / "trim_array_test.yaml"))
+def point_image(sequences):
+    return [row[::-1] for row in sequences[::-1]]
+
+
+@pytest.mark.parametrize("rows", [1, 3, 5])
+def test_trim_rows_share_one_centre(rows):
+    names = ["base", "b0", "b1", "b2", "b3", "b4", "b5"]
+    counts = [2, 1, 2, 4, 8, 16, 32]
+    sequences = trim_rows(names, counts, rows)
+    assert len(sequences) == rows
+    assert sequences == point_image(sequences)
+    middle = sequences[rows // 2]
+    assert middle == middle[::-1] and middle[len(middle) // 2] == "b0"
+    for name, count in zip(names, counts):
+        assert sum(row.count(name) for row in sequences) == count
+    lengths = {len(row) for row in sequences}
+    assert all((a - b) % 2 == 0 for a in lengths for b in lengths)
+
+
+def test_three_trim_rows_are_balanced():
+    names = ["base", "b0", "b1", "b2", "b3", "b4", "b5"]
+    sequences = trim_rows(names, [2, 1, 2, 4, 8, 16, 32], 3)
+    assert [len(row) for row in sequences] == [21, 23, 21]
+
+
+def test_even_row_count_has_no_centre():
+    with pytest.raises(ValueError, match="odd number of rows"):
+        trim_rows(["base", "b0"], [2, 1], 2)
+
+
+def test_trim_cell_has_every_unit_and_its_dummies(kit):
+    block = load_block(BLOCKS / "trim_array_test.yaml")
+    cell = build_cell(kit, block)
     gates = [s for s in cell.shapes if s.layer == "poly"]
-    assert len(gates) == 2 + 63 + 2
+    assert len(gates) == 2 + 63 + 2 * block.rows
     (matched,) = cell.matched_sets
     assert [m["gate"] for m in matched.members] == ["g"] + [f"t{k}" for k in range(6)]
 

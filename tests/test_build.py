@@ -44,6 +44,8 @@ def case_file(case):
     ("resistor_ends_count", "nets.ends"),
     ("resistor_end_on_rail", "nets.ends"),
     ("resistor_ends_joined", "nets.ends"),
+    ("trim_even_rows", "rows"),
+    ("mirror_rows", "rows"),
 ])
 def test_bad_block_stops_build(tmp_path, case, key, capsys):
     source = case_file(case)

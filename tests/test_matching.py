@@ -11,20 +11,26 @@ import klayout.db as kdb
 import pytest
 import yaml
 
-from angtrim.checks.matching import MatchingInputError, check, summary
+from angtrim.checks.matching import (Extraction, MatchingInputError, check,
+                                     load_kit, summary)
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = ROOT / "kits" / "sky130A.yaml"
+BUILD = ROOT / "build" / "sky130A"
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import matching_cases  # noqa: E402
+import resistor_cases  # noqa: E402
 
 
 @pytest.fixture(scope="module")
 def cases(tmp_path_factory):
     folder = tmp_path_factory.mktemp("matching")
-    return {name: matching_cases.build(name, folder)
-            for name in matching_cases.CASES}
+    built = {name: matching_cases.build(name, folder)
+             for name in matching_cases.CASES}
+    built.update({name: resistor_cases.build(name, folder)
+                  for name in resistor_cases.CASES})
+    return built
 
 
 def run(cases, name):
@@ -206,6 +212,7 @@ def test_cascodes_beside_mirror_gates_stay_in_the_run(cases):
 @pytest.mark.parametrize("name, faults", [
     ("ring_floating", ["tied to no labelled net"]),
     ("pmos_ring_floating", ["tied to no labelled net"]),
+    ("ring_on_drain", ["tied to d1, not to the rail vss"]),
     ("pmos_well_at_ring", []),
     ("pmos_well_short_of_ring", ["not wholly inside nwell"]),
     ("pmos_well_inside_ring", ["not wholly inside nwell"]),
@@ -272,6 +279,313 @@ def test_shared_inner_node_is_not_one_series_device(cases):
     assert mirror.devices == {"a": 0, "b": 2}
     assert not mirror.members_ok and not mirror.passed
     assert cascode.passed
+
+
+# ---------------------------------------------------------------------------
+# Resistor sets
+# ---------------------------------------------------------------------------
+# Segments of the resistor cases are 350 nm wide at a pitch of 830 nm, so
+# neighbouring bodies are 480 nm apart, and each body runs from y = 0 to
+# 4000 nm.
+
+def test_resistor_abba_passes(cases):
+    report = run(cases, "res_abba")
+    result = only_set(report)
+    assert result.passed
+    assert result.device == "res"
+    assert result.devices == {"a": 2, "b": 2}
+    assert result.member_faults == {}
+    assert len(result.rows) == 1
+    assert result.rows[0].left_dummy and result.rows[0].right_dummy
+    assert result.rows[0].widest_gap == pytest.approx(0.480, abs=1e-9)
+    assert result.ring and result.ring_nets == ["vss"]
+    assert result.nets == ["vss", "ea", "eb", "pa", "pb"] and result.nets_ok
+    line, = lines_of(report, "members")
+    assert "segments a 2, b 2" in line and line.endswith("PASS")
+
+
+def test_resistor_abba_centroid_matches_body_positions(cases):
+    # A bodies sit in slots 1 and 4, B bodies in slots 2 and 3. A body
+    # starts 830 nm * slot in x and is 350 nm wide, so its centre lies at
+    # 830 * slot + 175 nm, and halfway up its 4000 nm length.
+    a_x = ((830 * 1 + 175) + (830 * 4 + 175)) / 2
+    b_x = ((830 * 2 + 175) + (830 * 3 + 175)) / 2
+    assert (a_x, b_x) == (2250, 2250)
+    result = only_set(run(cases, "res_abba"))
+    for name, expected_x in (("a", a_x), ("b", b_x)):
+        x, y = result.centroids[name]
+        assert abs(x * 1000 - expected_x) < 1
+        assert abs(y * 1000 - 2000) < 1
+    assert result.worst_offset == 0
+
+
+def test_resistor_two_rows_pass(cases):
+    result = only_set(run(cases, "res_two_rows"))
+    assert result.passed
+    assert result.devices == {"a": 4, "b": 4}
+    assert len(result.rows) == 2
+
+
+def test_resistor_abab_fails_on_centroid(cases):
+    # A in slots 1 and 3, B in slots 2 and 4, one pitch of 830 nm apart
+    result = only_set(run(cases, "res_abab"))
+    assert result.members_ok and result.dummies_ok and result.ring
+    assert result.worst_offset == pytest.approx(0.830, abs=1e-9)
+    assert not result.centroid_ok and not result.passed
+
+
+def test_resistor_one_grid_step_fails_and_half_step_passes(cases):
+    moved = only_set(run(cases, "res_shift_a"))
+    assert moved.worst_offset == pytest.approx(0.005, abs=1e-9)
+    assert not moved.centroid_ok and not moved.passed
+
+    half = only_set(run(cases, "res_shift_one_a"))
+    assert half.worst_offset == pytest.approx(0.0025, abs=1e-9)
+    assert half.centroid_ok and half.passed
+
+
+@pytest.mark.parametrize("name, pair", [
+    ("res_spread_a_far", ["a", "c"]),
+    ("res_spread_b_far", ["b", "c"]),
+])
+def test_resistor_worst_offset_is_the_larger_one(cases, name, pair):
+    result = only_set(run(cases, name))
+    assert result.worst_pair == pair
+    assert result.worst_offset == pytest.approx(0.020, abs=1e-9)
+    assert not result.centroid_ok
+
+
+@pytest.mark.parametrize("name, left, right, left_gap, right_gap", [
+    ("res_abba", True, True, 0.480, 0.480),
+    ("res_no_left_dummy", False, True, None, 0.480),
+    ("res_no_right_dummy", True, False, 0.480, None),
+    ("res_dummy_split", False, True, 0.480, 0.480),
+    ("res_dummy_off_rail", False, True, 0.480, 0.480),
+    ("res_left_dummy_at_reach", True, True, 1.500, 0.480),
+    ("res_left_dummy_past_reach", False, True, 1.505, 0.480),
+    ("res_right_dummy_at_reach", True, True, 0.480, 1.500),
+    ("res_right_dummy_past_reach", True, False, 0.480, 1.505),
+])
+def test_resistor_dummies(cases, name, left, right, left_gap, right_gap):
+    report = run(cases, name)
+    result = only_set(report)
+    row = result.rows[0]
+    assert result.members_ok and result.centroid_ok
+    assert (row.left_dummy, row.right_dummy) == (left, right)
+    for gap, expected in ((row.left_gap, left_gap),
+                          (row.right_gap, right_gap)):
+        if expected is None:
+            assert gap is None
+        else:
+            assert gap == pytest.approx(expected, abs=1e-9)
+    assert result.dummies_ok == (left and right)
+    assert result.passed == (left and right)
+    line, = lines_of(report, "dummies")
+    assert line.endswith("PASS" if left and right else "FAIL")
+
+
+def test_dummy_on_two_rail_islands_is_no_dummy(cases):
+    # Both heads carry the label vss, but on two nets.
+    result = only_set(run(cases, "res_dummy_rail_island"))
+    assert result.split_nets == {"vss": 2}
+    assert not result.rows[0].left_dummy and result.rows[0].right_dummy
+    assert not result.dummies_ok and not result.passed
+
+
+def test_resistor_far_dummy_is_reported_missing(cases):
+    line, = lines_of(run(cases, "res_left_dummy_past_reach"), "dummies")
+    assert "left missing (next segment 1.505 um away)" in line
+
+
+@pytest.mark.parametrize("name, widest, contiguous", [
+    ("res_row_apart", 1.310, True),
+    ("res_row_split", 2.140, False),
+])
+def test_resistor_gap_inside_row(cases, name, widest, contiguous):
+    report = run(cases, name)
+    result = only_set(report)
+    row = result.rows[0]
+    assert row.left_dummy and row.right_dummy and result.centroid_ok
+    assert row.widest_gap == pytest.approx(widest, abs=1e-9)
+    assert row.widest_at == pytest.approx(2.010, abs=1e-9)
+    assert row.contiguous == contiguous and result.passed == contiguous
+    line, = lines_of(report, "spacing")
+    assert f"widest gap {widest:.3f} um at x 2.010 um" in line
+
+
+@pytest.mark.parametrize("name, text, faults", [
+    ("res_no_ring", "not found", []),
+    ("res_ring_gap", "not found", []),
+    ("res_ring_floating", "closed, but tied to no labelled net",
+     ["tied to no labelled net"]),
+    ("res_ring_on_end", "closed, but tied to ea, not to the rail vss",
+     ["tied to ea, not to the rail vss"]),
+])
+def test_resistor_ring_fault_fails(cases, name, text, faults):
+    report = run(cases, name)
+    result = only_set(report)
+    assert result.members_ok and result.centroid_ok and result.dummies_ok
+    assert not result.ring and not result.passed
+    assert result.ring_faults == faults
+    line, = lines_of(report, "ring")
+    assert text in line and line.endswith("FAIL")
+
+
+@pytest.mark.parametrize("name, fault", [
+    ("res_open_strap", "open after the segment at (1.005, 2.000) um"),
+    ("res_branch", "branches after the segment at (1.005, 2.000) um"),
+    ("res_labelled_node", "joins am after the segment at (1.005, 2.000) um"),
+    ("res_parallel", "branches into 2 chains at ea"),
+])
+def test_resistor_chain_fault_fails(cases, name, fault):
+    report = run(cases, name)
+    result = only_set(report)
+    assert result.devices == {"a": 0, "b": 2}
+    assert result.member_faults == {"a": fault}
+    assert not result.members_ok and not result.passed
+    line, = lines_of(report, "members")
+    assert f"segments a 0 ({fault}), b 2" in line and line.endswith("FAIL")
+
+
+def test_resistor_body_without_heads_stops_the_check(cases, tmp_path):
+    layout = kdb.Layout()
+    layout.read(str(cases["res_abba"][0]))
+    top = layout.top_cell()
+    layers = yaml.safe_load(KIT.read_text())["gds_layers"]
+    for name, box in (("poly", (20000, 0, 20350, 4000)),
+                      ("polyres", (19900, -100, 20450, 4100))):
+        top.shapes(layout.layer(*layers[name])).insert(kdb.Box(*box))
+    gds = tmp_path / "res_abba.gds"
+    layout.write(str(gds))
+    with pytest.raises(MatchingInputError, match="resistor shape ignored"):
+        check(gds, cases["res_abba"][1], KIT)
+
+
+def edited_resistor_sidecar(cases, tmp_path, edit):
+    data = json.loads(cases["res_abba"][1].read_text())
+    edit(data)
+    path = tmp_path / "edited.match.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def first_resistor(data):
+    return data["sets"][0]["members"][0]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda data: first_resistor(data).pop("ends"), "lacks ends"),
+    (lambda data: first_resistor(data).update(ends=["ea"]),
+     "two distinct net names"),
+    (lambda data: first_resistor(data).update(ends=["ea", "ea"]),
+     "two distinct net names"),
+    (lambda data: first_resistor(data).update(ends=["ea", "eb", "pa"]),
+     "two distinct net names"),
+    (lambda data: first_resistor(data).update(ends="ea eb"),
+     "two distinct net names"),
+    (lambda data: first_resistor(data).update(ends=["ea", 5]),
+     "two distinct net names"),
+    (lambda data: first_resistor(data).update(gate="vg"), "unknown keys gate"),
+    (lambda data: data["sets"][0].update(device="resistor"),
+     "unknown device type 'resistor'"),
+    (lambda data: data["sets"][0]["members"][1].update(name="a"),
+     "repeats member 'a'"),
+    (lambda data: data["sets"][0]["members"][1].update(ends=["eb", "ea"]),
+     "segment at .* matches members 'a' and 'b'"),
+    (lambda data: first_resistor(data).update(ends=["ea", "e9"]), "'e9'"),
+])
+def test_bad_resistor_sidecar(cases, tmp_path, edit, message):
+    path = edited_resistor_sidecar(cases, tmp_path, edit)
+    with pytest.raises(MatchingInputError, match=message):
+        check(cases["res_abba"][0], path, KIT)
+
+
+def test_garbled_resistor_sidecar(cases, tmp_path):
+    path = tmp_path / "garbled.match.json"
+    path.write_text(cases["res_abba"][1].read_text()[:-30])
+    with pytest.raises(MatchingInputError, match="not valid JSON"):
+        check(cases["res_abba"][0], path, KIT)
+
+
+def test_missing_resistor_gds(cases, tmp_path):
+    with pytest.raises(MatchingInputError, match="res_missing.gds"):
+        check(tmp_path / "res_missing.gds", cases["res_abba"][1], KIT)
+
+
+def test_cli_resistor_cases(cases):
+    assert run_cli(*cases["res_abba"]).returncode == 0
+    result = run_cli(*cases["res_abab"])
+    assert result.returncode == 1
+    assert "res_abab/resistors" in result.stdout
+    assert result.stdout.splitlines()[-1] == "MATCHING FAIL"
+
+
+# ---------------------------------------------------------------------------
+# Built resistor array
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def built():
+    # Magic and the kit must be present; a missing tool fails here.
+    subprocess.run(["make", "-s", "sky130A"], cwd=ROOT, check=True)
+    return BUILD
+
+
+def test_built_resistor_array_passes(built):
+    gds = built / "resistor_array_test.gds"
+    sidecar = built / "resistor_array_test.match.json"
+    report = check(gds, sidecar, KIT)
+    result = only_set(report)
+    assert result.device == "res"
+    assert result.devices == {"r0": 34, "r1": 42}
+    assert len(result.rows) == 1
+    assert result.rows[0].left_dummy and result.rows[0].right_dummy
+    assert result.ring and result.ring_nets == ["vss"]
+    assert result.worst_offset == 0
+    assert report.passed, summary(report)
+
+
+def test_built_resistor_array_extracts_every_segment(built):
+    layers, _, _ = load_kit(KIT)
+    extraction = Extraction(built / "resistor_array_test.gds",
+                            "resistor_array_test", layers)
+    segments = sorted((d for d in extraction.devices if d.kind == "res"),
+                      key=lambda d: d.box.left)
+    assert len(segments) == 78
+    assert {d.box.width() for d in segments} == {350}
+    steps = {b.box.left - a.box.left for a, b in zip(segments, segments[1:])}
+    assert steps == {830}
+    for dummy in (segments[0], segments[-1]):
+        assert len(set(dummy.terminals)) == 1
+        assert extraction.named(dummy.terminals[0], "vss")
+    for end in ("ea", "eb", "pa", "pb"):
+        touching = [d for d in segments if any(
+            extraction.named(net, end) for net in d.terminals)]
+        assert len(touching) == 1, end
+
+
+@pytest.mark.parametrize("removed", ["left dummy", "right dummy", "ring"])
+def test_built_resistor_array_fails_when_edited(built, tmp_path, removed):
+    layout = kdb.Layout()
+    layout.read(str(built / "resistor_array_test.gds"))
+    top = layout.cell("resistor_array_test")
+    top.flatten(True)
+    layers = yaml.safe_load(KIT.read_text())["gds_layers"]
+    if removed == "ring":
+        top.shapes(layout.layer(*layers["tap"])).clear()
+    else:
+        poly = top.shapes(layout.layer(*layers["poly"]))
+        strips = sorted(poly.each(), key=lambda shape: shape.bbox().left)
+        poly.erase(strips[0 if removed == "left dummy" else -1])
+    gds = tmp_path / "resistor_array_test.gds"
+    layout.write(str(gds))
+    result = only_set(check(gds, built / "resistor_array_test.match.json",
+                            KIT))
+    row = result.rows[0]
+    assert not result.passed
+    assert result.ring == (removed != "ring")
+    assert row.left_dummy == (removed != "left dummy")
+    assert row.right_dummy == (removed != "right dummy")
 
 
 # ---------------------------------------------------------------------------

@@ -14,14 +14,19 @@ import klayout.db as kdb
 import yaml
 
 ROUTES = ("li1", "met1", "met2", "met3")
-CONDUCTORS = ("nwell", "tap", "poly", "licon", "li1", "mcon", "met1", "via",
-              "met2", "via2", "met3")
-LAYERS = CONDUCTORS + ("diff", "nsdm", "psdm")
-CONNECTIONS = ("nwell tap", "open_diff licon", "tap licon", "poly licon",
+CONDUCTORS = ("nwell", "tap", "open_diff", "open_poly", "licon", "li1", "mcon",
+              "met1", "via", "met2", "via2", "met3")
+LAYERS = ("nwell", "diff", "tap", "poly", "polyres", "licon", "li1", "mcon",
+          "met1", "via", "met2", "via2", "met3", "nsdm", "psdm")
+CONNECTIONS = ("nwell tap", "open_diff licon", "tap licon", "open_poly licon",
                "li1 licon", "li1 mcon", "met1 mcon", "met1 via", "met2 via",
                "met2 via2", "met3 via2")
-DEVICE_TYPES = ("nmos", "pmos")
-MEMBER_KEYS = ("name", "gate", "source", "drain")
+DEVICE_TYPES = ("nmos", "pmos", "res")
+MOS_KEYS = ("name", "gate", "source", "drain")
+RES_KEYS = ("name", "ends")
+
+# ring implant of each device type
+RING_IMPLANTS = {"nmos": "psdm", "pmos": "nsdm", "res": "psdm"}
 
 
 class MatchingInputError(Exception):
@@ -56,6 +61,7 @@ class SetResult:
     worst_offset: float | None
     worst_pair: list
     limit: float
+    member_faults: dict
     nets: list
     split_nets: dict
     reach: float
@@ -143,21 +149,39 @@ def load_sidecar(path):
         require(isinstance(entry.get("rail"), str), f"{where} has no rail")
         members = entry.get("members")
         require(isinstance(members, list) and members, f"{where} has no members")
+        resistor = entry["device"] == "res"
+        keys = RES_KEYS if resistor else MOS_KEYS
         names = set()
         for member in members:
             require(isinstance(member, dict)
                     and isinstance(member.get("name"), str),
                     f"{where} has a member without a name")
+            who = f"{where} member '{member['name']}'"
             require(member["name"] not in names,
                     f"{where} repeats member '{member['name']}'")
             names.add(member["name"])
-            unknown = sorted(set(member) - set(MEMBER_KEYS))
-            require(not unknown, f"{where} member '{member['name']}' has "
-                    f"unknown keys {', '.join(unknown)}")
-            require(all(isinstance(v, str) for v in member.values()),
-                    f"{where} member '{member['name']}' has a net that is "
-                    "not a string")
+            unknown = sorted(set(member) - set(keys))
+            require(not unknown, f"{who} has unknown keys "
+                    f"{', '.join(unknown)}")
+            if resistor:
+                require("ends" in member, f"{who} lacks ends")
+                ends = member["ends"]
+                require(isinstance(ends, list) and len(ends) == 2
+                        and all(isinstance(net, str) for net in ends)
+                        and ends[0] != ends[1],
+                        f"{who} needs ends as two distinct net names")
+            else:
+                require(all(isinstance(v, str) for v in member.values()),
+                        f"{who} has a net that is not a string")
     return data
+
+
+def member_nets(member):
+    nets = []
+    for key, value in member.items():
+        if key != "name":
+            nets += value if isinstance(value, list) else [value]
+    return nets
 
 
 # ---------------------------------------------------------------------------
@@ -165,11 +189,11 @@ def load_sidecar(path):
 # ---------------------------------------------------------------------------
 
 @dataclass
-class Mos:
+class Device:
     kind: str
-    gate: int | None
-    diffusion: tuple
-    box: kdb.Box
+    gate: int | None    # None for a resistor segment
+    terminals: tuple    # source and drain, or the two heads
+    box: kdb.Box        # gate or resistor body
     moments: tuple      # twice the area, six times the x and y moments
 
 
@@ -212,6 +236,8 @@ class Extraction:
         nsdm, psdm = region["nsdm"], region["psdm"]
         open_diff = region["open_diff"] = diff - poly
         l2n.register(open_diff, "open_diff")
+        open_poly = region["open_poly"] = poly - region["polyres"]
+        l2n.register(open_poly, "open_poly")
         recipes = {"nmos": ((diff & poly & nsdm) - nwell,
                             (open_diff & nsdm) - nwell, substrate),
                    "pmos": (diff & poly & psdm & nwell,
@@ -220,10 +246,16 @@ class Extraction:
             l2n.extract_devices(kdb.DeviceExtractorMOS4Transistor(kind),
                                 {"SD": source_drain, "G": gate, "P": poly,
                                  "W": bulk, "tS": open_diff, "tD": open_diff,
-                                 "tG": poly, "tB": bulk})
+                                 "tG": open_poly, "tB": bulk})
+
+        # The marked poly is the resistor body and the poly beyond it the
+        # heads, which carry the terminals and join the wiring.
+        body = (poly & region["polyres"]).merged()
+        l2n.extract_devices(kdb.DeviceExtractorResistor("res", 1.0),
+                            {"R": body, "C": open_poly})
 
         # connectivity
-        for name in CONDUCTORS + ("open_diff",):
+        for name in CONDUCTORS:
             l2n.connect(region[name])
         for pair in CONNECTIONS:
             first, second = pair.split()
@@ -260,36 +292,54 @@ class Extraction:
             if not shapes.is_empty():
                 tap_nets.append((self.names[net.cluster_id], shapes))
         self.rings = {}
-        for kind, implant in (("nmos", psdm), ("pmos", nsdm)):
-            self.rings[kind] = []
-            for polygon in (tap & implant).merged().each():
+        for name in set(RING_IMPLANTS.values()):
+            self.rings[name] = []
+            for polygon in (tap & region[name]).merged().each():
                 touched = kdb.Region(polygon)
                 names = set().union(*(names for names, shapes in tap_nets
                                       if shapes.interacting(touched).count()))
-                self.rings[kind].append((polygon, names))
+                self.rings[name].append((polygon, names))
         self.nwell = kdb.Region(list(nwell.each()))
+
+        # The resistor extractor keeps no body shape in the device, but it
+        # places the device at the centre of the body's bounding box, so the
+        # body is found again by that point.
+        bodies = {}
+        for polygon in body.each():
+            bodies.setdefault(polygon.bbox().center(), []).append(polygon)
 
         self.devices = []
         self.joined = {}
         internal = l2n.internal_layout()
-        gate_layer = l2n.layer_of(poly)
+        gate_layer = l2n.layer_of(open_poly)
         for device in circuit.each_device():
+            kind = device.device_class().name
             terminal = device.device_class().terminal_id
-            nets = [device.net_for_terminal(terminal(name))
-                    for name in ("G", "S", "D")]
-            ids = [net.cluster_id if net else None for net in nets]
-            gates = kdb.Region()
             trans = device.trans.to_itrans(internal.dbu)
-            abstract = internal.cell(device.device_abstract.cell_index())
-            for shape in abstract.shapes(gate_layer).each():
-                if shape.property("TERMINAL_ID") == terminal("G"):
-                    gates.insert(shape.polygon.transformed(trans))
-            moments = [polygon_moments(p) for p in gates.each_merged()]
+            names = ("A", "B") if kind == "res" else ("G", "S", "D")
+            nets = [device.net_for_terminal(terminal(name)) for name in names]
+            ids = [net.cluster_id if net else None for net in nets]
+            if kind == "res":
+                found = bodies.get(kdb.Point() + trans.disp, [])
+                if len(found) != 1:
+                    centre = trans.disp
+                    raise MatchingInputError(
+                        f"{gds}: resistor at ({self.um(centre.x):.3f}, "
+                        f"{self.um(centre.y):.3f}) um has no single body")
+                areas = kdb.Region(found[0])
+                ids = [None] + ids
+            else:
+                areas = kdb.Region()
+                abstract = internal.cell(device.device_abstract.cell_index())
+                for shape in abstract.shapes(gate_layer).each():
+                    if shape.property("TERMINAL_ID") == terminal("G"):
+                        areas.insert(shape.polygon.transformed(trans))
+            moments = [polygon_moments(p) for p in areas.each_merged()]
             for net in set(ids) - {None}:
                 self.joined.setdefault(net, set()).add(len(self.devices))
-            self.devices.append(Mos(device.device_class().name, ids[0],
-                                    tuple(ids[1:]), gates.bbox(),
-                                    tuple(map(sum, zip(*moments)))))
+            self.devices.append(Device(kind, ids[0], tuple(ids[1:]),
+                                       areas.bbox(),
+                                       tuple(map(sum, zip(*moments)))))
 
     def named(self, net, name):
         return name in self.names.get(net, ())
@@ -298,7 +348,7 @@ class Extraction:
         return net is not None and not self.names.get(net)
 
     def centroid(self, indexes):
-        """Gate-area-weighted centroid in nm."""
+        """Gate- or body-area-weighted centroid in nm."""
         area2, x, y = map(sum, zip(*(self.devices[i].moments
                                      for i in indexes)))
         return Fraction(x, 3 * area2) * self.nm, \
@@ -306,6 +356,10 @@ class Extraction:
 
     def um(self, value):
         return float(value) * self.nm / 1000
+
+    def place(self, index):
+        centre = self.devices[index].box.center()
+        return f"({self.um(centre.x):.3f}, {self.um(centre.y):.3f}) um"
 
 
 # ---------------------------------------------------------------------------
@@ -324,7 +378,7 @@ def series_reaches(extraction, index, net, name, direct):
     device = extraction.devices[other]
     if device.kind != extraction.devices[index].kind or direct(other):
         return False
-    far = [n for n in device.diffusion if n != net]
+    far = [n for n in device.terminals if n != net]
     return len(far) == 1 and extraction.named(far[0], name)
 
 
@@ -343,10 +397,63 @@ def matches(extraction, index, member, kind, series=True):
             return True
         return series and series_reaches(extraction, index, net, name, direct)
 
-    first, second = device.diffusion
+    first, second = device.terminals
     source, drain = member.get("source"), member.get("drain")
     return (reaches(first, source) and reaches(second, drain)) or \
            (reaches(second, source) and reaches(first, drain))
+
+
+def walk(extraction, first, start, end):
+    """Follow the series chain from segment `first`, whose head sits on
+    net `start`, to the net labelled `end`. Return the segments and None,
+    or the segments so far and the fault."""
+    devices = extraction.devices
+    chain = [first]
+    net = start
+    while True:
+        heads = list(devices[chain[-1]].terminals)
+        heads.remove(net)
+        net = heads[0]
+        after = f"after the segment at {extraction.place(chain[-1])}"
+        if extraction.named(net, end):
+            return chain, None
+        if net is None:
+            return chain, f"open {after}"
+        if not extraction.unlabelled(net):
+            names = ", ".join(sorted(extraction.names[net]))
+            return chain, f"joins {names} {after}"
+        others = extraction.joined[net] - {chain[-1]}
+        if not others:
+            return chain, f"open {after}"
+        if len(others) > 1:
+            return chain, f"branches {after}"
+        other = others.pop()
+        if devices[other].kind != "res":
+            return chain, f"joins a device that is no segment {after}"
+        if other in chain:
+            return chain, f"reuses a segment {after}"
+        chain.append(other)
+
+
+def resistor_chain(extraction, ends):
+    """Segments of one resistor from ends[0] to ends[1], and the fault
+    when no single chain joins them."""
+    devices = extraction.devices
+    walks = []
+    for index, device in enumerate(devices):
+        if device.kind != "res":
+            continue
+        for net in dict.fromkeys(device.terminals):
+            if extraction.named(net, ends[0]):
+                walks.append(walk(extraction, index, net, ends[1]))
+    if not walks:
+        return [], f"no segment on {ends[0]}"
+    chains = [chain for chain, fault in walks if fault is None]
+    if len(chains) > 1:
+        return [], f"branches into {len(chains)} chains at {ends[0]}"
+    if chains:
+        return chains[0], None
+    return [], max(walks, key=lambda item: len(item[0]))[1]
 
 
 # ---------------------------------------------------------------------------
@@ -367,9 +474,9 @@ def row_run(extraction, kind, owner, low, high):
     """The run of members in the row between low and high, with the
     devices next to its ends and the gaps in x along it.
 
-    A device that shares an unlabelled diffusion node with a member is
-    part of that member's stack (a cascode in the same strip), so the run
-    takes it in.
+    A device that shares an unlabelled node with a member is part of that
+    member's stack (a cascode in the same strip, or a segment of the same
+    resistor), so the run takes it in.
     """
     devices = extraction.devices
     line = sorted((i for i, d in enumerate(devices) if d.kind == kind
@@ -377,7 +484,7 @@ def row_run(extraction, kind, owner, low, high):
                   key=lambda i: (devices[i].box.left, devices[i].box.bottom))
     stacked = set()
     for index in owner:
-        for net in filter(extraction.unlabelled, devices[index].diffusion):
+        for net in filter(extraction.unlabelled, devices[index].terminals):
             stacked |= extraction.joined[net]
     positions = [p for p, i in enumerate(line) if i in owner]
     first, last = positions[0], positions[-1]
@@ -410,25 +517,29 @@ def check_set(extraction, entry, grid, reach, sidecar):
     # members
     owner = {}
     found = {member["name"]: [] for member in entry["members"]}
+    member_faults = {}
     for member in entry["members"]:
-        for index in range(len(devices)):
-            if not matches(extraction, index, member, kind):
-                continue
+        if kind == "res":
+            indexes, fault = resistor_chain(extraction, member["ends"])
+            if fault:
+                member_faults[member["name"]] = fault
+        else:
+            indexes = [index for index in range(len(devices))
+                       if matches(extraction, index, member, kind)]
+        for index in indexes:
             if index in owner:
-                centre = devices[index].box.center()
+                what = "segment" if kind == "res" else "device"
                 raise MatchingInputError(
-                    f"{sidecar}: set '{entry['name']}': device at "
-                    f"({extraction.um(centre.x):.3f}, "
-                    f"{extraction.um(centre.y):.3f}) um matches members "
+                    f"{sidecar}: set '{entry['name']}': {what} at "
+                    f"{extraction.place(index)} matches members "
                     f"'{owner[index]}' and '{member['name']}'")
             owner[index] = member["name"]
             found[member["name"]].append(index)
     members_ok = all(found.values())
 
     # nets
-    nets = list(dict.fromkeys([rail] + [value for member in entry["members"]
-                                        for key, value in member.items()
-                                        if key != "name"]))
+    nets = list(dict.fromkeys([rail] + [net for member in entry["members"]
+                                        for net in member_nets(member)]))
     split = {name: extraction.spread[name] for name in nets
              if extraction.spread[name] > 1}
 
@@ -460,6 +571,14 @@ def check_set(extraction, entry, grid, reach, sidecar):
     def um(value):
         return None if value is None else extraction.um(value)
 
+    # A dummy segment has both heads on one net, where a dummy MOS only
+    # needs every terminal on the rail label.
+    def tied(device):
+        nets = device.terminals if kind == "res" else \
+            (device.gate, *device.terminals)
+        return all(extraction.named(net, rail) for net in nets) and \
+            (kind != "res" or len(set(nets)) == 1)
+
     rows = []
     enclosed = kdb.Box()
     for index in owner:
@@ -468,9 +587,7 @@ def check_set(extraction, entry, grid, reach, sidecar):
         run = row_run(extraction, kind, owner, low, high)
         dummy = []
         for end, gap in ((run.left, run.left_gap), (run.right, run.right_gap)):
-            ok = end is not None and near(gap) and all(
-                extraction.named(net, rail) for net in
-                (devices[end].gate, *devices[end].diffusion))
+            ok = end is not None and near(gap) and tied(devices[end])
             if ok:
                 enclosed += devices[end].box
             dummy.append(ok)
@@ -484,7 +601,8 @@ def check_set(extraction, entry, grid, reach, sidecar):
 
     # guard ring
     ring, ring_nets, ring_faults = False, [], []
-    for polygon, names in extraction.rings[kind] if owner else []:
+    for polygon, names in extraction.rings[RING_IMPLANTS[kind]] \
+            if owner else []:
         if polygon.holes() != 1:
             continue
         hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0))))
@@ -493,10 +611,13 @@ def check_set(extraction, entry, grid, reach, sidecar):
         faults = []
         if not names:
             faults.append("tied to no labelled net")
+        elif rail not in names:
+            faults.append(f"tied to {', '.join(sorted(names))}, not to the "
+                          f"rail {rail}")
         body = kdb.Region(polygon)
         if kind == "pmos" and not (body - extraction.nwell).is_empty():
             faults.append("not wholly inside nwell")
-        if kind == "nmos" and not (body & extraction.nwell).is_empty():
+        if kind != "pmos" and not (body & extraction.nwell).is_empty():
             faults.append("reaches into nwell")
         if not ring and (not ring_faults or not faults):
             ring, ring_nets, ring_faults = not faults, sorted(names), faults
@@ -504,6 +625,7 @@ def check_set(extraction, entry, grid, reach, sidecar):
     return SetResult(
         name=entry["name"], device=kind, rail=rail,
         devices={name: len(indexes) for name, indexes in found.items()},
+        member_faults=member_faults,
         centroids={name: [float(v) / 1000 for v in value]
                    for name, value in centroids.items()},
         worst_offset=None if worst is None else float(worst) / 1000,
@@ -527,9 +649,8 @@ def check(gds_path, sidecar_path, kit_path):
     extraction = Extraction(gds_path, sidecar["cell"], layers)
 
     for entry in sidecar["sets"]:
-        nets = [entry["rail"]] + [value for member in entry["members"]
-                                  for key, value in member.items()
-                                  if key != "name"]
+        nets = [entry["rail"]] + [net for member in entry["members"]
+                                  for net in member_nets(member)]
         for net in nets:
             if net not in extraction.labels:
                 raise MatchingInputError(
@@ -551,9 +672,12 @@ def summary(report):
             tag = f"{report.cell}/{result.name}"
             lines.append(f"{tag:28} {criterion:9} {text}{verdict}")
 
-        line("members", "devices " + ", ".join(
-                 f"{name} {count}" for name, count in result.devices.items()),
-             result.members_ok)
+        what = "segment" if result.device == "res" else "device"
+        counts = []
+        for name, count in result.devices.items():
+            fault = result.member_faults.get(name)
+            counts.append(f"{name} {count}" + (f" ({fault})" if fault else ""))
+        line("members", f"{what}s {', '.join(counts)}", result.members_ok)
         split = [f"{'rail ' if name == result.rail else ''}{name} is split "
                  f"into {count} nets"
                  for name, count in result.split_nets.items()]
@@ -574,7 +698,7 @@ def summary(report):
                 if found or gap is None or gap <= result.reach + 1e-9:
                     ends.append("dummy" if found else "missing")
                 else:
-                    ends.append(f"missing (next device {gap:.3f} um away)")
+                    ends.append(f"missing (next {what} {gap:.3f} um away)")
             line("dummies", f"row {number} (y {row.y_low:.3f} to "
                  f"{row.y_high:.3f} um) left {ends[0]}, right {ends[1]}",
                  row.left_dummy and row.right_dummy)

@@ -116,7 +116,7 @@ def draw_ring(drawing, inner, implant, gap):
 
 
 def draw_case(cell, rows, ring, device="nmos", well_margin=None,
-              well_overlap=None, relabel=None):
+              well_overlap=None, relabel=None, tie=None):
     """Rows of fingers with met1 tracks above each row and one met2
     column per net that joins the rows.
 
@@ -125,7 +125,8 @@ def draw_case(cell, rows, ring, device="nmos", well_margin=None,
     well_margin sets how far the n-well of a pmos case reaches past the
     ring's inner edge, well_overlap draws an n-well box that overlaps the
     right side of the ring by that much, and relabel maps a net to the
-    label text written for it.
+    label text written for it. tie names the net whose top track the ring
+    is tied to, the rail by default.
     """
     drawing = Drawing(cell)
     implant, ring_implant = ("nsdm", "psdm") if device == "nmos" else \
@@ -187,7 +188,7 @@ def draw_case(cell, rows, ring, device="nmos", well_margin=None,
     if ring and ring != "floating":
         x = devices.right + TIE_INSET
         y = inner.top + RING_WIDTH // 2
-        track = max(y for name, y in straps if name == rail)
+        track = max(y for name, y in straps if name == (tie or rail))
         drawing.square("licon", x, y, CONTACT)
         drawing.box("li1", x - CONTACT // 2, min(y, track) - CONTACT // 2,
                     x + CONTACT // 2, max(y, track) + CONTACT // 2)
@@ -327,6 +328,7 @@ CASES = {
     # guard ring ties and well
     "ring_floating": ([ABBA], [MIRROR], "floating"),
     "pmos_ring_floating": ([PMOS_ABBA], [PMOS_PAIR], "floating", PMOS),
+    "ring_on_drain": ([ABBA], [MIRROR], "closed", {"tie": "d1"}),
     "pmos_well_at_ring": ([PMOS_ABBA], [PMOS_PAIR], "closed",
                           dict(PMOS, well_margin=RING_WIDTH)),
     "pmos_well_short_of_ring": ([PMOS_ABBA], [PMOS_PAIR], "closed",

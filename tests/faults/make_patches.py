@@ -40,24 +40,20 @@ FAULTS = {
         ],
     },    "trim_bit_short": {
         "file": "angtrim/primitives.py",
-        "says": ["the trim array's gate track of bit 1 is joined to that of",
-                 "bit 2 by a route2 bar beside the centre of the row, which",
-                 "the schematic does not have."],
+        "says": ["the trim array's first gate track of bit 1 is joined to",
+                 "that of bit 2 by a route2 bar beside the centre of the",
+                 "array, which the schematic does not have."],
         "edits": [
-            ("        [dummy_finger(1, rail)] + fingers + [dummy_finger(1, rail)],\n"
-             "                   width, length)\n"
-             "    tracks = route_tracks(kit, cell, row, width, rails=[rail])\n",
-             "        [dummy_finger(1, rail)] + fingers + [dummy_finger(1, rail)],\n"
-             "                   width, length)\n"
-             "    tracks = route_tracks(kit, cell, row, width, rails=[rail])\n"
+            ("    join_rows(kit, cell, by_net, [rail])\n",
+             "    join_rows(kit, cell, by_net, [rail])\n"
              "    size = kit.rule(\"via1_size\")\n"
+             "    margin = kit.rule(\"route1_via1_enclosure\")\n"
              "    low = tracks[(\"down\", bit_gates[1])]\n"
              "    high = tracks[(\"down\", bit_gates[2])]\n"
              "    x = (max(low.x1, high.x1) + min(low.x2, high.x2)) // 2 + 2000\n"
              "    x -= x % kit.grid\n"
-             "    margin = kit.rule(\"route1_via1_enclosure\")\n"
              "    vias = []\n"
-             "    for track in (low, high):\n"
+             "    for track in sorted((low, high), key=lambda rect: rect.y1):\n"
              "        y = (track.y1 + track.y2 - size) // 2\n"
              "        y -= y % kit.grid\n"
              "        via = cell.contact(\"route1_route2\",\n"
