@@ -4,9 +4,9 @@
 
 from .blockspec import BlockError
 from .devices import draw_ring
-from .geometry import Cell, Rect
+from .geometry import Cell
 from .primitives import (abba_pair, guard_ring, join_rail, long_l, mirror,
-                         pin_labels, resistor_array, ring_label,
+                         pin_labels, resistor_array, ring_label, strap_rail,
                          substrate_ring, trim_array, well_clearance)
 
 
@@ -20,21 +20,11 @@ def _ringed(kit, cell, tracks, device, rail, ports):
 
 def _resistor_ring(kit, cell, tracks, rail, ports):
     """Substrate ring around a resistor array, its rail tracks joined."""
-    recipe = kit.device("res")
     gap = max(kit.rule("ring_gap"), kit.rule("res_diff_space"))
-    ring = draw_ring(kit, cell, cell.extent().grown(gap), recipe["tap"], rail)
-    for side_tracks in tracks.values():
-        track = side_tracks[rail]
-        cell.add("route1", Rect(ring.strap_outer.x1, track.y1,
-                                ring.strap_outer.x2, track.y2), rail)
-    done = set()
-    for side_tracks in tracks.values():
-        for net, track in side_tracks.items():
-            if net in ports and net != rail and net not in done:
-                done.add(net)
-                cell.label("route1", Rect(track.x1, track.y1,
-                                          track.x1 + track.height, track.y2),
-                           net, pin=True)
+    ring = draw_ring(kit, cell, cell.extent().grown(gap),
+                     kit.device("res")["tap"], rail)
+    join_rail(cell, tracks, rail, ring)
+    pin_labels(cell, tracks, ports - {rail})
     ring_label(cell, ring, rail)
     return ring
 
@@ -74,10 +64,7 @@ def build_cell(kit, block):
                                          nets["drain"], nets["gate"],
                                          nets["bit_gates"], block.rows)
         ring = guard_ring(kit, cell, device, nets["rail"])
-        for track in rails:
-            cell.add("route1", Rect(ring.strap_outer.x1, track.y1,
-                                    ring.strap_outer.x2, track.y2),
-                     nets["rail"])
+        strap_rail(cell, rails, ring, nets["rail"])
         pin_labels(cell, tracks, ports - {nets["rail"]})
         ring_label(cell, ring, nets["rail"])
         if device == "pmos":

@@ -118,12 +118,16 @@ def check_tap_reach(kit, name, diffusion, inner):
                              f"{reach / 1000:g} um latch-up reach")
 
 
+def strap_rail(cell, rects, ring, rail):
+    """Extend rail tracks sideways onto the ring's strap."""
+    for track in rects:
+        cell.add("route1", Rect(ring.strap_outer.x1, track.y1,
+                                ring.strap_outer.x2, track.y2), rail)
+
+
 def join_rail(cell, tracks, rail, ring):
-    """Extend the rail's tracks sideways onto the ring's strap."""
-    for (side, net), track in tracks.items():
-        if net == rail:
-            cell.add("route1", Rect(ring.strap_outer.x1, track.y1,
-                                    ring.strap_outer.x2, track.y2), net)
+    strap_rail(cell, [track for (side, net), track in tracks.items()
+                      if net == rail], ring, rail)
 
 
 def pin_labels(cell, tracks, ports):
@@ -376,8 +380,11 @@ def resistor_array(kit, name, width, length, counts, ends, rail):
         nets = (rail, rail) if member is None else next(heads[member])
         top = draw_segment(kit, cell, index * pitch, length, nets, stubs)
     head = kit.rule("res_head")
-    tracks = {"down": packed_tracks(kit, cell, stubs, "down", -head, [rail]),
-              "up": packed_tracks(kit, cell, stubs, "up", top + head, [rail])}
+    tracks = {}
+    for side, edge in (("down", -head), ("up", top + head)):
+        for net, track in packed_tracks(kit, cell, stubs, side, edge,
+                                        [rail]).items():
+            tracks[(side, net)] = track
     cell.matched_sets.append(MatchedSet(
         "resistors", "res", rail,
         [{"name": m, "ends": list(pair)} for m, pair in zip(members, ends)]))

@@ -100,6 +100,20 @@ def test_trim_cell_has_every_unit_and_its_dummies(kit):
     assert [m["gate"] for m in matched.members] == ["g"] + [f"t{k}" for k in range(6)]
 
 
+def test_pmos_trim_array_sits_in_its_well(kit, tmp_path):
+    text = (BLOCKS / "trim_array_test.yaml").read_text()
+    block = tmp_path / "trim_array_test.yaml"
+    block.write_text(text.replace("device:     nmos", "device:     pmos")
+                     .replace("rail:       vss", "rail:       vdd\n  substrate:  vss")
+                     .replace("pins:       [vss,", "pins:       [vdd, vss,"))
+    cell = build_cell(kit, load_block(block))
+    wells = [s.rect for s in cell.shapes if s.layer == "nwell"]
+    taps = {s.layer for s in cell.shapes if s.layer in ("ntap", "ptap")}
+    diffusion = [s.rect for s in cell.shapes if s.layer == "pdiff"]
+    assert len(wells) == 1 and taps == {"ntap", "ptap"}
+    assert all(wells[0].x1 < d.x1 and d.x2 < wells[0].x2 for d in diffusion)
+
+
 # ---------------------------------------------------------------------------
 # Resistor array
 # ---------------------------------------------------------------------------

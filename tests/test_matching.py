@@ -447,6 +447,13 @@ def test_resistor_chain_fault_fails(cases, name, fault):
     assert f"segments a 0 ({fault}), b 2" in line and line.endswith("FAIL")
 
 
+def test_resistors_sharing_an_end_are_told_apart(cases):
+    result = only_set(run(cases, "res_shared_end"))
+    assert result.devices == {"a": 2, "b": 2}
+    assert result.member_faults == {}
+    assert result.passed
+
+
 def test_resistor_body_without_heads_stops_the_check(cases, tmp_path):
     layout = kdb.Layout()
     layout.read(str(cases["res_abba"][0]))

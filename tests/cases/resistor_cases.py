@@ -171,6 +171,7 @@ B = series("b", ("pa", "pb"), 2)
 C = series("c", ("qa", "qb"), 2)
 A4 = series("a", ("ea", "eb"), 4)
 B4 = series("b", ("pa", "pb"), 4)
+S = series("b", ("ea", "pb"), 2)
 ABBA = [DUMMY, A[0], B[0], B[1], A[1], DUMMY]
 
 
@@ -230,6 +231,11 @@ CASES = {
                             segment("eb", "am"), DUMMY]], [PAIR], "closed"),
     "res_parallel": ([[DUMMY, segment("ea", "eb"), B[0], B[1],
                        segment("ea", "eb"), DUMMY]], [PAIR], "closed"),
+
+    # two resistors from one supply net
+    "res_shared_end": ([[DUMMY, A[0], S[0], S[1], A[1], DUMMY]],
+                       [resistor_set([member("a", "ea", "eb"),
+                                      member("b", "ea", "pb")])], "closed"),
 }
 
 
