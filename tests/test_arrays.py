@@ -159,7 +159,7 @@ def test_resistors_may_share_an_end(kit, tmp_path):
 
 
 def test_extracted_segments_have_the_schematic_length():
-    subprocess.run(["make", "-s", "sky130A", "views"], cwd=ROOT, check=True)
+    subprocess.run(["make", "-s", "sky130A"], cwd=ROOT, check=True)
     subprocess.run(["signoff", "extract", "signoff/vthref_sky130.toml",
                     "resistor_array_test"], cwd=ROOT, check=True,
                    capture_output=True)
