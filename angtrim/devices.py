@@ -218,45 +218,29 @@ def route_tracks(kit, cell, row, width, rails=(), y0=0):
 def join_sides(kit, cell, rects, rails):
     """Join a net's tracks above and below the row with a route2 jumper.
 
-    Jumpers stand in columns beyond the right end of the row, one column a
-    net, so they cross foreign route1 tracks only on route2. Rails are left
-    alone because the ring strap joins them.
+    Jumpers stand in columns beyond the right end of the row's tracks, one
+    column a net, so they cross foreign route1 tracks only on route2.
+    """
+    both = {net: [rects[("down", net)], rects[("up", net)]]
+            for side, net in rects
+            if ("up", net) in rects and ("down", net) in rects}
+    start = max(track.x2 for track in rects.values()) + kit.rule("jumper_space")
+    join_rows(kit, cell, both, rails, start)
+
+
+def join_rows(kit, cell, tracks, rails, column=None):
+    """Join each net's tracks with one route2 column.
+
+    Columns stand from `column` on, by default beyond everything drawn so
+    far on the right, one a net, and each track runs on route1 out to its
+    net's column. Rails are left alone because the ring strap joins them.
     """
     size = kit.rule("via1_size")
     enclosure = kit.rule("route1_via1_enclosure")
     space = kit.rule("jumper_space")
-    column = max(track.x2 for track in rects.values()) + space
-    for net in sorted({net for side, net in rects} - set(rails)):
-        if ("up", net) not in rects or ("down", net) not in rects:
-            continue
-        vias = []
-        for side in ("down", "up"):
-            track = rects[(side, net)]
-            cell.add("route1", Rect(track.x2 - enclosure, track.y1,
-                                    column + size + enclosure, track.y2), net)
-            middle = (track.y1 + track.y2) // 2
-            y1 = middle - size // 2
-            y1 -= y1 % kit.grid
-            vias.append(cell.contact("route1_route2",
-                                     Rect(column, y1, column + size, y1 + size),
-                                     net))
-        cell.add("route2", Rect(column, vias[0].y1 - enclosure, column + size,
-                                vias[1].y2 + enclosure), net)
-        column += size + space
-
-
-def join_rows(kit, cell, tracks, rails):
-    """Join each net's tracks in several rows with one route2 column.
-
-    Columns stand beyond everything drawn so far on the right, one a net,
-    and each track runs on route1 out to its net's column. Rails are left
-    alone because the ring strap joins them.
-    """
-    size = kit.rule("via1_size")
-    enclosure = kit.rule("route1_via1_enclosure")
-    space = kit.rule("jumper_space")
-    drawn = [s.rect.x2 for s in cell.shapes if s.layer in ("route1", "route2")]
-    column = max(drawn) + space
+    if column is None:
+        column = max(s.rect.x2 for s in cell.shapes
+                     if s.layer in ("route1", "route2")) + space
     for net in sorted(set(tracks) - set(rails)):
         if len(tracks[net]) < 2:
             continue

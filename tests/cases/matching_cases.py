@@ -115,6 +115,43 @@ def draw_ring(drawing, inner, implant, gap):
             drawing.box("tap", x1, y1, x2, y2)
 
 
+def draw_columns(drawing, straps, column_start, left, relabel):
+    """met1 tracks from x = left, one met2 column a net that joins its
+    tracks, and a label on the first track of every named net."""
+    nets = list(dict.fromkeys(net for net, _ in straps))
+    half = TRACK_WIDTH // 2
+    for number, net in enumerate(nets):
+        column = column_start + number * TRACK_PITCH
+        levels = [y for name, y in straps if name == net]
+        for y in levels:
+            drawing.box("met1", left, y - half, column + half, y + half)
+        if len(levels) > 1:
+            drawing.box("met2", column - half, min(levels) - half,
+                        column + half, max(levels) + half)
+            for y in levels:
+                drawing.square("via", column, y, 150)
+        if not net.startswith("_"):
+            drawing.label("met1_label", relabel.get(net, net), left + 150,
+                          levels[0])
+
+
+def tie_ring(drawing, devices, inner, straps, net):
+    """Tie the ring to the net's topmost track, through the top side of
+    the ring, or through the bottom side when every track of the net lies
+    below the ring's inner edge."""
+    x = devices.right + TIE_INSET
+    track = max(y for name, y in straps if name == net)
+    if track < inner.bottom:
+        track = min(y for name, y in straps if name == net)
+        y = inner.bottom - RING_WIDTH // 2
+    else:
+        y = inner.top + RING_WIDTH // 2
+    drawing.square("licon", x, y, CONTACT)
+    drawing.box("li1", x - CONTACT // 2, min(y, track) - CONTACT // 2,
+                x + CONTACT // 2, max(y, track) + CONTACT // 2)
+    drawing.square("mcon", x, track, CONTACT)
+
+
 def draw_case(cell, rows, ring, device="nmos", well_margin=None,
               well_overlap=None, relabel=None, tie=None):
     """Rows of fingers with met1 tracks above each row and one met2
@@ -163,36 +200,14 @@ def draw_case(cell, rows, ring, device="nmos", well_margin=None,
         straps += [(net, y) for net, y in tracks.items()]
         y0 += TRACK_START + len(order) * TRACK_PITCH + ROW_MARGIN
 
-    # tracks, columns and labels
-    nets = list(dict.fromkeys(net for net, _ in straps))
-    column_start = devices.right + 1000
-    half = TRACK_WIDTH // 2
-    for number, net in enumerate(nets):
-        column = column_start + number * TRACK_PITCH
-        levels = [y for name, y in straps if name == net]
-        for y in levels:
-            drawing.box("met1", -300, y - half, column + half, y + half)
-        if len(levels) > 1:
-            drawing.box("met2", column - half, min(levels) - half,
-                        column + half, max(levels) + half)
-            for y in levels:
-                drawing.square("via", column, y, 150)
-        if not net.startswith("_"):
-            drawing.label("met1_label", relabel.get(net, net), -150,
-                          levels[0])
+    draw_columns(drawing, straps, devices.right + 1000, -300, relabel)
 
     # guard ring and its tie to the rail track of the top row
     inner = devices.enlarged(RING_SPACE, RING_SPACE)
     if ring:
         draw_ring(drawing, inner, ring_implant, ring == "gap")
     if ring and ring != "floating":
-        x = devices.right + TIE_INSET
-        y = inner.top + RING_WIDTH // 2
-        track = max(y for name, y in straps if name == (tie or rail))
-        drawing.square("licon", x, y, CONTACT)
-        drawing.box("li1", x - CONTACT // 2, min(y, track) - CONTACT // 2,
-                    x + CONTACT // 2, max(y, track) + CONTACT // 2)
-        drawing.square("mcon", x, track, CONTACT)
+        tie_ring(drawing, devices, inner, straps, tie or rail)
     if ring == "bar":
         y = starts[1] - ROW_MARGIN // 2
         half = RING_WIDTH // 2

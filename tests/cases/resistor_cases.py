@@ -7,9 +7,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from matching_cases import (CONTACT, RING_SPACE, RING_WIDTH, TIE_INSET,
-                            TRACK_PITCH, TRACK_START, TRACK_WIDTH, Drawing,
-                            draw_ring)
+from matching_cases import (CONTACT, RING_SPACE, TRACK_PITCH, TRACK_START,
+                            Drawing, draw_columns, draw_ring, tie_ring)
 
 # ---------------------------------------------------------------------------
 # Geometry (nm)
@@ -111,41 +110,15 @@ def draw_case(cell, rows, ring, tie="vss", open_nets=(), relabel=None):
         if net not in open_nets:
             drawing.square("mcon", x, track, CONTACT)
 
-    # tracks, columns and labels
-    nets = list(dict.fromkeys(net for net, _ in straps))
-    column_start = devices.right + 1000
-    left = devices.left - TRACK_LEFT
-    half = TRACK_WIDTH // 2
-    for number, net in enumerate(nets):
-        column = column_start + number * TRACK_PITCH
-        levels = [y for name, y in straps if name == net]
-        for y in levels:
-            drawing.box("met1", left, y - half, column + half, y + half)
-        if len(levels) > 1:
-            drawing.box("met2", column - half, min(levels) - half,
-                        column + half, max(levels) + half)
-            for y in levels:
-                drawing.square("via", column, y, 150)
-        if not net.startswith("_"):
-            drawing.label("met1_label", relabel.get(net, net), left + 150,
-                          levels[0])
+    draw_columns(drawing, straps, devices.right + 1000,
+                 devices.left - TRACK_LEFT, relabel)
 
     # guard ring and its tie to the nearest side
     inner = devices.enlarged(RING_SPACE, RING_SPACE)
     if ring:
         draw_ring(drawing, inner, "psdm", ring == "gap")
     if ring and ring != "floating":
-        x = devices.right + TIE_INSET
-        track = max(y for name, y in straps if name == tie)
-        if track < inner.bottom:
-            track = min(y for name, y in straps if name == tie)
-            y = inner.bottom - RING_WIDTH // 2
-        else:
-            y = inner.top + RING_WIDTH // 2
-        drawing.square("licon", x, y, CONTACT)
-        drawing.box("li1", x - CONTACT // 2, min(y, track) - CONTACT // 2,
-                    x + CONTACT // 2, max(y, track) + CONTACT // 2)
-        drawing.square("mcon", x, track, CONTACT)
+        tie_ring(drawing, devices, inner, straps, tie)
     return drawing
 
 
