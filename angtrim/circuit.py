@@ -9,6 +9,7 @@ import jinja2
 import yaml
 
 from .blockspec import BlockError, _length_nm, read_block_file
+from .devices import terminal_length
 from .kit import KNOWN_KITS
 
 TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "templates"
@@ -125,6 +126,14 @@ def _load_set(path, name, data):
     for member, units in ratios.items():
         _name(path, f"{key}.ratios", member)
         _whole(path, f"{key}.ratios.{member}", units, 1)
+
+    # Only the member on the centre of a common-centroid row may have an
+    # odd count, because every other member is split in two halves.
+    odd = [member for member, units in ratios.items() if units % 2]
+    if len(odd) > 1:
+        _fail(path, f"{key}.ratios", f"members {', '.join(odd)} have odd unit "
+                                     "counts, and at most one may; halve the "
+                                     "unit width and double every count")
     return DeviceSet(name=name, device=data["device"],
                      width_nm=_length_nm(path, f"{key}.unit.w", unit["w"]),
                      length_nm=_length_nm(path, f"{key}.unit.l", unit["l"]),
@@ -253,15 +262,33 @@ class Writer:
         self.used.add(name)
         model = self.kit.device(device_set.device)["model"]
         size = f"w={device_set.width_um:g} l={device_set.length_um:g}"
+        stack = device_set.stack
         lines = []
         for index in range(units):
-            stack = device_set.stack
             nodes = ([d] + [f"{name}_{index}_{k}" for k in range(1, stack)] + [s])
             for k in range(stack):
                 suffix = f"_{k}" if stack > 1 else ""
+                drain = self.junction(device_set, shared=k > 0)
+                source = self.junction(device_set, shared=k < stack - 1)
                 lines.append(f"x{name}_{index}{suffix} {nodes[k]} {g} "
-                             f"{nodes[k + 1]} {b} {model} {size}")
+                             f"{nodes[k + 1]} {b} {model} {size} "
+                             f"ad={drain[0]:g} as={source[0]:g} "
+                             f"pd={drain[1]:g} ps={source[1]:g}")
         return "\n".join(lines)
+
+    def junction(self, device_set, shared):
+        """Area (um2) and perimeter (um) of one terminal as the finger draws it.
+
+        Each unit is a diffusion strip of its own, so its outer terminals
+        are whole. A terminal between two gates of a stack is shared, and
+        extraction gives each of the two devices half of it.
+        """
+        length = terminal_length(self.kit)
+        area = length * device_set.width_nm / 1e6
+        perimeter = 2 * (length + device_set.width_nm) / 1e3
+        if shared:
+            return area / 2, perimeter / 2
+        return area, perimeter
 
     def mos(self, member, d, g, s, b):
         device_set, units = self.circuit.member(member)

@@ -54,7 +54,7 @@ def test_no_multiplier_on_any_instance():
 
 def test_units_are_repeated_and_stacks_chained():
     text = netlist_file(load_kit("sky130A"), load_circuit(BLOCKS / "vthref.yaml"))
-    assert len(re.findall(r"^xm1b_\d ", text, re.M)) == 4
+    assert len(re.findall(r"^xm1b_\d ", text, re.M)) == 8
     assert "xmr1_0_0 p vref mr1_0_1 vss" in text
     assert "xmr1_0_5 mr1_0_5 vref vss vss" in text
 
@@ -63,6 +63,32 @@ def test_trim_units_are_binary():
     text = netlist_file(load_kit("sky130A"), load_circuit(BLOCKS / "ptat_generator.yaml"))
     for bit in range(6):
         assert len(re.findall(rf"^xmt{bit}_\d+ a30 tg{bit} vss vss", text, re.M)) == 2 ** bit
+
+
+def junctions(text, name):
+    line = next(l for l in text.splitlines() if l.startswith(f"x{name} "))
+    return {key: float(value) for key, value in re.findall(r"\b(ad|as|pd|ps)=(\S+)", line)}
+
+
+def test_every_mos_device_carries_junctions():
+    text = netlist_file(load_kit("sky130A"), load_circuit(BLOCKS / "vthref.yaml"))
+    devices = [l for l in text.splitlines() if "_g5v0d10v5 " in l]
+    assert devices
+    for line in devices:
+        assert all(f" {key}=" in line for key in ("ad", "as", "pd", "ps")), line
+
+
+def test_junctions_of_a_unit_and_a_stack():
+    """0.3 um terminals: whole at the ends of a strip, halved between gates."""
+    text = netlist_file(load_kit("sky130A"), load_circuit(BLOCKS / "vthref.yaml"))
+    assert junctions(text, "mr2_0") == pytest.approx(
+        {"ad": 3.0, "as": 3.0, "pd": 20.6, "ps": 20.6})
+    assert junctions(text, "mr1_0_0") == pytest.approx(
+        {"ad": 0.3, "as": 0.15, "pd": 2.6, "ps": 1.3})
+    assert junctions(text, "mr1_0_3") == pytest.approx(
+        {"ad": 0.15, "as": 0.15, "pd": 1.3, "ps": 1.3})
+    assert junctions(text, "mr1_0_5") == pytest.approx(
+        {"ad": 0.15, "as": 0.3, "pd": 1.3, "ps": 2.6})
 
 
 def test_square_ratio_of_a_stack():
@@ -98,9 +124,24 @@ def test_bad_circuit_names_its_key(tmp_path, change, key):
         load_circuit(path)
 
 
+def test_one_odd_member_passes(tmp_path):
+    path = changed(tmp_path, "vth_extractor",
+                   lambda d: d["sets"]["loop"]["ratios"].update(m1a=3))
+    assert load_circuit(path).sets["loop"].ratios["m1a"] == 3
+
+
+@pytest.mark.parametrize("ratios", [{"m1a": 3, "m1b": 5}, {"m1b": 5, "m1a": 3}])
+def test_two_odd_members_fail(tmp_path, ratios):
+    path = changed(tmp_path, "vth_extractor",
+                   lambda d: d["sets"]["loop"]["ratios"].update(ratios))
+    with pytest.raises(BlockError, match=r"key 'sets.loop.ratios': members "
+                                         r"m1a, m1b have odd unit counts"):
+        load_circuit(path)
+
+
 def test_member_left_out_of_template_fails(tmp_path):
     path = changed(tmp_path, "vth_extractor",
-                   lambda d: d["sets"]["loop"]["ratios"].update(m3x=1))
+                   lambda d: d["sets"]["loop"]["ratios"].update(m3x=2))
     with pytest.raises(BlockError, match="never places m3x"):
         netlist_file(load_kit("sky130A"), load_circuit(path))
 
