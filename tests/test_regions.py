@@ -369,7 +369,7 @@ def test_every_mos_line_is_mapped(schematic):
                       r"\1\nxstray_0 v25 g24 v25b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1",
                       t, count=1, flags=re.M),
      "xptat.xstray_0 of cell ptat_generator belongs to no set"),
-    (lambda t: re.sub(r"^(xmr2_0 .*) w=10 l=10$", r"\1 w=10 l=5", t, count=1, flags=re.M),
+    (lambda t: re.sub(r"^(xmr2_0 .*) w=10 l=10 ", r"\1 w=10 l=5 ", t, count=1, flags=re.M),
      "xmr2_0 of cell vthref differs"),
     (lambda t: t.replace("xmr2_0 ", "mr2_0 ", 1), "mr2_0 of cell vthref is a bare MOS"),
 ])
