@@ -4,6 +4,7 @@
 
 import copy
 import os
+import re
 import subprocess
 import tempfile
 from pathlib import Path
@@ -118,6 +119,24 @@ def netlist(cell="vthref", kit="sky130A", changes=None, folder=None):
 
     kit_data = load_kit(kit)
     return render_circuit(kit_data, load(cell), loader=load) + "\n"
+
+
+def bench_body(path):
+    """A bench deck less its title line, with whole paths in its .include lines.
+
+    Sign-off reads a deck's includes from the deck's folder, so a copy of the
+    deck that runs elsewhere needs their whole paths.
+    """
+    path = Path(path)
+    _, _, body = path.read_text().partition("\n")
+
+    def whole(match):
+        target = path.parent / match.group(2).strip("'\"")
+        if not target.is_file():
+            raise SpiceError(f"{path.name} includes {target.name}, which is missing")
+        return f'{match.group(1)}"{target.resolve()}"'
+
+    return re.sub(r"(?im)^(\.include\s+)(\S+)[ \t]*$", whole, body)
 
 
 def run(deck, folder):

@@ -17,6 +17,8 @@ from .trim import (TrimError, box_tc_ppm, code_table, coarse_codes, fine_codes,
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "blocks" / "sky130A"
+NODESET = ROOT / "benches" / "vthref_nodeset.inc"
+NODESET_TAKE = ROOT / "benches" / "vthref_nodeset_take.inc"
 POINTS = 34
 VDD = {"tt": 3.3, "ss": 2.7, "ff": 3.6, "sf": 3.3, "fs": 3.3}
 GOLDEN = (math.sqrt(5) - 1) / 2
@@ -50,7 +52,11 @@ def _alters(bits):
 
 
 def sweep_deck(cells, process, resistor, models, codes, bits):
-    """Temperature sweeps of vref, one per code, each to tc_code_N."""
+    """Temperature sweeps of vref, one per code, each to tc_code_N.
+
+    As in benches/tc.sp, the solution at -40 °C and code 0 is the nodeset
+    of every sweep.
+    """
     return "\n".join([
         "* study sweep of vref over temperature",
         header(process, resistor, models).rstrip(),
@@ -59,7 +65,11 @@ def sweep_deck(cells, process, resistor, models, codes, bits):
         f".param vdd={VDD[process]}",
         cells,
         _instance(bits),
+        f'.include "{NODESET}"',
         ".control",
+        "dc temp -40 -40 5",
+        f'.include "{NODESET_TAKE}"',
+        "reset",
         f"foreach code {' '.join(map(str, codes))}",
         _alters(bits),
         "  dc temp -40 125 5",

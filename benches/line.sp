@@ -17,7 +17,15 @@ vt3 trim3 0 0
 vt4 trim4 vdd 0
 vt5 trim5 0 0
 
+* Each point of a dc sweep starts from scratch under ngbehavior=hs, so the
+* solution at 2.7 V is held as the nodeset of the sweep.
+.include vthref_nodeset.inc
+
 .control
+dc vdd 2.7 2.7 0.05
+.include vthref_nodeset_take.inc
+reset
+
 save i(vdd) v(vref)
 dc vdd 2.7 3.6 0.05
 let idd = -i(vdd)

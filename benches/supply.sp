@@ -20,7 +20,15 @@ vt3 trim3 0 0
 vt4 trim4 vdd 0
 vt5 trim5 0 0
 
+* Each point of a dc sweep starts from scratch under ngbehavior=hs, so the
+* solution at -40 C is held as the nodeset of the sweep.
+.include vthref_nodeset.inc
+
 .control
+dc temp -40 -40 5
+.include vthref_nodeset_take.inc
+reset
+
 save i(vdd) v(vref) @m.xdut.xstart.xmsl_0.msky130_fd_pr__pfet_g5v0d10v5[id]
 dc temp -40 125 5
 let idd = -i(vdd)

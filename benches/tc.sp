@@ -1,7 +1,12 @@
 * tc.sp  box TC of vref from -40 to 125 C with the trim search
 * The trim pins follow vdd through E sources, and alter sets each code, so
-* the models are loaded once for the whole search. Every swept code leaves
-* a file tc_code_N that benches/tc_post.py judges.
+* the models are loaded once for the whole search, after the nodeset is
+* taken. Every swept code leaves a file tc_code_N that benches/tc_post.py
+* judges.
+* Under ngbehavior=hs each point of a dc sweep starts from scratch, which
+* takes gmin stepping here. The solution at -40 C and code 0 is therefore
+* held as the nodeset of every sweep. It serves every code, because the
+* nets that the code sets are not held.
 
 xdut vdd 0 vref vdd vdd vdd vdd trim0 trim1 trim2 trim3 trim4 trim5 vthref
 vdd vdd 0 {vdd}
@@ -14,7 +19,14 @@ et3 trim3 0 vdd 0 0
 et4 trim4 0 vdd 0 0
 et5 trim5 0 vdd 0 0
 
+.include vthref_nodeset.inc
+
 .control
+* nodeset at the first point of the range
+dc temp -40 -40 5
+.include vthref_nodeset_take.inc
+reset
+
 set besttc = 1e9
 set bestcode = -1
 

@@ -14,7 +14,7 @@ if str(ROOT) not in sys.path:
 sys.path.insert(0, str(ROOT / "benches"))
 import tc_post  # noqa: E402
 
-from angtrim.spice import OPTIONS, PROCESSES, SpiceError, header  # noqa: E402
+from angtrim.spice import OPTIONS, PROCESSES, SpiceError, bench_body, header  # noqa: E402
 
 DECK = ROOT / "benches" / "tc.sp"
 RESISTORS = {"typ": "typical", "typical": "typical", "nom": "typical",
@@ -33,7 +33,7 @@ def setting(name):
 
 
 def deck(models, netlist, temp, vdd):
-    body = DECK.read_text().split("\n", 1)[1]
+    body = bench_body(DECK)
     return "\n".join([
         "* tc_alt_models  tc bench on the libs.tech/ngspice model set",
         models,
@@ -63,7 +63,8 @@ def main():
             old.unlink()
         (folder / "tc_alt_models.sp").write_text(deck(models, netlist, temp, vdd))
         run = subprocess.run(["ngspice", "-b", "tc_alt_models.sp"], cwd=folder,
-                             capture_output=True, text=True)
+                             capture_output=True, text=True,
+                             env=dict(os.environ, OMP_NUM_THREADS="1"))
         (folder / "tc_alt_models.log").write_text(run.stdout + run.stderr)
         errors = [line for line in (run.stdout + run.stderr).splitlines()
                   if line.lower().lstrip().startswith("error")

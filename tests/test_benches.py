@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from angtrim.circuit import load_circuit
-from angtrim.spice import OPTIONS, SpiceError, header, netlist, run
+from angtrim.spice import OPTIONS, SpiceError, bench_body, header, netlist, run
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -36,9 +36,10 @@ noise_post = load("noise_post")
 
 def bench_deck(bench, cells, temp=27.0, vdd=3.3, models=""):
     """A bench as sign-off runs it: models, options, corner, cells, deck."""
-    title, body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)
+    path = BENCHES / f"{bench}.sp"
+    title = path.read_text().split("\n", 1)[0]
     return "\n".join([title, models.rstrip(), f".option {OPTIONS}", f".temp {temp:g}",
-                      f".param vdd={vdd:g}", cells.rstrip(), body])
+                      f".param vdd={vdd:g}", cells.rstrip(), bench_body(path)])
 
 
 def simulate(deck, folder):

@@ -70,6 +70,26 @@ def test_ngspice_error_fails(corner, monkeypatch, capsys, tmp_path):
     assert "tc_alt_models: error: ngspice failed" in err and figures(out) == {}
 
 
+def test_ngspice_runs_on_one_thread(corner, monkeypatch, capsys):
+    seen = {}
+
+    def fake_run(command, **options):
+        seen.update(options)
+        raise OSError("stopped here")
+
+    monkeypatch.setenv("OMP_NUM_THREADS", "8")
+    monkeypatch.setattr(bench.subprocess, "run", fake_run)
+    assert bench.main() == 1
+    assert seen["env"]["OMP_NUM_THREADS"] == "1"
+    assert "stopped here" in capsys.readouterr().err
+
+
+def test_deck_reaches_the_nodeset_files():
+    text = bench.deck("* models", NETLIST, 27.0, 3.3)
+    for name in ("vthref_nodeset.inc", "vthref_nodeset_take.inc"):
+        assert f'.include "{ROOT / "benches" / name}"' in text
+
+
 # ---------------------------------------------------------------------------
 # Against a second simulation
 # ---------------------------------------------------------------------------
