@@ -106,9 +106,11 @@ class Sizes:
         return g30 * self.ratio("mg211") / (self.ratio("md111") * self.ratio("md30"))
 
     def chain(self):
-        """(top units, bottom units) of each V25b stage, from vss upwards."""
+        """(top W/L, bottom W/L, source units) of each V25b stage, from vss
+        upwards."""
         stages = int(self.cells["ptat_generator"].params["chain_stages"])
-        return [(self.ratio(f"mct{k}"), self.ratio(f"mcb{k}")) for k in range(1, stages + 1)]
+        return [(self.ratio(f"mct{k}"), self.ratio(f"mcb{k}"), self.units(f"mpc{k}"))
+                for k in range(1, stages + 1)]
 
 
 # ---------------------------------------------------------------------------
@@ -216,12 +218,20 @@ def gamma(sizes, code):
 
 
 def v25b(sizes, op_chain_kappa, temp_c):
-    """Self-cascode chain: each stage adds kappa·Ut·ln(1 + j·S_top/S_bottom)."""
+    """Self-cascode chain: each stage adds kappa·Ut·ln(1 + j·S_top/S_bottom).
+
+    j is the current of the stage's bottom device over that of its top one,
+    the stage's own source and every source above it. MF then adds the
+    log of the top device's current density over its own.
+    """
     stages = sizes.chain()
+    currents = [current for _, _, current in stages]
     total = 0.0
-    for index, (top, bottom) in enumerate(stages):
-        above = len(stages) - index
-        total += math.log(1 + above * top / bottom)
+    for index, (top, bottom, current) in enumerate(stages):
+        build_up = sum(currents[index:]) / current
+        total += math.log(1 + build_up * top / bottom)
+    top, _, current = stages[-1]
+    total += math.log((current / top) / (sizes.units("mpf") / sizes.ratio("mf")))
     return op_chain_kappa * thermal_voltage(temp_c) * total
 
 

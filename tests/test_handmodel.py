@@ -92,13 +92,27 @@ def test_mobility_exponent_by_hand():
 
 
 def test_v25b_of_one_stage_by_hand(sizes, monkeypatch):
-    monkeypatch.setattr(Sizes, "chain", lambda self: [(4.0, 1.0)])
-    expected = 8.617333e-5 * 300.15 * math.log(5)
+    # top device at the follower's density, so the follower adds nothing
+    top, follower = sizes.ratio("mf"), sizes.units("mpf")
+    monkeypatch.setattr(Sizes, "chain", lambda self: [(top, 1.0, follower)])
+    expected = 8.617333e-5 * 300.15 * math.log(1 + top)
+    assert v25b(sizes, 1.0, 27) == pytest.approx(expected)
+
+
+def test_v25b_build_up_of_unequal_stages_by_hand(sizes, monkeypatch):
+    # the lower stage's bottom device carries its own 2 units of current
+    # and the upper stage's, the top stage runs at half MF's density
+    top, follower = sizes.ratio("mf"), sizes.units("mpf")
+    monkeypatch.setattr(Sizes, "chain",
+                        lambda self: [(2.0, 1.0, 2), (top, 1.0, follower / 2)])
+    build_up = (2 + follower / 2) / 2
+    expected = 8.617333e-5 * 300.15 * (math.log(1 + build_up * 2.0)
+                                       + math.log(1 + top) + math.log(0.5))
     assert v25b(sizes, 1.0, 27) == pytest.approx(expected)
 
 
 def test_extractor_condition_by_hand(sizes):
-    op = {"m1a.id": 100e-9, "m1b.id": 100e-9 / sizes.units("m1b")}
+    op = {"m1a.id": 100e-9 / sizes.units("m1a"), "m1b.id": 100e-9 / sizes.units("m1b")}
     assert extractor_condition(sizes, op) == pytest.approx(1.0)
     op["m1b.id"] *= 2
     assert extractor_condition(sizes, op) == pytest.approx(0.5)
@@ -124,10 +138,8 @@ def test_doubled_mobility_exponent_is_caught(sizes, points, monkeypatch):
     assert not found["V25a temperature exponent, T^m/R27 law with MG25's term"].holds
 
 
-# Listed miss angtrim:model:v25b_chain_order: the V25b sum with the chain's
-# current build-up counted from the top lands 4 mV from the right one,
-# inside the 20 mV tolerance, so that mistake goes unseen.
-@pytest.mark.xfail(strict=True, reason="listed miss angtrim:model:v25b_chain_order")
+# With the top stage at four times the current of the others, a build-up
+# counted from the top lands about 150 mV off.
 def test_reversed_chain_build_up_is_caught(sizes, points, monkeypatch):
     stages = sizes.chain()
     monkeypatch.setattr(Sizes, "chain", lambda self: list(reversed(stages)))
