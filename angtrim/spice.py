@@ -106,16 +106,21 @@ def netlist(cell="vthref", kit="sky130A", changes=None, folder=None):
         if not (source / f"{name}.yaml").is_file():
             raise BlockError(f"no block file for '{name}' under {source}")
 
+    # A changed file is read beside copies of the others, because the
+    # reader looks for a cell's blocks in its own folder.
+    changed = folder / "blocks"
+    if changes:
+        changed.mkdir(parents=True, exist_ok=True)
+        for path in source.glob("*.yaml"):
+            data = yaml.safe_load(path.read_text())
+            if path.stem in changes:
+                _merge(data, copy.deepcopy(changes[path.stem]))
+            (changed / path.name).write_text(yaml.safe_dump(data))
+
     def load(name):
-        path = source / f"{name}.yaml"
         if name not in changes:
-            return load_circuit(path)
-        data = yaml.safe_load(path.read_text())
-        _merge(data, copy.deepcopy(changes[name]))
-        changed = folder / "blocks" / f"{name}.yaml"
-        changed.parent.mkdir(parents=True, exist_ok=True)
-        changed.write_text(yaml.safe_dump(data))
-        return load_circuit(changed)
+            return load_circuit(source / f"{name}.yaml")
+        return load_circuit(changed / f"{name}.yaml")
 
     kit_data = load_kit(kit)
     return render_circuit(kit_data, load(cell), loader=load) + "\n"

@@ -209,3 +209,13 @@ def test_block_placed_with_wrong_pin_count_fails(tmp_path):
     path = changed(tmp_path, "opamp", lambda d: d.update(pins=d["pins"] + ["spare"]))
     with pytest.raises(BlockError, match="has 6 nodes for 7 pins"):
         render_circuit(load_kit("sky130A"), load_circuit(path.parent / "vthref.yaml"))
+
+
+def test_changed_top_cell_keeps_its_blocks(tmp_path):
+    from angtrim.spice import netlist
+    text = netlist("vthref", folder=tmp_path,
+                   changes={"vthref": {"sets": {"output_diode": {"unit": {"w": 12.0}}}},
+                            "opamp": {"sets": {"miller": {"ratios": {"mcc": 4}}}}})
+    assert re.search(r"^xmr2_0 vref vref p vss \S+ w=12 l=10 ", text, re.M)
+    assert len(re.findall(r"^xmcc_\d ", text, re.M)) == 4
+    assert ".subckt vth_extractor " in text
