@@ -72,7 +72,10 @@ $(SKY130_BUILD)/%.gds: $(SKY130_BUILD)/%.tcl
 # Committed views
 # ---------------------------------------------------------------------------
 
-views: $(SKY130_VIEWS)
+# The swept benches hold the nets of the committed view, so their
+# nodeset files follow it.
+views: $(SKY130_VIEWS) | $(STAMP)
+	$(PYTHON) benches/nodeset.py
 
 views/sky130A/%.spice: $(SKY130_BUILD)/%.spice
 	mkdir -p $(dir $@)

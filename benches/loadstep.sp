@@ -14,13 +14,13 @@ vb1 ibias1 0 0.6
 vb2 ibias2 0 0.6
 vb3 ibias3 0 0.6
 
-* nominal code 28
+* nominal code 34
 vt0 trim0 0 0
-vt1 trim1 0 0
-vt2 trim2 vdd 0
-vt3 trim3 vdd 0
-vt4 trim4 vdd 0
-vt5 trim5 0 0
+vt1 trim1 vdd 0
+vt2 trim2 0 0
+vt3 trim3 0 0
+vt4 trim4 0 0
+vt5 trim5 vdd 0
 * Trapezoidal steps ring on the capacitive current of the stepped and held
 * sources, which reads as a lasting offset of about 0.5 % on the outputs.
 .options method=gear

@@ -12,13 +12,13 @@ vb1 ibias1 vdd 0
 vb2 ibias2 vdd 0
 vb3 ibias3 vdd 0
 
-* nominal code 28
+* nominal code 34
 vt0 trim0 0 0
-vt1 trim1 0 0
-vt2 trim2 vdd 0
-vt3 trim3 vdd 0
-vt4 trim4 vdd 0
-vt5 trim5 0 0
+vt1 trim1 vdd 0
+vt2 trim2 0 0
+vt3 trim3 0 0
+vt4 trim4 0 0
+vt5 trim5 vdd 0
 * Each point of a dc sweep starts from scratch under ngbehavior=hs, so the
 * solution at -40 C is held as the nodeset of the sweep.
 .include vthref_nodeset.inc
