@@ -14,9 +14,9 @@ vb1 ibias1 0 0.6
 vb2 ibias2 0 0.6
 vb3 ibias3 0 0.6
 
-* nominal code 34
+* nominal code 32
 vt0 trim0 0 0
-vt1 trim1 vdd 0
+vt1 trim1 0 0
 vt2 trim2 0 0
 vt3 trim3 0 0
 vt4 trim4 0 0

@@ -38,7 +38,7 @@ vpp dpp 0 0
 
 .control
 set wr_singlescale
-foreach code 34 0 63
+foreach code 32 0 63
   let b0 = $code - 2*floor($code/2)
   let b1 = floor($code/2) - 2*floor($code/4)
   let b2 = floor($code/4) - 2*floor($code/8)

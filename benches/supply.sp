@@ -12,9 +12,9 @@ vb1 ibias1 vdd 0
 vb2 ibias2 vdd 0
 vb3 ibias3 vdd 0
 
-* nominal code 34
+* nominal code 32
 vt0 trim0 0 0
-vt1 trim1 vdd 0
+vt1 trim1 0 0
 vt2 trim2 0 0
 vt3 trim3 0 0
 vt4 trim4 0 0
