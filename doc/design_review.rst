@@ -5,7 +5,7 @@ vthref design review findings
 1. Scope
 ========
 
-The architecture of vthref was reviewed before any design work by reviewers who had no part in it, a second set of cases was raised later from the plan and the specification, and the plan change that followed (V25b and the N-bit trim) was reviewed once more. Each finding below came with a worked failing case. The plan was fixed for every finding, and no limit of the specification was changed. A finding is open until the test or run that covers it exists and passes. "Schematic" below means the sky130A schematic of vthref, and the TC study is doc/tc_study.rst.
+The architecture of vthref was reviewed before any design work by reviewers who had no part in it, a second set of cases was raised later from the plan and the specification, the plan change that followed (V25b and the N-bit trim) was reviewed once more, and the block-layout plan was reviewed against the complete sky130A schematic. Each finding below came with a worked failing case. The plan was fixed for every finding, and no limit of the specification was changed. A finding is open until the test or run that covers it exists and passes. "Schematic" below means the sky130A schematic of vthref, and the TC study is doc/tc_study.rst.
 
 2. Findings of the first review
 ===============================
@@ -138,3 +138,48 @@ The change that followed cases 9 and 10 was reviewed once by a reviewer who had 
      - The tc bench sweeps 23 of the 64 codes. The full-sweep comparison and the measured time per point are in the TC study (section 6), and CI prints the wall time of every step.
 
 Finding 2 gave 138 to 172 ppm/°C for sky130A with the libs.tech/ngspice resistor. Recomputed with the three resistor values of the plan's device table, the figures are 44 to 85 ppm/°C. The conclusion of finding 2 stands.
+
+5. Review of the block-layout plan
+==================================
+
+One reviewer read the requirements, the plan's sections on block layout, area, extraction and the CI budget, and the complete sky130A schematic with its results. Finding 23 came from an ngspice run of the schematic with junction areas added. The findings that change sizes were settled on the schematic before any block layout, and the runs named below are those of that step. Findings 18 and 20 concern primitive forms that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The extractor loop holds three body nets (n3, vdd and n1). In one row of n-well islands the gap between gates of neighbouring islands is about 3.3 µm against the check's dummy reach of 1.5 µm, and one n-tap ring around them draws a solid well that joins n1 and n3 to vdd, so either the matching check or LVS fails.
+     - high
+     - A multi-well form: each island in a row of its own with dummies on its body net inside its own n-tap ring, one p-tap ring around all islands, and the centroid judged across the islands. A set that sets no ratio may be split into single-well sets.
+     - Open (angtrim:primitive and the block rows of signoff/pending). The loop now has even counts (M1A 2, M1B 8 and M2B 8 units of 5 µm by 10 µm), which the form needs, and the block reader refuses a set with two odd members (tests/test_circuit.py).
+   * - 19
+     - 300 samples gave 3σ/mean of 1.95 % against the 2 % of the spread row. Extraction renumbers the devices, so sign-off draws its 40 samples afresh, and a fresh draw fails the row about 4 times in 10.
+     - high
+     - The schematic is held to 3σ/mean of at most 1.5 % with 300 samples, with the devices to enlarge chosen from each set's contribution to σ(Vref).
+     - Closed on the schematic: ``make mc`` gives 1.377 % (σ 5.684 mV at a mean of 1.2388 V, 300 samples, commit a417604), and ``make budget`` gives the contribution of every set (doc/mismatch_budget.rst), whose total, 5.739 mV, lies within 1 % of that Monte Carlo σ. The same run on the extracted block is open until the layout exists.
+   * - 20
+     - The bias sinks are stacks of three and their cascodes have another unit, which the mirror primitive cannot draw, and the long-L primitive has no series form, so these sets fail LVS. Drawn as one-row strips, the top cell needs at least 115,000 µm².
+     - high
+     - A stack count in the mirror, the matched array and the long-L device, cascode sets of another unit drawn as matched arrays, rows folded near 200 µm, and the area table redone from drawn sets.
+     - Open (the primitive forms and the block layouts are later steps of the plan).
+   * - 21
+     - The M1B fault set the loop to M1A 1, M1B 1 and M2B 4 units, two odd counts, so under the common-centroid rule the patched block would not build, and a broken build is no catch.
+     - medium
+     - The loop is M1A 2, M1B 8 and M2B 8 units of 5 µm by 10 µm, and the fault sets M1B to 2 units.
+     - Closed on the schematic: tests/faults/m1b_one_to_one.patch, whose entry passes in the sign-off run at commit a417604 (faults 6 of 6). The layout part waits for the extractor layout.
+   * - 22
+     - The plan gave sky130A 2,600 s once laid out, leaving 1,000 s for ihp-sg13g2, while the schematic alone already took 978 s for its specification rows.
+     - high
+     - The cost per run is cut: the sweeping benches start every point from a nodeset taken at the first point of the sweep, the coarse pass may go to 15 °C steps only if that is not enough, and faults rebuild only the cells that their patch touches.
+     - Partly closed. Under the kit's hsa mode every point of a temperature sweep had fallen back to gmin stepping (1.11 s a point at tt, measured at code 19 on the schematic before the chain was re-designed). With the nodeset a point of the same sweep took 27 ms, and the specification rows took 235 s in the sign-off run at commit a417604, so the coarse pass keeps its 5 °C steps. Faults still rebuild every cell (471 s in the same run), which stays open.
+   * - 23
+     - The schematic carries no diffusion areas. With them, Vref at 125 °C falls by about 2 mV, most of it through the V25b chain, and the chosen codes and box TCs move (at tt from 3.6 to 11.5 ppm/°C).
+     - high
+     - The templates write ad, as, pd and ps from the finger geometry of the primitives for every device, and the chain is re-designed so that the junctions cost at most 0.5 mV of Vref at 125 °C at every corner.
+     - Closed on the schematic: tests/test_junctions.py holds the written values to Magic's extraction of mirror_test, and ``python3 -m angtrim.margins junctions`` gives a cost of -0.08 mV to -0.39 mV at 125 °C over the five corners at commit a417604, against -1.29 mV to -2.21 mV before the chain was re-designed (the same command on the block files of commit 76704e2). The tc bench at every corner runs on the schematic with its junctions.

@@ -5,7 +5,35 @@ vthref schematic results, sky130A
 1. Circuit
 ==========
 
-The sky130A schematic of vthref is complete: the Vth extractor with its start-up circuit, the PTAT generator with V25a, V25b and the 6-bit trim, the two-stage op-amp, the output pair MR1 and MR2, and the bias distribution with four cascoded 100 nA sinks. Every block is a YAML file in blocks/sky130A/ with one Jinja2 template, and no block holds an ideal element. The figures below are those of this schematic with the combined model set, reltol = 1e-5 and the nominal trim code 19, the code that the tc bench chooses at tt. Unless a section names another command, every figure comes from one run of ``signoff run signoff/vthref_sky130.toml`` (``make signoff``) at commit 7fe0d9f, which left SIGNOFF OPEN with every row of the specification met on the schematic and the faults check passing 4 of 4. The benches are described in doc/benches.rst, doc/bias.rst and doc/stability.rst, and the bench of each row is named in its table.
+The sky130A schematic of vthref is complete: the Vth extractor with its start-up circuit, the PTAT generator with V25a, V25b and the 6-bit trim, the two-stage op-amp, the output pair MR1 and MR2, and the bias distribution with four cascoded 100 nA sinks. Every block is a YAML file in blocks/sky130A/ with one Jinja2 template, and no block holds an ideal element. Every MOS device carries the junction areas and perimeters of the finger that its primitive will draw, and every set has at most one member with an odd unit count. The figures below are those of this schematic with the combined model set, reltol = 1e-5 and the nominal trim code 32, the code that the tc bench chooses at tt. Unless a section names another command, every figure comes from one run of ``signoff run signoff/vthref_sky130.toml`` (``make signoff``) at commit a417604, which left SIGNOFF OPEN with every row of the specification met on the schematic and the faults check passing 6 of 6. The benches are described in doc/benches.rst, doc/bias.rst and doc/stability.rst, and the bench of each row is named in its table.
+
+The margins step before layout changed the sizes below. The reasons and the runs behind them are in the TC study (doc/tc_study.rst, section 8), the mismatch budget (doc/mismatch_budget.rst) and the design review (doc/design_review.rst, section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Set
+     - Before
+     - After
+   * - extractor loop
+     - M1A 1, M1B 4, M2B 4 units of 10 µm by 10 µm
+     - M1A 2, M1B 8, M2B 8 units of 5 µm by 10 µm
+   * - V25b chain
+     - top devices 4, 4, 3, 3 and bottom devices 1 unit of 10 µm by 2 µm, MF 3
+     - top devices 6, 6, 6, 4 and bottom devices 2 units of 4 µm by 3.2 µm, MF 4
+   * - chain sources
+     - MPC1 to MPC4 and MPF 1 unit of 5 µm by 10 µm
+     - MPC1 to MPC3 2 units, MPC4 and MPF 4 units of 5 µm by 10 µm
+   * - MD30 and MR25
+     - MD30 a stack of 2, MR25 1.2 µm by 20 µm
+     - MD30 a stack of 6, MR25 1.7 µm by 20 µm
+   * - op-amp
+     - pair 2 units of 10 µm by 5 µm, load 1 unit of 5 µm by 10 µm, m7 7 units
+     - pair 4 units of 10 µm by 5 µm, load 4 units of 2.5 µm by 20 µm, m7 6 units
+   * - bias fold
+     - MPD 1, MPR 2, MPQ 1 unit of 7.5 µm by 20 µm, stack of 3
+     - MPD 2, MPR 4, MPQ 2 units of 3.75 µm by 20 µm, stack of 3
 
 The start-up circuit senses the extractor current and pulls the diode stack of the extractor loop (net start) down while that current is missing. Its devices are listed in the table below.
 
@@ -47,32 +75,32 @@ The tc bench sweeps the temperature from -40 °C to 125 °C at each code of a co
      - tc_alt_models: code
      - tc_alt_models: box TC (ppm/°C)
    * - tt
-     - 19
-     - 3.79
-     - 6
-     - 3.72
+     - 32
+     - 1.32
+     - 9
+     - 1.96
    * - ss
-     - 33
-     - 1.68
-     - 7
-     - 3.22
-   * - ff
+     - 44
+     - 2.37
      - 11
-     - 7.80
+     - 1.89
+   * - ff
+     - 21
+     - 2.16
      - 7
-     - 6.90
+     - 2.16
    * - sf
-     - 50
-     - 17.69
-     - 13
-     - 13.19
+     - 46
+     - 8.09
+     - 9
+     - 4.38
    * - fs
-     - 6
-     - 5.13
-     - 4
-     - 5.60
+     - 20
+     - 6.87
+     - 10
+     - 5.57
 
-The worst corner is sf with 17.69 ppm/°C, which also meets the stretch row of 20 ppm/°C. The choice at tt moved from code 16 to 20 when the sink on P was added and to 19 when the op-amp was resized, so the nominal code is now 19.
+The worst corner is sf with 8.09 ppm/°C, which also meets the stretch row of 20 ppm/°C. Every corner of both model sets chooses a code at least 4 codes inside the range, and the crossings of the MOS corners with the resistor corners are in the TC study (section 8). The nominal code moved from 19 to 32 with the re-design of the V25b chain and of MD30 and MR25.
 
 3. Supply current, line regulation and supply rejection
 =======================================================
@@ -88,32 +116,32 @@ The supply bench sweeps the temperature at 3.6 V with the four bias outputs tied
      - Line regulation (mV/V, at most 5)
      - PSRR at 1 kHz (dB, at least 40)
    * - tt
-     - 2.25
+     - 2.69
      - 14.8
-     - 0.54 (125 °C)
-     - 63.1 (125 °C, 3.6 V)
+     - 0.92 (-40 °C)
+     - 60.5 (-40 °C, 2.7 V)
    * - ss
-     - 2.10
+     - 2.49
      - 12.4
-     - 0.39 (125 °C)
-     - 63.9 (125 °C, 3.6 V)
+     - 0.83 (-40 °C)
+     - 61.4 (-40 °C, 2.7 V)
    * - ff
-     - 2.46
+     - 2.95
      - 17.5
-     - 0.60 (125 °C)
-     - 63.1 (125 °C, 3.6 V)
+     - 1.07 (-40 °C)
+     - 59.2 (-40 °C, 2.7 V)
    * - sf
-     - 2.42
+     - 2.89
      - 12.1
-     - 0.35 (27 °C)
-     - 68.2 (27 °C, 3.6 V)
+     - 1.06 (-40 °C)
+     - 58.7 (-40 °C, 2.7 V)
    * - fs
-     - 2.09
+     - 2.48
      - 17.8
-     - 1.00 (125 °C)
-     - 58.5 (125 °C, 3.6 V)
+     - 0.97 (125 °C)
+     - 58.8 (125 °C, 3.6 V)
 
-Both currents peak at -40 °C at every corner. The supply current includes the four bias outputs, about 0.4 µA at tt. The PSRR lies between 58.5 dB and 74.6 dB over all 30 points of the row.
+Both currents peak at -40 °C at every corner. The supply current includes the four bias outputs, about 0.4 µA at tt, and stays under the 3 µA that the plan's current budget allows at every corner, with 50 nA to spare at ff. The PSRR lies between 58.7 dB and 72.3 dB over all 30 points of the row.
 
 4. Start-up
 ===========
@@ -125,61 +153,61 @@ The startup bench (benches/startup.sp with benches/startup_post.py) solves a ref
 
    * - Corner
      - VDD (V)
-     - Fast ramp, codes 19, 0, 63 (µs, at most 200)
+     - Fast ramp, codes 32, 0, 63 (µs, at most 200)
      - Slow ramp, longest (µs)
      - Parked
    * - tt
      - 2.7
-     - 124.8, 124.5, 122.6
-     - 1003.9
+     - 144.0, 142.4, 146.8
+     - 1018.8
      - 0
    * - tt
      - 3.6
-     - 78.4, 79.0, 79.8
-     - 792.7
+     - 95.0, 94.1, 97.0
+     - 807.2
      - 0
    * - ss
      - 2.7
-     - 149.9, 148.9, 149.6
-     - 1045.8
+     - 172.3, 170.4, 175.6
+     - 1063.5
      - 0
    * - ss
      - 3.6
-     - 82.8, 82.6, 82.9
-     - 826.2
+     - 110.1, 109.2, 112.5
+     - 844.8
      - 0
    * - ff
      - 2.7
-     - 102.6, 103.8, 103.1
-     - 963.1
+     - 121.0, 119.2, 123.6
+     - 976.0
      - 0
    * - ff
      - 3.6
-     - 72.2, 71.5, 73.2
-     - 758.9
+     - 81.8, 80.9, 83.9
+     - 771.4
      - 0
    * - sf
      - 2.7
-     - 144.5, 144.4, 146.9
-     - 1054.9
+     - 162.2, 162.0, 162.7
+     - 1068.8
      - 0
    * - sf
      - 3.6
-     - 78.1, 76.2, 78.6
-     - 829.9
+     - 96.7, 96.6, 97.0
+     - 842.6
      - 0
    * - fs
      - 2.7
-     - 106.2, 109.7, 108.3
-     - 953.4
+     - 137.8, 134.4, 141.2
+     - 964.8
      - 0
    * - fs
      - 3.6
-     - 84.0, 82.2, 84.1
-     - 755.1
+     - 91.4, 91.5, 91.1
+     - 768.3
      - 0
 
-The slowest start is 149.9 µs at ss and 2.7 V. From the slow ramp vref reaches its band at 75 % to 83 % of the ramp for 3.6 V and just after its end for 2.7 V, because the stacks need most of the final supply before vref comes within 1 %. The trim code moves the start-up time by at most 3.5 µs, so the trim array does not load the start-up path. With the injector disabled (the startup_removed fault), every one of the ten runs parks.
+The slowest start is 175.6 µs at ss and 2.7 V, against 149.9 µs before the margins step. The longer MD30 stack, the larger op-amp pair and the larger chain add capacitance to the self-biased nodes, which the start-up has to charge. From the slow ramp vref reaches its band near the end of the ramp, because the stacks need most of the final supply before vref comes within 1 %. The trim code moves the start-up time by at most 6.7 µs. With the injector disabled (the startup_removed fault), every one of the ten runs parks.
 
 5. Stability
 ============
@@ -196,56 +224,56 @@ The stability bench (benches/stability.py) breaks the output loop at the inverti
      - 5 pF: PM, crossover
    * - tt
      - -40
-     - 2.07
-     - 78.4°, 43.8 kHz
-     - 64.8°, 41.8 kHz
+     - 2.10
+     - 68.9°, 42.2 kHz
+     - 53.0°, 39.2 kHz
    * - tt
      - 125
-     - 1.82
-     - 77.3°, 18.9 kHz
-     - 62.8°, 17.9 kHz
+     - 1.89
+     - 68.3°, 17.0 kHz
+     - 51.7°, 15.7 kHz
    * - ss
      - -40
      - 2.14
-     - 79.0°, 36.0 kHz
-     - 66.3°, 34.6 kHz
+     - 69.9°, 35.0 kHz
+     - 54.6°, 32.7 kHz
    * - ss
      - 125
-     - 1.93
-     - 77.9°, 15.5 kHz
-     - 64.3°, 14.8 kHz
+     - 1.98
+     - 69.3°, 14.1 kHz
+     - 53.5°, 13.1 kHz
    * - ff
      - -40
-     - 1.96
-     - 77.5°, 54.4 kHz
-     - 62.8°, 51.5 kHz
+     - 2.02
+     - 67.5°, 51.5 kHz
+     - 50.8°, 47.3 kHz
    * - ff
      - 125
-     - 1.70
-     - 76.5°, 23.3 kHz
-     - 60.9°, 21.9 kHz
+     - 1.79
+     - 67.0°, 20.7 kHz
+     - 49.6°, 18.8 kHz
    * - sf
      - -40
      - 2.16
-     - 78.1°, 45.4 kHz
-     - 64.7°, 43.4 kHz
+     - 68.6°, 44.4 kHz
+     - 52.7°, 41.2 kHz
    * - sf
      - 125
-     - 1.99
-     - 77.7°, 19.7 kHz
-     - 64.0°, 18.8 kHz
+     - 2.05
+     - 68.9°, 18.1 kHz
+     - 53.1°, 16.8 kHz
    * - fs
      - -40
-     - 1.81
-     - 78.2°, 45.9 kHz
-     - 63.5°, 43.4 kHz
+     - 1.87
+     - 68.1°, 43.2 kHz
+     - 51.2°, 39.7 kHz
    * - fs
      - 125
-     - 1.62
-     - 76.7°, 18.1 kHz
-     - 60.9°, 17.0 kHz
+     - 1.69
+     - 67.2°, 16.0 kHz
+     - 49.6°, 14.5 kHz
 
-The least margin is 60.9° with 5 pF at ff and fs, 125 °C. The budget behind the sizing of the Miller capacitor and of the second stage is in doc/stability.rst. The follower of V25b is a second local loop, which no bench opens. Trial transients of the whole block at ss, -40 °C, 2.7 V and at ff, 125 °C, 3.6 V after MCF was placed showed every node of the generator steady to four digits, where it had rung at about 2 MHz before (scratch decks, not committed).
+The least margin is 49.6° with 5 pF at ff and fs, 125 °C, against 60.9° before the margins step. The op-amp's larger load and pair add capacitance at the first stage, and m7 lost one unit to the supply budget (the sign-off run at commit 36a4b0b, with seven units and otherwise close sizes, gave 52.4°). The budget behind the sizing of the Miller capacitor and of the second stage is in doc/stability.rst. The follower of V25b is a second local loop, which no bench opens. Trial transients of the whole block at ss, -40 °C, 2.7 V and at ff, 125 °C, 3.6 V after MCF was placed showed every node of the generator steady to four digits, where it had rung at about 2 MHz before (scratch decks, not committed).
 
 6. Mismatch, bias outputs and noise
 ===================================
@@ -260,27 +288,51 @@ The vref bench solves the operating point at the nominal code, and the spread ro
      - sigma/mean
      - Limit (sigma/mean)
    * - vref, spread row
-     - 1.2272 V
-     - 0.00620 (3 sigma/mean 1.86 %)
+     - 1.2383 V
+     - 0.00449 (3 sigma/mean 1.35 %)
      - 0.0066666, binding
    * - ibias0
-     - 100.6 nA
-     - 0.0152
+     - 98.8 nA
+     - 0.0230
      - 0.01, stretch
    * - ibias1
-     - 100.6 nA
-     - 0.0157
+     - 98.9 nA
+     - 0.0213
      - 0.01, stretch
    * - ibias2
-     - 100.5 nA
-     - 0.0162
+     - 98.8 nA
+     - 0.0230
      - 0.01, stretch
    * - ibias3
-     - 100.8 nA
-     - 0.0157
+     - 98.8 nA
+     - 0.0219
      - 0.01, stretch
 
-``make mc`` runs the same bench with 300 samples and gives a mean of 1.2274 V, sigma of 7.98 mV and 3 sigma/mean of 1.95 %, within the 2 % of the row by only 2.5 % of it. The spread therefore needs its budget checked device by device before layout, because every change of the netlist redraws the samples. The bias outputs miss their stretch rows, and most of their spread is common to all four outputs, because it comes from the extractor's MNE diode that every copy of I_ext shares (doc/bias.rst, section 5). This stands as a listed miss (angtrim:bias:mismatch_stretch).
+``make mc`` runs the same bench with 300 samples and gives a mean of 1.2388 V, sigma of 5.684 mV and 3 sigma/mean of 1.377 %, under the 1.5 % that the plan holds the schematic to before layout (it was 1.95 % before the margins step). ``make budget`` computes the contribution of every device from the sensitivity of vref to an offset in its gate lead and the kit's σ(Vth) for its gate area. Its total, 5.739 mV, lies within 1 % of the Monte Carlo sigma, and its table is doc/mismatch_budget.rst. The five largest contributions are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Member
+     - Contribution (mV)
+     - Share of the variance
+   * - MPC4 (source of the top chain stage)
+     - 2.39
+     - 17.3 %
+   * - MCB2 (bottom device of chain stage 2)
+     - 1.83
+     - 10.1 %
+   * - MCB1
+     - 1.82
+     - 10.1 %
+   * - MCB3
+     - 1.81
+     - 9.9 %
+   * - MI1 and MI2 (op-amp pair), each
+     - 1.47
+     - 6.5 %
+
+The bias outputs miss their stretch rows, and most of their spread is common to all four outputs, because it comes from the extractor's MNE diode that every copy of I_ext shares (doc/bias.rst, section 5). Their spread rose from 1.52 % to 1.62 % before the margins step to 2.13 % to 2.30 %, which has not been analysed. This stands as a listed miss (angtrim:bias:mismatch_stretch).
 
 The table below gives the output noise and the load step per corner. The load step moves ibias0 from 0.6 V to VDD and back with 100 ns edges, and the two project rows hold the settling of ibias0 and of the other outputs to at most 5 µs.
 
@@ -292,32 +344,32 @@ The table below gives the output noise and the load step per corner. The load st
      - ibias0 settling (µs)
      - Other outputs: largest change (%), settling (µs)
    * - tt
-     - 32.4
-     - 0.750
-     - 9.99, 0.610
+     - 23.6
+     - 0.764
+     - 11.21, 0.644
    * - ss
-     - 28.5
-     - 0.755
-     - 7.23, 0.655
+     - 20.6
+     - 0.744
+     - 7.98, 0.664
    * - ff
-     - 36.5
-     - 0.708
-     - 13.34, 0.428
+     - 27.5
+     - 0.755
+     - 15.31, 0.515
    * - sf
-     - 31.8
-     - 0.760
-     - 9.67, 0.600
+     - 23.1
+     - 0.763
+     - 10.55, 0.643
    * - fs
-     - 33.0
-     - 0.762
-     - 10.35, 0.602
+     - 24.2
+     - 0.782
+     - 11.95, 0.642
 
 vref moves by less than 0.03 µV during the load step at every corner. The bias currents per corner at 0.6 V and at VDD are given in doc/bias.rst, section 3.
 
 7. Regions at ss, -40 °C and 2.7 V
 ==================================
 
-The region report (doc/region_report.rst, written by ``make regions``) reads every transistor of the schematic at ss, -40 °C and 2.7 V with the bias outputs at 0.6 V, once with high and once with low resistors, and compares each with the intent of its set in the block file. Of 389 devices, 388 are in their intended region at both resistor corners. The extractor loop fits the headroom that the first design review asked for. The table below gives its devices at the high-resistor corner.
+The region report (doc/region_report.rst, written by ``make regions``) reads every transistor of the schematic at ss, -40 °C and 2.7 V with the bias outputs at 0.6 V, once with high and once with low resistors, and compares each with the intent of its set in the block file. Of 448 devices, 447 are in their intended region at both resistor corners (``make regions`` at commit a417604). The extractor loop fits the headroom that the first design review asked for. The table below gives its devices at the high-resistor corner.
 
 .. list-table::
    :header-rows: 1
@@ -327,20 +379,20 @@ The region report (doc/region_report.rst, written by ``make regions``) reads eve
      - Found
    * - M1B, M2B
      - source-gate voltage at most 1.25 V each
-     - 1.135 V each, saturated, 235 mV from the nearest limit
+     - 1.126 V each, saturated, 236 mV from the nearest limit
    * - M1A
      - saturated
-     - Vds 755 mV against Vdsat 62 mV
+     - Vds 765 mV against Vdsat 61 mV
    * - MN2 (I2 sink)
      - at least 0.15 V
-     - Vds 429 mV, saturated
+     - Vds 448 mV, saturated
 
-The one device outside its region is the drain element of MR1, which is meant to be linear and is saturated by 12 mV (high resistors) and 10 mV (low resistors), with Vds 123 mV against Vdsat 111 mV. Its gate-drain voltage equals the source-gate voltage of MR2, and MR2 runs just below threshold at this corner, so the drain end of MR1 pinches off. Vref still follows VthN + V25, because the op-amp holds P at V25 whatever the region of MR1. Putting MR1 in the linear region needs MR2 in strong inversion, which means a width ratio (W/L)MR1/(W/L)MR2 near 0.1 instead of 0.008, and that scales the effective V25 by about 1.4 and moves every trim code. The case stays a listed miss (angtrim:circuit:mr1_region, a strict xfail in tests/test_regions.py) until that change is made with a new trim study.
+The one device outside its region is the drain element of MR1, which is meant to be linear and is saturated by 11 mV (high resistors) and 9 mV (low resistors), with Vds 125 mV against Vdsat 113 mV. Its gate-drain voltage equals the source-gate voltage of MR2, and MR2 runs just below threshold at this corner, so the drain end of MR1 pinches off. Vref still follows VthN + V25, because the op-amp holds P at V25 whatever the region of MR1. Putting MR1 in the linear region needs MR2 in strong inversion, which means a width ratio (W/L)MR1/(W/L)MR2 near 0.1 instead of 0.008, and that scales the effective V25 by about 1.4 and moves every trim code. The case stays a listed miss (angtrim:circuit:mr1_region, a strict xfail in tests/test_regions.py) until that change is made with a new trim study.
 
 8. M1B fault
 ============
 
-The M1B fault sizes M1B at one unit instead of four (tests/faults/m1b_one_to_one.patch). It was simulated on a patched copy of the schematic with the tc bench at tt and at sf, the corner of the largest box TC, and with the vref bench and 40 mismatch samples at tt. The results are given in the table below, against the schematic without the fault at the nominal code of that time (16).
+The M1B fault sizes M1B at 2 units of the loop's 5 µm by 10 µm unit, as many as M1A, instead of 8 (tests/faults/m1b_one_to_one.patch), so the patched set keeps even counts. It was simulated on a patched copy of the schematic at commit a417604 with the tc bench at tt and at sf, the corner of the largest box TC, and with the vref bench and 40 mismatch samples at tt. The results are given in the table below, against the sign-off run without the fault.
 
 .. list-table::
    :header-rows: 1
@@ -349,13 +401,13 @@ The M1B fault sizes M1B at one unit instead of four (tests/faults/m1b_one_to_one
      - With M1B at 1:1
      - Without the fault
    * - tc at tt (code, box TC)
-     - 19, 3.10 ppm/°C
-     - 20, 3.66 ppm/°C
+     - 30, 1.21 ppm/°C
+     - 32, 1.32 ppm/°C
    * - tc at sf (code, box TC)
-     - 47, 16.21 ppm/°C
-     - 51, 17.72 ppm/°C
+     - 43, 7.78 ppm/°C
+     - 46, 8.09 ppm/°C
    * - spread, sigma/mean of 40 samples
-     - 0.00514
-     - 0.0057
+     - 0.00474
+     - 0.00449
 
-Neither row catches the fault, because the trim search absorbs the change of slope and a systematic shift does not move the spread. The commands were ``signoff sim signoff/vthref_sky130.toml tc --schematic --corner tt`` (and ``--corner sf``) and ``signoff sim signoff/vthref_sky130.toml vref --schematic --samples 40`` in the patched copy, before the op-amp was resized, and the figures without the fault come from ``signoff run signoff/vthref_sky130.toml --only spec`` on the same netlist without the patch. The extractor condition of the hand model reads 0.249 on the patched copy against 1 with a tolerance of 0.05 (``python3 -m angtrim.handmodel`` there), so the fault entry m1b_one_to_one runs ``make handmodel`` and expects the failure of test_every_relation_holds_at_tt. The tc and spread rows carry no entry and stand as a listed miss (angtrim:fault:m1b_tc_spread).
+Neither row catches the fault, because the trim search absorbs the change of slope and a systematic shift does not move the spread. The commands were ``signoff sim signoff/vthref_sky130.toml tc --schematic --corner tt`` (and ``--corner sf``) and ``signoff sim signoff/vthref_sky130.toml vref --schematic --samples 40`` in the patched copy. The extractor condition of the hand model fails on the patched copy, so the fault entry m1b_one_to_one runs ``make handmodel`` and expects the failure of test_every_relation_holds_at_tt, which it gets in the sign-off run at commit a417604. The tc and spread rows carry no entry and stand as a listed miss (angtrim:fault:m1b_tc_spread).

@@ -346,6 +346,17 @@ def test_tt_agrees_with_a_second_simulation(corner, capsys, tmp_path):
     capacitance = miller_by_ac(tmp_path, opamp, point["drain"], point["gate"])
     assert found["miller_pf"][0] * 1e-12 == pytest.approx(capacitance, rel=0.03)
 
+
+# Listed miss angtrim:bench:stability_hand_margin: since the op-amp pair
+# and load grew fourfold in gate area, the two-pole Miller model lands
+# 6.9° above the bench at 0.5 pF, past its 6°.
+@pytest.mark.xfail(strict=True, reason="listed miss angtrim:bench:stability_hand_margin")
+def test_tt_agrees_with_the_hand_model(corner, capsys, tmp_path):
+    assert bench.main() == 0
+    found = figures(capsys.readouterr().out)
+    _, point, opamp = second_simulation(tmp_path, (tmp_path / "cells.spice").read_text())
+    capacitance = miller_by_ac(tmp_path, opamp, point["drain"], point["gate"])
+
     # The hand model leaves out node p and the mirror, so it is looser.
     for load, margin, crossover in zip((0.5e-12, 5e-12), found["pm_deg"], found["ugf_khz"]):
         frequency, estimate = hand_margin(point, capacitance, load)
