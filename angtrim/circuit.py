@@ -318,14 +318,19 @@ class Writer:
         return sorted((named | set(self.circuit.resistors)) - self.used)
 
 
-def render_circuit(kit, circuit, template_dir=TEMPLATE_DIR, loader=None):
-    """The subcircuit of the cell, preceded by those of its blocks."""
+def render_circuit(kit, circuit, template_dir=TEMPLATE_DIR, loader=None, writer=None):
+    """The subcircuit of the cell, preceded by those of its blocks.
+
+    `writer` is the Writer class of every cell, for a caller that records
+    what the templates place.
+    """
+    writer_class = writer or Writer
     loader = loader or (lambda child: load_circuit(circuit.path.parent / f"{child}.yaml"))
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(str(template_dir)),
         undefined=jinja2.StrictUndefined, trim_blocks=True,
         lstrip_blocks=True, keep_trailing_newline=True)
-    writer = Writer(kit, circuit)
+    writer = writer_class(kit, circuit)
     template = environment.get_template(f"{circuit.cell}.spice.j2")
     body = template.render(cell=circuit.cell, pins=circuit.pins,
                            trim_bits=circuit.trim_bits, params=circuit.params,
@@ -342,7 +347,7 @@ def render_circuit(kit, circuit, template_dir=TEMPLATE_DIR, loader=None):
 
     children = {child: loader(child) for child in circuit.blocks}
     _check_body(circuit, body, children)
-    rendered = [render_circuit(kit, child, template_dir, loader)
+    rendered = [render_circuit(kit, child, template_dir, loader, writer_class)
                 for child in children.values()]
     return "\n".join(rendered + [body])
 

@@ -7,7 +7,6 @@ import math
 import re
 import sys
 import tempfile
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -39,9 +38,6 @@ class MarginError(RuntimeError):
 # Netlist with the set of every MOS instance
 # ---------------------------------------------------------------------------
 
-_RENDER = threading.Lock()
-
-
 def grouped_netlist(changes=None, folder=None):
     """The vthref netlist, the block/set of every MOS instance, and the trim bits.
 
@@ -69,16 +65,7 @@ def grouped_netlist(changes=None, folder=None):
             for line in text.splitlines():
                 groups[(self.circuit.cell, line.split()[0])] = f"{self.circuit.cell}/{set_name}"
 
-    # render_circuit makes its own Writer, so the recorder stands in for the
-    # class while this one netlist renders; the lock keeps other renders of
-    # this process out of that window.
-    with _RENDER:
-        original = circuit.Writer
-        circuit.Writer = Recorder
-        try:
-            text = netlist("vthref", changes=changes, folder=folder)
-        finally:
-            circuit.Writer = original
+    text = netlist("vthref", changes=changes, folder=folder, writer=Recorder)
     if "vthref" not in bits:
         raise MarginError("the vthref netlist rendered without its top cell")
     return text, groups, bits["vthref"]

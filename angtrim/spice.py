@@ -93,7 +93,7 @@ def _merge(data, changes):
             data[key] = value
 
 
-def netlist(cell="vthref", kit="sky130A", changes=None, folder=None):
+def netlist(cell="vthref", kit="sky130A", changes=None, folder=None, writer=None):
     """Netlist of a cell and its blocks, with block file values changed.
 
     `changes` maps a block name to a nested mapping merged into its file,
@@ -123,7 +123,7 @@ def netlist(cell="vthref", kit="sky130A", changes=None, folder=None):
         return load_circuit(changed / f"{name}.yaml")
 
     kit_data = load_kit(kit)
-    return render_circuit(kit_data, load(cell), loader=load) + "\n"
+    return render_circuit(kit_data, load(cell), loader=load, writer=writer) + "\n"
 
 
 def bench_body(path):
