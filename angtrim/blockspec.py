@@ -28,7 +28,10 @@ class Block:
     trim_bits: int
     pins: list
     nets: dict
-    rows: int = 1
+    rows: int | None = 1
+    stack: int = 1
+    cascode: tuple | None = None
+    members: dict | None = None
 
     @property
     def width_um(self):
@@ -40,10 +43,14 @@ class Block:
 
 
 PRIMITIVES = ("long_l", "mirror", "abba_pair", "trim_array",
-              "resistor_array", "guard_ring")
+              "resistor_array", "guard_ring", "matched_array", "island_set")
 DEVICES = ("nmos", "pmos", "res")
 KEYS = ("cell", "kit", "primitive", "device", "unit", "ratios", "fingers",
-        "trim_bits", "rows", "pins", "nets")
+        "trim_bits", "rows", "stack", "cascode", "pins", "nets")
+
+# primitives whose ratios name their members
+NAMED = ("matched_array", "island_set")
+STACKED = ("long_l", "mirror", "matched_array", "island_set")
 
 # Net roles of each primitive: a kind of value and whether it is required.
 # 'pair' maps members a and b to nets, 'device' holds one long-L device.
@@ -52,11 +59,16 @@ NETS = "nets"
 PAIR = "pair"
 DEVICE = "device"
 ENDS = "ends"
+MEMBERS = "members"
 ROLES = {
     "long_l":     {"rail": (NET, True), "source": (NET, True),
-                   "gate": (NET, True), "drain": (NET, True)},
+                   "gate": (NET, True), "drain": (NET, True),
+                   "substrate": (NET, False)},
     "mirror":     {"rail": (NET, True), "gate": (NET, True),
-                   "outputs": (NETS, True), "cascode_gate": (NET, False)},
+                   "outputs": (NETS, True), "cascode_gate": (NET, False),
+                   "inner": (NETS, False)},
+    "matched_array": {"rail": (NET, True), "members": (MEMBERS, True)},
+    "island_set": {"substrate": (NET, True), "members": (MEMBERS, True)},
     "abba_pair":  {"rail": (NET, True), "source": (NET, True),
                    "gates": (PAIR, True), "drains": (PAIR, True),
                    "substrate": (NET, False)},
@@ -67,6 +79,8 @@ ROLES = {
     "guard_ring": {"nmos": (DEVICE, True), "pmos": (DEVICE, True)},
 }
 DEVICE_ROLES = ("rail", "source", "gate", "drain")
+MEMBER_ROLES = {"matched_array": ("drain", "gate", "source"),
+                "island_set": ("drain", "gate", "source", "body")}
 
 
 def _fail(path, key, problem):
@@ -112,6 +126,19 @@ def _check_nets(path, primitive, device, nets):
                 _fail(path, key, "must be a list of [start, end] net pairs, "
                                  f"got {value!r}")
             values = [net for pair in value for net in pair]
+        elif kind == MEMBERS:
+            wanted = MEMBER_ROLES[primitive]
+            if not isinstance(value, dict) or not value:
+                _fail(path, key, f"must map member names to their nets, "
+                                 f"got {value!r}")
+            values = []
+            for member, member_nets in value.items():
+                if not isinstance(member_nets, dict) or \
+                        sorted(member_nets) != sorted(wanted):
+                    _fail(path, f"{key}.{member}", f"must map exactly "
+                          f"{', '.join(wanted)} to net names, "
+                          f"got {member_nets!r}")
+                values += list(member_nets.values())
         else:
             wanted = ("a", "b") if kind == PAIR else DEVICE_ROLES
             if not isinstance(value, dict) or sorted(value) != sorted(wanted):
@@ -182,6 +209,13 @@ def load_block(path):
         _fail(path, "pins", "pin names are lower case")
 
     ratios = data.get("ratios", [1])
+    names = None
+    if data["primitive"] in NAMED:
+        if not isinstance(ratios, dict) or not ratios:
+            _fail(path, "ratios", f"must map member names to unit counts, "
+                                  f"got {ratios!r}")
+        names = list(ratios)
+        ratios = list(ratios.values())
     if (not isinstance(ratios, list) or not ratios
             or any(isinstance(r, bool) or not isinstance(r, int) or r < 1
                    for r in ratios)):
@@ -195,12 +229,35 @@ def load_block(path):
     if isinstance(trim_bits, bool) or not isinstance(trim_bits, int) or trim_bits < 0:
         _fail(path, "trim_bits", f"must be a whole number, got {trim_bits!r}")
 
-    rows = data.get("rows", 1)
-    if (isinstance(rows, bool) or not isinstance(rows, int) or rows < 1
-            or rows % 2 == 0):
-        _fail(path, "rows", f"must be an odd whole number, got {rows!r}")
-    if rows != 1 and data["primitive"] != "trim_array":
-        _fail(path, "rows", f"a {data['primitive']} is drawn in one row")
+    rows = data.get("rows")
+    if data["primitive"] == "matched_array":
+        if rows is not None and (isinstance(rows, bool)
+                                 or not isinstance(rows, int) or rows < 1):
+            _fail(path, "rows", f"must be a positive whole number, "
+                                f"got {rows!r}")
+    else:
+        rows = 1 if rows is None else rows
+        if (isinstance(rows, bool) or not isinstance(rows, int) or rows < 1
+                or rows % 2 == 0):
+            _fail(path, "rows", f"must be an odd whole number, got {rows!r}")
+        if rows != 1 and data["primitive"] != "trim_array":
+            _fail(path, "rows", f"a {data['primitive']} folds its rows "
+                                "itself")
+
+    stack = data.get("stack", 1)
+    if isinstance(stack, bool) or not isinstance(stack, int) or stack < 1:
+        _fail(path, "stack", f"must be a positive whole number, got {stack!r}")
+    if stack != 1 and data["primitive"] not in STACKED:
+        _fail(path, "stack", f"a {data['primitive']} has no stacked form")
+
+    cascode = data.get("cascode")
+    if cascode is not None:
+        if data["primitive"] != "mirror":
+            _fail(path, "cascode", "only a mirror has a cascode set")
+        if not isinstance(cascode, dict) or sorted(cascode) != ["l", "w"]:
+            _fail(path, "cascode", "must hold the cascode unit's w and l")
+        cascode = (_length_nm(path, "cascode.w", cascode["w"]),
+                   _length_nm(path, "cascode.l", cascode["l"]))
 
     nets = data["nets"]
     if not isinstance(nets, dict):
@@ -213,6 +270,24 @@ def load_block(path):
                                         f"{len(ratios)} ratios")
         if len(set(outputs)) != len(outputs):
             _fail(path, "nets.outputs", "names an output twice")
+        inner = nets.get("inner")
+        if (cascode is None) != (inner is None):
+            _fail(path, "nets.inner", "names the drains under a cascode set "
+                                      "of its own unit, and only those")
+        if cascode is not None:
+            if "cascode_gate" not in nets:
+                _fail(path, "nets.cascode_gate", "is missing")
+            if len(inner) != len(ratios) or len(set(inner)) != len(inner):
+                _fail(path, "nets.inner", f"must name {len(ratios)} distinct "
+                                          "nets, one a ratio")
+    if names is not None:
+        if list(nets["members"]) != names:
+            _fail(path, "nets.members", f"must name the members of 'ratios' "
+                                        f"in their order ({', '.join(names)})")
+        odd = [name for name, count in zip(names, ratios) if count % 2]
+        if len(odd) > 1:
+            _fail(path, "ratios", f"members {', '.join(odd)} have odd unit "
+                                  "counts, and at most one may, on the centre")
     if data["primitive"] == "trim_array":
         if len(nets["bit_gates"]) != trim_bits:
             _fail(path, "nets.bit_gates", f"names {len(nets['bit_gates'])} "
@@ -236,4 +311,5 @@ def load_block(path):
                  primitive=data["primitive"], device=data["device"],
                  width_nm=width, length_nm=length, ratios=ratios,
                  fingers=fingers, trim_bits=trim_bits, pins=pins, nets=nets,
-                 rows=rows)
+                 rows=rows, stack=stack, cascode=cascode,
+                 members=None if names is None else dict(nets["members"]))

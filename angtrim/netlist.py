@@ -23,6 +23,9 @@ def render(kit, block, template_dir=TEMPLATE_DIR):
         device=block.device, model=models[block.device], models=models,
         w=f"{block.width_um:g}", l=f"{block.length_um:g}",
         ratios=block.ratios, counts=centroid_counts(block.ratios),
-        fingers=block.fingers, zip=zip,
+        fingers=block.fingers, zip=zip, stack=block.stack,
+        members=block.members or {},
+        cascode_w=block.cascode and f"{block.cascode[0] / 1000:g}",
+        cascode_l=block.cascode and f"{block.cascode[1] / 1000:g}",
         source=f"templates/{block.cell}.spice.j2 and "
                f"blocks/{block.kit}/{block.cell}.yaml")

@@ -1,13 +1,13 @@
 # ---------------------------------------------------------------------------
-# primitives.py  long-L device, mirror, ABBA pair, binary trim array,
-#                resistor array and guard ring
+# primitives.py  MOS sets, trim and resistor arrays, guard rings
 # ---------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
 
 from .devices import (Finger, draw_ring, draw_row, draw_segment, dummy_finger,
-                      finger_length, join_rows, packed_tracks, route_tracks)
-from .geometry import Cell, Rect
+                      finger_length, join_rows, packed_tracks, route_tracks,
+                      terminal_length)
+from .geometry import Cell, Rect, bounding_box
 
 
 @dataclass
@@ -64,17 +64,27 @@ def abba_sequence(fingers):
 # Guard ring
 # ---------------------------------------------------------------------------
 
-def guard_ring(kit, cell, device, net, well_net=None):
-    """Close a tap ring around everything drawn so far in `cell`.
+def ring_space(kit):
+    return max(kit.rule("ring_gap"), kit.rule("ndiff_ptap_space"))
+
+
+def guard_ring(kit, cell, device, net, well_net=None, box=None):
+    """Close a tap ring around everything drawn so far in `cell`, or
+    around `box` when one is given.
 
     An NMOS set gets a substrate tie. A PMOS set gets a well tie inside its
     own n-well, which is drawn here around the ring.
     """
     recipe = kit.device(device)
-    diffusion = [s.rect for s in cell.shapes if s.layer == recipe["diff"]]
-    gap = max(kit.rule("ring_gap"), kit.rule("ndiff_ptap_space"))
-    inner = cell.extent().grown(gap)
-    check_tap_reach(kit, cell.name, diffusion, inner)
+    inner = (box or cell.extent()).grown(ring_space(kit))
+
+    def inside(layer):
+        return [s.rect for s in cell.shapes if s.layer == layer
+                and s.rect.x1 >= inner.x1 and s.rect.x2 <= inner.x2
+                and s.rect.y1 >= inner.y1 and s.rect.y2 <= inner.y2]
+
+    check_tap_reach(kit, cell.name, inside(recipe["diff"]), inner,
+                    inside(recipe["tap"]))
     ring = draw_ring(kit, cell, inner, recipe["tap"], net)
     if recipe["well"]:
         cell.add(recipe["well"],
@@ -100,22 +110,61 @@ def substrate_ring(kit, cell, net):
                      "ptap", net)
 
 
-def check_tap_reach(kit, name, diffusion, inner):
-    """Stop a cell whose diffusion lies beyond the latch-up reach of its ring.
+def check_tap_reach(kit, name, diffusion, inner, strips=()):
+    """Stop a cell whose diffusion lies beyond the latch-up reach of its
+    ring and of the tap strips inside it.
 
-    The point of a rectangle farthest from every side of the ring is the
-    point nearest the ring's centre, so one point per rectangle is enough.
+    Each rectangle is sampled on a grid of half a micron, and a point
+    passes when the nearest tap lies within the reach less half the
+    sample diagonal, so a point between samples cannot be farther.
     """
+    step = 500
     reach = kit.rule("tap_reach")
-    centre_x, centre_y = inner.center
+    limit = reach - step * 0.71
+
+    def distance(x, y):
+        ring = min(x - inner.x1, inner.x2 - x, y - inner.y1, inner.y2 - y)
+        return min([ring] + [(max(s.x1 - x, 0, x - s.x2) ** 2
+                              + max(s.y1 - y, 0, y - s.y2) ** 2) ** 0.5
+                             for s in strips])
+
+    def samples(low, high):
+        count = max(1, -(-(high - low) // step))
+        return [low + (high - low) * k / count for k in range(count + 1)]
+
     for rect in diffusion:
-        x = min(max(centre_x, rect.x1), rect.x2)
-        y = min(max(centre_y, rect.y1), rect.y2)
-        distance = min(x - inner.x1, inner.x2 - x, y - inner.y1, inner.y2 - y)
-        if distance > reach:
-            raise ValueError(f"cell {name}: diffusion lies {distance / 1000:g} um "
-                             f"from its tap ring, beyond the kit's "
+        worst = max(distance(x, y) for x in samples(rect.x1, rect.x2)
+                    for y in samples(rect.y1, rect.y2))
+        if worst > limit:
+            raise ValueError(f"cell {name}: diffusion lies {worst / 1000:.3g} "
+                             f"um from its nearest tap, beyond the kit's "
                              f"{reach / 1000:g} um latch-up reach")
+
+
+def tap_strip(kit, cell, device, net, x1, x2, y_top):
+    """A straight tap between two rows, below y_top, with its own route1
+    strap. The strap is returned so that it can be run out to the ring's
+    strap, and the tap itself stays apart from the ring, so the ring keeps
+    a single hole."""
+    tap = kit.device(device)["tap"]
+    width = kit.rule("ring_width")
+    strap = kit.rule("strap_width")
+    size = kit.rule("contact_size")
+    via = kit.rule("via0_size")
+    body = Rect(x1, y_top - width, x2, y_top)
+    cell.add(tap, body, net)
+    cell.add("route0", body, net)
+    inset = (width - size) // 2
+    keep = width + kit.rule("tap_contact_enclosure")
+    cell.contact(f"{tap}_route0", Rect(x1 + keep, body.y1 + inset,
+                                       x2 - keep, body.y1 + inset + size), net)
+    inset = (width - via) // 2
+    for x in (x1 + inset, x2 - inset - via):
+        cell.contact("route0_route1", Rect(x, body.y1 + inset, x + via,
+                                           body.y1 + inset + via), net)
+    edge = (width - strap) // 2
+    return cell.add("route1", Rect(x1, body.y1 + edge, x2, body.y2 - edge),
+                    net)
 
 
 def strap_rail(cell, rects, ring, rail):
@@ -148,52 +197,321 @@ def ring_label(cell, ring, net):
 
 
 # ---------------------------------------------------------------------------
+# Stacks and folded rows
+# ---------------------------------------------------------------------------
+
+def unit_finger(member, source, gates, drain, gate_sides=None):
+    """One unit strip with its gates in series from source to drain.
+
+    The inner terminals of a stack carry no contact, so the schematic's
+    series devices are the strip's gates and nothing else.
+    """
+    nets = [source]
+    for index, gate in enumerate(gates):
+        nets += [gate, drain if index == len(gates) - 1 else None]
+    terminal_sides = ["down"] + [None] * (len(gates) - 1) + ["up"]
+    return Finger(member, nets, gate_sides or ["down"] * len(gates),
+                  terminal_sides)
+
+
+def end_dummy(unit, rail, stack):
+    """A stacked unit's end dummy is one gate long, because a dummy of the
+    whole strip would add the stack's length at both ends of every row."""
+    gates = 1 if stack > 1 else len(unit.gate_nets)
+    return dummy_finger(gates, rail)
+
+
+def row_length(kit, unit, slots, length, stack):
+    """Length of a row of `slots` units between its two end dummies."""
+    space = kit.rule("diff_space")
+    dummy = finger_length(kit, end_dummy(unit, None, stack), length)
+    return slots * (finger_length(kit, unit, length) + space) \
+        + 2 * dummy + space
+
+
+def fold_rows(names, counts, rows):
+    """Member sequences of `rows` rows about one centre, padded with None.
+
+    Each pair of outer rows holds the same units, the lower row in the
+    reverse order of the upper one, and an odd number of rows puts a
+    palindrome in the middle, so every member is point-symmetric about the
+    centre of the array. Units move two at a time from the middle to the
+    shortest outer pair while that shortens the longest row. Shorter rows
+    are padded at their ends to one length, the middle row equally on both
+    sides.
+    """
+    odd = [name for name, count in zip(names, counts) if count % 2]
+    if len(odd) > 1:
+        raise ValueError(f"members {', '.join(odd)} have odd unit counts, "
+                         "and at most one may, on the centre")
+    if rows < 1:
+        raise ValueError(f"a set needs at least one row, got {rows}")
+    if odd and rows % 2 == 0:
+        raise ValueError(f"member {odd[0]} has an odd unit count, which sits "
+                         f"on the centre of a middle row; {rows} rows have "
+                         "none")
+    if rows == 1:
+        return [centroid_sequence(names, counts)]
+
+    pairs = rows // 2
+    middle = list(counts)
+    upper = [[0] * len(names) for _ in range(pairs)]
+    while True:
+        movable = [i for i, count in enumerate(middle)
+                   if count - counts[i] % 2 >= 2]
+        if not movable:
+            break
+        row = min(range(pairs), key=lambda r: (sum(upper[r]), r))
+        if rows % 2 and sum(middle) - 2 < sum(upper[row]) + 1:
+            break
+        member = max(movable, key=lambda i: (middle[i], -i))
+        middle[member] -= 2
+        upper[row][member] += 1
+    if any(sum(row) == 0 for row in upper) or (rows % 2 and not sum(middle)):
+        raise ValueError(f"{sum(counts)} units cannot fill {rows} rows")
+
+    sequences = [spread_sequence([n for n, c in zip(names, row) if c],
+                                 [c for c in row if c]) for row in upper]
+    centre = centroid_sequence(names, middle) if rows % 2 else []
+    slots = max(len(sequence) for sequence in sequences + [centre])
+    if rows % 2 and (slots - len(centre)) % 2:
+        slots += 1
+
+    def padded(sequence):
+        spare = slots - len(sequence)
+        return [None] * (spare // 2) + sequence + [None] * (spare - spare // 2)
+
+    upper_rows = [padded(sequence) for sequence in sequences]
+    lower_rows = [row[::-1] for row in upper_rows[::-1]]
+    return upper_rows + ([padded(centre)] if rows % 2 else []) + lower_rows
+
+
+def fold_count(kit, names, counts, unit, length, stack):
+    """Fewest rows that keep every row within the kit's row length."""
+    odd = any(count % 2 for count in counts)
+    for rows in range(1, sum(counts) + 1):
+        if odd and rows % 2 == 0:
+            continue
+        try:
+            sequences = fold_rows(names, counts, rows)
+        except ValueError:
+            continue
+        if row_length(kit, unit, len(sequences[0]), length, stack) \
+                <= kit.rule("row_length_max"):
+            return rows
+    raise ValueError(f"one unit of {len(unit.gate_nets)} gates is longer "
+                     "than a row")
+
+
+def rail_tracks(tracks, rail):
+    return [track for (_, net), track in tracks.items() if net == rail]
+
+
+def strip_channels(rows, count):
+    """`count` channels of `rows` rows, spread evenly and symmetric about
+    the middle, or None when no symmetric choice exists."""
+    channels = rows - 1
+    if count > channels or (count % 2 and channels % 2 == 0):
+        return None
+    chosen = set()
+    for index in range(count // 2):
+        channel = max(0, round((index + 1) * rows / (count + 1)) - 1)
+        chosen |= {channel, channels - 1 - channel}
+    if count % 2:
+        chosen.add((channels - 1) // 2)
+    return chosen if len(chosen) == count else None
+
+
+def stack_rows(kit, name, parts, device, rail):
+    """Merge row cells top to bottom and join their nets.
+
+    Rows stand at one pitch, and tap strips on the rail run in as few
+    channels as keep every row within the latch-up reach, chosen
+    symmetric about the middle so that the rows stay point-symmetric.
+    Returns the cell, the first track of each side and net, and every
+    track of each net, the strips among the rail's.
+    """
+    boxes = [part.extent() for part, _ in parts]
+    gap = ring_space(kit)
+    width = kit.rule("ring_width")
+    space = kit.rule("track_pitch") - kit.rule("track_width")
+    pitch = max(box.y2 for box in boxes) - min(box.y1 for box in boxes) \
+        + space
+    extra = 2 * gap + width - space
+    limit = 2 * (kit.rule("tap_reach") - 500)
+
+    for count in range(len(parts)):
+        channels = strip_channels(len(parts), count)
+        if channels is None:
+            continue
+        shifts = [0]
+        for index in range(len(parts) - 1):
+            shifts.append(shifts[-1] - pitch -
+                          (extra if index in channels else 0))
+        taps = [boxes[0].y2 + gap] + \
+            [boxes[c].y1 + shifts[c] - gap for c in sorted(channels)] + \
+            [boxes[-1].y1 + shifts[-1] - gap]
+        if max(upper - lower for upper, lower in zip(taps, taps[1:])) \
+                <= limit + (width if count else 0):
+            break
+    else:
+        raise ValueError(f"cell {name}: rows of {pitch / 1000:g} um pitch "
+                         "stay beyond the latch-up reach")
+
+    cell = Cell(name)
+    tracks, by_net = {}, {}
+    for (part, part_tracks), dy in zip(parts, shifts):
+        cell.merge(part, 0, dy)
+        for key, rect in part_tracks.items():
+            moved = rect.moved(0, dy)
+            tracks.setdefault(key, moved)
+            by_net.setdefault(key[1], []).append(moved)
+    left = min(box.x1 for box in boxes)
+    right = max(box.x2 for box in boxes)
+    for channel in sorted(channels):
+        strip = tap_strip(kit, cell, device, rail, left, right,
+                          boxes[channel].y1 + shifts[channel] - gap)
+        by_net.setdefault(rail, []).append(strip)
+    return cell, tracks, by_net
+
+
+def matched_rows(kit, name, device, width, length, units, counts, rail,
+                 stack, rows=None):
+    """Units of several members about one centre, one or more rows.
+
+    `units` maps each member to its finger and `counts` to its unit count.
+    A row holds the members' units between two end dummies, and padding
+    slots are dummies of the unit's own strip, so that every row keeps the
+    same slot pitch. Returns the cell, the first track of each side and
+    net, and the rail's tracks.
+    """
+    names = list(units)
+    counts = [counts[member] for member in names]
+    unit = units[names[0]]
+    if rows is None:
+        rows = fold_count(kit, names, counts, unit, length, stack)
+    sequences = fold_rows(names, counts, rows)
+    dummy = end_dummy(unit, rail, stack)
+    pad = dummy_finger(len(unit.gate_nets), rail)
+
+    parts = []
+    for sequence in sequences:
+        part = Cell(f"{name}_row")
+        fingers = [units[member] if member else pad for member in sequence]
+        row = draw_row(kit, part, device, [dummy] + fingers + [dummy],
+                       width, length)
+        parts.append((part, route_tracks(kit, part, row, width,
+                                         rails=[rail])))
+    if len(parts) == 1:
+        part, tracks = parts[0]
+        cell = Cell(name)
+        cell.merge(part)
+        return cell, tracks, rail_tracks(tracks, rail)
+    cell, tracks, by_net = stack_rows(kit, name, parts, device, rail)
+    join_rows(kit, cell, by_net, [rail])
+    return cell, tracks, by_net.get(rail, [])
+
+
+def folded_stack(kit, name, device, width, length, stack, source, gate,
+                 drain, rail):
+    """One finger of `stack` gates in series, folded across rows.
+
+    The rows run as a serpentine, so each joint links the ends of two
+    neighbouring rows, and each row has a dummy at both ends. The last
+    terminal of a row and the first of the next are contacted and joined
+    by a route2 column.
+    """
+    terminal = terminal_length(kit)
+    space = kit.rule("diff_space")
+    dummy = finger_length(kit, dummy_finger(1, rail), length)
+    room = kit.rule("row_length_max") - 2 * (dummy + space)
+    per_row = max(1, min(stack, (room - terminal) // (terminal + length)))
+    rows = -(-stack // per_row)
+    sizes = [stack // rows + (1 if index < stack % rows else 0)
+             for index in range(rows)]
+
+    parts = []
+    for index, size in enumerate(sizes):
+        first = source if index == 0 else f"{name}_fold{index - 1}"
+        last = drain if index == rows - 1 else f"{name}_fold{index}"
+        finger = unit_finger("a", first, [gate] * size, last)
+        finger.terminal_sides = ["up"] + [None] * (size - 1) + ["down"]
+        if index % 2:
+            finger.nets.reverse()
+            finger.terminal_sides.reverse()
+        part = Cell(f"{name}_row")
+        row = draw_row(kit, part, device, [dummy_finger(1, rail), finger,
+                                           dummy_finger(1, rail)],
+                       width, length)
+        parts.append((part, route_tracks(kit, part, row, width,
+                                         rails=[rail])))
+    cell, tracks, by_net = stack_rows(kit, name, parts, device, rail)
+    join_rows(kit, cell, by_net, [rail])
+    return cell, tracks, by_net.get(rail, [])
+
+
+# ---------------------------------------------------------------------------
 # Primitives
 # ---------------------------------------------------------------------------
 
 def long_l(kit, name, device, width, length, fingers, source, gate, drain,
-           rail, set_name="long_l"):
-    """One device of `fingers` full-length gates with a dummy at each end."""
-    cell = Cell(name)
-    body = [Finger("a", [source, gate, drain], ["down"], ["down", "up"])
-            for _ in range(fingers)]
-    row = draw_row(kit, cell, device,
-                   [dummy_finger(1, rail)] + body + [dummy_finger(1, rail)],
-                   width, length)
-    tracks = route_tracks(kit, cell, row, width, rails=[rail])
-    cell.matched_sets.append(MatchedSet(
-        set_name, device, rail,
-        [{"name": "a", "gate": gate, "source": source, "drain": drain}]))
-    return cell, tracks
+           rail, set_name="long_l", stack=1):
+    """One device of `fingers` full-length gates with a dummy at each end.
+
+    A stacked device has `stack` gates in series on each finger. Its
+    fingers fold into rows about one centre when one row would be too long,
+    and a single finger longer than a row folds across rows joined at
+    their ends.
+    """
+    member = {"name": "a", "gate": gate, "source": source, "drain": drain}
+    if stack == 1:
+        cell = Cell(name)
+        body = [Finger("a", [source, gate, drain], ["down"], ["down", "up"])
+                for _ in range(fingers)]
+        row = draw_row(kit, cell, device,
+                       [dummy_finger(1, rail)] + body + [dummy_finger(1, rail)],
+                       width, length)
+        tracks = route_tracks(kit, cell, row, width, rails=[rail])
+        cell.matched_sets.append(MatchedSet(set_name, device, rail, [member]))
+        return cell, tracks, rail_tracks(tracks, rail)
+
+    unit = unit_finger("a", source, [gate] * stack, drain)
+    if row_length(kit, unit, 1, length, stack) <= kit.rule("row_length_max"):
+        cell, tracks, rails = matched_rows(
+            kit, name, device, width, length, {"a": unit}, {"a": fingers},
+            rail, stack)
+    elif fingers == 1:
+        cell, tracks, rails = folded_stack(kit, name, device, width, length,
+                                           stack, source, gate, drain, rail)
+    else:
+        raise ValueError(f"a finger of {stack} gates is longer than a row; "
+                         "only a single finger folds across rows")
+    cell.matched_sets.append(MatchedSet(set_name, device, rail, [member]))
+    return cell, tracks, rails
 
 
 def mirror(kit, name, device, width, length, ratios, rail, gate, outputs,
-           cascode_gate=None):
-    """Common-centroid mirror row, cascoded in the same diffusion if asked.
+           cascode_gate=None, stack=1):
+    """Common-centroid mirror, cascoded in the same diffusion if asked.
 
-    A cascode sits in series on each finger, so the inner node needs no
-    contact and every finger stays one strip.
+    A cascode sits in series on each finger after the mirror's `stack`
+    gates, so the inner nodes need no contact and every unit stays one
+    strip. Rows too long for the kit fold about one centre.
     """
     if len(outputs) != len(ratios):
         raise ValueError("one output net is needed per ratio")
     counts = centroid_counts(ratios)
     members = [f"m{i}" for i in range(len(ratios))]
     drains = dict(zip(members, outputs))
-    fingers = []
-    for member in centroid_sequence(members, counts):
-        if cascode_gate:
-            fingers.append(Finger(member, [rail, gate, f"{member}_inner",
-                                           cascode_gate, drains[member]],
-                                  ["down", "up"], ["down", None, "up"]))
-        else:
-            fingers.append(Finger(member, [rail, gate, drains[member]],
-                                  ["down"], ["down", "up"]))
-    gates = 2 if cascode_gate else 1
-    cell = Cell(name)
-    row = draw_row(kit, cell, device,
-                   [dummy_finger(gates, rail)] + fingers +
-                   [dummy_finger(gates, rail)], width, length)
-    tracks = route_tracks(kit, cell, row, width, rails=[rail])
+    units = {}
+    for member in members:
+        gates = [gate] * stack + ([cascode_gate] if cascode_gate else [])
+        sides = ["down"] * stack + (["up"] if cascode_gate else [])
+        units[member] = unit_finger(member, rail, gates, drains[member],
+                                    sides)
+    cell, tracks, rails = matched_rows(kit, name, device, width, length,
+                                       units, dict(zip(members, counts)),
+                                       rail, stack)
 
     cell.matched_sets.append(MatchedSet(
         "mirror", device, rail,
@@ -204,7 +522,160 @@ def mirror(kit, name, device, width, length, ratios, rail, gate, outputs,
             "cascode", device, rail,
             [{"name": m, "gate": cascode_gate, "drain": drains[m]}
              for m in members]))
-    return cell, tracks
+    return cell, tracks, rails
+
+
+def matched_array(kit, name, device, width, length, members, counts, rail,
+                  stack=1, rows=None, set_name="array"):
+    """Members with their own drain, gate and source nets about one centre.
+
+    `members` maps each member to its nets. At most one member may have an
+    odd count, and it sits on the centre of the middle row.
+    """
+    units = {member: unit_finger(member, nets["source"],
+                                 [nets["gate"]] * stack, nets["drain"])
+             for member, nets in members.items()}
+    cell, tracks, rails = matched_rows(kit, name, device, width, length,
+                                       units, counts, rail, stack, rows)
+    cell.matched_sets.append(MatchedSet(
+        set_name, device, rail,
+        [{"name": member, "gate": nets["gate"], "source": nets["source"],
+          "drain": nets["drain"]} for member, nets in members.items()]))
+    return cell, tracks, rails
+
+
+def island_order(members, counts):
+    """Islands from top to bottom as (body, share of each member's units).
+
+    The body of the odd member, or else the body with the fewest units,
+    has the centre island. Every other body is split into two islands of
+    half its units, one above and one below, the smaller bodies nearer
+    the centre, and bodies of one size in the order of their members.
+    """
+    bodies = {}
+    for member, nets in members.items():
+        bodies.setdefault(nets["body"], []).append(member)
+    if len(bodies) < 2:
+        raise ValueError("an island set needs members on two or more bodies")
+    odd = [member for member in members if counts[member] % 2]
+    if len(odd) > 1:
+        raise ValueError(f"members {', '.join(odd)} have odd unit counts, "
+                         "and at most one may, on the centre")
+
+    def units(body):
+        return sum(counts[member] for member in bodies[body])
+
+    centre = members[odd[0]]["body"] if odd else min(bodies, key=units)
+    outer = sorted((body for body in bodies if body != centre), key=units)
+    return [(body, 2) for body in outer[::-1]] + [(centre, 1)] + \
+        [(body, 2) for body in outer]
+
+
+def island_set(kit, name, device, width, length, members, counts, substrate,
+               stack=1, set_name="islands"):
+    """Members of several body nets in n-well islands about one centre.
+
+    `members` maps each member to its gate, source, drain and body nets,
+    and the islands follow island_order. Each island is one row between
+    dummies tied to its body, inside an n-tap ring on that body with its
+    own n-well, and one p-tap ring on the substrate net encloses every
+    island. Nets that several islands share
+    run on route2 columns beyond the rows, over the rings between.
+    """
+    if not kit.device(device)["well"]:
+        raise ValueError(f"a {device} set has no well to split into islands")
+    order = island_order(members, counts)
+
+    # one row per island
+    fingers = {member: unit_finger(member, nets["source"],
+                                   [nets["gate"]] * stack, nets["drain"])
+               for member, nets in members.items()}
+    islands = []
+    for body, share in order:
+        names = [member for member in members
+                 if members[member]["body"] == body]
+        sequence = centroid_sequence(names, [counts[m] // share for m in names])
+        dummy = end_dummy(fingers[names[0]], body, stack)
+        part = Cell(f"{name}_{body}")
+        row = draw_row(kit, part, device, [dummy] +
+                       [fingers[member] for member in sequence] + [dummy],
+                       width, length)
+        tracks = route_tracks(kit, part, row, width, rails=[body])
+        end = max(rect.x2 for rect in row.diffusion)
+        if row_length(kit, fingers[names[0]], len(sequence), length, stack) \
+                > kit.rule("row_length_max"):
+            raise ValueError(f"the island of {body} is longer than a row; "
+                             "islands are drawn in one row each")
+        if end % (2 * kit.grid):
+            raise ValueError(f"the island of {body} cannot be centred on "
+                             "the grid")
+        islands.append((body, part, tracks, end))
+
+    # gate centres point-symmetric about the centre island's
+    grow = ring_space(kit) + kit.rule("ring_width") + \
+        kit.rule("nwell_ntap_enclosure")
+    space = kit.rule("nwell_space")
+    middle = len(islands) // 2
+    reach = []
+    for _, part, _, _ in islands:
+        box = part.extent()
+        reach.append((box.y2 - width // 2 + grow, width // 2 - box.y1 + grow))
+    centres = {middle: 0}
+    for step in range(1, middle + 1):
+        distance = centres[middle - step + 1] + space + max(
+            reach[middle - step + 1][0] + reach[middle - step][1],
+            reach[middle + step - 1][1] + reach[middle + step][0])
+        centres[middle - step] = kit.snap(distance)
+        centres[middle + step] = -kit.snap(distance)
+
+    cell = Cell(name)
+    placed = []
+    for index, (body, part, tracks, end) in enumerate(islands):
+        dx, dy = -end // 2, centres[index] - width // 2
+        cell.merge(part, dx, dy)
+        placed.append((body, part.extent().moved(dx, dy),
+                       {key: rect.moved(dx, dy)
+                        for key, rect in tracks.items()}))
+
+    # shared nets on route2 columns beyond every island
+    shared = {}
+    for _, _, tracks in placed:
+        first = {}
+        for (_, net), rect in tracks.items():
+            first.setdefault(net, rect)
+        for net, rect in first.items():
+            shared.setdefault(net, []).append(rect)
+    column = max(s.rect.x2 for s in cell.shapes
+                 if s.layer in ("route1", "route2")) + kit.rule("jumper_space")
+    join_rows(kit, cell, shared, [], column)
+
+    # rings and labels
+    left = min(box.x1 for _, box, _ in placed)
+    right = max(s.rect.x2 for s in cell.shapes
+                if s.layer in ("route1", "route2"))
+    labelled = set()
+    for body, box, tracks in placed:
+        ring = guard_ring(kit, cell, device, body,
+                          box=Rect(left, box.y1, right, box.y2))
+        strap_rail(cell, rail_tracks(tracks, body), ring, body)
+        if body not in labelled:
+            ring_label(cell, ring, body)
+            labelled.add(body)
+    ring = substrate_ring(kit, cell, substrate)
+    ring_label(cell, ring, substrate)
+    labelled.add(substrate)
+    all_tracks = {}
+    for _, _, tracks in placed:
+        for key, rect in tracks.items():
+            if key[1] not in labelled:
+                all_tracks.setdefault(key, rect)
+
+    cell.matched_sets.append(MatchedSet(
+        set_name, device, substrate,
+        [{"name": member, "gate": nets["gate"], "source": nets["source"],
+          "drain": nets["drain"], "body": nets["body"]}
+         for member, nets in members.items()]))
+    return cell, all_tracks
 
 
 def abba_pair(kit, name, device, width, length, fingers, source, gates,

@@ -162,4 +162,5 @@ def test_sidecar_names_sets_without_geometry(tmp_path, block):
     for matched in sidecar["sets"]:
         assert set(matched) == {"name", "device", "rail", "members"}
         for member in matched["members"]:
-            assert set(member) <= {"name", "gate", "source", "drain", "ends"}
+            assert set(member) <= {"name", "gate", "source", "drain", "body",
+                                   "ends"}

@@ -19,6 +19,7 @@ KIT = ROOT / "kits" / "sky130A.yaml"
 BUILD = ROOT / "build" / "sky130A"
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
+import island_cases  # noqa: E402
 import matching_cases  # noqa: E402
 import resistor_cases  # noqa: E402
 
@@ -30,6 +31,8 @@ def cases(tmp_path_factory):
              for name in matching_cases.CASES}
     built.update({name: resistor_cases.build(name, folder)
                   for name in resistor_cases.CASES})
+    built.update({name: island_cases.build(name, folder)
+                  for name in island_cases.CASES})
     return built
 
 
@@ -282,6 +285,353 @@ def test_shared_inner_node_is_not_one_series_device(cases):
 
 
 # ---------------------------------------------------------------------------
+# Stacked members
+# ---------------------------------------------------------------------------
+# A unit of a stack of three is three vg gates in series on one strip,
+# joined by inner nodes without contacts.
+
+def test_stack_of_three_counts_every_gate(cases):
+    result = only_set(run(cases, "stack3_abba"))
+    assert result.devices == {"a": 6, "b": 6}
+    assert result.worst_offset == 0
+    assert result.rows[0].left_dummy and result.rows[0].right_dummy
+    assert result.passed
+
+
+def test_stack_of_three_under_a_cascode(cases):
+    # The vc cascode sits on top of the vg stack in every finger, so the
+    # cascode set reaches its dummies only through the whole stack.
+    report = run(cases, "stack3_cascode_abba")
+    mirror, cascode = report.sets
+    assert mirror.devices == {"a": 6, "b": 6}
+    assert cascode.devices == {"a": 2, "b": 2}
+    for result in (mirror, cascode):
+        row = result.rows[0]
+        assert row.left_dummy and row.right_dummy
+        assert row.left_gap == pytest.approx(1.100)
+    assert report.passed
+
+
+@pytest.mark.parametrize("name", ["stack3_labelled_inner",
+                                  "stack3_branch_inner"])
+def test_stack_with_broken_inner_node_loses_its_finger(cases, name):
+    # The first A finger has its lower inner node labelled am, or joined
+    # to a vb device in a second row, so none of its gates is found. The
+    # other A finger stays, and the broken finger is no dummy.
+    result = only_set(run(cases, name))
+    assert result.devices == {"a": 3, "b": 6}
+    assert result.worst_pair == ["a", "b"]
+    assert result.worst_offset == pytest.approx(5.100, abs=1e-9)
+    assert not result.centroid_ok
+    assert not result.rows[0].left_dummy and result.rows[0].right_dummy
+    assert not result.passed
+
+
+def test_folded_stack_is_one_member(cases):
+    # Six gates folded three and three, the two rows joined at their right
+    # ends by the unlabelled met2 column _fold
+    report = run(cases, "stack6_folded")
+    result = only_set(report)
+    assert result.devices == {"m": 6}
+    assert len(result.rows) == 2
+    for row in result.rows:
+        assert row.left_dummy and row.right_dummy and row.contiguous
+    assert result.ring and result.passed
+
+
+def test_stack_fingers_lost_in_the_centre_fail(cases):
+    # Both centroids stay in place, so only the lost fingers tell.
+    report = run(cases, "stack3_lost_centre_pair")
+    result = only_set(report)
+    assert result.devices == {"a": 6, "b": 12}
+    assert result.centroid_ok and result.rows[0].contiguous
+    assert result.rows[0].foreign == 6
+    assert not result.dummies_ok and not result.passed
+    line, = lines_of(report, "foreign")
+    assert "row 1 holds 6 devices that no member claims" in line
+    assert line.endswith("FAIL")
+
+
+def test_foreign_device_inside_a_run_fails(cases):
+    # A device on its own gate and drain between the two B fingers keeps
+    # every gap within reach and both centroids in place.
+    report = run(cases, "foreign_in_run")
+    result = only_set(report)
+    assert result.devices == {"a": 2, "b": 2}
+    assert result.centroid_ok and result.rows[0].contiguous
+    assert result.rows[0].foreign == 1
+    assert not result.passed
+    line, = lines_of(report, "foreign")
+    assert "holds 1 device that no member claims, the first at" in line
+
+
+def test_clean_rows_hold_no_foreign_device(cases):
+    for name in ("abba", "cascode", "stack3_abba", "island_loop"):
+        for result in run(cases, name).sets:
+            assert all(row.foreign == 0 for row in result.rows), name
+
+
+# ---------------------------------------------------------------------------
+# Two odd members in one row
+# ---------------------------------------------------------------------------
+
+def test_two_odd_members_in_one_row_fail(cases):
+    # A takes slot 1 and B slots 2 to 4. Four units in one row have their
+    # mean at slot 2.5, a half slot, and a member with an odd count has
+    # its slot sum a whole number, so its centroid can sit on the half
+    # slot only if the count is even. Here A lies at slot 1 and B at
+    # slot 3, two 1600 nm slots apart.
+    result = only_set(run(cases, "odd_pair_row"))
+    assert result.devices == {"a": 1, "b": 3}
+    assert result.members_ok and result.dummies_ok and result.ring
+    assert result.worst_offset == pytest.approx(3.200, abs=1e-9)
+    assert not result.centroid_ok and not result.passed
+
+
+# ---------------------------------------------------------------------------
+# Island sets
+# ---------------------------------------------------------------------------
+# The loop set has five islands from the bottom up, on vdd (m1b), n1
+# (m2b), n3 (m1a), n1 (m2b) and vdd (m1b), 8 um apart. Each island is one
+# row of two units between two dummies, whose gates lie at y = 8 um times
+# the island number, and its n-tap ring reaches 1.090 um past the gates.
+
+ISLAND_BODIES = ["vdd", "n1", "n3", "n1", "vdd"]
+
+
+def assert_only(result, failed):
+    flags = {"members": result.members_ok, "nets": result.nets_ok,
+             "centroid": result.centroid_ok, "dummies": result.dummies_ok,
+             "islands": result.islands_ok, "ring": result.ring}
+    assert {name for name, ok in flags.items() if not ok} == set(failed)
+    assert result.passed == (not failed)
+
+
+def test_island_loop_passes(cases):
+    report = run(cases, "island_loop")
+    result = only_set(report)
+    assert_only(result, [])
+    assert result.devices == {"m1a": 2, "m1b": 4, "m2b": 4}
+    assert result.bodies == ["n3", "vdd", "n1"]
+    assert result.nets == ["vss", "start", "n3", "nbias", "n1", "vdd"]
+    assert result.rows == [] and result.island_faults == []
+    assert [island.body for island in result.islands] == ISLAND_BODIES
+    for number, island in enumerate(result.islands):
+        assert island.ring and island.closed and island.faults == []
+        assert island.ring_nets == [island.body]
+        assert island.y_low == pytest.approx(8 * number - 1.090, abs=1e-9)
+        assert island.y_high == pytest.approx(8 * number + 2.090, abs=1e-9)
+        row, = island.rows
+        assert row.left_dummy and row.right_dummy and row.contiguous
+    assert result.ring and result.ring_nets == ["vss"]
+    assert result.worst_offset == 0
+    for x, y in result.centroids.values():
+        assert (x, y) == pytest.approx((3.050, 16.500), abs=1e-9)
+
+
+def test_island_summary_lines(cases):
+    report = run(cases, "island_loop")
+    tag = f"{'island_loop/loop':28}"
+    lines = summary(report)
+    assert f"{tag} island    n3 (y 14.910 to 18.090 um) closed, tied to n3  " \
+        "PASS" in lines
+    assert f"{tag} dummies   row 3 in island n3 (y 16.000 to 17.000 um) " \
+        "left dummy, right dummy  PASS" in lines
+    assert f"{tag} spacing   row 3 in island n3 widest gap 1.100 um at x " \
+        "2.500 um, must be at most 1.500 um  PASS" in lines
+    assert lines_of(report, "ring") == [f"{tag} ring      closed, tied to "
+                                        "vss  PASS"]
+    assert len(lines_of(report, "island")) == 5
+
+
+def test_island_row_without_dummy(cases):
+    result = only_set(run(cases, "island_no_dummy"))
+    assert_only(result, ["dummies"])
+    rows = [island.rows[0] for island in result.islands]
+    assert [(r.left_dummy, r.right_dummy) for r in rows] == \
+        [(True, True)] * 4 + [(True, False)]
+
+
+def test_island_dummy_on_rail_is_missing(cases):
+    report = run(cases, "island_dummy_on_rail")
+    result = only_set(report)
+    assert_only(result, ["dummies"])
+    row = result.islands[2].rows[0]
+    assert not row.left_dummy and row.right_dummy
+    line, = [line for line in lines_of(report, "dummies")
+             if line.endswith("FAIL")]
+    assert "row 3 in island n3 (y 16.000 to 17.000 um) left missing, " \
+        "right dummy" in line
+
+
+def test_island_with_cut_ring_is_not_found(cases):
+    # The cut ring still ties its well to n1, so only the islands fail.
+    report = run(cases, "island_ring_gap")
+    result = only_set(report)
+    assert_only(result, ["islands"])
+    fault = "m2b: 2 devices in no ring tied to n1"
+    assert result.island_faults == [fault]
+    island = result.islands[1]
+    assert (island.body, island.closed, island.ring) == ("n1", False, False)
+    assert island.faults == [fault]
+    assert island.rows[0].left_dummy and island.rows[0].right_dummy
+    line = lines_of(report, "island")[1]
+    assert line.endswith(f"n1 (y 8.000 to 9.000 um) not found, {fault}  "
+                         "FAIL")
+
+
+def test_island_without_ring_fails(cases):
+    # Without its tap the well of the lower n1 island floats, so the
+    # bodies of its m2b units fail as well, and no centroid is judged
+    # while a member fails.
+    result = only_set(run(cases, "island_no_ring"))
+    assert_only(result, ["members", "centroid", "islands"])
+    assert result.member_faults == {"m2b": "body on an unlabelled net"}
+    assert result.island_faults == ["m2b: 2 devices in no ring tied to n1"]
+    assert not result.islands[1].closed
+
+
+def test_island_ring_tied_to_nothing(cases):
+    # The untied ring leaves its well, and so the m2b bodies, floating.
+    report = run(cases, "island_ring_floating")
+    result = only_set(report)
+    assert_only(result, ["members", "centroid", "islands"])
+    assert result.member_faults == {"m2b": "body on an unlabelled net"}
+    island = result.islands[1]
+    assert island.closed and island.faults == ["tied to no labelled net"]
+    line = lines_of(report, "island")[1]
+    assert line.endswith("n1 (y 6.910 to 10.090 um) closed, but tied to no "
+                         "labelled net  FAIL")
+
+
+def test_island_set_without_outer_ring(cases):
+    report = run(cases, "island_no_outer_ring")
+    result = only_set(report)
+    assert_only(result, ["ring"])
+    line, = lines_of(report, "ring")
+    assert "not found" in line and line.endswith("FAIL")
+    assert all(line.endswith("PASS") for line in lines_of(report, "island"))
+
+
+def test_outer_ring_over_well_fails(cases):
+    result = only_set(run(cases, "island_outer_over_well"))
+    assert_only(result, ["ring"])
+    assert result.ring_faults == ["reaches into nwell"]
+
+
+def test_joined_wells_tie_two_bodies(cases):
+    # The bridge joins the wells of the bottom vdd and n1 islands, so n1
+    # and vdd are one net. Every terminal of the n1 and vdd dummies then
+    # carries both labels, which makes them m1b units and leaves no dummy
+    # in those rows.
+    result = only_set(run(cases, "island_wells_joined"))
+    assert not result.islands_ok and not result.passed
+    assert result.members_ok and result.nets_ok and result.ring
+    for island in result.islands:
+        if island.body == "n3":
+            assert island.ring
+        else:
+            assert island.closed and not island.ring
+            assert island.ring_nets == ["n1", "vdd"]
+            assert island.faults[0].startswith("tied to n1, vdd, not to ")
+    assert "m2b: 4 devices in no ring tied to n1" in result.island_faults
+
+
+def test_island_member_with_wrong_body(cases):
+    # The sidecar puts m1a on body n1, the layout on n3.
+    report = run(cases, "island_wrong_body")
+    result = only_set(report)
+    assert not result.members_ok and not result.passed
+    assert result.member_faults == {"m1a": "body on n3"}
+    line, = lines_of(report, "members")
+    assert "m1a 2 (body on n3), m1b 4, m2b 4" in line and \
+        line.endswith("FAIL")
+    assert result.island_faults == ["m1a: 2 devices in no ring tied to n1"]
+    assert result.islands[2].faults == ["tied to n3, not to n1"]
+
+
+@pytest.mark.parametrize("name, pair", [
+    ("island_m1b_far", ["m1a", "m1b"]),
+    ("island_m2b_far", ["m1a", "m2b"]),
+])
+def test_island_worst_offset_is_the_larger_one(cases, name, pair):
+    # m1b and m2b units are moved 20 nm and 10 nm left, or the other way
+    # round, across all their islands.
+    result = only_set(run(cases, name))
+    assert result.worst_pair == pair
+    assert result.worst_offset == pytest.approx(0.020, abs=1e-9)
+    assert_only(result, ["centroid"])
+
+
+@pytest.mark.parametrize("name", ["island_outer_pair_inside",
+                                  "island_outer_pair_outside"])
+def test_floating_ring_beside_outer_ring(cases, name):
+    result = only_set(run(cases, name))
+    assert result.ring and result.ring_nets == ["vss"]
+    assert result.ring_faults == []
+    assert_only(result, [])
+
+
+def test_cli_island_report(cases, tmp_path):
+    gds, sidecar = cases["island_ring_gap"]
+    report = tmp_path / "islands.json"
+    result = run_cli(gds, sidecar, "--report", report)
+    assert result.returncode == 1
+    data = json.loads(report.read_text())["reports"][0]["sets"][0]
+    assert [island["body"] for island in data["islands"]] == ISLAND_BODIES
+    assert data["islands"][1]["closed"] is False
+    assert data["islands"][0]["rows"][0]["left_dummy"] is True
+
+
+# ---------------------------------------------------------------------------
+# Island sidecar errors
+# ---------------------------------------------------------------------------
+
+def edited_island_sidecar(cases, tmp_path, edit):
+    data = json.loads(cases["island_loop"][1].read_text())
+    edit(data)
+    path = tmp_path / "edited.match.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def island_member(data, number):
+    return data["sets"][0]["members"][number]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda data: island_member(data, 1).pop("body"),
+     "gives a body to some members only, not to m1b"),
+    (lambda data: data["sets"][0].update(device="nmos"),
+     r"only a pmos set can have \(an nmos island needs a deep n-well\)"),
+    (lambda data: island_member(data, 0).update(body="n9"),
+     "names net 'n9', which no label"),
+    (lambda data: island_member(data, 0).update(body=["n3"]),
+     "has a net that is not a string"),
+])
+def test_bad_island_sidecar(cases, tmp_path, edit, message):
+    path = edited_island_sidecar(cases, tmp_path, edit)
+    with pytest.raises(MatchingInputError, match=message):
+        check(cases["island_loop"][0], path, KIT)
+
+
+def test_garbled_island_sidecar(cases, tmp_path):
+    path = tmp_path / "garbled.match.json"
+    path.write_text(cases["island_loop"][1].read_text()[:-40])
+    with pytest.raises(MatchingInputError, match="not valid JSON"):
+        check(cases["island_loop"][0], path, KIT)
+
+
+def test_cli_nmos_island_set(cases, tmp_path):
+    path = edited_island_sidecar(
+        cases, tmp_path, lambda data: data["sets"][0].update(device="nmos"))
+    result = run_cli(cases["island_loop"][0], path)
+    assert result.returncode == 2
+    assert "only a pmos set" in result.stderr
+    assert result.stdout.splitlines()[-1] == "MATCHING FAIL"
+
+
+# ---------------------------------------------------------------------------
 # Resistor sets
 # ---------------------------------------------------------------------------
 # Segments of the resistor cases are 350 nm wide at a pitch of 830 nm, so
@@ -493,6 +843,8 @@ def first_resistor(data):
     (lambda data: first_resistor(data).update(ends=["ea", 5]),
      "two distinct net names"),
     (lambda data: first_resistor(data).update(gate="vg"), "unknown keys gate"),
+    (lambda data: first_resistor(data).update(body="vss"),
+     "unknown keys body"),
     (lambda data: data["sets"][0].update(device="resistor"),
      "unknown device type 'resistor'"),
     (lambda data: data["sets"][0]["members"][1].update(name="a"),
@@ -593,6 +945,96 @@ def test_built_resistor_array_fails_when_edited(built, tmp_path, removed):
     assert result.ring == (removed != "ring")
     assert row.left_dummy == (removed != "left dummy")
     assert row.right_dummy == (removed != "right dummy")
+
+
+# ---------------------------------------------------------------------------
+# Built multi-well set
+# ---------------------------------------------------------------------------
+# multi_well_test holds the extractor loop in five islands, from the
+# bottom n1, vdd, n3, vdd and n1. The centre island (n3) lies within
+# y = -6 um to 6 um and every other island outside that band.
+
+CENTRE_BAND = (-6.0, 6.0)
+
+
+def edited_islands(built, tmp_path, edit):
+    layout = kdb.Layout()
+    layout.read(str(built / "multi_well_test.gds"))
+    top = layout.cell("multi_well_test")
+    top.flatten(True)
+    layers = yaml.safe_load(KIT.read_text())["gds_layers"]
+
+    def shapes(name):
+        return top.shapes(layout.layer(*layers[name]))
+
+    edit(shapes, layout.dbu)
+    gds = tmp_path / "multi_well_test.gds"
+    layout.write(str(gds))
+    return only_set(check(gds, built / "multi_well_test.match.json", KIT))
+
+
+def in_centre_band(box, dbu):
+    return CENTRE_BAND[0] <= box.bottom * dbu and box.top * dbu <= CENTRE_BAND[1]
+
+
+def test_built_islands_pass(built):
+    result = only_set(check(built / "multi_well_test.gds",
+                            built / "multi_well_test.match.json", KIT))
+    assert result.passed
+    assert [island.body for island in result.islands] == \
+        ["n1", "vdd", "n3", "vdd", "n1"]
+    assert result.devices == {"m1a": 2, "m1b": 8, "m2b": 8}
+    assert result.worst_offset == 0
+    assert result.ring and result.ring_nets == ["vss"]
+
+
+def remove_centre_dummy(shapes, dbu):
+    poly = shapes("poly")
+    gates = [shape for shape in poly.each()
+             if in_centre_band(shape.bbox(), dbu)]
+    left = min(shape.bbox().left for shape in gates)
+    for shape in [s for s in gates if s.bbox().left == left]:
+        poly.erase(shape)
+
+
+def remove_centre_ring(shapes, dbu):
+    tap = shapes("tap")
+    for shape in [s for s in tap.each() if in_centre_band(s.bbox(), dbu)]:
+        tap.erase(shape)
+
+
+def remove_outer_ring(shapes, dbu):
+    tap = shapes("tap")
+    wells = kdb.Region(shapes("nwell"))
+    outer = kdb.Region(tap).not_interacting(wells)
+    assert not outer.is_empty()
+    for shape in [s for s in tap.each()
+                  if not kdb.Region(s.polygon).interacting(outer).is_empty()]:
+        tap.erase(shape)
+
+
+def test_built_island_without_a_dummy_fails(built, tmp_path):
+    result = edited_islands(built, tmp_path, remove_centre_dummy)
+    centre = result.islands[2]
+    assert centre.body == "n3"
+    assert not centre.rows[0].left_dummy and centre.rows[0].right_dummy
+    assert result.islands_ok and result.ring and result.centroid_ok
+    assert not result.dummies_ok and not result.passed
+
+
+def test_built_island_without_its_ring_fails(built, tmp_path):
+    result = edited_islands(built, tmp_path, remove_centre_ring)
+    assert [island.ring for island in result.islands if island.body == "n3"] \
+        == [False]
+    assert all(island.ring for island in result.islands
+               if island.body != "n3")
+    assert result.ring and not result.islands_ok and not result.passed
+
+
+def test_built_islands_without_the_outer_ring_fail(built, tmp_path):
+    result = edited_islands(built, tmp_path, remove_outer_ring)
+    assert all(island.ring for island in result.islands)
+    assert not result.ring and not result.passed
 
 
 # ---------------------------------------------------------------------------

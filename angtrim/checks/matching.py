@@ -22,11 +22,15 @@ CONNECTIONS = ("nwell tap", "open_diff licon", "tap licon", "open_poly licon",
                "li1 licon", "li1 mcon", "met1 mcon", "met1 via", "met2 via",
                "met2 via2", "met3 via2")
 DEVICE_TYPES = ("nmos", "pmos", "res")
-MOS_KEYS = ("name", "gate", "source", "drain")
+MOS_KEYS = ("name", "gate", "source", "drain", "body")
 RES_KEYS = ("name", "ends")
 
 # ring implant of each device type
 RING_IMPLANTS = {"nmos": "psdm", "pmos": "nsdm", "res": "psdm"}
+
+# island sets, an n-tap ring per island and a p-tap ring around them
+ISLAND_IMPLANT = "nsdm"
+OUTER_IMPLANT  = "psdm"
 
 
 class MatchingInputError(Exception):
@@ -49,6 +53,21 @@ class RowResult:
     widest_gap: float | None    # between neighbours inside the run
     widest_at: float | None     # x where that gap opens
     contiguous: bool
+    foreign: int = 0            # devices inside the run that no member claims
+    foreign_at: str | None = None
+
+
+@dataclass
+class IslandResult:
+    body: str
+    y_low: float                # of the ring, or of its members if none
+    y_high: float
+    closed: bool                # a closed n-tap ring holds the members
+    ring: bool                  # closed and free of faults
+    ring_nets: list
+    faults: list
+    devices: dict               # member devices inside
+    rows: list
 
 
 @dataclass
@@ -69,10 +88,14 @@ class SetResult:
     ring: bool
     ring_nets: list
     ring_faults: list
+    bodies: list                # body nets of an island set
+    islands: list
+    island_faults: list
     members_ok: bool
     nets_ok: bool
     centroid_ok: bool
     dummies_ok: bool
+    islands_ok: bool
     passed: bool
 
 
@@ -173,6 +196,15 @@ def load_sidecar(path):
             else:
                 require(all(isinstance(v, str) for v in member.values()),
                         f"{who} has a net that is not a string")
+
+        # island sets
+        bare = [member["name"] for member in members if "body" not in member]
+        if len(bare) < len(members):
+            require(not bare, f"{where} gives a body to some members only, "
+                    f"not to {', '.join(bare)}")
+            require(entry["device"] == "pmos",
+                    f"{where} gives member bodies, which only a pmos set "
+                    "can have (an nmos island needs a deep n-well)")
     return data
 
 
@@ -195,6 +227,7 @@ class Device:
     terminals: tuple    # source and drain, or the two heads
     box: kdb.Box        # gate or resistor body
     moments: tuple      # twice the area, six times the x and y moments
+    body: int | None    # bulk net, None for a resistor segment
 
 
 def polygon_moments(polygon):
@@ -334,12 +367,16 @@ class Extraction:
                 for shape in abstract.shapes(gate_layer).each():
                     if shape.property("TERMINAL_ID") == terminal("G"):
                         areas.insert(shape.polygon.transformed(trans))
+            bulk = None
+            if kind != "res":
+                net = device.net_for_terminal(terminal("B"))
+                bulk = net.cluster_id if net else None
             moments = [polygon_moments(p) for p in areas.each_merged()]
             for net in set(ids) - {None}:
                 self.joined.setdefault(net, set()).add(len(self.devices))
             self.devices.append(Device(kind, ids[0], tuple(ids[1:]),
                                        areas.bbox(),
-                                       tuple(map(sum, zip(*moments)))))
+                                       tuple(map(sum, zip(*moments))), bulk))
 
     def named(self, net, name):
         return name in self.names.get(net, ())
@@ -367,19 +404,29 @@ class Extraction:
 # ---------------------------------------------------------------------------
 
 def series_reaches(extraction, index, net, name, direct):
-    """True if `net` is an unlabelled node shared with exactly one other
-    device of the same type whose far terminal carries `name`."""
-    if not extraction.unlabelled(net):
-        return False
-    others = extraction.joined[net] - {index}
-    if len(others) != 1:
-        return False
-    other = others.pop()
-    device = extraction.devices[other]
-    if device.kind != extraction.devices[index].kind or direct(other):
-        return False
-    far = [n for n in device.terminals if n != net]
-    return len(far) == 1 and extraction.named(far[0], name)
+    """True if a series chain of devices of the same type leads from
+    `net` to a node that carries `name`. Every node on the way is
+    unlabelled and joins exactly two devices, and no device is used twice.
+    """
+    devices = extraction.devices
+    chain, last = {index}, index
+    while not extraction.named(net, name):
+        if not extraction.unlabelled(net):
+            return False
+        others = extraction.joined[net] - {last}
+        if len(others) != 1:
+            return False
+        last = others.pop()
+        device = devices[last]
+        if last in chain or device.kind != devices[index].kind \
+                or direct(last):
+            return False
+        far = [n for n in device.terminals if n != net]
+        if len(far) != 1:
+            return False
+        chain.add(last)
+        net = far[0]
+    return True
 
 
 def matches(extraction, index, member, kind, series=True):
@@ -468,24 +515,39 @@ class Run:
     right_gap: int | None
     widest: int | None
     widest_at: int | None
+    foreign: list
 
 
-def row_run(extraction, kind, owner, low, high):
+def stack_of(extraction, owner):
+    """Devices in series with the members through unlabelled nodes, with
+    the devices gated by those nodes."""
+    devices = extraction.devices
+    stacked, todo = set(owner), list(owner)
+    while todo:
+        device = devices[todo.pop()]
+        for net in filter(extraction.unlabelled, device.terminals):
+            for other in extraction.joined[net] - stacked:
+                stacked.add(other)
+                if net in devices[other].terminals:
+                    todo.append(other)
+    return stacked
+
+
+def row_run(extraction, kind, owner, low, high, candidates=None):
     """The run of members in the row between low and high, with the
-    devices next to its ends and the gaps in x along it.
+    devices next to its ends and the gaps in x along it. Only devices in
+    candidates count as neighbours when it is given.
 
-    A device that shares an unlabelled node with a member is part of that
-    member's stack (a cascode in the same strip, or a segment of the same
-    resistor), so the run takes it in.
+    A device in series with a member through unlabelled nodes is part of
+    that member's stack (a cascode in the same strip, a stack folded over
+    rows, or a segment of the same resistor), so the run takes it in.
     """
     devices = extraction.devices
     line = sorted((i for i, d in enumerate(devices) if d.kind == kind
-                   and d.box.bottom < high and d.box.top > low),
+                   and d.box.bottom < high and d.box.top > low
+                   and (candidates is None or i in candidates)),
                   key=lambda i: (devices[i].box.left, devices[i].box.bottom))
-    stacked = set()
-    for index in owner:
-        for net in filter(extraction.unlabelled, devices[index].terminals):
-            stacked |= extraction.joined[net]
+    stacked = stack_of(extraction, owner)
     positions = [p for p, i in enumerate(line) if i in owner]
     first, last = positions[0], positions[-1]
     while first > 0 and line[first - 1] in stacked:
@@ -507,12 +569,201 @@ def row_run(extraction, kind, owner, low, high):
     left_gap = None if left is None else \
         boxes[0].left - devices[left].box.right
     right_gap = None if right is None else devices[right].box.left - edge
-    return Run(left, right, left_gap, right_gap, widest, widest_at)
+    foreign = [i for i in line[first:last + 1]
+               if i not in owner and i not in stacked]
+    return Run(left, right, left_gap, right_gap, widest, widest_at, foreign)
+
+
+def judge_rows(extraction, kind, owner, tie, reach, candidates=None):
+    """Rows of the member devices in owner, each with a dummy on net tie
+    at both ends. Return the rows and the boxes of the dummies found."""
+    devices = extraction.devices
+    spans = []
+    for low, high in sorted((devices[i].box.bottom, devices[i].box.top)
+                            for i in owner):
+        if spans and low < spans[-1][1]:
+            spans[-1][1] = max(spans[-1][1], high)
+        else:
+            spans.append([low, high])
+
+    def near(gap):
+        return gap is not None and gap * extraction.nm <= reach + 1e-6
+
+    def um(value):
+        return None if value is None else extraction.um(value)
+
+    # A dummy segment has both heads on one net, where a dummy MOS only
+    # needs every terminal on the tie label.
+    def tied(device):
+        nets = device.terminals if kind == "res" else \
+            (device.gate, *device.terminals)
+        return all(extraction.named(net, tie) for net in nets) and \
+            (kind != "res" or len(set(nets)) == 1)
+
+    rows, dummies = [], []
+    for low, high in spans:
+        run = row_run(extraction, kind, owner, low, high, candidates)
+        found = []
+        for end, gap in ((run.left, run.left_gap), (run.right, run.right_gap)):
+            ok = end is not None and near(gap) and tied(devices[end])
+            if ok:
+                dummies.append(devices[end].box)
+            found.append(ok)
+        rows.append(RowResult(
+            extraction.um(low), extraction.um(high), *found,
+            left_gap=um(run.left_gap), right_gap=um(run.right_gap),
+            widest_gap=um(run.widest), widest_at=um(run.widest_at),
+            contiguous=run.widest is None or near(run.widest),
+            foreign=len(run.foreign),
+            foreign_at=extraction.place(run.foreign[0]) if run.foreign
+            else None))
+    return rows, dummies
+
+
+def find_ring(extraction, implant, enclosed, rail, in_well):
+    """A closed ring of the implant whose hole holds the box enclosed.
+    Any ring without faults is taken, otherwise the faults of the first
+    one found are kept."""
+    ring, ring_nets, ring_faults = False, [], []
+    for polygon, names in [] if enclosed.empty() else \
+            extraction.rings[implant]:
+        if polygon.holes() != 1:
+            continue
+        hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0))))
+        if not (kdb.Region(enclosed) - hole).is_empty():
+            continue
+        faults = []
+        if not names:
+            faults.append("tied to no labelled net")
+        elif rail not in names:
+            faults.append(f"tied to {', '.join(sorted(names))}, not to the "
+                          f"rail {rail}")
+        body = kdb.Region(polygon)
+        if in_well and not (body - extraction.nwell).is_empty():
+            faults.append("not wholly inside nwell")
+        if not in_well and not (body & extraction.nwell).is_empty():
+            faults.append("reaches into nwell")
+        if not ring and (not ring_faults or not faults):
+            ring, ring_nets, ring_faults = not faults, sorted(names), faults
+    return ring, ring_nets, ring_faults
+
+
+def plural(number, what):
+    return f"{number} {what}{'' if number == 1 else 's'}"
+
+
+def find_islands(extraction, kind, owner, found, bodies, reach):
+    """Group the member devices by the innermost closed n-tap ring around
+    them, or by body where no closed ring holds them, and judge each
+    group. Return the islands, the faults of members outside an island of
+    their own body, the dummy boxes and the boxes of the rings."""
+    devices = extraction.devices
+    order = list(dict.fromkeys(bodies.values()))
+
+    # closed rings
+    closed = []
+    for polygon, names in extraction.rings[ISLAND_IMPLANT]:
+        if polygon.holes() == 1:
+            hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0))))
+            closed.append((polygon, names, hole))
+
+    def holders(index):
+        box = kdb.Region(devices[index].box)
+        return [n for n, (_, _, hole) in enumerate(closed)
+                if (box - hole).is_empty()]
+
+    # A ring tied to one body alone and lying in n-well is an island of
+    # that body, whatever it holds.
+    def island_of(number):
+        polygon, names, _ = closed[number]
+        inside = (kdb.Region(polygon) - extraction.nwell).is_empty()
+        return next(iter(names)) if len(names) == 1 and inside else None
+
+    # The innermost ring is taken, so that a wider ring drawn around
+    # several islands does not take their devices.
+    home, loose = {}, set()
+    for index in range(len(devices)):
+        rings = holders(index)
+        if rings:
+            home[index] = min(rings, key=lambda n: closed[n][2].area())
+        else:
+            loose.add(index)
+
+    # members outside an island of their own body
+    island_faults = []
+    for name, indexes in found.items():
+        stray = [i for i in indexes if i not in home
+                 or island_of(home[i]) != bodies[name]]
+        if stray:
+            island_faults.append(f"{name}: {plural(len(stray), 'device')} "
+                                 f"in no ring tied to {bodies[name]}")
+
+    # groups, by ring or by body
+    groups = []
+    for number, (polygon, names, hole) in enumerate(closed):
+        held = [i for i in owner if home.get(i) == number]
+        if not held:
+            continue
+        inside = [body for body in order
+                  if any(bodies[owner[i]] == body for i in held)]
+        single = next(iter(names)) if len(names) == 1 else None
+        body = single if single in order else inside[0]
+        faults = []
+        if not names:
+            faults.append("tied to no labelled net")
+        elif names != {body}:
+            alone = " alone" if body in names else ""
+            faults.append(f"tied to {', '.join(sorted(names))}, not to "
+                          f"{body}{alone}")
+        if not (kdb.Region(polygon) - extraction.nwell).is_empty():
+            faults.append("not wholly inside nwell")
+        members = {owner[i] for i in held}
+        for other in inside:
+            if other != body:
+                strangers = [name for name in bodies
+                             if bodies[name] == other and name in members]
+                faults.append(f"holds {', '.join(strangers)} of body {other}")
+        candidates = {i for i, n in home.items() if n == number}
+        box = polygon.bbox()
+        groups.append((body, held, candidates, box, True, sorted(names),
+                       faults))
+    for body in order:
+        held = [i for i in owner if i in loose and bodies[owner[i]] == body]
+        if not held:
+            continue
+        box = kdb.Box()
+        for index in held:
+            box += devices[index].box
+        faults = []
+        for name in bodies:
+            number = sum(1 for i in held if owner[i] == name)
+            if number:
+                faults.append(f"{name}: {plural(number, 'device')} in no "
+                              f"ring tied to {body}")
+        groups.append((body, held, loose, box, False, [], faults))
+
+    # rows of every group
+    islands, dummies, rings = [], [], []
+    for body, held, candidates, box, ring, nets, faults in \
+            sorted(groups, key=lambda group: group[3].bottom):
+        rows, ends = judge_rows(extraction, kind, set(held), body, reach,
+                                candidates)
+        dummies += ends
+        if ring:
+            rings.append(box)
+        islands.append(IslandResult(
+            body=body, y_low=extraction.um(box.bottom),
+            y_high=extraction.um(box.top), closed=ring,
+            ring=ring and not faults, ring_nets=nets, faults=faults,
+            devices=dict(Counter(owner[i] for i in held)), rows=rows))
+    return islands, island_faults, dummies, rings
 
 
 def check_set(extraction, entry, grid, reach, sidecar):
     kind, rail = entry["device"], entry["rail"]
     devices = extraction.devices
+    bodies = {member["name"]: member["body"] for member in entry["members"]
+              if "body" in member}
 
     # members
     owner = {}
@@ -535,7 +786,20 @@ def check_set(extraction, entry, grid, reach, sidecar):
                     f"'{owner[index]}' and '{member['name']}'")
             owner[index] = member["name"]
             found[member["name"]].append(index)
-    members_ok = all(found.values())
+
+    # bulk of island members
+    for name, body in bodies.items():
+        wrong = set()
+        for index in found[name]:
+            bulk = devices[index].body
+            if not extraction.named(bulk, body):
+                wrong |= extraction.names.get(bulk) or {None}
+        if wrong:
+            nets = sorted(wrong - {None})
+            if None in wrong:
+                nets.append("an unlabelled net")
+            member_faults[name] = f"body on {', '.join(nets)}"
+    members_ok = all(found.values()) and not member_faults
 
     # nets
     nets = list(dict.fromkeys([rail] + [net for member in entry["members"]
@@ -556,71 +820,35 @@ def check_set(extraction, entry, grid, reach, sidecar):
                 worst, pair = offset, [first, second]
     centroid_ok = members_ok and (worst is None or worst < grid)
 
-    # rows and dummies
-    spans = []
-    for low, high in sorted((devices[i].box.bottom, devices[i].box.top)
-                            for i in owner):
-        if spans and low < spans[-1][1]:
-            spans[-1][1] = max(spans[-1][1], high)
-        else:
-            spans.append([low, high])
-
-    def near(gap):
-        return gap is not None and gap * extraction.nm <= reach + 1e-6
-
-    def um(value):
-        return None if value is None else extraction.um(value)
-
-    # A dummy segment has both heads on one net, where a dummy MOS only
-    # needs every terminal on the rail label.
-    def tied(device):
-        nets = device.terminals if kind == "res" else \
-            (device.gate, *device.terminals)
-        return all(extraction.named(net, rail) for net in nets) and \
-            (kind != "res" or len(set(nets)) == 1)
-
-    rows = []
+    # rows, dummies and islands
     enclosed = kdb.Box()
     for index in owner:
         enclosed += devices[index].box
-    for low, high in spans:
-        run = row_run(extraction, kind, owner, low, high)
-        dummy = []
-        for end, gap in ((run.left, run.left_gap), (run.right, run.right_gap)):
-            ok = end is not None and near(gap) and tied(devices[end])
-            if ok:
-                enclosed += devices[end].box
-            dummy.append(ok)
-        rows.append(RowResult(
-            extraction.um(low), extraction.um(high), *dummy,
-            left_gap=um(run.left_gap), right_gap=um(run.right_gap),
-            widest_gap=um(run.widest), widest_at=um(run.widest_at),
-            contiguous=run.widest is None or near(run.widest)))
-    dummies_ok = bool(rows) and all(
-        r.left_dummy and r.right_dummy and r.contiguous for r in rows)
+    if bodies:
+        islands, island_faults, dummies, rings = find_islands(
+            extraction, kind, owner, found, bodies, reach)
+        rows = []
+        every_row = [row for island in islands for row in island.rows]
+        islands_ok = bool(islands) and not island_faults and \
+            all(island.ring for island in islands)
+    else:
+        rows, dummies = judge_rows(extraction, kind, owner, rail, reach)
+        islands, island_faults, rings, every_row = [], [], [], rows
+        islands_ok = True
+    for box in dummies + rings:
+        enclosed += box
+    dummies_ok = bool(every_row) and all(
+        r.left_dummy and r.right_dummy and r.contiguous and not r.foreign
+        for r in every_row)
 
-    # guard ring
-    ring, ring_nets, ring_faults = False, [], []
-    for polygon, names in extraction.rings[RING_IMPLANTS[kind]] \
-            if owner else []:
-        if polygon.holes() != 1:
-            continue
-        hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0))))
-        if not (kdb.Region(enclosed) - hole).is_empty():
-            continue
-        faults = []
-        if not names:
-            faults.append("tied to no labelled net")
-        elif rail not in names:
-            faults.append(f"tied to {', '.join(sorted(names))}, not to the "
-                          f"rail {rail}")
-        body = kdb.Region(polygon)
-        if kind == "pmos" and not (body - extraction.nwell).is_empty():
-            faults.append("not wholly inside nwell")
-        if kind != "pmos" and not (body & extraction.nwell).is_empty():
-            faults.append("reaches into nwell")
-        if not ring and (not ring_faults or not faults):
-            ring, ring_nets, ring_faults = not faults, sorted(names), faults
+    # guard ring, around the islands for an island set
+    if bodies:
+        ring, ring_nets, ring_faults = find_ring(
+            extraction, OUTER_IMPLANT, enclosed, rail, in_well=False)
+    else:
+        ring, ring_nets, ring_faults = find_ring(
+            extraction, RING_IMPLANTS[kind], enclosed, rail,
+            in_well=kind == "pmos")
 
     return SetResult(
         name=entry["name"], device=kind, rail=rail,
@@ -631,10 +859,12 @@ def check_set(extraction, entry, grid, reach, sidecar):
         worst_offset=None if worst is None else float(worst) / 1000,
         worst_pair=pair, limit=grid / 1000, nets=nets, split_nets=split,
         reach=reach / 1000, rows=rows, ring=ring, ring_nets=ring_nets,
-        ring_faults=ring_faults, members_ok=members_ok, nets_ok=not split,
-        centroid_ok=centroid_ok, dummies_ok=dummies_ok,
+        ring_faults=ring_faults, bodies=list(dict.fromkeys(bodies.values())),
+        islands=islands, island_faults=island_faults, members_ok=members_ok,
+        nets_ok=not split, centroid_ok=centroid_ok, dummies_ok=dummies_ok,
+        islands_ok=islands_ok,
         passed=members_ok and not split and centroid_ok and dummies_ok
-        and ring)
+        and ring and islands_ok)
 
 
 # ---------------------------------------------------------------------------
@@ -691,7 +921,8 @@ def summary(report):
             f"{result.worst_offset:.4f} um ({'-'.join(result.worst_pair)})"
         line("worst", f"{worst}, must be below {result.limit:.4f} um",
              result.centroid_ok)
-        for number, row in enumerate(result.rows, 1):
+
+        def row_lines(number, row, where=""):
             ends = []
             for found, gap in ((row.left_dummy, row.left_gap),
                                (row.right_dummy, row.right_gap)):
@@ -699,14 +930,35 @@ def summary(report):
                     ends.append("dummy" if found else "missing")
                 else:
                     ends.append(f"missing (next {what} {gap:.3f} um away)")
-            line("dummies", f"row {number} (y {row.y_low:.3f} to "
+            line("dummies", f"row {number}{where} (y {row.y_low:.3f} to "
                  f"{row.y_high:.3f} um) left {ends[0]}, right {ends[1]}",
                  row.left_dummy and row.right_dummy)
             widest = "none" if row.widest_gap is None else \
                 f"{row.widest_gap:.3f} um at x {row.widest_at:.3f} um"
-            line("spacing", f"row {number} widest gap {widest}, must be at "
-                 f"most {result.reach:.3f} um", row.contiguous)
-        if not result.rows:
+            line("spacing", f"row {number}{where} widest gap {widest}, must "
+                 f"be at most {result.reach:.3f} um", row.contiguous)
+            if row.foreign:
+                line("foreign", f"row {number}{where} holds {row.foreign} "
+                     f"{what}{'s' if row.foreign > 1 else ''} that no member "
+                     f"claims, the first at {row.foreign_at}", False)
+
+        number = 0
+        for row in result.rows:
+            number += 1
+            row_lines(number, row)
+        for island in result.islands:
+            if island.ring:
+                text = f"closed, tied to {', '.join(island.ring_nets)}"
+            elif island.closed:
+                text = f"closed, but {' and '.join(island.faults)}"
+            else:
+                text = ", ".join(["not found"] + island.faults)
+            line("island", f"{island.body} (y {island.y_low:.3f} to "
+                 f"{island.y_high:.3f} um) {text}", island.ring)
+            for row in island.rows:
+                number += 1
+                row_lines(number, row, f" in island {island.body}")
+        if not number:
             line("dummies", "no row of members", False)
         if result.ring:
             text = f"closed, tied to {', '.join(result.ring_nets)}"

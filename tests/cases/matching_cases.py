@@ -115,6 +115,32 @@ def draw_ring(drawing, inner, implant, gap):
             drawing.box("tap", x1, y1, x2, y2)
 
 
+def draw_row(drawing, row, y0, implant):
+    """Draw a row of fingers from x = 0 with one met1 track per net above
+    it. Return the box around the fingers and the y of every track."""
+    stubs = []
+    devices = kdb.Box()
+    x0 = 0
+    for item in row:
+        if item is not None:
+            x = x0 + item["shift"]
+            draw_finger(drawing, item["nets"], x, y0, implant, stubs)
+            gates = len(item["nets"]) // 2
+            devices += kdb.Box(x, y0, x + TERMINAL * (gates + 1)
+                               + GATE_LENGTH * gates, y0 + GATE_WIDTH)
+            x0 += SLOT + (gates - 1) * (TERMINAL + GATE_LENGTH)
+        else:
+            x0 += SLOT
+    order = list(dict.fromkeys(net for _, _, net in stubs))
+    tracks = {net: y0 + TRACK_START + n * TRACK_PITCH
+              for n, net in enumerate(order)}
+    for x, y, net in stubs:
+        drawing.box("li1", x - CONTACT // 2, y, x + CONTACT // 2,
+                    tracks[net] + CONTACT // 2)
+        drawing.square("mcon", x, tracks[net], CONTACT)
+    return devices, tracks
+
+
 def draw_columns(drawing, straps, column_start, left, relabel):
     """met1 tracks from x = left, one met2 column a net that joins its
     tracks, and a label on the first track of every named net."""
@@ -178,27 +204,10 @@ def draw_case(cell, rows, ring, device="nmos", well_margin=None,
     devices = kdb.Box()
     for row in rows:
         starts.append(y0)
-        stubs = []
-        x0 = 0
-        for item in row:
-            if item is not None:
-                x = x0 + item["shift"]
-                draw_finger(drawing, item["nets"], x, y0, implant, stubs)
-                gates = len(item["nets"]) // 2
-                devices += kdb.Box(x, y0, x + TERMINAL * (gates + 1)
-                                   + GATE_LENGTH * gates, y0 + GATE_WIDTH)
-                x0 += SLOT + (gates - 1) * (TERMINAL + GATE_LENGTH)
-            else:
-                x0 += SLOT
-        order = list(dict.fromkeys(net for _, _, net in stubs))
-        tracks = {net: y0 + TRACK_START + n * TRACK_PITCH
-                  for n, net in enumerate(order)}
-        for x, y, net in stubs:
-            drawing.box("li1", x - CONTACT // 2, y, x + CONTACT // 2,
-                        tracks[net] + CONTACT // 2)
-            drawing.square("mcon", x, tracks[net], CONTACT)
+        box, tracks = draw_row(drawing, row, y0, implant)
+        devices += box
         straps += [(net, y) for net, y in tracks.items()]
-        y0 += TRACK_START + len(order) * TRACK_PITCH + ROW_MARGIN
+        y0 += TRACK_START + len(tracks) * TRACK_PITCH + ROW_MARGIN
 
     draw_columns(drawing, straps, devices.right + 1000, -300, relabel)
 
@@ -289,6 +298,28 @@ def abba_apart(outer, inner):
                                                 shift=2 * outer + inner)]
 
 
+def stack3(drain, inner=(None, None), cascode=False):
+    """Three vg gates in series from vss, with a vc cascode gate on top
+    when asked."""
+    nets = ["vss", "vg", inner[0], "vg", inner[1], "vg"]
+    if cascode:
+        nets += [None, "vc"]
+    return finger(*nets, drain)
+
+
+STACK3_DUMMY = finger(*["vss"] * 7)
+CASCODED_DUMMY = finger(*["vss"] * 9)
+LONG = matched_set("long", [member("m", "vg", "vss", "d0")])
+
+
+def stack3_abba(first_a, cascode=False):
+    """ABBA of stacks of three, with the first A finger given."""
+    dummy = CASCODED_DUMMY if cascode else STACK3_DUMMY
+    return [dummy, first_a, stack3("d1", cascode=cascode),
+            stack3("d1", cascode=cascode), stack3("d0", cascode=cascode),
+            dummy]
+
+
 def island(nets):
     """Label each stand-in net with its name less the trailing x, so the
     island carries the name of the real net."""
@@ -354,6 +385,34 @@ CASES = {
     "well_over_ring": ([ABBA], [MIRROR], "closed", {"well_overlap": 5}),
     "ring_bar": ([[DUMMY, device_b(), device_a(), device_a(), device_b(),
                    DUMMY], ABBA], [MIRROR], "bar"),
+
+    # two odd members in one row
+    "odd_pair_row": ([[DUMMY, device_a(), device_b(), device_b(), device_b(),
+                       DUMMY]], [MIRROR], "closed"),
+
+    # stacks of three, the folded stack turns back at its right end
+    "stack3_abba": ([stack3_abba(stack3("d0"))], [MIRROR], "closed"),
+    "stack3_cascode_abba": ([stack3_abba(stack3("d0", cascode=True),
+                                         cascode=True)],
+                            [MIRROR, CASCODE], "closed"),
+    "stack3_labelled_inner": ([stack3_abba(stack3("d0", ("am", None)))],
+                              [MIRROR], "closed"),
+    "stack3_branch_inner": ([stack3_abba(stack3("d0", ("_xb", None))),
+                             [DUMMY, finger("vss", "vb", "_xb"), DUMMY]],
+                            [MIRROR], "closed"),
+    "foreign_in_run": ([[DUMMY, device_a(), device_b(),
+                         finger("vss", "vx", "dx"), device_b(), device_a(),
+                         DUMMY]], [MIRROR], "closed"),
+    "stack3_lost_centre_pair": ([[STACK3_DUMMY, stack3("d0"), stack3("d1"),
+                                  stack3("d1"), stack3("d0", ("am", None)),
+                                  stack3("d0", ("an", None)), stack3("d1"),
+                                  stack3("d1"), stack3("d0"), STACK3_DUMMY]],
+                                [MIRROR], "closed"),
+    "stack6_folded": ([[STACK3_DUMMY, finger("vss", "vg", None, "vg", None,
+                                             "vg", "_fold"), STACK3_DUMMY],
+                       [STACK3_DUMMY, finger("d0", "vg", None, "vg", None,
+                                             "vg", "_fold"), STACK3_DUMMY]],
+                      [LONG], "closed"),
 
     # nets under one label
     "rail_island": ([[finger("vssx", "vssx", "vssx")] + ABBA[1:-1]

@@ -29,14 +29,14 @@ FAULTS = {
     },
     "dummy_removed": {
         "file": "angtrim/primitives.py",
-        "says": ["the mirror row loses the dummy at its left end."],
+        "says": ["every row of a mirror or a matched array loses the dummy",
+                 "at its left end."],
         "edits": [
-            ("    row = draw_row(kit, cell, device,\n"
-             "                   [dummy_finger(gates, rail)] + fingers +\n"
-             "                   [dummy_finger(gates, rail)], width, length)\n",
-             "    row = draw_row(kit, cell, device,\n"
-             "                   fingers + [dummy_finger(gates, rail)], "
-             "width, length)\n"),
+            ("        row = draw_row(kit, part, device, [dummy] + fingers + "
+             "[dummy],\n"
+             "                       width, length)\n",
+             "        row = draw_row(kit, part, device, fingers + [dummy],\n"
+             "                       width, length)\n"),
         ],
     },    "trim_bit_short": {
         "file": "angtrim/primitives.py",
@@ -44,7 +44,9 @@ FAULTS = {
                  "that of bit 2 by a route2 bar beside the centre of the",
                  "array, which the schematic does not have."],
         "edits": [
-            ("    join_rows(kit, cell, by_net, [rail])\n",
+            ("    join_rows(kit, cell, by_net, [rail])\n"
+             "    cell.matched_sets.append(MatchedSet(\n"
+             "        \"trim\",",
              "    join_rows(kit, cell, by_net, [rail])\n"
              "    size = kit.rule(\"via1_size\")\n"
              "    margin = kit.rule(\"route1_via1_enclosure\")\n"
@@ -61,7 +63,9 @@ FAULTS = {
              "        cell.add(\"route1\", via.grown(margin))\n"
              "        vias.append(via)\n"
              "    cell.add(\"route2\", Rect(x - margin, vias[0].y1 - margin,\n"
-             "                            x + size + margin, vias[1].y2 + margin))\n"),
+             "                            x + size + margin, vias[1].y2 + margin))\n"
+             "    cell.matched_sets.append(MatchedSet(\n"
+             "        \"trim\","),
         ],
     },
     "resistor_spacing": {

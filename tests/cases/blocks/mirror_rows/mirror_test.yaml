@@ -1,4 +1,4 @@
-# a mirror is drawn in one row
+# a mirror chooses its own rows from the kit's row length
 cell:       mirror_test
 kit:        sky130A
 primitive:  mirror

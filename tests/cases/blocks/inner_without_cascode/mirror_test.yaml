@@ -1,0 +1,15 @@
+# mirror drains named without a cascode set of their own unit
+cell:       mirror_test
+kit:        sky130A
+primitive:  mirror
+device:     nmos
+unit:       {w: 2.0, l: 2.0}
+ratios:     [1, 1, 4]
+trim_bits:  0
+pins:       [vss, vg, vc, d0, d1, d2]
+nets:
+  rail:          vss
+  gate:          vg
+  cascode_gate:  vc
+  outputs:       [d0, d1, d2]
+  inner:         [s0, s1, s2]
