@@ -63,7 +63,7 @@ A build stops with one error that names the block file and the key when a key is
 3. Test cells
 =============
 
-Each primitive has a test cell under its own guard ring, and the stacked, folded and multi-well forms have test cells of their own, drawn with the sizes of the sets of vthref that need them. The test cells below are listed in the sky130A sign-off configuration, which runs DRC, LVS and extraction on each. The areas are the figures of `signoff run signoff/vthref_sky130.toml`, for the last four cells from the run with ``--only drc,lvs,pex`` at commit COMMIT.
+Each primitive has a test cell under its own guard ring, and the stacked, folded and multi-well forms have test cells of their own, drawn with the sizes of the sets of vthref that need them. The test cells below are listed in the sky130A sign-off configuration, which runs DRC, LVS and extraction on each. The areas are the figures of `signoff run signoff/vthref_sky130.toml`, for the last four cells from the run with ``--only drc,lvs,pex`` at commit b374a01.
 
 .. list-table::
    :header-rows: 1
