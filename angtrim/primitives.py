@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from .devices import (Finger, draw_ring, draw_row, draw_segment, dummy_finger,
                       finger_length, join_rows, packed_tracks, route_tracks,
                       terminal_length)
-from .geometry import Cell, Rect, bounding_box
+from .geometry import Cell, Rect
 
 
 @dataclass
