@@ -157,7 +157,7 @@ One reviewer read the requirements, the plan's sections on block layout, area, e
      - The extractor loop holds three body nets (n3, vdd and n1). In one row of n-well islands the gap between gates of neighbouring islands is about 3.3 µm against the check's dummy reach of 1.5 µm, and one n-tap ring around them draws a solid well that joins n1 and n3 to vdd, so either the matching check or LVS fails.
      - high
      - A multi-well form: each island in a row of its own with dummies on its body net inside its own n-tap ring, one p-tap ring around all islands, and the centroid judged across the islands. A set that sets no ratio may be split into single-well sets.
-     - Closed for the primitive on sky130A: multi_well_test holds the loop (M1A 2, M1B 8 and M2B 8 units of 5 µm by 10 µm) in five n-well islands and passes DRC, LVS and extraction (sign-off run with ``--only drc,lvs,pex`` at commit b374a01) and the matching check. Its island's dummy, its island's ring and its outer ring, each removed, fail the check (tests/test_matching.py). The extractor's own layout is open (angtrim:block:vth_extractor).
+     - Closed for the primitive on sky130A: multi_well_test holds the loop (M1A 2, M1B 8 and M2B 8 units of 5 µm by 10 µm) in five n-well islands and passes DRC, LVS and extraction (sign-off run with ``--only drc,lvs,pex`` at commit b374a01) and the matching check. Its island's dummy, its island's ring and its outer ring, each removed, fail the check (tests/test_matching.py). One n-well drawn over all islands, the failing case above, fails LVS (the sign-off fault island_well_joined). The extractor's own layout is open (angtrim:block:vth_extractor).
    * - 19
      - 300 samples gave 3σ/mean of 1.95 % against the 2 % of the spread row. Extraction renumbers the devices, so sign-off draws its 40 samples afresh, and a fresh draw fails the row about 4 times in 10.
      - high
@@ -167,7 +167,7 @@ One reviewer read the requirements, the plan's sections on block layout, area, e
      - The bias sinks are stacks of three and their cascodes have another unit, which the mirror primitive cannot draw, and the long-L primitive has no series form, so these sets fail LVS. Drawn as one-row strips, the top cell needs at least 115,000 µm².
      - high
      - A stack count in the mirror, the matched array and the long-L device, cascode sets of another unit drawn as matched arrays, rows folded near 200 µm, and the area table redone from drawn sets.
-     - Closed for the primitives on sky130A: stacked_mirror_test (the bias sinks, stacks of three folded into five rows, under their cascodes as a matched array), matched_array_test and folded_stack_test (the start-up load of 60 gates in nine rows) pass DRC, LVS with every series device, and extraction (sign-off run with ``--only drc,lvs,pex`` at commit b374a01), and the matching check. The area table from drawn blocks is open until the blocks are laid out (angtrim:block rows).
+     - Closed for the primitives on sky130A: stacked_mirror_test (the bias sinks, stacks of three folded into five rows, under their cascodes as a matched array), matched_array_test and folded_stack_test (the start-up load of 60 gates in nine rows) pass DRC, LVS with every series device, and extraction (sign-off run with ``--only drc,lvs,pex`` at commit b374a01), and the matching check. A unit of three gates drawn with two fails LVS (the sign-off fault stack_short). The area table from drawn blocks is open until the blocks are laid out (angtrim:block rows).
    * - 21
      - The M1B fault set the loop to M1A 1, M1B 1 and M2B 4 units, two odd counts, so under the common-centroid rule the patched block would not build, and a broken build is no catch.
      - medium

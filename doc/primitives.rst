@@ -118,6 +118,8 @@ Each primitive has a test cell under its own guard ring, and the stacked, folded
      - vdd vss n1 n3 nbias start
      - 4536.0
 
+Two planted faults of the sign-off configuration show that LVS sees these forms. stack_short draws every unit of three gates with two, and lvs:stacked_mirror_test must fail on the missing series devices. island_well_joined draws one n-well over all islands of multi_well_test, which joins vdd, n1 and n3, and lvs:multi_well_test must fail. DRC stays clean under both, and both pass in the faults check of the sign-off run.
+
 The drawn area of the new test cells is compared below with trim_array_test, per unit and against the gate area of the cell. A unit is one strip, so a stacked unit counts once.
 
 .. list-table::

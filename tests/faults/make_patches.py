@@ -68,6 +68,32 @@ FAULTS = {
              "        \"trim\","),
         ],
     },
+    "stack_short": {
+        "file": "angtrim/primitives.py",
+        "says": ["every unit of three gates in series is drawn with two, so",
+                 "the stacked mirror holds fewer series devices than its",
+                 "schematic."],
+        "edits": [
+            ("    nets = [source]\n"
+             "    for index, gate in enumerate(gates):\n",
+             "    if len(gates) == 3:\n"
+             "        gates, gate_sides = gates[:2], gate_sides and gate_sides[:2]\n"
+             "    nets = [source]\n"
+             "    for index, gate in enumerate(gates):\n"),
+        ],
+    },
+    "island_well_joined": {
+        "file": "angtrim/primitives.py",
+        "says": ["one n-well is drawn over all islands of a multi-well set,",
+                 "which joins their bodies into one net."],
+        "edits": [
+            ("    ring = substrate_ring(kit, cell, substrate)\n"
+             "    ring_label(cell, ring, substrate)\n",
+             "    cell.add(\"nwell\", cell.extent())\n"
+             "    ring = substrate_ring(kit, cell, substrate)\n"
+             "    ring_label(cell, ring, substrate)\n"),
+        ],
+    },
     "resistor_spacing": {
         "file": "angtrim/primitives.py",
         "says": ["the resistor array's segments stand a quarter of the kit's",
