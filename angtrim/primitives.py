@@ -289,6 +289,7 @@ def fold_rows(names, counts, rows):
 def fold_count(kit, names, counts, unit, length, stack):
     """Fewest rows that keep every row within the kit's row length."""
     odd = any(count % 2 for count in counts)
+    fold_rows(names, counts, 1)
     for rows in range(1, sum(counts) + 1):
         if odd and rows % 2 == 0:
             continue

@@ -144,6 +144,12 @@ def test_row_just_past_the_limit_folds(kit):
     assert fold_count(short, names, [2] * 5, unit, 20000, 3) == 2
 
 
+def test_two_odd_members_stop_the_row_count(kit):
+    unit = unit_finger("a", "vss", ["g"], "d")
+    with pytest.raises(ValueError, match="members ma, mb have odd"):
+        fold_count(kit, ["ma", "mb"], [1, 3], unit, 3200, 1)
+
+
 def test_fewest_rows_are_chosen_with_an_odd_member(kit):
     unit = unit_finger("a", "vss", ["g"] * 2, "d")
     names = ["ma", "mb", "mc", "md"]
