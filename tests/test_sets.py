@@ -299,6 +299,7 @@ def test_islands_are_point_symmetric(kit):
     ("cascode_on_long_l", "cascode"),
     ("inner_without_cascode", "nets.inner"),
     ("cascode_inner_short", "nets.inner"),
+    ("cascode_without_gate", "nets.cascode_gate"),
 ])
 def test_bad_set_stops_build(tmp_path, case, key, capsys):
     source = case_file(case)
