@@ -349,11 +349,14 @@ def stack_rows(kit, name, parts, device, rail):
         for index in range(len(parts) - 1):
             shifts.append(shifts[-1] - pitch -
                           (extra if index in channels else 0))
-        taps = [boxes[0].y2 + gap] + \
-            [boxes[c].y1 + shifts[c] - gap for c in sorted(channels)] + \
-            [boxes[-1].y1 + shifts[-1] - gap]
-        if max(upper - lower for upper, lower in zip(taps, taps[1:])) \
-                <= limit + (width if count else 0):
+        # tap edges that face the rows, from the top down
+        edges = [boxes[0].y2 + gap]
+        for channel in sorted(channels):
+            top = boxes[channel].y1 + shifts[channel] - gap
+            edges += [top, top - width]
+        edges.append(boxes[-1].y1 + shifts[-1] - gap)
+        if max(edges[i] - edges[i + 1]
+               for i in range(0, len(edges), 2)) <= limit:
             break
     else:
         raise ValueError(f"cell {name}: rows of {pitch / 1000:g} um pitch "
@@ -580,8 +583,8 @@ def island_set(kit, name, device, width, length, members, counts, substrate,
     and the islands follow island_order. Each island is one row between
     dummies tied to its body, inside an n-tap ring on that body with its
     own n-well, and one p-tap ring on the substrate net encloses every
-    island. Nets that several islands share
-    run on route2 columns beyond the rows, over the rings between.
+    island. Nets that several islands share run on route2 columns beyond
+    the rows, over the rings between.
     """
     if not kit.device(device)["well"]:
         raise ValueError(f"a {device} set has no well to split into islands")
@@ -596,6 +599,10 @@ def island_set(kit, name, device, width, length, members, counts, substrate,
         names = [member for member in members
                  if members[member]["body"] == body]
         sequence = centroid_sequence(names, [counts[m] // share for m in names])
+        if row_length(kit, fingers[names[0]], len(sequence), length, stack) \
+                > kit.rule("row_length_max"):
+            raise ValueError(f"the island of {body} is longer than a row; "
+                             "islands are drawn in one row each")
         dummy = end_dummy(fingers[names[0]], body, stack)
         part = Cell(f"{name}_{body}")
         row = draw_row(kit, part, device, [dummy] +
@@ -603,10 +610,6 @@ def island_set(kit, name, device, width, length, members, counts, substrate,
                        width, length)
         tracks = route_tracks(kit, part, row, width, rails=[body])
         end = max(rect.x2 for rect in row.diffusion)
-        if row_length(kit, fingers[names[0]], len(sequence), length, stack) \
-                > kit.rule("row_length_max"):
-            raise ValueError(f"the island of {body} is longer than a row; "
-                             "islands are drawn in one row each")
         if end % (2 * kit.grid):
             raise ValueError(f"the island of {body} cannot be centred on "
                              "the grid")
