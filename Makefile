@@ -34,10 +34,10 @@ $(STAMP): pyproject.toml
 # Cells per kit
 # ---------------------------------------------------------------------------
 
-# A block file that names a primitive has a layout; the others are
-# circuits, built as netlists until their layout exists.
+# A block file that names a primitive or holds a layout section has a
+# layout; the others are circuits, built as netlists until theirs exists.
 SKY130_BLOCKS   := $(wildcard blocks/sky130A/*.yaml)
-SKY130_CELLS    := $(basename $(notdir $(shell grep -l '^primitive:' $(SKY130_BLOCKS))))
+SKY130_CELLS    := $(basename $(notdir $(shell grep -l -E '^(primitive|layout):' $(SKY130_BLOCKS))))
 SKY130_CIRCUITS := $(basename $(notdir $(filter-out $(SKY130_CELLS:%=blocks/sky130A/%.yaml),$(SKY130_BLOCKS))))
 SKY130_BUILD    := build/sky130A
 SKY130_GDS      := $(SKY130_CELLS:%=$(SKY130_BUILD)/%.gds)

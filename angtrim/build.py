@@ -13,6 +13,7 @@ from .backends import magic
 from .blockspec import BlockError, load_block
 from .cells import build_cell
 from .circuit import is_circuit, load_circuit, netlist_file
+from .floorplan import layout_block
 from .kit import KitError, load_kit
 from .netlist import render
 
@@ -21,16 +22,20 @@ def build(block_path, out_dir):
     """Write CELL.tcl, CELL.spice and CELL.match.json for one block.
 
     Everything is computed before the first file is written, so a bad
-    block leaves no output behind. A circuit block has no layout yet and
-    gives its netlist only.
+    block leaves no output behind. A circuit block without a layout
+    section gives its netlist only.
     """
     if is_circuit(block_path):
         circuit = load_circuit(block_path)
-        netlist = netlist_file(load_kit(circuit.kit), circuit)
-        out_dir = Path(out_dir)
-        out_dir.mkdir(parents=True, exist_ok=True)
-        (out_dir / f"{circuit.cell}.spice").write_text(netlist)
-        return circuit
+        kit = load_kit(circuit.kit)
+        netlist = netlist_file(kit, circuit)
+        if circuit.layout is None:
+            out_dir = Path(out_dir)
+            out_dir.mkdir(parents=True, exist_ok=True)
+            (out_dir / f"{circuit.cell}.spice").write_text(netlist)
+            return circuit
+        cell = layout_block(kit, circuit)
+        return _write(kit, cell, netlist, out_dir)
 
     block = load_block(block_path)
     kit = load_kit(block.kit)
@@ -38,10 +43,13 @@ def build(block_path, out_dir):
         raise BlockError(f"{block.path}: key 'kit': kit '{kit.name}' has no "
                          "back-end yet")
     cell = build_cell(kit, block)
+    return _write(kit, cell, render(kit, block), out_dir)
+
+
+def _write(kit, cell, netlist, out_dir):
     out_dir = Path(out_dir)
     gds = out_dir / f"{cell.name}.gds"
     script = magic.write_tcl(kit, cell, gds.as_posix())
-    netlist = render(kit, block)
     sidecar = json.dumps({"cell": cell.name,
                           "sets": [s.as_dict() for s in cell.matched_sets]},
                          indent=2) + "\n"

@@ -15,7 +15,9 @@ from .kit import KNOWN_KITS
 TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "templates"
 
 KEYS = ("cell", "kit", "pins", "sets", "resistors", "trim_bits", "blocks",
-        "params")
+        "params", "layout")
+LAYOUT_KEYS = ("rows", "quiet", "segment")
+RESISTORS = "resistors"
 SET_KEYS = ("device", "unit", "stack", "ratios", "region")
 REGIONS = ("saturation", "linear", "conducting", "cutoff", "switch", "trim")
 PLACEMENTS = ("members", "units")
@@ -54,6 +56,32 @@ class DeviceSet:
 
 
 @dataclass
+class Layout:
+    rows: list
+    quiet: list
+    segment_nm: int | None = None
+
+
+@dataclass
+class Call:
+    """One placement by the template: a member's units and their nets."""
+    set_name: str
+    name: str
+    units: int
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+
+@dataclass
+class ResistorCall:
+    name: str
+    ends: tuple
+    substrate: str
+
+
+@dataclass
 class Circuit:
     path: Path
     cell: str
@@ -64,6 +92,7 @@ class Circuit:
     trim_bits: int
     blocks: list = field(default_factory=list)
     params: dict = field(default_factory=dict)
+    layout: Layout | None = None
 
     def member(self, name):
         """The set that holds member `name`, and its unit count."""
@@ -227,10 +256,70 @@ def load_circuit(path):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             _fail(path, f"params.{name}", f"must be a number, got {value!r}")
 
+    layout = None
+    if "layout" in data:
+        layout = _load_layout(path, data["layout"], sets, resistors)
+
     return Circuit(path=path, cell=data["cell"], kit=data["kit"], pins=pins,
                    sets=sets, resistors=resistors,
                    trim_bits=_whole(path, "trim_bits", data.get("trim_bits", 0), 0),
-                   blocks=blocks, params=params)
+                   blocks=blocks, params=params, layout=layout)
+
+
+def _load_layout(path, data, sets, resistors):
+    """Rows of sets from the bottom up, each from left to right.
+
+    The block's resistors are placed together as one array, under the
+    entry 'resistors'. Quiet nets are checked against the template's nets
+    when the layout is drawn.
+    """
+    _mapping(path, "layout", data, LAYOUT_KEYS)
+    if RESISTORS in sets:
+        _fail(path, f"sets.{RESISTORS}", "is the name of the resistor array "
+                                         "in the layout")
+    rows = data.get("rows")
+    if not isinstance(rows, list) or not rows:
+        _fail(path, "layout.rows", "must be a list of rows, each a list of sets")
+    placeable = set(sets) | ({RESISTORS} if resistors else set())
+    where = {}
+    for index, row in enumerate(rows):
+        key = f"layout.rows[{index}]"
+        if not isinstance(row, list) or not row:
+            _fail(path, key, f"must be a list of set names, got {row!r}")
+        for name in row:
+            if name not in placeable:
+                _fail(path, key, f"names unknown set {name!r} (known: "
+                                 f"{', '.join(sorted(placeable))})")
+            if name in where:
+                _fail(path, key, f"places set '{name}' again, after "
+                                 f"layout.rows[{where[name]}]")
+            where[name] = index
+    missing = sorted(placeable - set(where))
+    if missing:
+        _fail(path, "layout.rows", f"never places {', '.join(missing)}")
+
+    quiet = data.get("quiet", [])
+    if not isinstance(quiet, list):
+        _fail(path, "layout.quiet", "must be a list of net names")
+    for net in quiet:
+        _name(path, "layout.quiet", net)
+    if len(set(quiet)) != len(quiet):
+        _fail(path, "layout.quiet", "names a net twice")
+
+    segment = None
+    if resistors:
+        if "segment" not in data:
+            _fail(path, "layout.segment", "is missing (segment length of "
+                                          "the resistor array in um)")
+        segment = _length_nm(path, "layout.segment", data["segment"])
+        for name, (_, length) in resistors.items():
+            if length % segment:
+                _fail(path, "layout.segment", f"resistor {name} of "
+                      f"{length / 1000:g} um is no whole number of segments")
+    elif "segment" in data:
+        _fail(path, "layout.segment", "the block has no resistors")
+    return Layout(rows=[list(row) for row in rows], quiet=list(quiet),
+                  segment_nm=segment)
 
 
 def is_circuit(path):
@@ -254,6 +343,7 @@ class Writer:
         self.kit = kit
         self.circuit = circuit
         self.used = set()
+        self.calls = []
 
     def _instances(self, name, device_set, units, d, g, s, b):
         if name in self.used:
@@ -292,14 +382,18 @@ class Writer:
 
     def mos(self, member, d, g, s, b):
         device_set, units = self.circuit.member(member)
-        return self._instances(member, device_set, units, d, g, s, b)
+        lines = self._instances(member, device_set, units, d, g, s, b)
+        self.calls.append(Call(device_set.name, member, units, d, g, s, b))
+        return lines
 
     def unit(self, set_name, name, units, d, g, s, b):
         try:
             device_set = self.circuit.sets[set_name]
         except KeyError:
             raise BlockError(f"{self.circuit.path}: no set '{set_name}'") from None
-        return self._instances(name, device_set, units, d, g, s, b)
+        lines = self._instances(name, device_set, units, d, g, s, b)
+        self.calls.append(Call(set_name, name, units, d, g, s, b))
+        return lines
 
     def res(self, name, a, b, substrate):
         try:
@@ -310,6 +404,7 @@ class Writer:
             raise BlockError(f"{self.circuit.path}: instance '{name}' is "
                              "written twice by the template")
         self.used.add(name)
+        self.calls.append(ResistorCall(name, (a, b), substrate))
         model = self.kit.device("res")["model"]
         return f"x{name} {a} {b} {substrate} {model} w={width / 1000:g} l={length / 1000:g}"
 
@@ -326,11 +421,22 @@ def render_circuit(kit, circuit, template_dir=TEMPLATE_DIR, loader=None, writer=
     """
     writer_class = writer or Writer
     loader = loader or (lambda child: load_circuit(circuit.path.parent / f"{child}.yaml"))
+    body, _ = render_body(kit, circuit, template_dir, writer_class)
+
+    children = {child: loader(child) for child in circuit.blocks}
+    _check_body(circuit, body, children)
+    rendered = [render_circuit(kit, child, template_dir, loader, writer_class)
+                for child in children.values()]
+    return "\n".join(rendered + [body])
+
+
+def render_body(kit, circuit, template_dir=TEMPLATE_DIR, writer=None):
+    """The cell's own subcircuit and the Writer that placed its members."""
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(str(template_dir)),
         undefined=jinja2.StrictUndefined, trim_blocks=True,
         lstrip_blocks=True, keep_trailing_newline=True)
-    writer = writer_class(kit, circuit)
+    writer = (writer or Writer)(kit, circuit)
     template = environment.get_template(f"{circuit.cell}.spice.j2")
     body = template.render(cell=circuit.cell, pins=circuit.pins,
                            trim_bits=circuit.trim_bits, params=circuit.params,
@@ -344,12 +450,7 @@ def render_circuit(kit, circuit, template_dir=TEMPLATE_DIR, loader=None, writer=
     if first.split()[:2] != [".subckt", circuit.cell] or first.split()[2:] != circuit.pins:
         raise BlockError(f"{circuit.path}: the template's first line must be "
                          f"'.subckt {circuit.cell} {' '.join(circuit.pins)}'")
-
-    children = {child: loader(child) for child in circuit.blocks}
-    _check_body(circuit, body, children)
-    rendered = [render_circuit(kit, child, template_dir, loader, writer_class)
-                for child in children.values()]
-    return "\n".join(rendered + [body])
+    return body, writer
 
 
 def _check_body(circuit, body, children):

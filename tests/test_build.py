@@ -10,13 +10,15 @@ import pytest
 
 from angtrim import build
 from angtrim.blockspec import BlockError, load_block
-from angtrim.circuit import is_circuit
+from angtrim.circuit import is_circuit, load_circuit
 from angtrim.primitives import centroid_counts, centroid_sequence
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "blocks"
 ALL_BLOCKS = sorted((ROOT / "blocks" / "sky130A").glob("*.yaml"))
 BLOCKS = [path for path in ALL_BLOCKS if not is_circuit(path)]
+LAYOUTS = BLOCKS + [path for path in ALL_BLOCKS
+                    if is_circuit(path) and load_circuit(path).layout]
 
 
 # ---------------------------------------------------------------------------
@@ -150,10 +152,10 @@ def test_committed_netlist_is_current(tmp_path, block):
 def test_every_block_is_signed_off():
     with open(ROOT / "signoff" / "vthref_sky130.toml", "rb") as stream:
         config = tomllib.load(stream)
-    assert sorted(config["library"]["cells"]) == sorted(p.stem for p in BLOCKS)
+    assert sorted(config["library"]["cells"]) == sorted(p.stem for p in LAYOUTS)
 
 
-@pytest.mark.parametrize("block", BLOCKS, ids=lambda p: p.stem)
+@pytest.mark.parametrize("block", LAYOUTS, ids=lambda p: p.stem)
 def test_sidecar_names_sets_without_geometry(tmp_path, block):
     build.build(block, tmp_path)
     sidecar = json.loads((tmp_path / f"{block.stem}.match.json").read_text())

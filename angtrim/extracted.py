@@ -1,0 +1,165 @@
+# ---------------------------------------------------------------------------
+# extracted.py  extracted blocks in place of their schematics
+# ---------------------------------------------------------------------------
+
+import re
+import subprocess
+from pathlib import Path
+
+from .spice import SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/vthref_sky130.toml"
+
+
+def extract(cells, folder, config=CONFIG):
+    """Build the layouts of `cells` and extract them with sign-off.
+
+    Returns each cell's extracted subcircuit text. The layouts are made
+    by the checkout's Makefile, so an out-of-date GDS is rebuilt first.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    targets = [f"build/sky130A/{cell}.gds" for cell in cells]
+    result = subprocess.run(["make", "-s", *targets], cwd=ROOT,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SpiceError(f"make {' '.join(targets)} failed: "
+                         f"{(result.stderr or result.stdout).strip()[-400:]}")
+    result = subprocess.run(["signoff", "extract", config, *cells, "--to",
+                             str(folder)], cwd=ROOT, capture_output=True,
+                            text=True)
+    if result.returncode != 0:
+        raise SpiceError(f"signoff extract failed: "
+                         f"{(result.stderr or result.stdout).strip()[-400:]}")
+    found = {}
+    for cell in cells:
+        path = folder / f"{cell}.spice"
+        if not path.is_file():
+            raise SpiceError(f"signoff extract wrote no {path}")
+        found[cell] = path.read_text()
+    return found
+
+
+def _subckt(text, cell):
+    pattern = re.compile(rf"^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*\n?",
+                         re.S | re.M | re.I)
+    found = pattern.findall(text)
+    return pattern, found
+
+
+def substitute(netlist, extracted):
+    """The netlist with each extracted subcircuit in place of its own.
+
+    The ports of each replacement must be those of the schematic, in
+    their order, because the parent cell wires its blocks by position.
+    """
+    for cell, text in extracted.items():
+        pattern, old = _subckt(netlist, cell)
+        _, new = _subckt(text, cell)
+        if len(old) != 1:
+            raise SpiceError(f"the netlist holds {len(old)} subcircuits "
+                             f"{cell}, not one")
+        if len(new) != 1:
+            raise SpiceError(f"the extracted netlist of {cell} holds "
+                             f"{len(new)} subcircuits {cell}, not one")
+        if old[0].split("\n")[0].split()[2:] != new[0].split("\n")[0].split()[2:]:
+            raise SpiceError(f"the extracted {cell} has ports "
+                             f"{new[0].split(chr(10))[0].split()[2:]}, the "
+                             f"schematic {old[0].split(chr(10))[0].split()[2:]}")
+        body = new[0] if new[0].endswith("\n") else new[0] + "\n"
+        netlist = pattern.sub(lambda _: body, netlist, count=1)
+    return netlist
+
+
+def devices(text, cell):
+    """MOS devices of one subcircuit as (name, drain, gate, source, body,
+    model), in the order written."""
+    _, found = _subckt(text, cell)
+    if len(found) != 1:
+        raise SpiceError(f"no single subcircuit {cell} in the netlist")
+    result = []
+    for line in found[0].splitlines()[1:]:
+        fields = line.split()
+        if len(fields) >= 6 and fields[0][0] in "xX" and "fet" in fields[5]:
+            result.append((fields[0].lower(), *fields[1:6]))
+    return result
+
+
+def member_devices(text, cell, call):
+    """Devices of one template call: those on its drain, gate, source and
+    body nets, with drain and source in either order."""
+    nets = (call.drain, call.gate, call.source, call.body)
+    swapped = (call.source, call.gate, call.drain, call.body)
+    return [device for device in devices(text, cell)
+            if tuple(device[1:5]) in (nets, swapped)]
+
+
+# ---------------------------------------------------------------------------
+# Extractor at one point
+# ---------------------------------------------------------------------------
+
+def extractor_point(netlist, folder, process="tt", temp=27):
+    """The extractor condition and the extracted voltage of vthref at the
+    nominal code, with the devices of M1A and M1B found by their nets.
+
+    Returns the condition I1/(W/L)M1A over 4·I2/(W/L)M1B, which is 1 when
+    met, the voltage vdd - n3, and the devices found for each member.
+    """
+    from .circuit import load_circuit
+    from .floorplan import template_calls
+    from .handmodel import BLOCK, Sizes
+    from .kit import load_kit
+    from .spice import OPTIONS, header, run
+
+    sizes = Sizes()
+    kit = load_kit("sky130A")
+    calls = {call.name: call for calls in
+             template_calls(kit, load_circuit(BLOCK / "vth_extractor.yaml")).values()
+             for call in calls}
+    found = {}
+    for member in ("m1a", "m1b"):
+        found[member] = member_devices(netlist, "vth_extractor", calls[member])
+        if len(found[member]) != sizes.units(member):
+            raise SpiceError(f"{len(found[member])} devices of {member} on its "
+                             f"nets, for {sizes.units(member)} units")
+
+    probes = {member: [f"@m.xdut.xext.{name}.m{model}[id]"
+                       for name, _, _, _, _, model in devices]
+              for member, devices in found.items()}
+    code = sizes.nominal_code
+    trims = " ".join(f"trim{bit}" for bit in range(sizes.bits))
+    sources = [f"vt{bit} trim{bit} 0 {{vdd*{(code >> bit) & 1}}}"
+               for bit in range(sizes.bits)]
+    prints = ["print v(vdd)", "print v(xdut.xext.n3)"] + \
+        [f"print {probe}" for names in probes.values() for probe in names]
+    deck = "\n".join([
+        "* extractor at one point", header(process).rstrip(),
+        f".option {OPTIONS}", f".temp {temp}", ".param vdd=3.3", netlist,
+        f"xdut vdd 0 vref vdd vdd vdd vdd {trims} vthref", "vdd vdd 0 {vdd}",
+        *sources, ".control", "op", *prints, ".endc", ".end", ""])
+    log = run(deck, folder)
+
+    wanted = {command.split(" ", 1)[1].lower() for command in prints}
+    printed = {}
+    for line in log.splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep and name.strip().lower() in wanted:
+            try:
+                printed[name.strip().lower()] = float(value)
+            except ValueError:
+                raise SpiceError(f"unparsed line in {folder}/run.log: "
+                                 f"{line!r}") from None
+
+    def take(name):
+        if name.lower() not in printed:
+            raise SpiceError(f"{folder}/run.log does not print {name}")
+        return printed[name.lower()]
+
+    currents = {member: sum(abs(take(probe)) for probe in names)
+                for member, names in probes.items()}
+    condition = (currents["m1a"] / sizes.ratio("m1a")) / \
+        (4 * currents["m1b"] / sizes.ratio("m1b"))
+    voltage = take("v(vdd)") - take("v(xdut.xext.n3)")
+    return {"condition": condition, "voltage": voltage,
+            "i1": currents["m1a"], "i2": currents["m1b"], "devices": found}

@@ -1,0 +1,244 @@
+# ---------------------------------------------------------------------------
+# floorplan.py  sets of a circuit block drawn as ringed macros
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from .blockspec import BlockError
+from .circuit import RESISTORS, ResistorCall, render_body
+from .devices import draw_ring
+from .geometry import Cell
+from .primitives import (abba_pair, guard_ring, island_set, long_l,
+                         matched_array, mirror, resistor_array, strap_rail)
+
+SUBSTRATE = "vss"
+
+
+@dataclass
+class Macro:
+    """One set of a block, drawn under its own rings.
+
+    `nets` holds every net that the template gives its members, and
+    `ring` the net of its outermost ring.
+    """
+    name: str
+    form: str
+    device: str
+    cell: Cell
+    ring: str
+    nets: set
+
+
+# ---------------------------------------------------------------------------
+# Template calls
+# ---------------------------------------------------------------------------
+
+def template_calls(kit, circuit):
+    """The calls of the block's own template, grouped by set.
+
+    The resistors are one group under 'resistors'.
+    """
+    _, writer = render_body(kit, circuit)
+    groups = {}
+    for call in writer.calls:
+        key = RESISTORS if isinstance(call, ResistorCall) else call.set_name
+        groups.setdefault(key, []).append(call)
+    return groups
+
+
+def block_nets(groups):
+    nets = set()
+    for calls in groups.values():
+        for call in calls:
+            nets |= call_nets(call)
+    return nets
+
+
+def call_nets(call):
+    if isinstance(call, ResistorCall):
+        return set(call.ends) | {call.substrate}
+    return {call.drain, call.gate, call.source, call.body}
+
+
+# ---------------------------------------------------------------------------
+# Primitive of each set
+# ---------------------------------------------------------------------------
+
+def set_form(circuit, name, calls):
+    """The primitive that draws a set, from the nets of its members."""
+    if name == RESISTORS:
+        return "resistor_array"
+    device_set = circuit.sets[name]
+    if any(call.name not in device_set.ratios for call in calls):
+        return "trim_array"
+    if len({call.body for call in calls}) > 1:
+        return "island_set"
+    if len(calls) == 1:
+        return "long_l"
+    first = calls[0]
+    if all(call.gate == first.gate and call.source == first.source
+           for call in calls) and first.source == first.body:
+        return "mirror"
+    if (len(calls) == 2 and calls[0].gate != calls[1].gate
+            and calls[0].source == calls[1].source
+            and calls[0].units == calls[1].units
+            and calls[0].units % 2 == 0):
+        return "abba_pair"
+    return "matched_array"
+
+
+def _named(cell, set_name, members=None):
+    """Name the cell's matched sets after the block's set and members."""
+    sets = cell.matched_sets
+    for matched in sets:
+        matched.name = set_name if len(sets) == 1 else \
+            f"{set_name}_{matched.name}"
+        if members:
+            for member in matched.members:
+                member["name"] = members.get(member["name"], member["name"])
+
+
+def build_macro(kit, circuit, name, calls):
+    """Draw one set with its rings, and return it as a Macro."""
+    form = set_form(circuit, name, calls)
+    title = f"{circuit.cell}_{name}"
+    nets = set()
+    for call in calls:
+        nets |= call_nets(call)
+
+    if form == "resistor_array":
+        cell, ring = _resistors(kit, circuit, title, calls)
+        return Macro(name, form, "res", cell, ring, nets)
+    if form == "trim_array":
+        raise BlockError(f"{circuit.path}: key 'layout.rows': set '{name}' "
+                         "holds trim units, whose layout is not built yet")
+
+    device_set = circuit.sets[name]
+    device = device_set.device
+    width, length = device_set.width_nm, device_set.length_nm
+    stack = device_set.stack
+    body = calls[0].body
+    rails = None
+
+    try:
+        if form == "long_l":
+            call = calls[0]
+            cell, tracks, rails = long_l(kit, title, device, width, length,
+                                         call.units, call.source, call.gate,
+                                         call.drain, body, set_name=name,
+                                         stack=stack)
+            _named(cell, name, {"a": call.name})
+        elif form == "mirror":
+            outputs = [call.drain for call in calls]
+            cell, tracks, rails = mirror(kit, title, device, width, length,
+                                         [call.units for call in calls], body,
+                                         calls[0].gate, outputs, stack=stack)
+            _named(cell, name, {f"m{index}": call.name
+                                for index, call in enumerate(calls)})
+        elif form == "abba_pair":
+            a, b = calls
+            cell, tracks = abba_pair(kit, title, device, width, length,
+                                     a.units, a.source,
+                                     {"a": a.gate, "b": b.gate},
+                                     {"a": a.drain, "b": b.drain}, body)
+            _named(cell, name, {"a": a.name, "b": b.name})
+        elif form == "matched_array":
+            members = {call.name: {"drain": call.drain, "gate": call.gate,
+                                   "source": call.source} for call in calls}
+            cell, tracks, rails = matched_array(
+                kit, title, device, width, length, members,
+                {call.name: call.units for call in calls}, body, stack=stack,
+                set_name=name)
+        else:
+            members = {call.name: {"drain": call.drain, "gate": call.gate,
+                                   "source": call.source, "body": call.body}
+                       for call in calls}
+            cell, _ = island_set(kit, title, device, width, length, members,
+                                 {call.name: call.units for call in calls},
+                                 SUBSTRATE, stack=stack, set_name=name)
+            cell.labels = []
+            return Macro(name, form, device, cell, SUBSTRATE, nets)
+    except ValueError as error:
+        raise BlockError(f"{circuit.path}: set '{name}': {error}") from None
+
+    ring = guard_ring(kit, cell, device, body)
+    strap_rail(cell, rails if rails is not None else
+               [rect for (_, net), rect in tracks.items() if net == body],
+               ring, body)
+    cell.labels = []
+    return Macro(name, form, device, cell, body, nets)
+
+
+def _resistors(kit, circuit, title, calls):
+    widths = {circuit.resistors[call.name][0] for call in calls}
+    if len(widths) > 1:
+        raise BlockError(f"{circuit.path}: key 'resistors': the resistors of "
+                         "one array need one width")
+    segment = circuit.layout.segment_nm
+    counts = [circuit.resistors[call.name][1] // segment for call in calls]
+    substrates = {call.substrate for call in calls}
+    if len(substrates) > 1:
+        raise BlockError(f"{circuit.path}: the resistors of one array need "
+                         "one substrate net")
+    rail = substrates.pop()
+    try:
+        cell, tracks = resistor_array(kit, title, widths.pop(), segment,
+                                      counts, [list(call.ends) for call in calls],
+                                      rail)
+    except ValueError as error:
+        raise BlockError(f"{circuit.path}: resistors: {error}") from None
+    _named(cell, RESISTORS, {f"r{index}": call.name
+                             for index, call in enumerate(calls)})
+    gap = max(kit.rule("ring_gap"), kit.rule("res_diff_space"))
+    ring = draw_ring(kit, cell, cell.extent().grown(gap),
+                     kit.device("res")["tap"], rail)
+    strap_rail(cell, [rect for (_, net), rect in tracks.items()
+                      if net == rail], ring, rail)
+    cell.labels = []
+    return cell, rail
+
+
+def build_macros(kit, circuit):
+    """Every placed set of the block as a Macro, keyed by set name, and
+    the nets of the template."""
+    groups = template_calls(kit, circuit)
+    for name in circuit.sets:
+        if name not in groups:
+            raise BlockError(f"{circuit.path}: the template places no member "
+                             f"of set '{name}'")
+    nets = block_nets(groups)
+    unknown = [net for net in circuit.layout.quiet if net not in nets]
+    if unknown:
+        raise BlockError(f"{circuit.path}: key 'layout.quiet': "
+                         f"{', '.join(unknown)} is no net of the block")
+    macros = {name: build_macro(kit, circuit, name, calls)
+              for name, calls in groups.items()}
+    return macros, nets
+
+
+
+def check_row_order(circuit, macros):
+    """Stop a block with an NMOS set in a row above a PMOS set, so that
+    the vss rails lie under NMOS rows and the vdd rails over PMOS rows."""
+    rows = circuit.layout.rows
+    for upper in range(len(rows)):
+        for name in rows[upper]:
+            if macros[name].device != "nmos":
+                continue
+            for lower in range(upper):
+                for other in rows[lower]:
+                    if macros[other].device == "pmos":
+                        raise BlockError(
+                            f"{circuit.path}: key 'layout.rows[{upper}]': NMOS "
+                            f"set '{name}' lies above the PMOS set '{other}' "
+                            f"of layout.rows[{lower}]")
+
+
+def layout_block(kit, circuit):
+    """The block's cell, drawn from its block file and template."""
+    from .router import route_block
+    macros, nets = build_macros(kit, circuit)
+    check_row_order(circuit, macros)
+    cell, _ = route_block(kit, circuit.cell, circuit.layout.rows, macros,
+                          circuit.pins, circuit.layout.quiet, nets)
+    return cell

@@ -1,0 +1,631 @@
+# ---------------------------------------------------------------------------
+# router.py  rows, channels and columns of a circuit block
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from .blockspec import BlockError
+from .geometry import Cell, Rect
+
+SUPPLY = "vdd"
+UPPER_VIAS = ("route1_route2", "route2_route3")
+RAIL_SIDES = {"vss": "below", "vdd": "above"}
+
+
+class RouteError(BlockError):
+    """A block that the router cannot wire; the message names the net."""
+
+
+@dataclass
+class Access:
+    """Where a net leaves a macro: a via stack on one of its route1 shapes."""
+    net: str
+    macro: str
+    row: int
+    x: int
+    y: int          # within the row until the rows are stacked
+    patch: Rect | None = None
+
+
+@dataclass
+class Segment:
+    net: str
+    x1: int
+    x2: int
+
+
+@dataclass
+class Channel:
+    index: int
+    bottom_rail: str | None = None
+    top_rail: str | None = None
+    tracks: list = field(default_factory=list)    # lists of Segments
+
+
+# ---------------------------------------------------------------------------
+# Free positions
+# ---------------------------------------------------------------------------
+
+def first_free(low, high, forbidden, grid):
+    """Lowest point on `grid` in [low, high] inside none of the open
+    intervals of `forbidden`, or None."""
+    x = -(-low // grid) * grid
+    moved = True
+    while moved and x <= high:
+        moved = False
+        for start, end in forbidden:
+            if start < x < end:
+                x = -(-end // grid) * grid
+                moved = True
+    return x if x <= high else None
+
+
+# ---------------------------------------------------------------------------
+# Left-edge packing
+# ---------------------------------------------------------------------------
+
+def left_edge(segments, space, quiet=(), supply=SUPPLY, first_barred=False):
+    """Tracks of a channel, each a list of Segments, from its bottom up.
+
+    Segments of two nets never share a stretch of track, and a quiet net
+    never takes a track beside a segment of `supply` that it runs along.
+    `first_barred` keeps quiet nets off the lowest track, which lies
+    beside a supply rail.
+    """
+    quiet = set(quiet)
+    tracks = []
+
+    def overlaps(a, b):
+        return a.x1 < b.x2 + space and b.x1 < a.x2 + space
+
+    def clashes(segment, index):
+        if segment.net in quiet and index == 0 and first_barred:
+            return True
+        for near in (index - 1, index + 1):
+            if 0 <= near < len(tracks):
+                for other in tracks[near]:
+                    if not overlaps(segment, other):
+                        continue
+                    if (segment.net in quiet and other.net == supply) or \
+                            (segment.net == supply and other.net in quiet):
+                        return True
+        return False
+
+    for segment in sorted(segments, key=lambda s: (s.x1, s.x2, s.net)):
+        for index, track in enumerate(tracks):
+            if all(not overlaps(segment, other) for other in track) and \
+                    not clashes(segment, index):
+                track.append(segment)
+                break
+        else:
+            index = len(tracks)
+            while True:
+                tracks.append([])
+                if not clashes(segment, index):
+                    tracks[index].append(segment)
+                    break
+                index += 1
+    return tracks
+
+
+def check_channel(channel, columns, space):
+    """Stop a channel whose nets share a track stretch or a column."""
+    for track in channel.tracks:
+        ordered = sorted(track, key=lambda s: s.x1)
+        for a, b in zip(ordered, ordered[1:]):
+            if a.net != b.net and b.x1 < a.x2 + space:
+                raise RouteError(f"channel {channel.index}: nets {a.net} and "
+                                 f"{b.net} share a stretch of one track")
+    seen = {}
+    for x, net in columns:
+        if x in seen and seen[x] != net:
+            raise RouteError(f"channel {channel.index} cannot be routed: nets "
+                             f"{seen[x]} and {net} both need column "
+                             f"{x / 1000:g} um")
+        seen[x] = net
+
+
+# ---------------------------------------------------------------------------
+# Supply coupling
+# ---------------------------------------------------------------------------
+
+LAYERS = ("route1", "route2", "route3")
+
+
+def coupling(cell, quiet, kit, supply=SUPPLY):
+    """Places where a quiet net runs beside the supply on one layer, or
+    along it on the next layer; a crossing is allowed."""
+    pitches = {"route2": kit.rule("channel_pitch"),
+               "route3": kit.rule("column_pitch")}
+    quiet = set(quiet)
+    shapes = {layer: ([], []) for layer in LAYERS}
+    for shape in cell.flattened().shapes:
+        if shape.layer in shapes:
+            if shape.net in quiet:
+                shapes[shape.layer][0].append(shape)
+            elif shape.net == supply:
+                shapes[shape.layer][1].append(shape)
+    found = []
+    for layer, pitch in pitches.items():
+        for q in shapes[layer][0]:
+            for s in shapes[layer][1]:
+                gap_x = max(s.rect.x1 - q.rect.x2, q.rect.x1 - s.rect.x2)
+                gap_y = max(s.rect.y1 - q.rect.y2, q.rect.y1 - s.rect.y2)
+                if (gap_x < 0 <= gap_y < pitch) or (gap_y < 0 <= gap_x < pitch):
+                    found.append((q.net, layer, q.rect, s.rect))
+    for lower, upper in (("route1", "route2"), ("route2", "route3")):
+        for a_layer, b_layer in ((lower, upper), (upper, lower)):
+            for q in shapes[a_layer][0]:
+                for s in shapes[b_layer][1]:
+                    x1 = max(q.rect.x1, s.rect.x1)
+                    x2 = min(q.rect.x2, s.rect.x2)
+                    y1 = max(q.rect.y1, s.rect.y1)
+                    y2 = min(q.rect.y2, s.rect.y2)
+                    if x2 <= x1 or y2 <= y1:
+                        continue
+                    crossing = max(min(q.rect.width, q.rect.height),
+                                   min(s.rect.width, s.rect.height))
+                    if max(x2 - x1, y2 - y1) > crossing:
+                        found.append((q.net, f"{a_layer} and {b_layer}",
+                                      q.rect, s.rect))
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Block
+# ---------------------------------------------------------------------------
+
+class Block:
+    """Macros placed in rows from the bottom up, joined by the router."""
+
+    def __init__(self, kit, name, rows, macros, pins, quiet, nets):
+        self.kit = kit
+        self.name = name
+        self.rows = rows
+        self.macros = macros
+        self.pins = pins
+        self.quiet = set(quiet)
+        self.nets = nets
+        self.grid = 10
+        self.columns = []           # (x, net)
+        self.accesses = []
+        self.flat = {name: macro.cell.flattened()
+                     for name, macro in macros.items()}
+
+    def rule(self, name):
+        return self.kit.rule(name)
+
+    # placement in x, and in y within each row
+    def place_rows(self):
+        gap = self.rule("block_gap")
+        self.offsets = {}
+        self.heights = []
+        start = 0
+        for row in self.rows:
+            x = start
+            height = 0
+            for name in row:
+                box = self.macros[name].cell.extent()
+                self.offsets[name] = [x - box.x1, -box.y1]
+                x += box.width + gap
+                height = max(height, box.height)
+            self.heights.append(height)
+        self.left = 0
+        self.right = max(self.box(name).x2 for row in self.rows for name in row)
+
+    def box(self, name):
+        dx, dy = self.offsets[name]
+        return self.macros[name].cell.extent().moved(dx, dy)
+
+    def row_of(self, name):
+        for index, row in enumerate(self.rows):
+            if name in row:
+                return index
+        raise KeyError(name)
+
+    # rails
+    def find_rails(self):
+        self.rail_rows = {net: [] for net in RAIL_SIDES}
+        for index, row in enumerate(self.rows):
+            for name in row:
+                ring = self.macros[name].ring
+                if ring in RAIL_SIDES and index not in self.rail_rows[ring]:
+                    self.rail_rows[ring].append(index)
+        self.rail_nets = {net for net, rows in self.rail_rows.items() if rows}
+
+    # terminals of every net
+    def needed(self):
+        reach = {}
+        for name, macro in self.macros.items():
+            for net in macro.nets:
+                reach.setdefault(net, []).append(name)
+        wanted = []
+        for net, names in sorted(reach.items()):
+            for name in names:
+                macro = self.macros[name]
+                if net == macro.ring:
+                    if net in self.rail_nets:
+                        continue
+                    if len(names) < 2 and net not in self.pins:
+                        continue
+                elif net not in self.rail_nets and len(names) < 2 \
+                        and net not in self.pins:
+                    continue
+                wanted.append((name, net))
+        return wanted
+
+    def forbidden_columns(self, net):
+        pitch = self.rule("column_pitch")
+        bars = [(x - pitch, x + pitch) for x, _ in self.columns]
+        wide = 2 * pitch
+        for x, other in self.columns:
+            if (net in self.quiet and other == SUPPLY) or \
+                    (net == SUPPLY and other in self.quiet):
+                bars.append((x - wide, x + wide))
+        # route2 of the other kind inside the macros, which a column would
+        # run along
+        for name in self.macros:
+            dx, _ = self.offsets[name]
+            for shape in self.flat[name].shapes:
+                if shape.layer != "route2" or shape.rect.height <= shape.rect.width:
+                    continue
+                if (net in self.quiet and shape.net == SUPPLY) or \
+                        (net == SUPPLY and shape.net in self.quiet):
+                    bars.append((shape.rect.x1 + dx - pitch,
+                                 shape.rect.x2 + dx + pitch))
+        return bars
+
+    def find_access(self, name, net):
+        """A via stack on a route1 shape of `net` in macro `name`.
+
+        The via1 may stand over a route0 via, which Magic stacks, and gets
+        a route1 patch of its own that gives it its enclosure on a short
+        pad.
+        """
+        kit = self.kit
+        dx, dy = self.offsets[name]
+        flat = self.flat[name]
+        via = self.rule("via1_size")
+        patch = via // 2 + self.rule("route1_via1_enclosure")
+        pad_half = self.rule("via2_size") // 2
+        pad_reach = self.rule("route2_pad") // 2
+        space = self.rule("jumper_space")
+        metal_space = self.rule("track_pitch") - self.rule("track_width")
+        candidates = sorted((s.rect for s in flat.shapes
+                             if s.layer == "route1" and s.net == net
+                             and s.rect.width >= s.rect.height
+                             and s.rect.height >= via),
+                            key=lambda r: (r.y1, r.x1))
+        if not candidates:
+            raise RouteError(f"{self.name}: net {net} has no route1 track in "
+                             f"set {name}")
+        global_bars = [(a - dx, b - dx) for a, b in self.forbidden_columns(net)]
+        for rect in candidates:
+            y = (rect.y1 + rect.y2) // 2
+            y -= y % kit.grid
+            bars = list(global_bars)
+            for shape in flat.shapes:
+                if shape.layer == "route2" and \
+                        shape.rect.y1 < y + pad_reach + space and \
+                        shape.rect.y2 > y - pad_reach - space:
+                    bars.append((shape.rect.x1 - space - pad_half,
+                                 shape.rect.x2 + space + pad_half))
+                if shape.layer == "route1" and shape.net != net and \
+                        shape.rect.y1 < rect.y2 + metal_space and \
+                        shape.rect.y2 > rect.y1 - metal_space:
+                    bars.append((shape.rect.x1 - metal_space - patch,
+                                 shape.rect.x2 + metal_space + patch))
+            for contact in flat.contacts:
+                if contact.kind in UPPER_VIAS and \
+                        contact.rect.y1 < y + via and contact.rect.y2 > y - via:
+                    bars.append((contact.rect.x1 - via, contact.rect.x2 + via))
+            x = first_free(rect.x1, rect.x2, bars, self.grid)
+            if x is not None:
+                access = Access(net, name, self.row_of(name), x + dx, y + dy)
+                access.patch = Rect(x - patch, rect.y1, x + patch,
+                                    rect.y2).moved(dx, 0)
+                return access
+        raise RouteError(f"{self.name}: net {net} finds no free column on its "
+                         f"tracks in set {name}")
+
+    def claim(self, x, net):
+        self.columns.append((x, net))
+
+    def free_column(self, net, low, high):
+        x = first_free(low, high, self.forbidden_columns(net), self.grid)
+        if x is None:
+            raise RouteError(f"{self.name}: no free column for net {net} "
+                             f"between {low / 1000:g} and {high / 1000:g} um")
+        return x
+
+    # channels
+    def assign(self):
+        rows = len(self.rows)
+        by_net = {}
+        for access in self.accesses:
+            by_net.setdefault(access.net, []).append(access)
+        self.channel_of = {}
+        self.direct = {}
+        for net, accesses in sorted(by_net.items()):
+            if net in self.rail_nets:
+                continue
+            if len(accesses) == 1:
+                self.direct[net] = accesses[0]
+                continue
+            costs = [(sum(abs(c - (a.row + 0.5)) for a in accesses), c)
+                     for c in range(rows + 1)]
+            self.channel_of[net] = min(costs)[1]
+
+        # pin columns of nets with a track, beside their own columns
+        self.pin_columns = {}
+        for net, channel in sorted(self.channel_of.items()):
+            if net not in self.pins:
+                continue
+            xs = [a.x for a in by_net[net]]
+            x = self.free_column(net, min(xs), self.right)
+            self.claim(x, net)
+            self.pin_columns[net] = x
+        for net in sorted(self.rail_nets & set(self.pins)):
+            x = self.free_column(net, self.left, self.right)
+            self.claim(x, net)
+            self.pin_columns[net] = x
+
+        reach = self.rule("via2_size") // 2 + 60
+        self.channels = [Channel(index) for index in range(rows + 1)]
+        for index, channel in enumerate(self.channels):
+            if index > 0 and index - 1 in self.rail_rows["vdd"]:
+                channel.bottom_rail = "vdd"
+            if index < rows and index in self.rail_rows["vss"]:
+                channel.top_rail = "vss"
+        segments = {index: [] for index in range(rows + 1)}
+        columns = {index: [] for index in range(rows + 1)}
+        for net, channel in self.channel_of.items():
+            xs = [a.x for a in by_net[net]]
+            if net in self.pin_columns:
+                xs.append(self.pin_columns[net])
+            segments[channel].append(Segment(net, min(xs) - reach,
+                                             max(xs) + reach))
+            columns[channel] += [(x, net) for x in xs]
+        space = self.rule("channel_end_space")
+        for index, channel in enumerate(self.channels):
+            channel.tracks = left_edge(segments[index], space, self.quiet,
+                                       first_barred=channel.bottom_rail == SUPPLY)
+            check_channel(channel, columns[index], space)
+
+    def stack_rows(self):
+        """Heights of the channels, and the y of every row and track."""
+        pitch = self.rule("channel_pitch")
+        width = self.rule("channel_width")
+        margin = self.rule("channel_margin")
+        gap = self.rule("block_gap")
+        y = 0
+        self.row_y = []
+        self.slot_y = []
+        for index, channel in enumerate(self.channels):
+            slots = len(channel.tracks) + (channel.bottom_rail is not None) + \
+                (channel.top_rail is not None)
+            content = slots * pitch - (pitch - width) if slots else 0
+            height = max(gap if 0 < index < len(self.rows) else 0,
+                         2 * margin + content)
+            first = y + margin
+            self.slot_y.append([first + k * pitch for k in range(slots)])
+            y += height
+            if index < len(self.rows):
+                self.row_y.append(y)
+                y += self.heights[index]
+        self.top = y
+        for name in self.offsets:
+            self.offsets[name][1] += self.row_y[self.row_of(name)]
+        for access in self.accesses:
+            access.y += self.row_y[access.row]
+
+    def track_y(self, channel_index, track):
+        channel = self.channels[channel_index]
+        base = 1 if channel.bottom_rail else 0
+        return self.slot_y[channel_index][base + track]
+
+    def rail_y(self, channel_index, side):
+        slots = self.slot_y[channel_index]
+        return slots[0] if side == "bottom" else slots[-1]
+
+    # drawing
+    def draw(self):
+        kit = self.kit
+        cell = Cell(self.name)
+        for name, (dx, dy) in self.offsets.items():
+            cell.merge(self.macros[name].cell, dx, dy)
+        width = self.rule("channel_width")
+        self.track_rects = {}
+
+        # signal tracks
+        for index, channel in enumerate(self.channels):
+            for number, track in enumerate(channel.tracks):
+                y = self.track_y(index, number)
+                for segment in track:
+                    rect = cell.add("route2", Rect(segment.x1, y, segment.x2,
+                                                   y + width), segment.net)
+                    self.track_rects[segment.net] = rect
+
+        # rails, their stubs and spines
+        self.rail_rects = {net: [] for net in RAIL_SIDES}
+        spine = {"vdd": self.left - self.rule("block_gap") - width,
+                 "vss": self.right + self.rule("block_gap")}
+        for net, side in RAIL_SIDES.items():
+            for row in self.rail_rows[net]:
+                if side == "below":
+                    y = self.rail_y(row, "top")
+                else:
+                    y = self.rail_y(row + 1, "bottom")
+                self.draw_stubs(cell, net, row, side, y)
+                if net == "vdd":
+                    x1, x2 = spine[net], self.right + 200
+                else:
+                    x1, x2 = self.left - 200, spine[net] + width
+                self.rail_rects[net].append(
+                    cell.add("route2", Rect(x1, y, x2, y + width), net))
+            rails = self.rail_rects[net]
+            if len(rails) > 1:
+                cell.add("route2", Rect(spine[net], min(r.y1 for r in rails),
+                                        spine[net] + width,
+                                        max(r.y2 for r in rails)), net)
+
+        # columns from the macros to the tracks and rails
+        for access in self.accesses:
+            _, dy = self.offsets[access.macro]
+            cell.add("route1", access.patch.moved(0, dy), access.net)
+            self.via_stack(cell, access.x, access.y, access.net, lower=True)
+            target = self.target_y(access.net, access.y)
+            if target is None:
+                continue
+            self.via_stack(cell, access.x, target, access.net, lower=False)
+            self.column(cell, access.x, access.y, target, access.net)
+
+        # pins on the boundary
+        box = cell.extent()
+        size = self.rule("column_width")
+        half = size // 2
+        for net in self.pins:
+            if net in self.pin_columns:
+                x = self.pin_columns[net]
+                if net in self.rail_nets:
+                    rails = self.rail_rects[net]
+                    rail = rails[0] if net == "vss" else rails[-1]
+                    start = self.target_y(net, (rail.y1 + rail.y2) // 2)
+                else:
+                    start = self.target_y(net, 0)
+                self.via_stack(cell, x, start, net, lower=False)
+            elif net in self.direct:
+                access = self.direct[net]
+                x, start = access.x, access.y
+            else:
+                raise RouteError(f"{self.name}: pin {net} reaches no set")
+            if start - box.y1 < box.y2 - start:
+                rect = self.column(cell, x, start, box.y1, net)
+                end = Rect(x - half, rect.y1, x + half, rect.y1 + size)
+            else:
+                rect = self.column(cell, x, start, box.y2, net)
+                end = Rect(x - half, rect.y2 - size, x + half, rect.y2)
+            cell.label("route3", end, net, pin=True)
+
+        # inner nets named where they first reach route1
+        for net in sorted(self.nets - set(self.pins)):
+            for name in self.offsets:
+                dx, dy = self.offsets[name]
+                shapes = [s.rect for s in self.flat[name].shapes
+                          if s.layer == "route1" and s.net == net]
+                if shapes:
+                    rect = min(shapes, key=lambda r: (r.y1, r.x1))
+                    side = min(rect.width, rect.height)
+                    cell.label("route1", Rect(rect.x1, rect.y1, rect.x1 + side,
+                                              rect.y1 + side).moved(dx, dy),
+                               net)
+                    break
+        return cell
+
+    def draw_stubs(self, cell, net, row, side, rail_y):
+        """A route2 stub from each macro's ring on `net` to the rail."""
+        width = self.rule("channel_width")
+        via = self.rule("via1_size")
+        half = via // 2
+        xs = []
+        for name in self.rows[row]:
+            macro = self.macros[name]
+            if macro.ring != net:
+                continue
+            dx, dy = self.offsets[name]
+            flat = self.flat[name]
+            straps = [s.rect for s in flat.shapes if s.layer == "route1"
+                      and s.net == net and s.rect.width > s.rect.height]
+            strap = min(straps, key=lambda r: r.y1) if side == "below" \
+                else max(straps, key=lambda r: r.y2)
+            y = (strap.y1 + strap.y2) // 2
+            y -= y % self.kit.grid
+            bars = self.forbidden_columns(net)
+            for contact in flat.contacts:
+                if contact.kind in UPPER_VIAS and \
+                        contact.rect.y1 < y + via and contact.rect.y2 > y - via:
+                    bars.append((contact.rect.x1 + dx - via,
+                                 contact.rect.x2 + dx + via))
+            middle = (strap.x1 + strap.x2) // 2 + dx
+            x = first_free(middle, strap.x2 + dx - via, bars, self.grid)
+            if x is None:
+                x = first_free(strap.x1 + dx + via, middle, bars, self.grid)
+            if x is None:
+                raise RouteError(f"{self.name}: the ring of set {name} has no "
+                                 f"free place for its {net} stub")
+            y += dy
+            cell.contact("route1_route2", Rect(x - half, y - half,
+                                               x + half, y + half), net)
+            if side == "below":
+                stub = Rect(x - width // 2, rail_y, x + width // 2,
+                            y + half + 60)
+            else:
+                stub = Rect(x - width // 2, y - half - 60, x + width // 2,
+                            rail_y + width)
+            cell.add("route2", stub, net)
+            xs.append(x)
+        return xs
+
+    def target_y(self, net, y):
+        """Centre y of the track or nearest rail that a column of `net`
+        lands on, or None for a net with no track."""
+        width = self.rule("channel_width")
+        if net in self.rail_nets:
+            rails = self.rail_rects[net]
+            rail = min(rails, key=lambda r: abs((r.y1 + r.y2) // 2 - y))
+            return (rail.y1 + rail.y2) // 2 - ((rail.y1 + rail.y2) // 2) % 5
+        if net in self.channel_of:
+            rect = self.track_rects[net]
+            middle = rect.y1 + width // 2
+            return middle - middle % 5
+        return None
+
+    def via_stack(self, cell, x, y, net, lower):
+        """via2 at (x, y), over a via1 and its route2 pad when `lower`."""
+        size = self.rule("via2_size")
+        half = size // 2
+        if lower:
+            via = self.rule("via1_size") // 2
+            cell.contact("route1_route2", Rect(x - via, y - via, x + via,
+                                               y + via), net)
+            reach = self.rule("route2_pad") // 2
+            cell.add("route2", Rect(x - half, y - reach, x + half, y + reach),
+                     net)
+        cell.contact("route2_route3", Rect(x - half, y - half, x + half,
+                                           y + half), net)
+
+    def column(self, cell, x, y1, y2, net):
+        half = self.rule("column_width") // 2
+        low, high = sorted((y1, y2))
+        low -= half
+        high += half
+        shortest = self.rule("column_min_length")
+        # a short column grows back from its end, which may be a pin on
+        # the boundary
+        if high - low < shortest:
+            if y2 < y1:
+                high = low + shortest
+            else:
+                low = high - shortest
+        return cell.add("route3", Rect(x - half, low, x + half, high), net)
+
+
+def route_block(kit, name, rows, macros, pins, quiet, nets):
+    """Place the macros, route them and return the block's cell."""
+    block = Block(kit, name, rows, macros, pins, quiet, nets)
+    block.place_rows()
+    block.find_rails()
+    for macro, net in block.needed():
+        access = block.find_access(macro, net)
+        block.claim(access.x, net)
+        block.accesses.append(access)
+    block.assign()
+    block.stack_rows()
+    cell = block.draw()
+    found = coupling(cell, quiet, kit)
+    if found:
+        net, layer, rect, _ = found[0]
+        raise RouteError(f"{name}: quiet net {net} runs beside vdd on {layer} "
+                         f"at ({rect.x1 / 1000:g}, {rect.y1 / 1000:g}) um")
+    return cell, block
+

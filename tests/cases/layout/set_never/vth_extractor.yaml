@@ -1,0 +1,32 @@
+# ---------------------------------------------------------------------------
+# vth_extractor.yaml  case: the PMOS source placed in no row
+# ---------------------------------------------------------------------------
+
+cell:  vth_extractor
+kit:   sky130A
+pins:  [vdd, vss, nbias, pbias, start]
+
+sets:
+  loop:
+    device:  pmos
+    unit:    {w: 5.0, l: 10.0}
+    ratios:  {m1a: 2, m1b: 8, m2b: 8}
+  sink:
+    device:  nmos
+    unit:    {w: 5.0, l: 10.0}
+    ratios:  {mne: 2, mn2: 2, mnp: 2}
+  source:
+    device:  pmos
+    unit:    {w: 5.0, l: 10.0}
+    ratios:  {mpb: 2}
+
+resistors:
+  rext:  {w: 0.35, l: 1700.0}
+
+# case: the PMOS source placed in no row
+layout:
+  rows:
+    - [sink]
+    - [resistors, loop]
+  quiet:    [nbias, pbias]
+  segment:  50.0

@@ -1,0 +1,205 @@
+# ---------------------------------------------------------------------------
+# test_blocks.py  circuit blocks laid out and routed
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from angtrim import build
+from angtrim.circuit import load_circuit
+from angtrim.floorplan import build_macros, layout_block, set_form, template_calls
+from angtrim.geometry import Cell, Rect
+from angtrim.kit import load_kit
+from angtrim.router import (RouteError, Channel, Segment, check_channel,
+                            coupling, first_free, left_edge)
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ROOT / "blocks" / "sky130A"
+CASES = ROOT / "tests" / "cases" / "layout"
+LAID_OUT = ("vth_extractor", "startup")
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit("sky130A")
+
+
+@pytest.fixture(scope="module")
+def cells(kit):
+    return {name: layout_block(kit, load_circuit(BLOCKS / f"{name}.yaml"))
+            for name in LAID_OUT}
+
+
+# ---------------------------------------------------------------------------
+# Layout sections
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, key, words", [
+    ("set_twice", "layout.rows[1]", "places set 'loop' again"),
+    ("set_never", "layout.rows", "never places source"),
+    ("unknown_set", "layout.rows[0]", "names unknown set 'mirror'"),
+    ("quiet_unknown", "layout.quiet", "vbg is no net of the block"),
+    ("nmos_above_pmos", "layout.rows[2]",
+     "NMOS set 'sink' lies above the PMOS set 'source' of layout.rows[0]"),
+])
+def test_bad_layout_stops_build(tmp_path, case, key, words, capsys):
+    source = CASES / case / "vth_extractor.yaml"
+    out = tmp_path / "out"
+    assert build.main([str(source), "--out", str(out)]) == 1
+    message = capsys.readouterr().err
+    assert message.count("error:") == 1
+    assert str(source) in message
+    assert f"key '{key}'" in message
+    assert words in message
+    assert not out.exists()
+
+
+def test_forms_follow_the_sets(kit):
+    forms = {}
+    for name in LAID_OUT + ("ptat_generator", "opamp", "bias_distribution"):
+        circuit = load_circuit(BLOCKS / f"{name}.yaml")
+        for set_name, calls in template_calls(kit, circuit).items():
+            forms[(name, set_name)] = set_form(circuit, set_name, calls)
+    assert forms[("vth_extractor", "loop")] == "island_set"
+    assert forms[("vth_extractor", "sink")] == "mirror"
+    assert forms[("vth_extractor", "source")] == "long_l"
+    assert forms[("vth_extractor", "resistors")] == "resistor_array"
+    assert forms[("startup", "load")] == "long_l"
+    assert forms[("ptat_generator", "gamma")] == "trim_array"
+
+
+def test_layout_nets_are_the_netlist_nets(kit):
+    """Every net that a macro reaches is a node of the rendered block, so
+    the layout takes its connectivity from the template alone."""
+    for name in LAID_OUT:
+        circuit = load_circuit(BLOCKS / f"{name}.yaml")
+        view = (ROOT / "views" / "sky130A" / f"{name}.spice").read_text()
+        nodes = {word for line in view.splitlines()
+                 if line.startswith("x") for word in line.split()[1:5]}
+        macros, nets = build_macros(kit, circuit)
+        assert nets <= nodes
+        assert set().union(*(m.nets for m in macros.values())) == nets
+
+
+# ---------------------------------------------------------------------------
+# Router pieces
+# ---------------------------------------------------------------------------
+
+def test_first_free_steps_past_every_bar():
+    assert first_free(0, 100, [(-5, 10), (8, 30)], 10) == 30
+    assert first_free(0, 100, [(8, 30), (-5, 10)], 10) == 30
+    assert first_free(0, 20, [(-5, 30)], 10) is None
+    assert first_free(0, 100, [(0, 10)], 10) == 0
+
+
+def segments_share(tracks, space):
+    for track in tracks:
+        for a in track:
+            for b in track:
+                if a is not b and a.net != b.net and \
+                        a.x1 < b.x2 + space and b.x1 < a.x2 + space:
+                    return True
+    return False
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_left_edge_never_shares_a_track(order):
+    segments = [Segment("a", 0, 50), Segment("b", 40, 90),
+                Segment("c", 60, 120), Segment("d", 130, 200),
+                Segment("e", 0, 20)][::order]
+    tracks = left_edge(segments, 5)
+    assert not segments_share(tracks, 5)
+    assert sorted(s.net for t in tracks for s in t) == list("abcde")
+    # two nets overlap at most, so two tracks hold them
+    assert len(tracks) == 2
+
+
+def test_quiet_net_never_beside_vdd():
+    segments = [Segment("vdd", 0, 100), Segment("q", 10, 60),
+                Segment("other", 200, 300)]
+    tracks = left_edge(segments, 5, quiet={"q"})
+    place = {s.net: index for index, t in enumerate(tracks) for s in t}
+    assert abs(place["q"] - place["vdd"]) > 1
+
+
+def test_quiet_net_keeps_off_the_track_beside_the_rail():
+    tracks = left_edge([Segment("q", 0, 50), Segment("n", 0, 50)], 5,
+                       quiet={"q"}, first_barred=True)
+    assert [s.net for s in tracks[0]] == ["n"]
+    assert [s.net for s in tracks[1]] == ["q"]
+
+
+def test_channel_that_cannot_be_routed_stops():
+    channel = Channel(2, tracks=[[Segment("a", 0, 100)],
+                                 [Segment("b", 0, 100)]])
+    with pytest.raises(RouteError, match="channel 2 cannot be routed: nets "
+                                         "a and b both need column 0.05 um"):
+        check_channel(channel, [(50, "a"), (50, "b")], 5)
+
+
+def test_shared_track_stretch_stops():
+    channel = Channel(1, tracks=[[Segment("a", 0, 100), Segment("b", 90, 150)]])
+    with pytest.raises(RouteError, match="share a stretch"):
+        check_channel(channel, [], 5)
+
+
+# ---------------------------------------------------------------------------
+# Supply coupling
+# ---------------------------------------------------------------------------
+
+def test_coupling_finds_a_quiet_track_beside_vdd(kit):
+    cell = Cell("case")
+    cell.add("route2", Rect(0, 0, 10000, 300), "vdd")
+    cell.add("route2", Rect(0, 480, 10000, 780), "q")
+    assert [hit[1] for hit in coupling(cell, ["q"], kit)] == ["route2"]
+
+
+def test_coupling_allows_a_crossing_and_a_far_track(kit):
+    cell = Cell("case")
+    cell.add("route2", Rect(0, 0, 10000, 300), "vdd")
+    cell.add("route2", Rect(0, 960, 10000, 1260), "q")
+    cell.add("route3", Rect(5000, -2000, 5340, 3000), "q")
+    assert coupling(cell, ["q"], kit) == []
+
+
+def test_coupling_finds_a_quiet_wire_along_vdd_above(kit):
+    cell = Cell("case")
+    cell.add("route2", Rect(0, 0, 300, 10000), "vdd")
+    cell.add("route3", Rect(0, 0, 340, 10000), "q")
+    hits = coupling(cell, ["q"], kit)
+    assert len(hits) == 1 and set(hits[0][1].split(" and ")) == {"route2", "route3"}
+
+
+# ---------------------------------------------------------------------------
+# Drawn blocks
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", LAID_OUT)
+def test_rails_stay_off_route3(cells, name):
+    for shape in cells[name].shapes:
+        if shape.layer == "route3":
+            assert shape.rect.height >= shape.rect.width, shape
+    rails = [s for s in cells[name].shapes if s.net in ("vss", "vdd")
+             and s.rect.width > 20000 and s.rect.height < 1000
+             and s.layer in ("route1", "route2", "route3")]
+    assert rails
+    assert {s.layer for s in rails} <= {"route1", "route2"}
+
+
+@pytest.mark.parametrize("name", LAID_OUT)
+def test_quiet_nets_never_run_beside_vdd(cells, name):
+    circuit = load_circuit(BLOCKS / f"{name}.yaml")
+    assert circuit.layout.quiet
+    assert coupling(cells[name], circuit.layout.quiet, load_kit("sky130A")) == []
+
+
+@pytest.mark.parametrize("name", LAID_OUT)
+def test_pins_are_route3_on_the_boundary(cells, name):
+    circuit = load_circuit(BLOCKS / f"{name}.yaml")
+    box = cells[name].extent()
+    pins = [label for label in cells[name].labels if label.pin]
+    assert [label.text for label in pins] == circuit.pins
+    for label in pins:
+        assert label.layer == "route3"
+        assert label.rect.y1 == box.y1 or label.rect.y2 == box.y2
