@@ -44,7 +44,7 @@ SKY130_GDS      := $(SKY130_CELLS:%=$(SKY130_BUILD)/%.gds)
 SKY130_NETLISTS := $(SKY130_CIRCUITS:%=$(SKY130_BUILD)/%.spice)
 SKY130_VIEWS    := $(SKY130_CELLS:%=views/sky130A/%.spice) $(SKY130_CIRCUITS:%=views/sky130A/%.spice)
 
-.PHONY: all sky130A views match test check signoff pending regions mc budget handmodel clean distclean
+.PHONY: all sky130A views match test check signoff pending regions mc budget handmodel area clean distclean
 
 all: $(KITS)
 
@@ -113,6 +113,10 @@ regions: | $(STAMP)
 mc: | $(STAMP)
 	$(SIGNOFF) sim signoff/vthref_sky130.toml vref --samples 300 -j 2 --out build/signoff/mc
 	$(PYTHON) benches/mc_stats.py build/signoff/mc/spec/vref --samples 300
+
+# Drawn area of every set and block, and the top-cell estimate
+area: | $(STAMP)
+	$(PYTHON) -m angtrim.area --out doc/area_table.rst
 
 # Contribution of every set to the spread of vref from its gate offsets,
 # held against the spread of the last make mc run

@@ -10,9 +10,9 @@ from pathlib import Path
 import jinja2
 
 from .backends import magic
-from .blockspec import BlockError, load_block
+from .blockspec import BlockError
 from .cells import build_cell
-from .circuit import is_circuit, load_circuit, netlist_file
+from .circuit import Circuit, load, netlist_file
 from .floorplan import layout_block
 from .kit import KitError, load_kit
 from .netlist import render
@@ -25,8 +25,9 @@ def build(block_path, out_dir):
     block leaves no output behind. A circuit block without a layout
     section gives its netlist only.
     """
-    if is_circuit(block_path):
-        circuit = load_circuit(block_path)
+    block = load(block_path)
+    if isinstance(block, Circuit):
+        circuit = block
         kit = load_kit(circuit.kit)
         netlist = netlist_file(kit, circuit)
         if circuit.layout is None:
@@ -37,7 +38,6 @@ def build(block_path, out_dir):
         cell = layout_block(kit, circuit)
         return _write(kit, cell, netlist, out_dir)
 
-    block = load_block(block_path)
     kit = load_kit(block.kit)
     if kit.backend != "magic":
         raise BlockError(f"{block.path}: key 'kit': kit '{kit.name}' has no "

@@ -8,7 +8,7 @@ from pathlib import Path
 import jinja2
 import yaml
 
-from .blockspec import BlockError, _length_nm, read_block_file
+from .blockspec import BlockError, _length_nm, load_block, read_block_file
 from .devices import terminal_length
 from .kit import KNOWN_KITS
 
@@ -320,6 +320,13 @@ def _load_layout(path, data, sets, resistors):
         _fail(path, "layout.segment", "the block has no resistors")
     return Layout(rows=[list(row) for row in rows], quiet=list(quiet),
                   segment_nm=segment)
+
+
+def load(path):
+    """A block file of either kind: a test cell, which names its primitive,
+    or a circuit, whose layout section places its sets."""
+    data = read_block_file(path)
+    return load_block(path) if "primitive" in data else load_circuit(path)
 
 
 def is_circuit(path):

@@ -20,6 +20,8 @@ def extract(cells, folder, config=CONFIG):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        (folder / f"{cell}.spice").unlink(missing_ok=True)
     targets = [f"build/sky130A/{cell}.gds" for cell in cells]
     result = subprocess.run(["make", "-s", *targets], cwd=ROOT,
                             capture_output=True, text=True)

@@ -2,10 +2,11 @@
 # floorplan.py  sets of a circuit block drawn as ringed macros
 # ---------------------------------------------------------------------------
 
+import dataclasses
 from dataclasses import dataclass
 
 from .blockspec import BlockError
-from .circuit import RESISTORS, ResistorCall, render_body
+from .circuit import RESISTORS, DeviceSet, ResistorCall, render_body
 from .devices import draw_ring
 from .geometry import Cell
 from .primitives import (abba_pair, guard_ring, island_set, long_l,
@@ -69,6 +70,8 @@ def set_form(circuit, name, calls):
     if name == RESISTORS:
         return "resistor_array"
     device_set = circuit.sets[name]
+    if not device_set.ratios:
+        return "switches"
     if any(call.name not in device_set.ratios for call in calls):
         return "trim_array"
     if len({call.body for call in calls}) > 1:
@@ -112,6 +115,10 @@ def build_macro(kit, circuit, name, calls):
     if form == "trim_array":
         raise BlockError(f"{circuit.path}: key 'layout.rows': set '{name}' "
                          "holds trim units, whose layout is not built yet")
+    if form == "switches":
+        raise BlockError(f"{circuit.path}: key 'layout.rows': set '{name}' "
+                         "holds devices placed one by one, whose layout is "
+                         "not built yet")
 
     device_set = circuit.sets[name]
     device = device_set.device
@@ -169,7 +176,24 @@ def build_macro(kit, circuit, name, calls):
     return Macro(name, form, device, cell, body, nets)
 
 
+def switch_macros(kit, circuit, name, calls):
+    """Each device of a set without ratios as a long-L macro of its own."""
+    device_set = circuit.sets[name]
+    macros = []
+    for call in calls:
+        single = DeviceSet(name=call.name, device=device_set.device,
+                           width_nm=device_set.width_nm,
+                           length_nm=device_set.length_nm,
+                           stack=device_set.stack, ratios={call.name: call.units})
+        sizes = dataclasses.replace(circuit, sets={call.name: single})
+        macros.append(build_macro(kit, sizes, call.name, [call]))
+    return macros
+
+
 def _resistors(kit, circuit, title, calls):
+    if circuit.layout is None or circuit.layout.segment_nm is None:
+        raise BlockError(f"{circuit.path}: the resistors have no segment "
+                         "length, which the layout section gives")
     widths = {circuit.resistors[call.name][0] for call in calls}
     if len(widths) > 1:
         raise BlockError(f"{circuit.path}: key 'resistors': the resistors of "

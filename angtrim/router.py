@@ -200,9 +200,8 @@ class Block:
         gap = self.rule("block_gap")
         self.offsets = {}
         self.heights = []
-        start = 0
         for row in self.rows:
-            x = start
+            x = 0
             height = 0
             for name in row:
                 box = self.macros[name].cell.extent()

@@ -1,0 +1,160 @@
+==========================
+angtrim block layout
+==========================
+
+1. Design
+=========
+
+A circuit block is laid out from the same block file and template that render its schematic. The template's mos(), unit() and res() calls are recorded as they write the netlist, so every member's drain, gate, source and body nets come from the rendered circuit. The layout section of the block file adds only what the circuit does not say: the sets in rows from the bottom up, each row from left to right, the quiet nets, and the segment length of the resistor array. A patch to a template therefore changes the schematic and the layout together.
+
+Each set is drawn by the primitive that follows from the nets of its members, under its own rings, as a macro. The router then places the macros of each row side by side, joins the rings to row rails and every net that leaves a macro to a track in a channel between the rows.
+
+The keys of the layout section are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Key
+     - Meaning
+   * - rows
+     - list of rows from the bottom up, each a list of sets from left to right; the entry resistors places all resistors of the block as one array
+   * - quiet
+     - the high-impedance nets of the block, which the router keeps away from vdd
+   * - segment
+     - segment length of the resistor array in µm; every resistor must be a whole number of segments
+
+The block files of test cells and of circuits are read by one reader, which tells them apart by the primitive key that only a test cell has. The build stops with one error naming the file and key, and writes nothing, for a set placed twice or never, a row that names an unknown set, a quiet net that is no net of the block, and an NMOS set in a row above a PMOS set.
+
+2. Sets
+=======
+
+The primitive of each set follows from the nets of its members, as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Set in the block file
+     - Primitive
+   * - members on more than one body net
+     - multi-well set, each body in n-well islands of its own
+   * - one member, with or without a stack
+     - long-L device, its fingers in one row, or a single stacked finger folded across rows
+   * - members with one gate and one source, the source on the body
+     - mirror
+   * - two members with their own gates, one source and equal even counts
+     - ABBA pair
+   * - any other set of two or more members
+     - matched array
+   * - the block's resistors
+     - interdigitated resistor array, with end dummies and a ring
+   * - a set with ratios and trim units placed by unit()
+     - binary trim array (not drawn by the block router yet)
+   * - a set without ratios (switches and logic)
+     - one long-L device for each of its devices (not drawn by the block router yet)
+
+An NMOS set and a resistor array sit inside a p-tap ring on vss. A PMOS set sits inside an n-tap ring on its body net, in an n-well of its own, so a PMOS whose body is not vdd (the start-up load at top) is a well island whose junction loads that net. A multi-well set keeps its own n-tap ring per island and one p-tap ring on vss around every island.
+
+3. Router
+=========
+
+The router never searches a maze. Macros stand in rows 2 µm apart, with their bottoms aligned, and the channel between two rows holds horizontal route2 tracks. Every net that leaves a macro gets a via stack (via1 and via2) on one of its route1 shapes in that macro, at a column of its own, and a vertical route3 wire from there to its track. Columns are 0.7 µm apart across the whole block, so two verticals never meet, and route3 carries nothing else except the pins.
+
+The rails are reserved route2 tracks: vss on the track of the channel below each row with a vss ring, vdd on the track of the channel above each row with a vdd ring. A route2 stub with a via1 joins each ring to its rail. The vdd rails end on a route2 spine at the left of the block, and the vss rails on one at the right. A macro net on vdd or vss that is not the macro's ring (the islands' vdd ring, the start-up load's gate) lands on the nearest rail of that net.
+
+A net with several macros takes one track in the channel whose distance to its macros' rows is least. The tracks of a channel are assigned by left-edge packing, and nets of one channel never share a stretch of track or a column. A quiet net never takes the track beside a vdd rail, and never a track beside a vdd segment. A quiet column stands at least two columns away from any vdd column and from any vdd route2 column inside a macro. After routing, the drawn cell is checked for any quiet wire that runs beside vdd on one layer, or along vdd on the next layer, and a crossing is the only overlap allowed.
+
+Every pin is a labelled route3 wire that ends on the top or bottom edge of the block, whichever is nearer to its track or rail. A pin with one macro and no track runs straight from its via stack to the edge. Every inner net of the block is labelled on route1 where it first reaches a macro, so extraction keeps its name.
+
+The numbers that the router adds to the kit file are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Rule
+     - Value
+     - Use
+   * - channel_width, channel_pitch
+     - 0.30, 0.48 µm
+     - route2 tracks and rails
+   * - channel_margin
+     - 0.40 µm
+     - rows to the nearest track
+   * - column_width, column_pitch
+     - 0.34, 0.70 µm
+     - route3 verticals and pins
+   * - via2_size, route2_pad
+     - 0.28, 0.40 µm
+     - via stack on a macro's track
+   * - block_gap
+     - 2.0 µm
+     - macro to macro, at the n-well spacing
+
+4. Laid-out blocks
+==================
+
+vth_extractor and startup are laid out on sky130A. Each is a cell of its own in the sign-off library with its own schematic view, and both pass DRC, LVS and extraction in sign-off. The figures below are from `signoff run signoff/vthref_sky130.toml --only drc,lvs,pex` at the commit that laid the blocks out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 14 12 12 12
+
+   * - Block
+     - Rows, bottom up
+     - Size (µm)
+     - Area (µm²)
+     - Devices in LVS
+     - Wiring (fF)
+   * - vth_extractor
+     - sink; resistors, loop; source
+     - 110.6 by 90.2
+     - 9,978
+     - 27
+     - 792.8
+   * - startup
+     - detect, inject, drop; load
+     - 197.5 by 52.0
+     - 10,278
+     - 63
+     - 1,586
+
+R_ext is drawn as 34 segments of 50 µm between two dummy segments, and LVS merges them into the schematic's single resistor of 1,700 µm. The loop of the extractor takes the multi-well form with five islands (n1, vdd, n3, vdd, n1 from the top). The start-up load of 60 devices of 0.42 µm by 20 µm stays the long-L device, folded across rows, because a mirror of the core current has no current to mirror while the loop is at zero current, so it cannot start the block. The startup and supply benches therefore need no new run on the schematic. The load alone takes 7,558 µm² of the start-up block's 10,278 µm², against 504 µm² of gate area.
+
+5. Extracted extractor against the schematic
+=============================================
+
+The extractor condition and the extracted voltage are computed at tt and 27 °C from the operating point of vthref at its nominal code, once on the schematic and once with the extracted vth_extractor (`signoff extract`) in place of its schematic. The devices of M1A and M1B are found by their nets in either netlist, because extraction renumbers them. The results of the run that set up tests/test_extracted.py are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 18 14 16
+
+   * - Relation
+     - Schematic
+     - Extracted
+     - Difference
+     - Tolerance
+   * - condition I1/(W/L)M1A over 4·I2/(W/L)M1B
+     - 0.994383
+     - 0.994385
+     - 2e-6
+     - 1e-3
+   * - extracted voltage vdd - n3
+     - 0.884504 V
+     - 0.884543 V
+     - 39 µV
+     - 1 mV
+   * - loop current I1
+     - 70.63 nA
+     - 70.69 nA
+     - 0.08 %
+     - 0.5 %
+
+The condition is a ratio of two currents of one loop. Extraction adds capacitance but no DC path, and the template writes the junction areas that the fingers draw, so only R_ext differs, drawn as 34 segments of the 0.35 µm model against one body of 1,700 µm in the schematic. That scales both currents alike and leaves the condition unchanged, and moves vdd - n3, which is I1 times R_ext, by far less than 1 mV. A member wired to the wrong net, or a device count off the block file, fails the test outright.
+
+6. Area
+=======
+
+.. include:: area_table.rst

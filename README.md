@@ -8,7 +8,7 @@ Each primitive is a Python function that draws its cell from the rules in the ki
 
 The library core, the Magic back-end and all six primitives (long-L device, mirror, ABBA pair, binary trim array, interdigitated resistor array, guard ring) are built on sky130A, with the forms that the blocks of vthref need: stacked units, rows folded about one centre, a matched array whose members keep their own nets, long stacks folded across rows, and a multi-well form that puts each body of a PMOS set in n-well islands of its own. Eleven test cells, each under its own guard ring, pass DRC, LVS and extraction in sign-off. The matching check reads the built GDS and judges centroid, dummies and guard rings of every matched set of transistors or resistor segments, island by island for a multi-well set. The primitives, the test cells and the matching check are described in doc/primitives.rst.
 
-The whole reference exists on sky130A as a schematic: Vth extractor with its start-up circuit, PTAT generator with V25a, V25b and a 6-bit trim, two-stage op-amp, bias distribution with four cascoded 100 nA sinks, and the top cell `vthref`. Every MOS device of the schematic carries the junction areas of the finger that its primitive will draw, every set has at most one member with an odd unit count, and the schematic is held to 3σ/mean of 1.5 % with 300 mismatch samples, so that the layout steps start from margins that extraction will not eat. Sign-off runs every bench of the specification on it at the five locked corners, and the hand model of the thesis relations is compared with its operating point. The TC study that sized the trim and the margins step is doc/tc_study.rst, the contribution of every device to the spread of vref is doc/mismatch_budget.rst, and the figures of every bench per corner are in doc/schematic_results.rst. Every layout of the reference and the ihp-sg13g2 back-end are not built yet. Every open item stands in signoff/pending, which CI prints, and no release is cut while that list holds a row.
+The whole reference exists on sky130A as a schematic: Vth extractor with its start-up circuit, PTAT generator with V25a, V25b and a 6-bit trim, two-stage op-amp, bias distribution with four cascoded 100 nA sinks, and the top cell `vthref`. Every MOS device of the schematic carries the junction areas of the finger that its primitive will draw, every set has at most one member with an odd unit count, and the schematic is held to 3σ/mean of 1.5 % with 300 mismatch samples, so that the layout steps start from margins that extraction will not eat. Sign-off runs every bench of the specification on it at the five locked corners, and the hand model of the thesis relations is compared with its operating point. The TC study that sized the trim and the margins step is doc/tc_study.rst, the contribution of every device to the spread of vref is doc/mismatch_budget.rst, and the figures of every bench per corner are in doc/schematic_results.rst. The Vth extractor and its start-up circuit are laid out whole from their block files and templates, each a cell of its own that passes DRC, LVS and extraction in sign-off, and the extractor relations of the extracted cell agree with the schematic's (doc/layout.rst). The PTAT generator, op-amp, bias distribution, the top cell and the ihp-sg13g2 back-end are not laid out yet, and the top-cell area estimated from the drawn sets is more than twice the budget (doc/layout.rst, section 6). Every open item stands in signoff/pending, which CI prints, and no release is cut while that list holds a row.
 
 ## 2. Tools
 
@@ -37,7 +37,7 @@ The two commands below are all that a fresh clone needs on a machine with the to
 
 The test command is `make check`. Other targets are `make test` (pytest alone), `make match` (the matching check on every built cell), `make signoff`, `make views` (refreshes the committed netlists in views/ from the build, and the nodeset files of the swept benches from them), `make clean` and `make distclean` (also removes .venv).
 
-The TC study and the hand model run outside CI, as `python3 -m angtrim.study` and `python3 -m angtrim.handmodel` from the environment (.venv/bin/python). doc/tc_study.rst names the command behind each of its figures. Three more targets serve the design work: `make regions` writes the region report of every transistor at ss, -40 °C and 2.7 V with both resistor corners (doc/region_report.rst), `make mc` runs the vref bench with 300 mismatch samples and prints the spread, `make budget` writes the contribution of every set to the spread (doc/mismatch_budget.rst) and compares its total with the last `make mc` run, and `make handmodel` runs the hand-model tests, which is how sign-off catches the M1B fault. `python3 -m angtrim.margins junctions` gives the cost of the junction areas at 125 °C per corner and per set, and `python3 -m angtrim.margins ranges` runs the trim search at every MOS corner with each resistor corner on both model sets. A single bench runs with `signoff sim signoff/vthref_sky130.toml BENCH --schematic`.
+The TC study and the hand model run outside CI, as `python3 -m angtrim.study` and `python3 -m angtrim.handmodel` from the environment (.venv/bin/python). doc/tc_study.rst names the command behind each of its figures. Three more targets serve the design work: `make regions` writes the region report of every transistor at ss, -40 °C and 2.7 V with both resistor corners (doc/region_report.rst), `make mc` runs the vref bench with 300 mismatch samples and prints the spread, `make budget` writes the contribution of every set to the spread (doc/mismatch_budget.rst) and compares its total with the last `make mc` run, and `make handmodel` runs the hand-model tests, which is how sign-off catches the M1B fault. `make area` draws every set of vthref and writes the table of drawn areas and the top-cell estimate (doc/area_table.rst). `python3 benches/tc_cost.py` measures the time per temperature point of the tc sweep with the extracted blocks in place (doc/tc_cost.rst). `python3 -m angtrim.margins junctions` gives the cost of the junction areas at 125 °C per corner and per set, and `python3 -m angtrim.margins ranges` runs the trim search at every MOS corner with each resistor corner on both model sets. A single bench runs with `signoff sim signoff/vthref_sky130.toml BENCH --schematic`.
 
 CI runs .ci/run, which installs any missing system package, runs `make check` and prints the wall time of every step.
 
@@ -54,7 +54,7 @@ The folders are listed below.
 | benches/ | ngspice decks of the benches and their scripts |
 | views/KIT/ | committed schematic netlists, generated by angtrim.netlist (`make views`) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | primitives datasheet, design review table, TC study, bench results, region report |
+| doc/ | primitives and block layout datasheets, design review table, TC study, bench results, region report |
 | tests/ | pytest tests, tests/cases/ (inputs written here), tests/faults/ (planted faults) |
 | .ci/run | the CI script |
 
