@@ -95,7 +95,7 @@ The numbers that the router adds to the kit file are listed in the table below.
 4. Laid-out blocks
 ==================
 
-vth_extractor and startup are laid out on sky130A. Each is a cell of its own in the sign-off library with its own schematic view, and both pass DRC, LVS and extraction in sign-off. The figures below are from `signoff run signoff/vthref_sky130.toml --only drc,lvs,pex` at the commit that laid the blocks out.
+vth_extractor and startup are laid out on sky130A. Each is a cell of its own in the sign-off library with its own schematic view, and both pass DRC, LVS and extraction in sign-off. The figures below are from `signoff run signoff/vthref_sky130.toml --only drc,lvs,pex` at the commit that added this document.
 
 .. list-table::
    :header-rows: 1
@@ -109,18 +109,18 @@ vth_extractor and startup are laid out on sky130A. Each is a cell of its own in 
      - Wiring (fF)
    * - vth_extractor
      - sink; resistors, loop; source
-     - 110.6 by 90.2
-     - 9,978
+     - 110.6 by 89.6
+     - 9,911
      - 27
-     - 792.8
+     - 792.7
    * - startup
      - detect, inject, drop; load
-     - 197.5 by 52.0
-     - 10,278
+     - 197.5 by 51.8
+     - 10,221
      - 63
      - 1,586
 
-R_ext is drawn as 34 segments of 50 µm between two dummy segments, and LVS merges them into the schematic's single resistor of 1,700 µm. The loop of the extractor takes the multi-well form with five islands (n1, vdd, n3, vdd, n1 from the top). The start-up load of 60 devices of 0.42 µm by 20 µm stays the long-L device, folded across rows, because a mirror of the core current has no current to mirror while the loop is at zero current, so it cannot start the block. The startup and supply benches therefore need no new run on the schematic. The load alone takes 7,558 µm² of the start-up block's 10,278 µm², against 504 µm² of gate area.
+R_ext is drawn as 34 segments of 50 µm between two dummy segments, and LVS merges them into the schematic's single resistor of 1,700 µm. The loop of the extractor takes the multi-well form with five islands (n1, vdd, n3, vdd, n1 from the top). The start-up load of 60 devices of 0.42 µm by 20 µm stays the long-L device, folded across rows, because a mirror of the core current has no current to mirror while the loop is at zero current, so it cannot start the block. The startup and supply benches therefore need no new run on the schematic. The load alone takes 7,558 µm² of the start-up block's 10,221 µm², against 504 µm² of gate area.
 
 5. Extracted extractor against the schematic
 =============================================
