@@ -11,24 +11,17 @@ from pathlib import Path
 
 import jinja2
 
-from .blockspec import BlockError, load_block
+from .blockspec import BlockError
 from .circuit import RESISTORS, Layout, load_circuit
 from .floorplan import (build_macro, layout_block, set_form, switch_macros,
                         template_calls)
 from .kit import KitError, load_kit
-from .primitives import row_length, unit_finger
 
 ROOT          = Path(__file__).resolve().parent.parent
 BLOCKS        = ROOT / "blocks" / "sky130A"
 TOP           = "vthref"
 BUDGET_UM2    = 40000.0
 SEGMENT_BLOCK = "vth_extractor"
-
-# The sign-off figure is the bounding box of the GDS, which holds the
-# implant and hvi layers that Magic adds around the rings, so it runs about
-# 2 % above the bounding box of the cell model that every other set gets.
-TRIM_REFERENCE     = "trim_array_test"
-TRIM_REFERENCE_UM2 = 5996.6
 
 FORMS = {
     "long_l":          "long-L device",
@@ -54,12 +47,6 @@ class SetArea:
     members: str
     gate_um2: float
     drawn_um2: float
-    slots: int | None = None        # unit slots of an estimated set
-    rows: int | None = None
-
-    @property
-    def estimated(self):
-        return self.slots is not None
 
     @property
     def ratio(self):
@@ -107,41 +94,11 @@ class Report:
     overhead: tuple         # (block, ratio)
     top: TopEstimate
     segment_nm: int
-    slot_um2: float
-    reference: tuple        # units, dummies and unit W and L (um)
 
 
 def box_um2(cell):
     box = cell.extent()
     return box.width * box.height / 1e6
-
-
-# ---------------------------------------------------------------------------
-# Trim reference
-# ---------------------------------------------------------------------------
-
-def trim_reference(block_dir):
-    """Units, end dummies and unit size of the reference cell, and its
-    area per unit slot."""
-    block = load_block(Path(block_dir) / f"{TRIM_REFERENCE}.yaml")
-    units = block.ratios[0] + 2 ** block.trim_bits - 1
-    dummies = 2 * block.rows
-    reference = (units, dummies, block.width_um, block.length_um)
-    return reference, TRIM_REFERENCE_UM2 / (units + dummies)
-
-
-def trim_slots(kit, circuit, device_set, units):
-    """Units and end dummies in the fewest odd rows that keep every row
-    within the kit's row length, and that row count."""
-    unit = unit_finger("a", "s", ["g"] * device_set.stack, "d")
-    longest = kit.rule("row_length_max")
-    for rows in range(1, units + 1, 2):
-        per_row = -(-units // rows)
-        if row_length(kit, unit, per_row, device_set.length_nm,
-                      device_set.stack) <= longest:
-            return units + 2 * rows, rows
-    raise AreaError(f"{circuit.path}: set '{device_set.name}': one unit is "
-                    "longer than a row")
 
 
 # ---------------------------------------------------------------------------
@@ -178,7 +135,7 @@ def resistor_list(calls, resistors, segment):
                      "segments" for call in calls)
 
 
-def set_area(kit, circuit, name, calls, slot_um2):
+def set_area(kit, circuit, name, calls):
     form = set_form(circuit, name, calls)
     if name == RESISTORS:
         segment = circuit.layout.segment_nm
@@ -200,10 +157,6 @@ def set_area(kit, circuit, name, calls, slot_um2):
         return SetArea(circuit.cell, name, form, members, gate,
                        sum(box_um2(macro.cell) for macro in
                            switch_macros(kit, circuit, name, calls)))
-    if form == "trim_array":
-        slots, rows = trim_slots(kit, circuit, device_set, units)
-        return SetArea(circuit.cell, name, form, members, gate,
-                       slots * slot_um2, slots, rows)
     macro = build_macro(kit, circuit, name, calls)
     return SetArea(circuit.cell, name, form, members, gate,
                    box_um2(macro.cell))
@@ -220,7 +173,7 @@ def with_segment(circuit, segment):
     return dataclasses.replace(circuit, layout=Layout([], [], segment))
 
 
-def block_area(kit, circuit, segment, slot_um2):
+def block_area(kit, circuit, segment):
     result = BlockArea(circuit.cell)
     drawn = circuit
     if circuit.layout is None and circuit.resistors:
@@ -233,7 +186,7 @@ def block_area(kit, circuit, segment, slot_um2):
             raise AreaError(f"{circuit.path}: the template places no member "
                             f"of set '{name}'")
     order = list(circuit.sets) + ([RESISTORS] if RESISTORS in groups else [])
-    result.sets = [set_area(kit, drawn, name, groups[name], slot_um2)
+    result.sets = [set_area(kit, drawn, name, groups[name])
                    for name in order]
 
     if circuit.layout is not None:
@@ -279,12 +232,10 @@ def measure(block_dir=BLOCKS, budget=BUDGET_UM2):
                         "layout.segment to lend")
     segment = source.layout.segment_nm
 
-    reference, slot_um2 = trim_reference(block_dir)
-    blocks = [block_area(kit, circuit, segment, slot_um2)
-              for circuit in circuits]
+    blocks = [block_area(kit, circuit, segment) for circuit in circuits]
     overhead = worst_overhead(blocks)
     return Report(blocks, overhead, top_estimate(blocks, overhead[1], budget),
-                  segment, slot_um2, reference)
+                  segment)
 
 
 # ---------------------------------------------------------------------------
@@ -310,8 +261,6 @@ def names(items):
 
 def rst_table(report, command):
     segment = report.segment_nm / 1000
-    estimated = [item for block in report.blocks for item in block.sets
-                 if item.estimated]
     borrowed = [block.name for block in report.blocks if block.segment_borrowed]
     worst_name, worst = report.overhead
     top = report.top
@@ -326,8 +275,6 @@ def rst_table(report, command):
     for block in report.blocks:
         for item in block.sets:
             drawn = f"{item.drawn_um2:.1f}"
-            if item.estimated:
-                drawn += " (estimated)"
             rows.append([block.name, item.name, FORMS[item.form],
                          item.members, f"{item.gate_um2:.1f}", drawn,
                          f"{item.ratio:.1f}"])
@@ -343,32 +290,6 @@ def rst_table(report, command):
                 "the set's macro.")
     text.append("")
 
-    if estimated:
-        units, dummies, width, length = report.reference
-        by_block = {}
-        for item in estimated:
-            by_block.setdefault(item.block, []).append(item.name)
-        sets = names([f"{names(members)} of {block}"
-                      for block, members in by_block.items()])
-        text.append(
-            f"The floorplan cannot draw a set that holds devices placed by "
-            f"unit count yet, so the sets {sets} are estimated from the "
-            f"sign-off area of "
-            f"{TRIM_REFERENCE}, {TRIM_REFERENCE_UM2:,.1f} µm² for {units} "
-            f"units of {width:g} µm by {length:g} µm and {dummies} dummies, "
-            f"which is {report.slot_um2:.2f} µm² per unit slot. Each of these "
-            "sets counts its units and a dummy at each end of every row, in "
-            "the fewest odd number of rows that keeps a row within the "
-            "kit's row length.")
-        small = [item for item in estimated
-                 if item.gate_um2 / (item.slots - 2 * item.rows)
-                 < width * length]
-        if small:
-            text.append(
-                f"The units of {names([item.name for item in small])} have "
-                "less gate area than the reference unit, so their estimate "
-                "is high.")
-        text.append("")
     if borrowed:
         text.append(
             f"The resistors of {names(borrowed)} are drawn in segments of "

@@ -165,3 +165,62 @@ def extractor_point(netlist, folder, process="tt", temp=27):
     voltage = take("v(vdd)") - take("v(xdut.xext.n3)")
     return {"condition": condition, "voltage": voltage,
             "i1": currents["m1a"], "i2": currents["m1b"], "devices": found}
+
+
+# ---------------------------------------------------------------------------
+# Hand-model probes found by their nets
+# ---------------------------------------------------------------------------
+
+BLOCK_CELLS = {"xext": "vth_extractor", "xptat": "ptat_generator"}
+
+
+def source_device(text, cell, call, stack, named):
+    """The device of a member's first unit that is next to its source.
+
+    For a stack that is the device with the member's gate and body whose
+    other terminal is an inner node of the stack, which no template call
+    names.
+    """
+    if stack == 1:
+        found = member_devices(text, cell, call)
+    else:
+        found = [device for device in devices(text, cell)
+                 if device[2] == call.gate and device[4] == call.body
+                 and call.source in (device[1], device[3])
+                 and ({device[1], device[3]} - {call.source}).isdisjoint(named)]
+    if len(found) != call.units:
+        raise SpiceError(f"{len(found)} devices of {call.name} next to its "
+                         f"source in {cell}, for {call.units} units")
+    return found[0]
+
+
+def probes_by_nets(text, probes):
+    """The hand model's probes with each block device found by its nets in
+    `text`, for a netlist whose blocks may be extracted."""
+    from .circuit import load_circuit
+    from .floorplan import block_nets, template_calls
+    from .handmodel import BLOCK
+    from .kit import load_kit
+
+    kit = load_kit("sky130A")
+    calls, named, stacks = {}, {}, {}
+    for block, cell in BLOCK_CELLS.items():
+        circuit = load_circuit(BLOCK / f"{cell}.yaml")
+        groups = template_calls(kit, circuit)
+        named[cell] = block_nets(groups)
+        for set_name, group in groups.items():
+            for call in group:
+                calls[(block, call.name)] = call
+                stacks[(block, call.name)] = circuit.sets[set_name].stack \
+                    if set_name in circuit.sets else 1
+    found = {}
+    for member, (block, device, model) in probes.items():
+        if block not in BLOCK_CELLS:
+            found[member] = (block, device, model)
+            continue
+        cell = BLOCK_CELLS[block]
+        key = (block, member)
+        name = source_device(text, cell, calls[key], stacks[key],
+                             named[cell])[0]
+        found[member] = (block, name, model)
+    return found

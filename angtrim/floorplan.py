@@ -7,10 +7,11 @@ from dataclasses import dataclass
 
 from .blockspec import BlockError
 from .circuit import RESISTORS, DeviceSet, ResistorCall, render_body
-from .devices import draw_ring
+from .devices import Finger, draw_ring, draw_row, dummy_finger, route_tracks
 from .geometry import Cell
 from .primitives import (abba_pair, guard_ring, island_set, long_l,
-                         matched_array, mirror, resistor_array, strap_rail)
+                         matched_array, mirror, resistor_array, row_length,
+                         strap_rail, trim_array, trim_rows, unit_finger)
 
 SUBSTRATE = "vss"
 
@@ -112,14 +113,6 @@ def build_macro(kit, circuit, name, calls):
     if form == "resistor_array":
         cell, ring = _resistors(kit, circuit, title, calls)
         return Macro(name, form, "res", cell, ring, nets)
-    if form == "trim_array":
-        raise BlockError(f"{circuit.path}: key 'layout.rows': set '{name}' "
-                         "holds trim units, whose layout is not built yet")
-    if form == "switches":
-        raise BlockError(f"{circuit.path}: key 'layout.rows': set '{name}' "
-                         "holds devices placed one by one, whose layout is "
-                         "not built yet")
-
     device_set = circuit.sets[name]
     device = device_set.device
     width, length = device_set.width_nm, device_set.length_nm
@@ -128,7 +121,12 @@ def build_macro(kit, circuit, name, calls):
     rails = None
 
     try:
-        if form == "long_l":
+        if form == "trim_array":
+            cell, tracks, rails = _trim(kit, circuit, title, name, calls)
+        elif form == "switches":
+            cell, tracks = _switches(kit, title, device, width, length,
+                                     calls, body)
+        elif form == "long_l":
             call = calls[0]
             cell, tracks, rails = long_l(kit, title, device, width, length,
                                          call.units, call.source, call.gate,
@@ -174,6 +172,59 @@ def build_macro(kit, circuit, name, calls):
                ring, body)
     cell.labels = []
     return Macro(name, form, device, cell, body, nets)
+
+
+def _trim(kit, circuit, title, name, calls):
+    """A member and its binary trim units as one trim array."""
+    device_set = circuit.sets[name]
+    members = [call for call in calls if call.name in device_set.ratios]
+    units = [call for call in calls if call.name not in device_set.ratios]
+    if len(members) != 1:
+        raise BlockError(f"{circuit.path}: set '{name}': a trim array holds "
+                         "one member and its trim units")
+    base = members[0]
+    for bit, call in enumerate(units):
+        if call.units != 2 ** bit or call.drain != base.drain or \
+                call.source != base.source or call.body != base.body:
+            raise BlockError(f"{circuit.path}: set '{name}': trim unit "
+                             f"{call.name} must be bit {bit} of {2 ** bit} "
+                             f"units on the drain and source of {base.name}")
+    if base.source != base.body:
+        raise BlockError(f"{circuit.path}: set '{name}': the trim array's "
+                         "sources must be on its body")
+    gates = [call.gate for call in units]
+    names = ["base"] + [f"b{bit}" for bit in range(len(units))]
+    counts = [base.units] + [2 ** bit for bit in range(len(units))]
+    finger = unit_finger("a", "s", ["g"], "d")
+    for rows in range(1, sum(counts) + 1, 2):
+        longest = max(len(row) for row in trim_rows(names, counts, rows))
+        if row_length(kit, finger, longest, device_set.length_nm, 1) <= \
+                kit.rule("row_length_max"):
+            break
+    cell, tracks, rails = trim_array(kit, title, device_set.device,
+                                     device_set.width_nm,
+                                     device_set.length_nm, base.units,
+                                     len(units), base.body, base.drain,
+                                     base.gate, gates, rows)
+    _named(cell, name, dict(zip(names, [base.name] +
+                                [call.name for call in units])))
+    return cell, tracks, rails
+
+
+def _switches(kit, title, device, width, length, calls, rail):
+    """Devices of their own nets in one row between two dummies, in the
+    order of the template. They match nothing, so they name no set."""
+    if len({call.body for call in calls}) > 1:
+        raise ValueError("switches of one set need one body net")
+    fingers = []
+    for call in calls:
+        fingers += [Finger(call.name, [call.source, call.gate, call.drain],
+                           ["down"], ["down", "up"])
+                    for _ in range(call.units)]
+    cell = Cell(title)
+    row = draw_row(kit, cell, device, [dummy_finger(1, rail)] + fingers +
+                   [dummy_finger(1, rail)], width, length)
+    return cell, route_tracks(kit, cell, row, width, rails=[rail])
 
 
 def switch_macros(kit, circuit, name, calls):

@@ -124,20 +124,21 @@ def _probes(sizes):
     return probes
 
 
-def _probe(sizes, member, parameter):
-    block, device, model = _probes(sizes)[member]
+def _probe(sizes, member, parameter, probes=None):
+    block, device, model = (probes or _probes(sizes))[member]
     device = device.format(last=sizes.stack(member) - 1)
     path = ".".join(part for part in ("xdut", block, device, model) if part)
     return f"@m.{path}[{parameter}]"
 
 
-def op_deck(cells, sizes, process, temp, models, code):
+def op_deck(cells, sizes, process, temp, models, code, probes=None):
+    probes = probes or _probes(sizes)
     trims = " ".join(f"trim{bit}" for bit in range(sizes.bits))
     sources = "\n".join(f"vt{bit} trim{bit} 0 {{vdd*{(code >> bit) & 1}}}"
                         for bit in range(sizes.bits))
     prints = [f"print v({node})" for node in NODES.values()]
-    prints += [f"print {_probe(sizes, member, parameter)}"
-               for member in _probes(sizes) for parameter in PARAMETERS]
+    prints += [f"print {_probe(sizes, member, parameter, probes)}"
+               for member in probes for parameter in PARAMETERS]
     return "\n".join([
         "* hand model operating point",
         header(process, None, models).rstrip(),
@@ -148,20 +149,29 @@ def op_deck(cells, sizes, process, temp, models, code):
 
 
 def operating_point(process="tt", temp=27, models="combined", code=None,
-                    changes=None, folder=None):
-    """Node voltages and device values of vthref, keyed as name.parameter."""
+                    changes=None, folder=None, cells=None, probes=None):
+    """Node voltages and device values of vthref, keyed as name.parameter.
+
+    `cells` replaces the netlist of vthref and its blocks, for example with
+    an extracted block in place, and `probes` the device read for each
+    member, since extraction renumbers the devices.
+    """
     if folder is None:
         with tempfile.TemporaryDirectory(prefix="angtrim-hand-") as scratch:
-            return operating_point(process, temp, models, code, changes, scratch)
+            return operating_point(process, temp, models, code, changes,
+                                   scratch, cells, probes)
     sizes = Sizes()
     code = sizes.nominal_code if code is None else code
     folder = Path(folder)
-    cells = netlist("vthref", changes=changes, folder=folder)
-    log = run(op_deck(cells, sizes, process, temp, models, code), folder)
+    probes = probes or _probes(sizes)
+    if cells is None:
+        cells = netlist("vthref", changes=changes, folder=folder)
+    log = run(op_deck(cells, sizes, process, temp, models, code, probes),
+              folder)
 
     wanted = {f"v({node})" for node in NODES.values()}
-    wanted |= {_probe(sizes, member, parameter)
-               for member in _probes(sizes) for parameter in PARAMETERS}
+    wanted |= {_probe(sizes, member, parameter, probes)
+               for member in probes for parameter in PARAMETERS}
     printed = {}
     for line in log.splitlines():
         name, sep, value = line.partition(" = ")
@@ -173,10 +183,10 @@ def operating_point(process="tt", temp=27, models="combined", code=None,
     values = {"temp": float(temp), "code": code}
     for key, node in NODES.items():
         values[key] = _take(printed, f"v({node})", folder)
-    for member in _probes(sizes):
+    for member in probes:
         for parameter in PARAMETERS:
             values[f"{member}.{parameter}"] = _take(
-                printed, _probe(sizes, member, parameter), folder)
+                printed, _probe(sizes, member, parameter, probes), folder)
     return values
 
 

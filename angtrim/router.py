@@ -9,6 +9,7 @@ from .geometry import Cell, Rect
 
 SUPPLY = "vdd"
 UPPER_VIAS = ("route1_route2", "route2_route3")
+REACH = 2000            # nm that a via stack may stand beside a short pad
 RAIL_SIDES = {"vss": "below", "vdd": "above"}
 
 
@@ -25,6 +26,7 @@ class Access:
     x: int
     y: int          # within the row until the rows are stacked
     patch: Rect | None = None
+    span: tuple = ()            # levels from the row to its track or rail
 
 
 @dataclass
@@ -187,7 +189,7 @@ class Block:
         self.quiet = set(quiet)
         self.nets = nets
         self.grid = 10
-        self.columns = []           # (x, net)
+        self.columns = []           # (x, net, levels)
         self.accesses = []
         self.flat = {name: macro.cell.flattened()
                      for name, macro in macros.items()}
@@ -232,8 +234,14 @@ class Block:
                     self.rail_rows[ring].append(index)
         self.rail_nets = {net for net, rows in self.rail_rows.items() if rows}
 
-    # terminals of every net
-    def needed(self):
+    # terminals of every net, and where each one's column ends
+    #
+    # Levels count from the bottom: channel c is level 2c and row r level
+    # 2r + 1, and the two edges of the block are -1 and 2n + 1. A column
+    # holds its x over the levels that it spans, so columns of the same x
+    # may stand in other rows and channels.
+    def plan(self):
+        rows = len(self.rows)
         reach = {}
         for name, macro in self.macros.items():
             for net in macro.nets:
@@ -251,19 +259,63 @@ class Block:
                         and net not in self.pins:
                     continue
                 wanted.append((name, net))
+
+        by_net = {}
+        for name, net in wanted:
+            by_net.setdefault(net, []).append(self.row_of(name))
+        self.channel_of = {}
+        self.direct = set()
+        for net, net_rows in sorted(by_net.items()):
+            if net in self.rail_nets:
+                continue
+            if len(net_rows) == 1:
+                self.direct.add(net)
+                continue
+            costs = [(sum(abs(c - (r + 0.5)) for r in net_rows), c)
+                     for c in range(rows + 1)]
+            self.channel_of[net] = min(costs)[1]
+        self.edges = (-1, 2 * rows + 1)
         return wanted
 
-    def forbidden_columns(self, net):
+    def rail_levels(self, net):
+        """Level of each rail of `net`, keyed by the row that it serves."""
+        return {row: 2 * row if RAIL_SIDES[net] == "below" else 2 * row + 2
+                for row in self.rail_rows[net]}
+
+    def target(self, net, row):
+        """Level that a column of `net` from `row` ends on: its channel,
+        its nearest rail, or the nearer edge for a pin with no track."""
+        level = 2 * row + 1
+        if net in self.rail_nets:
+            rails = self.rail_levels(net)
+            return min(rails.values(), key=lambda l: (abs(l - level), l))
+        if net in self.channel_of:
+            return 2 * self.channel_of[net]
+        return self.nearer_edge(level)
+
+    def nearer_edge(self, level):
+        bottom, top = self.edges
+        return bottom if level - bottom <= top - level else top
+
+    def forbidden_columns(self, net, span):
+        """Open intervals of x that a column of `net` over the levels of
+        `span` must avoid."""
         pitch = self.rule("column_pitch")
-        bars = [(x - pitch, x + pitch) for x, _ in self.columns]
-        wide = 2 * pitch
-        for x, other in self.columns:
+        low, high = span
+        bars = []
+        for x, other, (a, b) in self.columns:
+            if b < low or a > high:
+                continue
+            bars.append((x - pitch, x + pitch))
             if (net in self.quiet and other == SUPPLY) or \
                     (net == SUPPLY and other in self.quiet):
-                bars.append((x - wide, x + wide))
-        # route2 of the other kind inside the macros, which a column would
-        # run along
+                bars.append((x - 2 * pitch, x + 2 * pitch))
+        # vertical route2 of the other kind inside the macros, which a
+        # column would run along
         for name in self.macros:
+            level = 2 * self.row_of(name) + 1
+            if not low <= level <= high:
+                continue
             dx, _ = self.offsets[name]
             for shape in self.flat[name].shapes:
                 if shape.layer != "route2" or shape.rect.height <= shape.rect.width:
@@ -274,7 +326,7 @@ class Block:
                                  shape.rect.x2 + dx + pitch))
         return bars
 
-    def find_access(self, name, net):
+    def find_access(self, name, net, span):
         """A via stack on a route1 shape of `net` in macro `name`.
 
         The via1 may stand over a route0 via, which Magic stacks, and gets
@@ -298,11 +350,13 @@ class Block:
         if not candidates:
             raise RouteError(f"{self.name}: net {net} has no route1 track in "
                              f"set {name}")
-        global_bars = [(a - dx, b - dx) for a, b in self.forbidden_columns(net)]
+        global_bars = [(a - dx, b - dx)
+                       for a, b in self.forbidden_columns(net, span)]
         for rect in candidates:
             y = (rect.y1 + rect.y2) // 2
             y -= y % kit.grid
             bars = list(global_bars)
+            band = []
             for shape in flat.shapes:
                 if shape.layer == "route2" and \
                         shape.rect.y1 < y + pad_reach + space and \
@@ -312,62 +366,72 @@ class Block:
                 if shape.layer == "route1" and shape.net != net and \
                         shape.rect.y1 < rect.y2 + metal_space and \
                         shape.rect.y2 > rect.y1 - metal_space:
-                    bars.append((shape.rect.x1 - metal_space - patch,
-                                 shape.rect.x2 + metal_space + patch))
+                    band.append(shape.rect)
             for contact in flat.contacts:
                 if contact.kind in UPPER_VIAS and \
                         contact.rect.y1 < y + via and contact.rect.y2 > y - via:
                     bars.append((contact.rect.x1 - via, contact.rect.x2 + via))
-            x = first_free(rect.x1, rect.x2, bars, self.grid)
+            metal = [(r.x1 - metal_space - patch, r.x2 + metal_space + patch)
+                     for r in band]
+            x = first_free(rect.x1, rect.x2, bars + metal, self.grid)
+
+            # a short pad grows along its level, up to the next wire of
+            # another net
+            if x is None:
+                limit = min([r.x1 - metal_space - patch for r in band
+                             if r.x1 >= rect.x2] + [rect.x2 + REACH])
+                x = first_free(rect.x2, limit, bars, self.grid)
+            if x is None:
+                limit = max([r.x2 + metal_space + patch for r in band
+                             if r.x2 <= rect.x1] + [rect.x1 - REACH])
+                mirrored = first_free(-rect.x1, -limit,
+                                      [(-b, -a) for a, b in bars], self.grid)
+                x = None if mirrored is None else -mirrored
             if x is not None:
-                access = Access(net, name, self.row_of(name), x + dx, y + dy)
-                access.patch = Rect(x - patch, rect.y1, x + patch,
+                access = Access(net, name, self.row_of(name), x + dx, y + dy,
+                                span=span)
+                access.patch = Rect(min(x - patch, rect.x1), rect.y1,
+                                    max(x + patch, rect.x2),
                                     rect.y2).moved(dx, 0)
                 return access
         raise RouteError(f"{self.name}: net {net} finds no free column on its "
                          f"tracks in set {name}")
 
-    def claim(self, x, net):
-        self.columns.append((x, net))
+    def claim(self, x, net, span):
+        self.columns.append((x, net, span))
 
-    def free_column(self, net, low, high):
-        x = first_free(low, high, self.forbidden_columns(net), self.grid)
+    def free_column(self, net, low, high, span):
+        x = first_free(low, high, self.forbidden_columns(net, span), self.grid)
         if x is None:
             raise RouteError(f"{self.name}: no free column for net {net} "
                              f"between {low / 1000:g} and {high / 1000:g} um")
         return x
 
-    # channels
+    # pin columns and channels
     def assign(self):
         rows = len(self.rows)
         by_net = {}
         for access in self.accesses:
             by_net.setdefault(access.net, []).append(access)
-        self.channel_of = {}
-        self.direct = {}
-        for net, accesses in sorted(by_net.items()):
-            if net in self.rail_nets:
-                continue
-            if len(accesses) == 1:
-                self.direct[net] = accesses[0]
-                continue
-            costs = [(sum(abs(c - (a.row + 0.5)) for a in accesses), c)
-                     for c in range(rows + 1)]
-            self.channel_of[net] = min(costs)[1]
 
         # pin columns of nets with a track, beside their own columns
         self.pin_columns = {}
         for net, channel in sorted(self.channel_of.items()):
             if net not in self.pins:
                 continue
+            level = 2 * channel
+            span = tuple(sorted((level, self.nearer_edge(level))))
             xs = [a.x for a in by_net[net]]
-            x = self.free_column(net, min(xs), self.right)
-            self.claim(x, net)
-            self.pin_columns[net] = x
+            x = self.free_column(net, min(xs), self.right, span)
+            self.claim(x, net, span)
+            self.pin_columns[net] = (x, span)
         for net in sorted(self.rail_nets & set(self.pins)):
-            x = self.free_column(net, self.left, self.right)
-            self.claim(x, net)
-            self.pin_columns[net] = x
+            levels = self.rail_levels(net).values()
+            level = min(levels) if net == "vss" else max(levels)
+            span = tuple(sorted((level, self.nearer_edge(level))))
+            x = self.free_column(net, self.left, self.right, span)
+            self.claim(x, net, span)
+            self.pin_columns[net] = (x, span)
 
         reach = self.rule("via2_size") // 2 + 60
         self.channels = [Channel(index) for index in range(rows + 1)]
@@ -381,7 +445,7 @@ class Block:
         for net, channel in self.channel_of.items():
             xs = [a.x for a in by_net[net]]
             if net in self.pin_columns:
-                xs.append(self.pin_columns[net])
+                xs.append(self.pin_columns[net][0])
             segments[channel].append(Segment(net, min(xs) - reach,
                                              max(xs) + reach))
             columns[channel] += [(x, net) for x in xs]
@@ -447,6 +511,7 @@ class Block:
 
         # rails, their stubs and spines
         self.rail_rects = {net: [] for net in RAIL_SIDES}
+        self.rail_at = {}
         spine = {"vdd": self.left - self.rule("block_gap") - width,
                  "vss": self.right + self.rule("block_gap")}
         for net, side in RAIL_SIDES.items():
@@ -460,8 +525,9 @@ class Block:
                     x1, x2 = spine[net], self.right + 200
                 else:
                     x1, x2 = self.left - 200, spine[net] + width
-                self.rail_rects[net].append(
-                    cell.add("route2", Rect(x1, y, x2, y + width), net))
+                rail = cell.add("route2", Rect(x1, y, x2, y + width), net)
+                self.rail_rects[net].append(rail)
+                self.rail_at[(net, self.rail_levels(net)[row])] = rail
             rails = self.rail_rects[net]
             if len(rails) > 1:
                 cell.add("route2", Rect(spine[net], min(r.y1 for r in rails),
@@ -473,9 +539,10 @@ class Block:
             _, dy = self.offsets[access.macro]
             cell.add("route1", access.patch.moved(0, dy), access.net)
             self.via_stack(cell, access.x, access.y, access.net, lower=True)
-            target = self.target_y(access.net, access.y)
-            if target is None:
+            if access.net in self.direct:
                 continue
+            target = self.target_y(access.net, self.target(access.net,
+                                                           access.row))
             self.via_stack(cell, access.x, target, access.net, lower=False)
             self.column(cell, access.x, access.y, target, access.net)
 
@@ -485,20 +552,17 @@ class Block:
         half = size // 2
         for net in self.pins:
             if net in self.pin_columns:
-                x = self.pin_columns[net]
-                if net in self.rail_nets:
-                    rails = self.rail_rects[net]
-                    rail = rails[0] if net == "vss" else rails[-1]
-                    start = self.target_y(net, (rail.y1 + rail.y2) // 2)
-                else:
-                    start = self.target_y(net, 0)
+                x, span = self.pin_columns[net]
+                level = span[1] if span[0] == self.edges[0] else span[0]
+                start = self.target_y(net, level)
                 self.via_stack(cell, x, start, net, lower=False)
             elif net in self.direct:
-                access = self.direct[net]
+                access = next(a for a in self.accesses if a.net == net)
                 x, start = access.x, access.y
+                span = access.span
             else:
                 raise RouteError(f"{self.name}: pin {net} reaches no set")
-            if start - box.y1 < box.y2 - start:
+            if span[0] == self.edges[0]:
                 rect = self.column(cell, x, start, box.y1, net)
                 end = Rect(x - half, rect.y1, x + half, rect.y1 + size)
             else:
@@ -539,7 +603,8 @@ class Block:
                 else max(straps, key=lambda r: r.y2)
             y = (strap.y1 + strap.y2) // 2
             y -= y % self.kit.grid
-            bars = self.forbidden_columns(net)
+            bars = self.forbidden_columns(net, tuple(sorted(
+                (2 * row + 1, self.rail_levels(net)[row]))))
             for contact in flat.contacts:
                 if contact.kind in UPPER_VIAS and \
                         contact.rect.y1 < y + via and contact.rect.y2 > y - via:
@@ -565,19 +630,15 @@ class Block:
             xs.append(x)
         return xs
 
-    def target_y(self, net, y):
-        """Centre y of the track or nearest rail that a column of `net`
-        lands on, or None for a net with no track."""
+    def target_y(self, net, level):
+        """Centre y of the rail or track of `net` at `level`."""
         width = self.rule("channel_width")
         if net in self.rail_nets:
-            rails = self.rail_rects[net]
-            rail = min(rails, key=lambda r: abs((r.y1 + r.y2) // 2 - y))
-            return (rail.y1 + rail.y2) // 2 - ((rail.y1 + rail.y2) // 2) % 5
-        if net in self.channel_of:
+            rect = self.rail_at[(net, level)]
+        else:
             rect = self.track_rects[net]
-            middle = rect.y1 + width // 2
-            return middle - middle % 5
-        return None
+        middle = rect.y1 + width // 2
+        return middle - middle % self.kit.grid
 
     def via_stack(self, cell, x, y, net, lower):
         """via2 at (x, y), over a via1 and its route2 pad when `lower`."""
@@ -614,9 +675,11 @@ def route_block(kit, name, rows, macros, pins, quiet, nets):
     block = Block(kit, name, rows, macros, pins, quiet, nets)
     block.place_rows()
     block.find_rails()
-    for macro, net in block.needed():
-        access = block.find_access(macro, net)
-        block.claim(access.x, net)
+    for macro, net in block.plan():
+        row = 2 * block.row_of(macro) + 1
+        span = tuple(sorted((row, block.target(net, block.row_of(macro)))))
+        access = block.find_access(macro, net, span)
+        block.claim(access.x, net, span)
         block.accesses.append(access)
     block.assign()
     block.stack_rows()

@@ -49,10 +49,10 @@ The primitive of each set follows from the nets of its members, as the table bel
      - matched array
    * - the block's resistors
      - interdigitated resistor array, with end dummies and a ring
-   * - a set with ratios and trim units placed by unit()
-     - binary trim array (not drawn by the block router yet)
+   * - a set with one member and trim units placed by unit()
+     - binary trim array, in the fewest odd number of rows that keeps every row within 200 µm
    * - a set without ratios (switches and logic)
-     - one long-L device for each of its devices (not drawn by the block router yet)
+     - one row of its devices in the template's order between two dummies, which matches nothing and so names no matched set
 
 An NMOS set and a resistor array sit inside a p-tap ring on vss. A PMOS set sits inside an n-tap ring on its body net, in an n-well of its own, so a PMOS whose body is not vdd (the start-up load at top) is a well island whose junction loads that net. A multi-well set keeps its own n-tap ring per island and one p-tap ring on vss around every island.
 
@@ -95,7 +95,7 @@ The numbers that the router adds to the kit file are listed in the table below.
 4. Laid-out blocks
 ==================
 
-vth_extractor and startup are laid out on sky130A. Each is a cell of its own in the sign-off library with its own schematic view, and both pass DRC, LVS and extraction in sign-off. The figures below are from `signoff run signoff/vthref_sky130.toml --only drc,lvs,pex` at the commit that added this document.
+vth_extractor, startup and ptat_generator are laid out on sky130A. Each is a cell of its own in the sign-off library with its own schematic view, and both pass DRC, LVS and extraction in sign-off. The figures below are from `signoff run signoff/vthref_sky130.toml --only drc,lvs,pex` at the commit that added this document.
 
 .. list-table::
    :header-rows: 1
@@ -119,11 +119,21 @@ vth_extractor and startup are laid out on sky130A. Each is a cell of its own in 
      - 10,221
      - 63
      - 1,586
+   * - ptat_generator
+     - gamma, logic_n, flip; chain, sink; gate, linear; gamma_diode, drive, logic_p; source, follower, follower_cap; square, stack, resistors; diode30
+     - 245.3 by 174.4
+     - 42,785
+     - 192
+     - 2,937
 
 R_ext is drawn as 34 segments of 50 µm between two dummy segments, and LVS merges them into the schematic's single resistor of 1,700 µm. The loop of the extractor takes the multi-well form with five islands (n1, vdd, n3, vdd, n1 from the top). The start-up load of 60 devices of 0.42 µm by 20 µm stays the long-L device, folded across rows, because a mirror of the core current has no current to mirror while the loop is at zero current, so it cannot start the block. The startup and supply benches therefore need no new run on the schematic. The load alone takes 7,558 µm² of the start-up block's 10,221 µm², against 504 µm² of gate area.
 
-5. Extracted extractor against the schematic
-=============================================
+In the PTAT generator, MG30 and the six trim bits form the trim array of the test cell trim_array_test (2 and 63 units of 1 µm by 10 µm), here in five rows, and the trim gate switches are two switch rows (logic_p and logic_n). MD111 and MG32 were moved out of the gamma set into a mirror of their own with units of 4 µm by 10 µm (12 and 8 units, the same total widths as before), because the top-cell estimate is far over its budget (section 7). The 2·VthP stack takes the multi-well form (islands on vdd and s206), MCF sits in an n-well island of its own tied to vss, and MG25 in one tied to s25. R27 is 42 segments of 50 µm. The trim pins and v25 are route3 pins on the boundary, and af, v25b and v25 are quiet nets. The fault trim_bit_short_generator joins the gate tracks of bits 1 and 2 of this trim array with a route2 bar and fails lvs:ptat_generator with DRC clean.
+
+With the gamma mirror split, the tc bench on the schematic chooses code 35 at tt (1.63 ppm/°C), 53 at ss, 21 at ff, 47 at sf and 24 at fs, every code inside the trim margin of 4 to 59 (`signoff sim signoff/vthref_sky130.toml tc --schematic` at the commit that laid out the generator). ``make mc`` gives 3σ/mean of 1.5245 % for vref with 300 samples, against 1.377 % before the split, while the linear budget of ``make budget`` stays at 5.739 mV. The move changes the gate area of no device that matters to the spread, so the rise lies within the scatter between two draws of 300 samples, but it leaves the Monte Carlo figure just above the 1.5 % that the plan holds the schematic to before layout.
+
+5. Extracted blocks against the schematic
+==========================================
 
 The extractor condition and the extracted voltage are computed at tt and 27 °C from the operating point of vthref at its nominal code, once on the schematic and once with the extracted vth_extractor (`signoff extract`) in place of its schematic. The devices of M1A and M1B are found by their nets in either netlist, because extraction renumbers them. The results of the run that set up tests/test_extracted.py are given in the table below.
 
@@ -153,6 +163,40 @@ The extractor condition and the extracted voltage are computed at tt and 27 °C 
      - 0.5 %
 
 The condition is a ratio of two currents of one loop. Extraction adds capacitance but no DC path, and the template writes the junction areas that the fingers draw, so only R_ext differs, drawn as 34 segments of the 0.35 µm model against one body of 1,700 µm in the schematic. That scales both currents alike and leaves the condition unchanged, and moves vdd - n3, which is I1 times R_ext, by far less than 1 mV. A member wired to the wrong net, or a device count off the block file, fails the test outright.
+
+The relations that live in the PTAT generator are computed the same way, with the extracted ptat_generator in place of its schematic inside vthref, from the operating points at -40 °C, 27 °C and 125 °C at tt. The devices that the hand model reads (MD30, MG211 and MD24 next to their sources, MG25, MR25 and the top devices of the V25b chain) are found by their nets. The run that set up tests/test_extracted.py gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 18 14 16
+
+   * - Relation
+     - Schematic
+     - Extracted
+     - Difference
+     - Tolerance
+   * - gamma from the four mirror ratios, simulated (hand 1.84163)
+     - 1.80817
+     - 1.80817
+     - below 1e-5
+     - 1e-3
+   * - V25b from the self-cascode chain, simulated (hand 0.33834 V)
+     - 0.337141 V
+     - 0.337141 V
+     - below 1 µV
+     - 0.5 mV
+   * - V25a temperature exponent, simulated (hand 1.423)
+     - 1.90116
+     - 1.90118
+     - 2e-5
+     - 0.02
+   * - vref at the nominal code
+     - 1.23734 V
+     - 1.23736 V
+     - 20 µV
+     - (not held)
+
+The DC operating point sees the same junction areas in both netlists, because the template writes those that the fingers draw, and R27 differs only in its 42 segments. One unit more or less of the 12 of MD111 would move gamma by about 0.03, and each of the four chain stages holds about 80 mV of V25b, so the tolerances catch a lost or mis-wired device and leave room for the wiring of a re-drawn block.
 
 6. Area
 =======

@@ -77,23 +77,24 @@ def test_extractor_source_matches_hand_calculation(report):
     assert source.drawn_um2 == pytest.approx(hand, rel=0.03)
 
 
-def test_gamma_is_estimated_from_the_trim_reference(report):
-    # 48 + 32 + 2 member units and 63 trim units. A unit slot is 10.9 um and
-    # the end dummies take 21.5 um, so a row of 200 um holds 16 units. Nine
-    # rows hold 144, so eleven rows are taken, with 22 dummies.
+def test_gamma_is_drawn_as_the_trim_test_cell_is(report):
+    # MG30 and the trim units are the 2 + 63 units of 1 um by 10 um of
+    # trim_array_test, which sign-off measures at 5,996.6 um2 in three rows.
+    # The block draws them in five rows of at most 200 um, so only the
+    # order of magnitude is held.
     gamma = find(report, "ptat_generator", "gamma")
-    assert gamma.estimated
-    assert (gamma.slots, gamma.rows) == (167, 11)
-    assert gamma.drawn_um2 == pytest.approx(167 * 5996.6 / 71)
-    assert not find(report, "ptat_generator", "chain").estimated
+    assert gamma.form == "trim_array"
+    assert gamma.gate_um2 == pytest.approx(650.0)
+    assert 0.7 * 5996.6 < gamma.drawn_um2 < 1.3 * 5996.6
 
 
 def test_laid_out_blocks_carry_their_overhead(report):
     blocks = {block.name: block for block in report.blocks}
     assert [name for name, block in blocks.items() if block.laid_out] == \
-        ["vth_extractor", "startup"]
+        ["vth_extractor", "startup", "ptat_generator"]
     assert report.overhead[1] == max(blocks["vth_extractor"].overhead,
-                                     blocks["startup"].overhead)
+                                     blocks["startup"].overhead,
+                                     blocks["ptat_generator"].overhead)
     assert report.overhead[1] > 1
 
 
@@ -179,5 +180,4 @@ def test_table_is_a_generated_fragment(tmp_path):
                                "'python3 -m angtrim.area --out ")
     assert not any(set(line) == {"="} for line in lines)
     assert sum(line == ".. list-table::" for line in lines) == 3
-    assert any("(estimated)" in line for line in lines)
     assert any("is not estimated" in line for line in lines)

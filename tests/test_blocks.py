@@ -17,7 +17,7 @@ from angtrim.router import (RouteError, Channel, Segment, check_channel,
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "blocks" / "sky130A"
 CASES = ROOT / "tests" / "cases" / "layout"
-LAID_OUT = ("vth_extractor", "startup")
+LAID_OUT = ("vth_extractor", "startup", "ptat_generator")
 
 
 @pytest.fixture(scope="module")
@@ -57,7 +57,7 @@ def test_bad_layout_stops_build(tmp_path, case, key, words, capsys):
 
 def test_forms_follow_the_sets(kit):
     forms = {}
-    for name in LAID_OUT + ("ptat_generator", "opamp", "bias_distribution"):
+    for name in LAID_OUT + ("opamp", "bias_distribution"):
         circuit = load_circuit(BLOCKS / f"{name}.yaml")
         for set_name, calls in template_calls(kit, circuit).items():
             forms[(name, set_name)] = set_form(circuit, set_name, calls)
@@ -67,6 +67,9 @@ def test_forms_follow_the_sets(kit):
     assert forms[("vth_extractor", "resistors")] == "resistor_array"
     assert forms[("startup", "load")] == "long_l"
     assert forms[("ptat_generator", "gamma")] == "trim_array"
+    assert forms[("ptat_generator", "logic_n")] == "switches"
+    assert forms[("ptat_generator", "stack")] == "island_set"
+    assert forms[("ptat_generator", "chain")] == "matched_array"
 
 
 def test_layout_nets_are_the_netlist_nets(kit):

@@ -100,3 +100,78 @@ def test_device_count_off_the_block_file_fails(tmp_path):
         "xm1a_1 nbias start n3 n3", "xm1a_1 nbias start n3 vdd", 1)
     with pytest.raises(SpiceError, match="1 devices of m1a on its nets, for 2"):
         extractor_point(text, tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Generator relations at tt and 27 °C
+# ---------------------------------------------------------------------------
+# With the extracted generator in place of its schematic, the DC operating
+# point sees the same junction areas, because the template writes those
+# that the fingers draw, and R27 in 42 segments of the 0.35 um model
+# instead of one body. Neither touches the mirror ratios of gamma or the
+# V25b chain, whose junctions leak next to nothing at 27 °C. The first run
+# of this comparison gave the same gamma and V25b to six digits and moved
+# the V25a exponent by 2e-5, so the tolerances below leave room for the
+# wiring of a re-drawn block and still catch a mirror unit or a chain
+# device that the layout loses or joins to the wrong net: one unit more or
+# less of the 12 of MD111 moves gamma by about 0.03, and each of the four
+# chain stages holds about 80 mV of V25b.
+
+GENERATOR = {
+    "gamma from the four mirror ratios": 1e-3,
+    "V25b from the self-cascode chain": 0.5e-3,
+    "V25a temperature exponent, T^m/R27 law with MG25's term": 0.02,
+}
+
+
+@pytest.fixture(scope="module")
+def generator(tmp_path_factory):
+    from angtrim import handmodel
+    from angtrim.extracted import probes_by_nets
+
+    folder = tmp_path_factory.mktemp("generator")
+    sizes = handmodel.Sizes()
+    schematic = netlist("vthref")
+    layout = substitute(schematic, extract(["ptat_generator"], folder / "cells"))
+    found = {}
+    for label, cells in (("schematic", schematic), ("layout", layout)):
+        probes = probes_by_nets(cells, handmodel._probes(sizes))
+        points = {temp: handmodel.operating_point(
+            "tt", temp, cells=cells, probes=probes,
+            folder=folder / f"{label}{temp}") for temp in (-40, 27, 125)}
+        found[label] = ({r.name: r for r in handmodel.relations(
+            sizes, points[27], points[-40], points[125])}, probes)
+    return found
+
+
+@pytest.mark.parametrize("name", list(GENERATOR))
+def test_generator_relation_holds_after_extraction(generator, name):
+    schematic, _ = generator["schematic"]
+    layout, _ = generator["layout"]
+    assert layout[name].holds
+    assert abs(layout[name].simulated - schematic[name].simulated) \
+        < GENERATOR[name]
+    assert abs(layout[name].hand - schematic[name].hand) < GENERATOR[name]
+
+
+def test_generator_probes_are_extracted_devices(generator):
+    _, schematic = generator["schematic"]
+    _, layout = generator["layout"]
+    assert schematic["md30"][1] == "xmd30_0_5"
+    assert layout["md30"][1] != schematic["md30"][1]
+    assert layout["mr2"] == schematic["mr2"]
+
+
+def test_stack_without_its_source_device_fails():
+    from angtrim.extracted import source_device
+
+    text = (".subckt ptat_generator vdd a30\n"
+            "X1 a30 a30 n7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20\n"
+            "X2 n7 a30 n8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20\n"
+            ".ends\n")
+    call = Call("diode30", "md30", 1, "a30", "a30", "vdd", "vdd")
+    with pytest.raises(SpiceError, match="0 devices of md30 next to its source"):
+        source_device(text, "ptat_generator", call, 6, {"a30", "vdd"})
+    text = text.replace("n8 vdd sky130", "vdd vdd sky130")
+    assert source_device(text, "ptat_generator", call, 6,
+                         {"a30", "vdd"})[0] == "x2"

@@ -85,7 +85,7 @@ def test_vthref_loses_four_fields_on_every_device(vthref):
     text, groups, _ = vthref
     bare = strip_junctions(text)
     devices = [line for line in text.splitlines() if "_g5v0d10v5 " in line]
-    assert len(devices) == len(groups) > 400
+    assert len(devices) == len(groups) > 350
     assert "ad=" not in bare and "ps=" not in bare
     removed = sum(len(a.split()) - len(b.split())
                   for a, b in zip(text.splitlines(), bare.splitlines(), strict=True))

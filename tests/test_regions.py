@@ -67,7 +67,8 @@ def changed(tmp_path, cell, change):
 
 def test_committed_intents():
     ptat = load_circuit(BLOCKS / "ptat_generator.yaml")
-    assert ptat.sets["gamma"].region("md111") == "saturation"
+    assert ptat.sets["gamma_diode"].region("md111") == "saturation"
+    assert ptat.sets["gamma"].region("mg30") == "saturation"
     assert ptat.sets["gamma"].region("mt0") == "trim"
     assert ptat.sets["linear"].region("mr25") == "linear"
     assert ptat.sets["logic_n"].region("msw0") == "switch"
@@ -360,7 +361,7 @@ def test_every_mos_line_is_mapped(schematic):
     by_name = {d.name: d for d in found}
     assert by_name["xmr1_0_5"].region == "linear" and by_name["xmr1_0_5"].element == 5
     assert by_name["xptat.xmt4_15"].region == "trim"
-    assert by_name["xptat.xmd111_47"].region == "saturation"
+    assert by_name["xptat.xmd111_11"].region == "saturation"
     assert by_name["xptat.xmsw4_0"].nodes == ("tg4", "trim4", "n2v", "vss")
 
 

@@ -94,6 +94,35 @@ FAULTS = {
              "    ring_label(cell, ring, substrate)\n"),
         ],
     },
+    "trim_bit_short_generator": {
+        "file": "angtrim/floorplan.py",
+        "says": ["in the trim array of every circuit block, the first gate",
+                 "track of bit 1 is joined to that of bit 2 by a route2 bar",
+                 "beside the centre of the array, which the schematic does",
+                 "not have."],
+        "edits": [
+            ("from .geometry import Cell\n",
+             "from .geometry import Cell, Rect\n"),
+            ("                                     base.gate, gates, rows)\n",
+             "                                     base.gate, gates, rows)\n"
+             "    size = kit.rule(\"via1_size\")\n"
+             "    margin = kit.rule(\"route1_via1_enclosure\")\n"
+             "    low = tracks[(\"down\", gates[1])]\n"
+             "    high = tracks[(\"down\", gates[2])]\n"
+             "    x = (max(low.x1, high.x1) + min(low.x2, high.x2)) // 2 + 2000\n"
+             "    x -= x % kit.grid\n"
+             "    vias = []\n"
+             "    for track in sorted((low, high), key=lambda rect: rect.y1):\n"
+             "        y = (track.y1 + track.y2 - size) // 2\n"
+             "        y -= y % kit.grid\n"
+             "        via = cell.contact(\"route1_route2\",\n"
+             "                           Rect(x, y, x + size, y + size))\n"
+             "        cell.add(\"route1\", via.grown(margin))\n"
+             "        vias.append(via)\n"
+             "    cell.add(\"route2\", Rect(x - margin, vias[0].y1 - margin,\n"
+             "                            x + size + margin, vias[1].y2 + margin))\n"),
+        ],
+    },
     "resistor_spacing": {
         "file": "angtrim/primitives.py",
         "says": ["the resistor array's segments stand a quarter of the kit's",

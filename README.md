@@ -8,7 +8,7 @@ Each primitive is a Python function that draws its cell from the rules in the ki
 
 The library core, the Magic back-end and all six primitives (long-L device, mirror, ABBA pair, binary trim array, interdigitated resistor array, guard ring) are built on sky130A, with the forms that the blocks of vthref need: stacked units, rows folded about one centre, a matched array whose members keep their own nets, long stacks folded across rows, and a multi-well form that puts each body of a PMOS set in n-well islands of its own. Eleven test cells, each under its own guard ring, pass DRC, LVS and extraction in sign-off. The matching check reads the built GDS and judges centroid, dummies and guard rings of every matched set of transistors or resistor segments, island by island for a multi-well set. The primitives, the test cells and the matching check are described in doc/primitives.rst.
 
-The whole reference exists on sky130A as a schematic: Vth extractor with its start-up circuit, PTAT generator with V25a, V25b and a 6-bit trim, two-stage op-amp, bias distribution with four cascoded 100 nA sinks, and the top cell `vthref`. Every MOS device of the schematic carries the junction areas of the finger that its primitive will draw, every set has at most one member with an odd unit count, and the schematic is held to 3σ/mean of 1.5 % with 300 mismatch samples, so that the layout steps start from margins that extraction will not eat. Sign-off runs every bench of the specification on it at the five locked corners, and the hand model of the thesis relations is compared with its operating point. The TC study that sized the trim and the margins step is doc/tc_study.rst, the contribution of every device to the spread of vref is doc/mismatch_budget.rst, and the figures of every bench per corner are in doc/schematic_results.rst. The Vth extractor and its start-up circuit are laid out whole from their block files and templates, each a cell of its own that passes DRC, LVS and extraction in sign-off, and the extractor relations of the extracted cell agree with the schematic's (doc/layout.rst). The PTAT generator, op-amp, bias distribution, the top cell and the ihp-sg13g2 back-end are not laid out yet, and the top-cell area estimated from the drawn sets is more than twice the budget (doc/layout.rst, section 6). Every open item stands in signoff/pending, which CI prints, and no release is cut while that list holds a row.
+The whole reference exists on sky130A as a schematic: Vth extractor with its start-up circuit, PTAT generator with V25a, V25b and a 6-bit trim, two-stage op-amp, bias distribution with four cascoded 100 nA sinks, and the top cell `vthref`. Every MOS device of the schematic carries the junction areas of the finger that its primitive will draw, every set has at most one member with an odd unit count, and the schematic is held to 3σ/mean of 1.5 % with 300 mismatch samples, so that the layout steps start from margins that extraction will not eat. Sign-off runs every bench of the specification on it at the five locked corners, and the hand model of the thesis relations is compared with its operating point. The TC study that sized the trim and the margins step is doc/tc_study.rst, the contribution of every device to the spread of vref is doc/mismatch_budget.rst, and the figures of every bench per corner are in doc/schematic_results.rst. The Vth extractor, its start-up circuit and the PTAT generator are laid out whole from their block files and templates, each a cell of its own that passes DRC, LVS and extraction in sign-off, and the hand-model relations of each extracted cell agree with the schematic's (doc/layout.rst). The op-amp, the bias distribution, the top cell and the ihp-sg13g2 back-end are not laid out yet, and the top-cell area estimated from the drawn sets is nearly three times the budget (doc/layout.rst, section 7). Every open item stands in signoff/pending, which CI prints, and no release is cut while that list holds a row.
 
 ## 2. Tools
 
