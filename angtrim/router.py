@@ -30,6 +30,20 @@ class Access:
 
 
 @dataclass
+class Column:
+    """A route3 vertical over the levels of `span`. `end` is the channel
+    level where it meets its track or rail, from the `side` ('below' or
+    'above') of that channel, and `landing` says on what: 'track', or the
+    'bottom' (vdd) or 'top' (vss) rail."""
+    x: int | None
+    net: str
+    span: tuple
+    end: int | None = None
+    side: str | None = None
+    landing: str | None = None
+
+
+@dataclass
 class Segment:
     net: str
     x1: int
@@ -66,16 +80,24 @@ def first_free(low, high, forbidden, grid):
 # Left-edge packing
 # ---------------------------------------------------------------------------
 
-def left_edge(segments, space, quiet=(), supply=SUPPLY, first_barred=False):
+def left_edge(segments, space, quiet=(), supply=SUPPLY, first_barred=False,
+              below=(), channel=None):
     """Tracks of a channel, each a list of Segments, from its bottom up.
 
     Segments of two nets never share a stretch of track, and a quiet net
     never takes a track beside a segment of `supply` that it runs along.
     `first_barred` keeps quiet nets off the lowest track, which lies
-    beside a supply rail.
+    beside a supply rail. `below` holds pairs (lower, upper) of nets whose
+    columns meet in the channel from below and from above near one x, so
+    the upper net must lie at least two tracks above the lower one ('' is
+    the rail at the bottom). Tracks are filled from the bottom, each from
+    the left with the nets whose lower partners are placed far enough
+    down; a cycle of such pairs leaves the channel unroutable.
     """
     quiet = set(quiet)
     tracks = []
+    waiting = sorted(segments, key=lambda s: (s.x1, s.x2, s.net))
+    placed = {}
 
     def overlaps(a, b):
         return a.x1 < b.x2 + space and b.x1 < a.x2 + space
@@ -93,38 +115,52 @@ def left_edge(segments, space, quiet=(), supply=SUPPLY, first_barred=False):
                         return True
         return False
 
-    for segment in sorted(segments, key=lambda s: (s.x1, s.x2, s.net)):
-        for index, track in enumerate(tracks):
-            if all(not overlaps(segment, other) for other in track) and \
-                    not clashes(segment, index):
-                track.append(segment)
-                break
-        else:
-            index = len(tracks)
-            while True:
-                tracks.append([])
-                if not clashes(segment, index):
-                    tracks[index].append(segment)
-                    break
-                index += 1
+    while waiting:
+        index = len(tracks)
+        ready = [segment for segment in waiting
+                 if all((lower == "" and index >= 1) or
+                        (lower in placed and placed[lower] <= index - 2)
+                        for lower, upper in below if upper == segment.net)]
+        stuck = all(any(lower not in placed and lower != ""
+                        for lower, upper in below if upper == segment.net)
+                    for segment in waiting)
+        if stuck:
+            nets = sorted({segment.net for segment in waiting})
+            raise RouteError(f"channel {channel} cannot be routed: nets "
+                             f"{', '.join(nets)} each need a track below "
+                             "another of them")
+        if index > 3 * len(segments) + 2:
+            raise RouteError(f"channel {channel} cannot be routed: nets "
+                             f"{', '.join(sorted({s.net for s in waiting}))} "
+                             "find no track")
+        tracks.append([])
+        for segment in ready:
+            if all(not overlaps(segment, other) for other in tracks[index]) \
+                    and not clashes(segment, index):
+                tracks[index].append(segment)
+        placed.update((segment.net, index) for segment in tracks[index])
+        waiting = [segment for segment in waiting if segment.net not in placed]
     return tracks
 
 
-def check_channel(channel, columns, space):
-    """Stop a channel whose nets share a track stretch or a column."""
-    for track in channel.tracks:
+def check_channel(channel, below, space):
+    """Stop a channel whose nets share a track stretch, or whose columns
+    that meet at one x land in the wrong order."""
+    level = {}
+    for index, track in enumerate(channel.tracks):
         ordered = sorted(track, key=lambda s: s.x1)
         for a, b in zip(ordered, ordered[1:]):
             if a.net != b.net and b.x1 < a.x2 + space:
                 raise RouteError(f"channel {channel.index}: nets {a.net} and "
                                  f"{b.net} share a stretch of one track")
-    seen = {}
-    for x, net in columns:
-        if x in seen and seen[x] != net:
-            raise RouteError(f"channel {channel.index} cannot be routed: nets "
-                             f"{seen[x]} and {net} both need column "
-                             f"{x / 1000:g} um")
-        seen[x] = net
+        for segment in track:
+            level[segment.net] = index
+    for lower, upper in below:
+        floor = 1 if lower == "" else level[lower] + 2
+        if level[upper] < floor:
+            raise RouteError(f"channel {channel.index}: net {upper} must lie "
+                             f"two tracks above {lower or 'the vdd rail'}, "
+                             "whose column it meets")
 
 
 # ---------------------------------------------------------------------------
@@ -189,7 +225,8 @@ class Block:
         self.quiet = set(quiet)
         self.nets = nets
         self.grid = 10
-        self.columns = []           # (x, net, levels)
+        self.columns = []
+        self.below = {}             # channel: pairs (lower, upper)
         self.accesses = []
         self.flat = {name: macro.cell.flattened()
                      for name, macro in macros.items()}
@@ -297,19 +334,56 @@ class Block:
         bottom, top = self.edges
         return bottom if level - bottom <= top - level else top
 
-    def forbidden_columns(self, net, span):
-        """Open intervals of x that a column of `net` over the levels of
-        `span` must avoid."""
+    def column_for(self, net, start, end):
+        """A Column from level `start` to level `end` of `net`, without
+        its x."""
+        span = tuple(sorted((start, end)))
+        if end in self.edges:
+            return Column(None, net, span)
+        side = "above" if start > end else "below"
+        if net in self.rail_nets:
+            landing = "bottom" if RAIL_SIDES[net] == "above" else "top"
+        else:
+            landing = "track"
+        return Column(None, net, span, end, side, landing)
+
+    def meets(self, new, old):
+        """How two columns near one x meet in a channel, one from each
+        side: True when they may, a pair (lower, upper) of nets whose
+        tracks must then lie two apart, so that the column ends keep their
+        spacing, or False where they may not. The lower net '' stands for
+        the vdd rail at the channel's bottom."""
+        low = max(new.span[0], old.span[0])
+        high = min(new.span[1], old.span[1])
+        if low < high or new.end != low or old.end != low or \
+                new.side == old.side or new.end is None:
+            return False
+        under, over = (new, old) if new.side == "below" else (old, new)
+        if over.landing != "track" or under.landing == "top":
+            return False
+        if under.net == over.net and under.landing == "track":
+            return "aligned"
+        if under.landing == "bottom":
+            return ("", over.net)
+        return (under.net, over.net)
+
+    def forbidden_columns(self, new):
+        """Open intervals of x that the column `new` must avoid."""
         pitch = self.rule("column_pitch")
-        low, high = span
+        low, high = new.span
         bars = []
-        for x, other, (a, b) in self.columns:
-            if b < low or a > high:
+        for old in self.columns:
+            if old.span[1] < low or old.span[0] > high:
                 continue
-            bars.append((x - pitch, x + pitch))
-            if (net in self.quiet and other == SUPPLY) or \
-                    (net == SUPPLY and other in self.quiet):
-                bars.append((x - 2 * pitch, x + 2 * pitch))
+            if (new.net in self.quiet and old.net == SUPPLY) or \
+                    (new.net == SUPPLY and old.net in self.quiet):
+                bars.append((old.x - 2 * pitch, old.x + 2 * pitch))
+            else:
+                meeting = self.meets(new, old)
+                if meeting is False:
+                    bars.append((old.x - pitch, old.x + pitch))
+                elif meeting == "aligned":
+                    bars += [(old.x - pitch, old.x), (old.x, old.x + pitch)]
         # vertical route2 of the other kind inside the macros, which a
         # column would run along
         for name in self.macros:
@@ -320,13 +394,18 @@ class Block:
             for shape in self.flat[name].shapes:
                 if shape.layer != "route2" or shape.rect.height <= shape.rect.width:
                     continue
-                if (net in self.quiet and shape.net == SUPPLY) or \
-                        (net == SUPPLY and shape.net in self.quiet):
+                if (new.net in self.quiet and shape.net == SUPPLY) or \
+                        (new.net == SUPPLY and shape.net in self.quiet):
                     bars.append((shape.rect.x1 + dx - pitch,
                                  shape.rect.x2 + dx + pitch))
         return bars
 
-    def find_access(self, name, net, span):
+    def pad_room(self, name, net):
+        """Width of the widest route1 shape of `net` in macro `name`."""
+        return max([s.rect.width for s in self.flat[name].shapes
+                    if s.layer == "route1" and s.net == net] + [0])
+
+    def find_access(self, name, net, column):
         """A via stack on a route1 shape of `net` in macro `name`.
 
         The via1 may stand over a route0 via, which Magic stacks, and gets
@@ -351,7 +430,7 @@ class Block:
             raise RouteError(f"{self.name}: net {net} has no route1 track in "
                              f"set {name}")
         global_bars = [(a - dx, b - dx)
-                       for a, b in self.forbidden_columns(net, span)]
+                       for a, b in self.forbidden_columns(column)]
         for rect in candidates:
             y = (rect.y1 + rect.y2) // 2
             y -= y % kit.grid
@@ -389,7 +468,7 @@ class Block:
                 x = None if mirrored is None else -mirrored
             if x is not None:
                 access = Access(net, name, self.row_of(name), x + dx, y + dy,
-                                span=span)
+                                span=column.span)
                 access.patch = Rect(min(x - patch, rect.x1), rect.y1,
                                     max(x + patch, rect.x2),
                                     rect.y2).moved(dx, 0)
@@ -397,14 +476,26 @@ class Block:
         raise RouteError(f"{self.name}: net {net} finds no free column on its "
                          f"tracks in set {name}")
 
-    def claim(self, x, net, span):
-        self.columns.append((x, net, span))
+    def claim(self, x, column):
+        """Take x for `column`, and note the order of tracks that it asks
+        of every column that it meets end to end."""
+        pitch = self.rule("column_pitch")
+        column.x = x
+        for old in self.columns:
+            if abs(old.x - x) < pitch and \
+                    not (old.span[1] < column.span[0] or
+                         old.span[0] > column.span[1]):
+                pair = self.meets(column, old)
+                if isinstance(pair, tuple) and pair[0] != pair[1]:
+                    self.below.setdefault(column.end // 2, set()).add(pair)
+        self.columns.append(column)
 
-    def free_column(self, net, low, high, span):
-        x = first_free(low, high, self.forbidden_columns(net, span), self.grid)
+    def free_column(self, column, low, high):
+        x = first_free(low, high, self.forbidden_columns(column), self.grid)
         if x is None:
-            raise RouteError(f"{self.name}: no free column for net {net} "
-                             f"between {low / 1000:g} and {high / 1000:g} um")
+            raise RouteError(f"{self.name}: no free column for net "
+                             f"{column.net} between {low / 1000:g} and "
+                             f"{high / 1000:g} um")
         return x
 
     # pin columns and channels
@@ -420,18 +511,18 @@ class Block:
             if net not in self.pins:
                 continue
             level = 2 * channel
-            span = tuple(sorted((level, self.nearer_edge(level))))
+            column = self.column_for(net, self.nearer_edge(level), level)
             xs = [a.x for a in by_net[net]]
-            x = self.free_column(net, min(xs), self.right, span)
-            self.claim(x, net, span)
-            self.pin_columns[net] = (x, span)
+            x = self.free_column(column, min(xs), self.right)
+            self.claim(x, column)
+            self.pin_columns[net] = (x, column.span)
         for net in sorted(self.rail_nets & set(self.pins)):
             levels = self.rail_levels(net).values()
             level = min(levels) if net == "vss" else max(levels)
-            span = tuple(sorted((level, self.nearer_edge(level))))
-            x = self.free_column(net, self.left, self.right, span)
-            self.claim(x, net, span)
-            self.pin_columns[net] = (x, span)
+            column = self.column_for(net, self.nearer_edge(level), level)
+            x = self.free_column(column, self.left, self.right)
+            self.claim(x, column)
+            self.pin_columns[net] = (x, column.span)
 
         reach = self.rule("via2_size") // 2 + 60
         self.channels = [Channel(index) for index in range(rows + 1)]
@@ -441,19 +532,19 @@ class Block:
             if index < rows and index in self.rail_rows["vss"]:
                 channel.top_rail = "vss"
         segments = {index: [] for index in range(rows + 1)}
-        columns = {index: [] for index in range(rows + 1)}
         for net, channel in self.channel_of.items():
             xs = [a.x for a in by_net[net]]
             if net in self.pin_columns:
                 xs.append(self.pin_columns[net][0])
             segments[channel].append(Segment(net, min(xs) - reach,
                                              max(xs) + reach))
-            columns[channel] += [(x, net) for x in xs]
         space = self.rule("channel_end_space")
         for index, channel in enumerate(self.channels):
+            below = self.below.get(index, set())
             channel.tracks = left_edge(segments[index], space, self.quiet,
-                                       first_barred=channel.bottom_rail == SUPPLY)
-            check_channel(channel, columns[index], space)
+                                       first_barred=channel.bottom_rail == SUPPLY,
+                                       below=below, channel=index)
+            check_channel(channel, below, space)
 
     def stack_rows(self):
         """Heights of the channels, and the y of every row and track."""
@@ -603,8 +694,8 @@ class Block:
                 else max(straps, key=lambda r: r.y2)
             y = (strap.y1 + strap.y2) // 2
             y -= y % self.kit.grid
-            bars = self.forbidden_columns(net, tuple(sorted(
-                (2 * row + 1, self.rail_levels(net)[row]))))
+            bars = self.forbidden_columns(Column(None, net, tuple(sorted(
+                (2 * row + 1, self.rail_levels(net)[row])))))
             for contact in flat.contacts:
                 if contact.kind in UPPER_VIAS and \
                         contact.rect.y1 < y + via and contact.rect.y2 > y - via:
@@ -675,11 +766,14 @@ def route_block(kit, name, rows, macros, pins, quiet, nets):
     block = Block(kit, name, rows, macros, pins, quiet, nets)
     block.place_rows()
     block.find_rails()
-    for macro, net in block.plan():
-        row = 2 * block.row_of(macro) + 1
-        span = tuple(sorted((row, block.target(net, block.row_of(macro)))))
-        access = block.find_access(macro, net, span)
-        block.claim(access.x, net, span)
+    # the shortest pads take their columns first, because a long track
+    # has room for its column almost anywhere
+    for macro, net in sorted(block.plan(),
+                             key=lambda item: (block.pad_room(*item), item)):
+        row = block.row_of(macro)
+        column = block.column_for(net, 2 * row + 1, block.target(net, row))
+        access = block.find_access(macro, net, column)
+        block.claim(access.x, column)
         block.accesses.append(access)
     block.assign()
     block.stack_rows()

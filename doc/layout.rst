@@ -59,11 +59,13 @@ An NMOS set and a resistor array sit inside a p-tap ring on vss. A PMOS set sits
 3. Router
 =========
 
-The router never searches a maze. Macros stand in rows 2 µm apart, with their bottoms aligned, and the channel between two rows holds horizontal route2 tracks. Every net that leaves a macro gets a via stack (via1 and via2) on one of its route1 shapes in that macro, at a column of its own, and a vertical route3 wire from there to its track. Columns are 0.7 µm apart across the whole block, so two verticals never meet, and route3 carries nothing else except the pins.
+The router never searches a maze. Macros stand in rows 2 µm apart, with their bottoms aligned, and the channel between two rows holds horizontal route2 tracks. Every net that leaves a macro gets a via stack (via1 and via2) on one of its route1 shapes in that macro, and a vertical route3 wire from there to its track. Where the route1 shape is a short pad, the via stack may stand up to 2 µm beside it on a route1 patch, up to the next wire of another net. route3 carries nothing else except the pins.
+
+A column keeps its x over the rows and channels that it spans, 0.7 µm from every other column there, so columns of one x may stand in other rows. The shortest pads take their columns first. Two columns of one x may also meet in a channel end to end, one from the row below and one from the row above, when the net from below takes a track at least two tracks under the net from above, which keeps the ends of the two wires 0.3 µm apart. These pairs are the vertical constraints of the channel.
 
 The rails are reserved route2 tracks: vss on the track of the channel below each row with a vss ring, vdd on the track of the channel above each row with a vdd ring. A route2 stub with a via1 joins each ring to its rail. The vdd rails end on a route2 spine at the left of the block, and the vss rails on one at the right. A macro net on vdd or vss that is not the macro's ring (the islands' vdd ring, the start-up load's gate) lands on the nearest rail of that net.
 
-A net with several macros takes one track in the channel whose distance to its macros' rows is least. The tracks of a channel are assigned by left-edge packing, and nets of one channel never share a stretch of track or a column. A quiet net never takes the track beside a vdd rail, and never a track beside a vdd segment. A quiet column stands at least two columns away from any vdd column and from any vdd route2 column inside a macro. After routing, the drawn cell is checked for any quiet wire that runs beside vdd on one layer, or along vdd on the next layer, and a crossing is the only overlap allowed.
+A net with several macros takes one track in the channel whose distance to its macros' rows is least. The tracks of a channel are assigned by left-edge packing under the vertical constraints: tracks are filled from the bottom, each from the left, with the nets whose lower partners already lie two tracks down. Nets of one channel never share a stretch of track, and a cycle of constraints stops the build with an error that names the channel and its nets. A quiet net never takes the track beside a vdd rail, and never a track beside a vdd segment. A quiet column stands at least two columns away from any vdd column and from any vdd route2 column inside a macro. After routing, the drawn cell is checked for any quiet wire that runs beside vdd on one layer, or along vdd on the next layer, and a crossing is the only overlap allowed.
 
 Every pin is a labelled route3 wire that ends on the top or bottom edge of the block, whichever is nearer to its track or rail. A pin with one macro and no track runs straight from its via stack to the edge. Every inner net of the block is labelled on route1 where it first reaches a macro, so extraction keeps its name.
 

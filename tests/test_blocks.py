@@ -11,7 +11,7 @@ from angtrim.circuit import load_circuit
 from angtrim.floorplan import build_macros, layout_block, set_form, template_calls
 from angtrim.geometry import Cell, Rect
 from angtrim.kit import load_kit
-from angtrim.router import (RouteError, Channel, Segment, check_channel,
+from angtrim.router import (Channel, RouteError, Segment, check_channel,
                             coupling, first_free, left_edge)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -134,11 +134,32 @@ def test_quiet_net_keeps_off_the_track_beside_the_rail():
 
 
 def test_channel_that_cannot_be_routed_stops():
-    channel = Channel(2, tracks=[[Segment("a", 0, 100)],
-                                 [Segment("b", 0, 100)]])
+    # a and b each meet the other's column from below
+    segments = [Segment("a", 0, 100), Segment("b", 50, 150)]
     with pytest.raises(RouteError, match="channel 2 cannot be routed: nets "
-                                         "a and b both need column 0.05 um"):
-        check_channel(channel, [(50, "a"), (50, "b")], 5)
+                                         "a, b each need a track below"):
+        left_edge(segments, 5, below={("a", "b"), ("b", "a")}, channel=2)
+
+
+@pytest.mark.parametrize("lower, upper", [("a", "b"), ("b", "a")])
+def test_meeting_columns_keep_two_tracks_apart(lower, upper):
+    segments = [Segment("a", 0, 100), Segment("b", 50, 150),
+                Segment("c", 200, 300)]
+    tracks = left_edge(segments, 5, below={(lower, upper)}, channel=1)
+    place = {s.net: index for index, t in enumerate(tracks) for s in t}
+    assert place[upper] - place[lower] >= 2
+    check_channel(Channel(1, tracks=tracks), {(lower, upper)}, 5)
+
+
+def test_meeting_the_vdd_rail_keeps_off_the_first_track():
+    tracks = left_edge([Segment("a", 0, 100)], 5, below={("", "a")})
+    assert tracks[0] == [] and tracks[1][0].net == "a"
+
+
+def test_tracks_in_the_wrong_order_stop():
+    tracks = [[Segment("b", 0, 100)], [], [Segment("a", 0, 100)]]
+    with pytest.raises(RouteError, match="net b must lie two tracks above a"):
+        check_channel(Channel(3, tracks=tracks), {("a", "b")}, 5)
 
 
 def test_shared_track_stretch_stops():

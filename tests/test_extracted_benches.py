@@ -258,7 +258,7 @@ def report_context(extracted_code=35, parked=0):
         benches.Job("schematic", "startup", startup_at[0]): up,
         benches.Job("extracted", "startup", startup_at[0]): late}
     return {"tc_at": tc_at, "startup_at": startup_at, "results": results,
-            "added": {"xptat": 41}, "removed": {}, "probed": 38, "n2v_ff": 197.0,
+            "added": 41, "removed": 0, "probed": 38, "n2v_ff": 197.0,
             "gates_ff": 809.0, "options": "reltol=1e-5", "deck_codes": [32, 0, 63]}
 
 
