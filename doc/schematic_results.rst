@@ -411,3 +411,10 @@ The M1B fault sizes M1B at 2 units of the loop's 5 µm by 10 µm unit, as many a
      - 0.00449
 
 Neither row catches the fault, because the trim search absorbs the change of slope and a systematic shift does not move the spread. The commands were ``signoff sim signoff/vthref_sky130.toml tc --schematic --corner tt`` (and ``--corner sf``) and ``signoff sim signoff/vthref_sky130.toml vref --schematic --samples 40`` in the patched copy. The extractor condition of the hand model fails on the patched copy, so the fault entry m1b_one_to_one runs ``make handmodel`` and expects the failure of test_every_relation_holds_at_tt, which it gets in the sign-off run at commit a417604. The tc and spread rows carry no entry and stand as a listed miss (angtrim:fault:m1b_tc_spread).
+
+9. PTAT generator after extraction
+==================================
+
+The PTAT generator is the first block of vthref whose layout carries the trim array on the mirror node n2v and the laid-out V25b chain, so the tc and startup benches were run with its extracted netlist in place of its schematic before the top cell exists. The figures below come from ``python3 benches/extracted_benches.py -j 3`` at commit 97e9044, on the schematic of that commit, in which MD111 and MG32 have a mirror of their own with units of 4 µm by 10 µm (the block layout document, section 4). On that schematic the tc bench chooses code 35 at tt, so the figures of section 1, which name commit a417604, no longer hold exactly for the generator. The sign-off rows themselves still judge the schematic, because vthref has no layout yet.
+
+.. include:: extracted_generator.rst

@@ -37,7 +37,7 @@ The two commands below are all that a fresh clone needs on a machine with the to
 
 The test command is `make check`. Other targets are `make test` (pytest alone), `make match` (the matching check on every built cell), `make signoff`, `make views` (refreshes the committed netlists in views/ from the build, and the nodeset files of the swept benches from them), `make clean` and `make distclean` (also removes .venv).
 
-The TC study and the hand model run outside CI, as `python3 -m angtrim.study` and `python3 -m angtrim.handmodel` from the environment (.venv/bin/python). doc/tc_study.rst names the command behind each of its figures. Three more targets serve the design work: `make regions` writes the region report of every transistor at ss, -40 °C and 2.7 V with both resistor corners (doc/region_report.rst), `make mc` runs the vref bench with 300 mismatch samples and prints the spread, `make budget` writes the contribution of every set to the spread (doc/mismatch_budget.rst) and compares its total with the last `make mc` run, and `make handmodel` runs the hand-model tests, which is how sign-off catches the M1B fault. `make area` draws every set of vthref and writes the table of drawn areas and the top-cell estimate (doc/area_table.rst). `python3 benches/tc_cost.py` measures the time per temperature point of the tc sweep with the extracted blocks in place (doc/tc_cost.rst). `python3 -m angtrim.margins junctions` gives the cost of the junction areas at 125 °C per corner and per set, and `python3 -m angtrim.margins ranges` runs the trim search at every MOS corner with each resistor corner on both model sets. A single bench runs with `signoff sim signoff/vthref_sky130.toml BENCH --schematic`.
+The TC study and the hand model run outside CI, as `python3 -m angtrim.study` and `python3 -m angtrim.handmodel` from the environment (.venv/bin/python). doc/tc_study.rst names the command behind each of its figures. Three more targets serve the design work: `make regions` writes the region report of every transistor at ss, -40 °C and 2.7 V with both resistor corners (doc/region_report.rst), `make mc` runs the vref bench with 300 mismatch samples and prints the spread, `make budget` writes the contribution of every set to the spread (doc/mismatch_budget.rst) and compares its total with the last `make mc` run, and `make handmodel` runs the hand-model tests, which is how sign-off catches the M1B fault. `make area` draws every set of vthref and writes the table of drawn areas and the top-cell estimate (doc/area_table.rst). `python3 benches/tc_cost.py` measures the time per temperature point of the tc sweep with the extracted blocks in place (doc/tc_cost.rst). `python3 benches/extracted_benches.py -j 4` runs the tc bench at tt, sf and ff and the startup bench at codes 0 and 63 with the extracted PTAT generator in place of its schematic, against the schematic (doc/extracted_generator.rst). `python3 -m angtrim.margins junctions` gives the cost of the junction areas at 125 °C per corner and per set, and `python3 -m angtrim.margins ranges` runs the trim search at every MOS corner with each resistor corner on both model sets. A single bench runs with `signoff sim signoff/vthref_sky130.toml BENCH --schematic`.
 
 CI runs .ci/run, which installs any missing system package, runs `make check` and prints the wall time of every step.
 
