@@ -114,21 +114,21 @@ vth_extractor, startup and ptat_generator are laid out on sky130A. Each is a cel
      - 110.6 by 89.6
      - 9,911
      - 27
-     - 792.7
+     - 792.8
    * - startup
      - detect, inject, drop; load
-     - 197.5 by 51.8
-     - 10,221
+     - 197.5 by 52.2
+     - 10,315
      - 63
-     - 1,586
+     - 1,584
    * - ptat_generator
      - gamma, logic_n, flip; chain, sink; gate, linear; gamma_diode, drive, logic_p; source, follower, follower_cap; square, stack, resistors; diode30
      - 245.3 by 174.4
      - 42,785
      - 192
-     - 2,937
+     - 2,938
 
-R_ext is drawn as 34 segments of 50 µm between two dummy segments, and LVS merges them into the schematic's single resistor of 1,700 µm. The loop of the extractor takes the multi-well form with five islands (n1, vdd, n3, vdd, n1 from the top). The start-up load of 60 devices of 0.42 µm by 20 µm stays the long-L device, folded across rows, because a mirror of the core current has no current to mirror while the loop is at zero current, so it cannot start the block. The startup and supply benches therefore need no new run on the schematic. The load alone takes 7,558 µm² of the start-up block's 10,221 µm², against 504 µm² of gate area.
+R_ext is drawn as 34 segments of 50 µm between two dummy segments, and LVS merges them into the schematic's single resistor of 1,700 µm. The loop of the extractor takes the multi-well form with five islands (n1, vdd, n3, vdd, n1 from the top). The start-up load of 60 devices of 0.42 µm by 20 µm stays the long-L device, folded across rows, because a mirror of the core current has no current to mirror while the loop is at zero current, so it cannot start the block. The startup and supply benches therefore need no new run on the schematic. The load alone takes 7,558 µm² of the start-up block's 10,315 µm², against 504 µm² of gate area.
 
 In the PTAT generator, MG30 and the six trim bits form the trim array of the test cell trim_array_test (2 and 63 units of 1 µm by 10 µm), here in five rows, and the trim gate switches are two switch rows (logic_p and logic_n). MD111 and MG32 were moved out of the gamma set into a mirror of their own with units of 4 µm by 10 µm (12 and 8 units, the same total widths as before), because the top-cell estimate is far over its budget (section 7). The 2·VthP stack takes the multi-well form (islands on vdd and s206), MCF sits in an n-well island of its own tied to vss, and MG25 in one tied to s25. R27 is 42 segments of 50 µm. The trim pins and v25 are route3 pins on the boundary, and af, v25b and v25 are quiet nets. The fault trim_bit_short_generator joins the gate tracks of bits 1 and 2 of this trim array with a route2 bar and fails lvs:ptat_generator with DRC clean.
 
