@@ -106,65 +106,18 @@ def extractor_point(netlist, folder, process="tt", temp=27):
     nominal code, with the devices of M1A and M1B found by their nets.
 
     Returns the condition I1/(W/L)M1A over 4·I2/(W/L)M1B, which is 1 when
-    met, the voltage vdd - n3, and the devices found for each member.
+    met, the voltage vdd - n3, the loop currents and the probes used.
     """
-    from .circuit import load_circuit
-    from .floorplan import template_calls
-    from .handmodel import BLOCK, Sizes
-    from .kit import load_kit
-    from .spice import OPTIONS, header, run
+    from .handmodel import Sizes, _probes, extractor_condition, operating_point
 
     sizes = Sizes()
-    kit = load_kit("sky130A")
-    calls = {call.name: call for calls in
-             template_calls(kit, load_circuit(BLOCK / "vth_extractor.yaml")).values()
-             for call in calls}
-    found = {}
-    for member in ("m1a", "m1b"):
-        found[member] = member_devices(netlist, "vth_extractor", calls[member])
-        if len(found[member]) != sizes.units(member):
-            raise SpiceError(f"{len(found[member])} devices of {member} on its "
-                             f"nets, for {sizes.units(member)} units")
-
-    probes = {member: [f"@m.xdut.xext.{name}.m{model}[id]"
-                       for name, _, _, _, _, model in devices]
-              for member, devices in found.items()}
-    code = sizes.nominal_code
-    trims = " ".join(f"trim{bit}" for bit in range(sizes.bits))
-    sources = [f"vt{bit} trim{bit} 0 {{vdd*{(code >> bit) & 1}}}"
-               for bit in range(sizes.bits)]
-    prints = ["print v(vdd)", "print v(xdut.xext.n3)"] + \
-        [f"print {probe}" for names in probes.values() for probe in names]
-    deck = "\n".join([
-        "* extractor at one point", header(process).rstrip(),
-        f".option {OPTIONS}", f".temp {temp}", ".param vdd=3.3", netlist,
-        f"xdut vdd 0 vref vdd vdd vdd vdd {trims} vthref", "vdd vdd 0 {vdd}",
-        *sources, ".control", "op", *prints, ".endc", ".end", ""])
-    log = run(deck, folder)
-
-    wanted = {command.split(" ", 1)[1].lower() for command in prints}
-    printed = {}
-    for line in log.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep and name.strip().lower() in wanted:
-            try:
-                printed[name.strip().lower()] = float(value)
-            except ValueError:
-                raise SpiceError(f"unparsed line in {folder}/run.log: "
-                                 f"{line!r}") from None
-
-    def take(name):
-        if name.lower() not in printed:
-            raise SpiceError(f"{folder}/run.log does not print {name}")
-        return printed[name.lower()]
-
-    currents = {member: sum(abs(take(probe)) for probe in names)
-                for member, names in probes.items()}
-    condition = (currents["m1a"] / sizes.ratio("m1a")) / \
-        (4 * currents["m1b"] / sizes.ratio("m1b"))
-    voltage = take("v(vdd)") - take("v(xdut.xext.n3)")
-    return {"condition": condition, "voltage": voltage,
-            "i1": currents["m1a"], "i2": currents["m1b"], "devices": found}
+    probes = probes_by_nets(netlist, _probes(sizes))
+    op = operating_point(process, temp, cells=netlist, probes=probes,
+                         folder=folder)
+    return {"condition": extractor_condition(sizes, op),
+            "voltage": op["vdd"] - op["n3"],
+            "i1": op["m1a.id"] * sizes.units("m1a"),
+            "i2": op["m1b.id"] * sizes.units("m1b"), "probes": probes}
 
 
 # ---------------------------------------------------------------------------

@@ -7,11 +7,12 @@ from dataclasses import dataclass
 
 from .blockspec import BlockError
 from .circuit import RESISTORS, DeviceSet, ResistorCall, render_body
-from .devices import Finger, draw_ring, draw_row, dummy_finger, route_tracks
+from .cells import _resistor_ring, _ringed
+from .devices import Finger, draw_row, dummy_finger, route_tracks
 from .geometry import Cell
-from .primitives import (abba_pair, guard_ring, island_set, long_l,
-                         matched_array, mirror, resistor_array, row_length,
-                         strap_rail, trim_array, trim_rows, unit_finger)
+from .primitives import (abba_pair, island_set, long_l, matched_array, mirror,
+                         resistor_array, row_length, trim_array, trim_rows,
+                         unit_finger)
 
 SUBSTRATE = "vss"
 
@@ -166,10 +167,8 @@ def build_macro(kit, circuit, name, calls):
     except ValueError as error:
         raise BlockError(f"{circuit.path}: set '{name}': {error}") from None
 
-    ring = guard_ring(kit, cell, device, body)
-    strap_rail(cell, rails if rails is not None else
-               [rect for (_, net), rect in tracks.items() if net == body],
-               ring, body)
+    # the block labels its own pins, so the ring's label goes again
+    _ringed(kit, cell, tracks, device, body, set(), rails)
     cell.labels = []
     return Macro(name, form, device, cell, body, nets)
 
@@ -264,11 +263,7 @@ def _resistors(kit, circuit, title, calls):
         raise BlockError(f"{circuit.path}: resistors: {error}") from None
     _named(cell, RESISTORS, {f"r{index}": call.name
                              for index, call in enumerate(calls)})
-    gap = max(kit.rule("ring_gap"), kit.rule("res_diff_space"))
-    ring = draw_ring(kit, cell, cell.extent().grown(gap),
-                     kit.device("res")["tap"], rail)
-    strap_rail(cell, [rect for (_, net), rect in tracks.items()
-                      if net == rail], ring, rail)
+    _resistor_ring(kit, cell, tracks, rail, set())
     cell.labels = []
     return cell, rail
 

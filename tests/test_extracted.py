@@ -92,13 +92,14 @@ def test_extracted_voltage_holds_after_extraction(points):
 def test_loop_current_holds_after_extraction(points):
     schematic, layout = points
     assert abs(layout["i1"] / schematic["i1"] - 1) < 0.005
-    assert len(layout["devices"]["m1b"]) == 8
+    assert layout["probes"]["m1b"][1] != schematic["probes"]["m1b"][1]
 
 
 def test_device_count_off_the_block_file_fails(tmp_path):
     text = netlist("vthref").replace(
         "xm1a_1 nbias start n3 n3", "xm1a_1 nbias start n3 vdd", 1)
-    with pytest.raises(SpiceError, match="1 devices of m1a on its nets, for 2"):
+    with pytest.raises(SpiceError, match="1 devices of m1a next to its source "
+                                         "in vth_extractor, for 2 units"):
         extractor_point(text, tmp_path)
 
 
