@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import dataclasses
 import re
 import sys
 from dataclasses import dataclass, field
@@ -12,16 +11,14 @@ from pathlib import Path
 import jinja2
 
 from .blockspec import BlockError
-from .circuit import RESISTORS, Layout, load_circuit
-from .floorplan import (build_macro, layout_block, set_form, switch_macros,
-                        template_calls)
+from .circuit import RESISTORS, load_circuit
+from .floorplan import build_macro, layout_block, set_form, template_calls
 from .kit import KitError, load_kit
 
 ROOT          = Path(__file__).resolve().parent.parent
 BLOCKS        = ROOT / "blocks" / "sky130A"
 TOP           = "vthref"
 BUDGET_UM2    = 40000.0
-SEGMENT_BLOCK = "vth_extractor"
 
 FORMS = {
     "long_l":          "long-L device",
@@ -31,7 +28,7 @@ FORMS = {
     "abba_pair":       "ABBA pair",
     "trim_array":      "binary trim array",
     "resistor_array":  "resistor array",
-    "switches":        "long-L devices, one each",
+    "switches":        "switch row",
 }
 
 
@@ -58,7 +55,6 @@ class BlockArea:
     name: str
     sets: list = field(default_factory=list)
     drawn_um2: float | None = None      # None until the block is laid out
-    segment_borrowed: bool = False
 
     @property
     def sets_um2(self):
@@ -93,7 +89,6 @@ class Report:
     blocks: list
     overhead: tuple         # (block, ratio)
     top: TopEstimate
-    segment_nm: int
 
 
 def box_um2(cell):
@@ -138,11 +133,11 @@ def resistor_list(calls, resistors, segment):
 def set_area(kit, circuit, name, calls):
     form = set_form(circuit, name, calls)
     if name == RESISTORS:
-        segment = circuit.layout.segment_nm
+        macro = build_macro(kit, circuit, name, calls)
         gate = sum(width * length for width, length in
                    (circuit.resistors[call.name] for call in calls)) / 1e6
-        members = resistor_list(calls, circuit.resistors, segment)
-        macro = build_macro(kit, circuit, name, calls)
+        members = resistor_list(calls, circuit.resistors,
+                                circuit.layout.segment_nm)
         return SetArea(circuit.cell, name, form, members, gate,
                        box_um2(macro.cell))
 
@@ -153,40 +148,20 @@ def set_area(kit, circuit, name, calls):
     members = member_list([Placement(call.name, call.units,
                                      call.name not in device_set.ratios)
                            for call in calls])
-    if form == "switches":
-        return SetArea(circuit.cell, name, form, members, gate,
-                       sum(box_um2(macro.cell) for macro in
-                           switch_macros(kit, circuit, name, calls)))
     macro = build_macro(kit, circuit, name, calls)
     return SetArea(circuit.cell, name, form, members, gate,
                    box_um2(macro.cell))
 
 
-def with_segment(circuit, segment):
-    """The circuit with a borrowed resistor segment, for a block that has
-    no layout section of its own."""
-    for name, (_, length) in circuit.resistors.items():
-        if length % segment:
-            raise AreaError(f"{circuit.path}: resistor {name} of "
-                            f"{length / 1000:g} um is no whole number of "
-                            f"{segment / 1000:g} um segments")
-    return dataclasses.replace(circuit, layout=Layout([], [], segment))
-
-
-def block_area(kit, circuit, segment):
+def block_area(kit, circuit):
     result = BlockArea(circuit.cell)
-    drawn = circuit
-    if circuit.layout is None and circuit.resistors:
-        drawn = with_segment(circuit, segment)
-        result.segment_borrowed = True
-
-    groups = template_calls(kit, drawn)
+    groups = template_calls(kit, circuit)
     for name in circuit.sets:
         if name not in groups:
             raise AreaError(f"{circuit.path}: the template places no member "
                             f"of set '{name}'")
     order = list(circuit.sets) + ([RESISTORS] if RESISTORS in groups else [])
-    result.sets = [set_area(kit, drawn, name, groups[name])
+    result.sets = [set_area(kit, circuit, name, groups[name])
                    for name in order]
 
     if circuit.layout is not None:
@@ -226,16 +201,9 @@ def measure(block_dir=BLOCKS, budget=BUDGET_UM2):
     circuits = [load_circuit(block_dir / f"{name}.yaml")
                 for name in top.blocks] + [top]
 
-    source = next((c for c in circuits if c.cell == SEGMENT_BLOCK), None)
-    if source is None or source.layout is None or not source.layout.segment_nm:
-        raise AreaError(f"{block_dir}: block {SEGMENT_BLOCK} has no "
-                        "layout.segment to lend")
-    segment = source.layout.segment_nm
-
-    blocks = [block_area(kit, circuit, segment) for circuit in circuits]
+    blocks = [block_area(kit, circuit) for circuit in circuits]
     overhead = worst_overhead(blocks)
-    return Report(blocks, overhead, top_estimate(blocks, overhead[1], budget),
-                  segment)
+    return Report(blocks, overhead, top_estimate(blocks, overhead[1], budget))
 
 
 # ---------------------------------------------------------------------------
@@ -253,15 +221,7 @@ def list_table(header, rows, widths=None):
     return "\n".join(lines)
 
 
-def names(items):
-    items = list(items)
-    return items[0] if len(items) == 1 else \
-        f"{', '.join(items[:-1])} and {items[-1]}"
-
-
 def rst_table(report, command):
-    segment = report.segment_nm / 1000
-    borrowed = [block.name for block in report.blocks if block.segment_borrowed]
     worst_name, worst = report.overhead
     top = report.top
     text = [f".. Generated by angtrim.area with '{command}'. Do not edit.", ""]
@@ -289,14 +249,6 @@ def rst_table(report, command):
                 "resistor array, and the drawn area is the bounding box of "
                 "the set's macro.")
     text.append("")
-
-    if borrowed:
-        text.append(
-            f"The resistors of {names(borrowed)} are drawn in segments of "
-            f"{segment:g} µm, the segment of {SEGMENT_BLOCK}, because "
-            f"{'that block has' if len(borrowed) == 1 else 'those blocks have'}"
-            " no layout section yet.")
-        text.append("")
 
     text.append("The table below gives the sum of the set areas of every "
                 "block and, for a laid-out block, its drawn area and its "

@@ -2,11 +2,10 @@
 # floorplan.py  sets of a circuit block drawn as ringed macros
 # ---------------------------------------------------------------------------
 
-import dataclasses
 from dataclasses import dataclass
 
 from .blockspec import BlockError
-from .circuit import RESISTORS, DeviceSet, ResistorCall, render_body
+from .circuit import RESISTORS, ResistorCall, render_body
 from .cells import _resistor_ring, _ringed
 from .devices import Finger, draw_row, dummy_finger, route_tracks
 from .geometry import Cell
@@ -226,24 +225,10 @@ def _switches(kit, title, device, width, length, calls, rail):
     return cell, route_tracks(kit, cell, row, width, rails=[rail])
 
 
-def switch_macros(kit, circuit, name, calls):
-    """Each device of a set without ratios as a long-L macro of its own."""
-    device_set = circuit.sets[name]
-    macros = []
-    for call in calls:
-        single = DeviceSet(name=call.name, device=device_set.device,
-                           width_nm=device_set.width_nm,
-                           length_nm=device_set.length_nm,
-                           stack=device_set.stack, ratios={call.name: call.units})
-        sizes = dataclasses.replace(circuit, sets={call.name: single})
-        macros.append(build_macro(kit, sizes, call.name, [call]))
-    return macros
-
-
 def _resistors(kit, circuit, title, calls):
     if circuit.layout is None or circuit.layout.segment_nm is None:
-        raise BlockError(f"{circuit.path}: the resistors have no segment "
-                         "length, which the layout section gives")
+        raise BlockError(f"{circuit.path}: key 'layout.segment': the "
+                         "resistors have no segment length")
     widths = {circuit.resistors[call.name][0] for call in calls}
     if len(widths) > 1:
         raise BlockError(f"{circuit.path}: key 'resistors': the resistors of "

@@ -126,11 +126,13 @@ def netlist(cell="vthref", kit="sky130A", changes=None, folder=None, writer=None
     return render_circuit(kit_data, load(cell), loader=load, writer=writer) + "\n"
 
 
-def bench_body(path):
+def bench_body(path, inline=False):
     """A bench deck less its title line, with whole paths in its .include lines.
 
     Sign-off reads a deck's includes from the deck's folder, so a copy of the
-    deck that runs elsewhere needs their whole paths.
+    deck that runs elsewhere needs their whole paths. With `inline` each
+    included file is written in instead, so that the text holds every net
+    that the deck names.
     """
     path = Path(path)
     _, _, body = path.read_text().partition("\n")
@@ -139,6 +141,8 @@ def bench_body(path):
         target = path.parent / match.group(2).strip("'\"")
         if not target.is_file():
             raise SpiceError(f"{path.name} includes {target.name}, which is missing")
+        if inline:
+            return target.read_text().rstrip("\n")
         return f'{match.group(1)}"{target.resolve()}"'
 
     return re.sub(r"(?im)^(\.include\s+)(\S+)[ \t]*$", whole, body)

@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import nodeset  # noqa: E402
 
 from angtrim.extracted import extract, substitute  # noqa: E402
-from angtrim.spice import SpiceError, header, run  # noqa: E402
+from angtrim.spice import SpiceError, bench_body, header, run  # noqa: E402
 
 CONFIG    = ROOT / "signoff" / "vthref_sky130.toml"
 SCHEMATIC = ROOT / "views" / "sky130A" / "vthref.spice"
@@ -182,20 +182,6 @@ def startup_points(config):
 # Netlists and decks
 # ---------------------------------------------------------------------------
 
-def bench_body(path):
-    """The deck less its title line, with every included file written in."""
-    path = Path(path)
-    _, _, body = path.read_text().partition("\n")
-
-    def inline(match):
-        target = path.parent / match.group(1).strip("'\"")
-        if not target.is_file():
-            raise BenchError(f"{path.name} includes {target.name}, which is missing")
-        return target.read_text().rstrip("\n")
-
-    return re.sub(r"(?im)^\.include\s+(\S+)[ \t]*$", inline, body)
-
-
 def deck(bench_text, where, options):
     """One run of a bench as sign-off writes it, the cells in cells.spice."""
     title = f"* run at {where.corner}, {where.vdd:g} V, {where.temp:g} C"
@@ -212,22 +198,6 @@ def deck(bench_text, where, options):
         ""])
 
 
-def stale_nodeset(schematic=SCHEMATIC):
-    """Nodeset files that no longer follow the committed view."""
-    held = nodeset.held_nets(Path(schematic).read_text())
-    wanted = {nodeset.NETS: nodeset.nets_file(held, schematic),
-              nodeset.TAKE: nodeset.take_file(held, schematic)}
-    return [path.name for path, text in wanted.items()
-            if not path.is_file() or path.read_text() != text]
-
-
-def nets(text):
-    """Every net under the bench instance, as ngspice names it."""
-    found = nodeset.devices(nodeset.subcircuits(text))
-    return {net for _, each in found for net in each
-            if net and net.startswith(f"{nodeset.INSTANCE}.")}
-
-
 def probed(bench_text):
     """Nets inside vthref that a bench probes or holds, in lower case."""
     return sorted({name.lower() for name in PROBE.findall(bench_text)})
@@ -239,7 +209,7 @@ def missing_probes(bench_text, netlist_text):
     ngspice gives a node name that the netlist lacks a new, floating node,
     so a probe or a nodeset there reads or holds nothing without a message.
     """
-    present = nets(netlist_text)
+    present = nodeset.instance_nets(netlist_text)
     return [net for net in probed(bench_text) if net not in present]
 
 
@@ -691,13 +661,14 @@ def prepare(work):
     """Configuration, netlists and bench texts, checked before any run."""
     config = load_config()
     tc_at, startup_at = tc_points(config), startup_points(config)
-    bodies = {name: bench_body(bench.deck) for name, bench in config["benches"].items()}
+    bodies = {name: bench_body(bench.deck, inline=True)
+              for name, bench in config["benches"].items()}
     codes = deck_codes(bodies["startup"])
     absent = [str(code) for code in CODES if code not in codes]
     if absent:
         raise BenchError(f"the startup deck does not run code {', '.join(absent)}")
 
-    stale = stale_nodeset()
+    stale = nodeset.stale_files(SCHEMATIC)
     if stale:
         raise BenchError(f"{', '.join(stale)} do not match {nodeset.source_name(SCHEMATIC)}; "
                          f"run {nodeset.COMMAND}")
@@ -713,7 +684,8 @@ def prepare(work):
             raise BenchError(f"the {netlist} netlist lacks {', '.join(missing)}, which "
                              f"the {bench} bench probes or holds")
 
-    before, after = nets(texts["schematic"]), nets(texts["extracted"])
+    before = nodeset.instance_nets(texts["schematic"])
+    after = nodeset.instance_nets(texts["extracted"])
     capacitance = wiring(extracted["ptat_generator"], "ptat_generator")
     return {"config": config, "tc_at": tc_at, "startup_at": startup_at,
             "bodies": bodies, "texts": texts, "deck_codes": codes,

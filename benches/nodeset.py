@@ -222,6 +222,22 @@ def take_file(held, netlist):
     return "\n".join(lines) + "\n"
 
 
+def stale_files(netlist=NETLIST):
+    """Nodeset files that no longer follow the netlist, by name."""
+    held = held_nets(Path(netlist).read_text())
+    wanted = {NETS: nets_file(held, netlist), TAKE: take_file(held, netlist)}
+    return [path.name for path, text in wanted.items()
+            if not path.is_file() or path.read_text() != text]
+
+
+def instance_nets(text, top=CELL, instance=INSTANCE):
+    """Every net under the bench instance of the top cell, as ngspice
+    names it."""
+    found = devices(subcircuits(text), top, instance)
+    return {net for _, nets in found for net in nets
+            if net and net.startswith(f"{instance}.")}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the nodeset files of vthref.")
     parser.add_argument("--netlist", type=Path, default=NETLIST)

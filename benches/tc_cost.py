@@ -108,22 +108,11 @@ def nominal(path=BLOCK):
 
 def held_nets(schematic=SCHEMATIC):
     """Nets of the nodeset files, once they are shown to match the schematic."""
-    held = nodeset.held_nets(Path(schematic).read_text())
-    wanted = {nodeset.NETS: nodeset.nets_file(held, schematic),
-              nodeset.TAKE: nodeset.take_file(held, schematic)}
-    stale = [path.name for path, text in wanted.items()
-             if not path.is_file() or path.read_text() != text]
+    stale = nodeset.stale_files(schematic)
     if stale:
         raise CostError(f"{', '.join(stale)} do not match {nodeset.source_name(schematic)}; "
                         f"run {nodeset.COMMAND}")
-    return held
-
-
-def nets(text):
-    """Every net under the bench instance, as ngspice names it."""
-    found = nodeset.devices(nodeset.subcircuits(text))
-    return {net for _, each in found for net in each
-            if net and net.startswith(f"{nodeset.INSTANCE}.")}
+    return nodeset.held_nets(Path(schematic).read_text())
 
 
 def missing_nets(text, held):
@@ -133,7 +122,7 @@ def missing_nets(text, held):
     floating node for a net that the netlist lacks. Such a net is then held
     without effect and without a message, so it is looked for here.
     """
-    present = nets(text)
+    present = nodeset.instance_nets(text)
     return [net for net in held if net not in present]
 
 
@@ -147,17 +136,12 @@ def by_instance(found):
 
 def changed_nets(schematic, extracted):
     """Nets that the extraction adds and those it removes, counted by instance."""
-    before, after = nets(schematic), nets(extracted)
+    before, after = nodeset.instance_nets(schematic), nodeset.instance_nets(extracted)
     return by_instance(after - before), by_instance(before - after)
 
 
 def laid_out(schematic, folder):
     """The schematic with the extracted blocks in place of their own."""
-    folder = Path(folder)
-
-    # a cell left by an earlier extraction must not stand in for this one
-    for cell in LAID_OUT:
-        (folder / f"{cell}.spice").unlink(missing_ok=True)
     return substitute(schematic, extract(list(LAID_OUT), folder))
 
 

@@ -154,7 +154,7 @@ def test_set_that_fails_to_draw_stops(tmp_path):
         area.measure(copied(tmp_path, "opamp", narrow))
 
 
-def test_resistor_off_the_borrowed_segment_stops(tmp_path):
+def test_resistor_off_its_segment_stops(tmp_path):
     def longer(data):
         data["resistors"]["r27"]["l"] = 2125.0
     with pytest.raises(BlockError, match="r27 of 2125 um"):

@@ -229,7 +229,8 @@ def test_points_follow_the_limits():
 
 
 def test_the_startup_deck_runs_both_codes():
-    codes = benches.deck_codes(benches.bench_body(ROOT / "benches" / "startup.sp"))
+    codes = benches.deck_codes(benches.bench_body(ROOT / "benches" / "startup.sp",
+                                                  inline=True))
     assert set(benches.CODES) <= set(codes)
 
 
