@@ -44,7 +44,7 @@ SKY130_GDS      := $(SKY130_CELLS:%=$(SKY130_BUILD)/%.gds)
 SKY130_NETLISTS := $(SKY130_CIRCUITS:%=$(SKY130_BUILD)/%.spice)
 SKY130_VIEWS    := $(SKY130_CELLS:%=views/sky130A/%.spice) $(SKY130_CIRCUITS:%=views/sky130A/%.spice)
 
-.PHONY: all sky130A views match test check signoff pending regions mc budget handmodel area clean distclean
+.PHONY: all sky130A views match test check signoff pending regions mc biasmc budget handmodel area clean distclean
 
 all: $(KITS)
 
@@ -87,6 +87,7 @@ views/sky130A/%.spice: $(SKY130_BUILD)/%.spice
 
 match: $(SKY130_GDS) $(SKY130_CELLS:%=$(SKY130_BUILD)/%.match.json) | $(STAMP)
 	$(PYTHON) -m angtrim.checks.matching --kit kits/sky130A.yaml --all $(SKY130_BUILD)
+	$(PYTHON) -m angtrim.checks.hvntm --kit kits/sky130A.yaml --all $(SKY130_BUILD)
 
 test: | $(STAMP)
 	$(PYTHON) -m pytest -q
@@ -114,14 +115,23 @@ mc: | $(STAMP)
 	$(SIGNOFF) sim signoff/vthref_sky130.toml vref --samples 300 -j 2 --out build/signoff/mc
 	$(PYTHON) benches/mc_stats.py build/signoff/mc/spec/vref --samples 300
 
+# Spread of the bias sinks at 0.6 V over 300 samples, split into the part
+# common to the four outputs and the part between them. The statistic fails
+# while the worst output is above sigma/mean of 1 %, as its stretch rows do.
+biasmc: | $(STAMP)
+	$(SIGNOFF) sim signoff/vthref_sky130.toml bias --schematic --samples 300 -j 2 \
+		--out build/signoff/bias_mc
+	$(PYTHON) benches/bias_split.py build/signoff/bias_mc/spec/bias --samples 300
+
 # Drawn area of every set and block, and the top-cell estimate
 area: | $(STAMP)
 	$(PYTHON) -m angtrim.area --out doc/area_table.rst
 
-# Contribution of every set to the spread of vref from its gate offsets,
-# held against the spread of the last make mc run
+# Contribution of every set to the spread of vref and of the bias sinks
+# from its gate offsets, held against the last make mc and make biasmc runs
 budget: | $(STAMP)
-	$(PYTHON) -m angtrim.mismatch --mc build/signoff/mc/spec/vref --out doc/mismatch_budget.rst
+	$(PYTHON) -m angtrim.mismatch --mc build/signoff/mc/spec/vref \
+		--bias-mc build/signoff/bias_mc/spec/bias --out doc/mismatch_budget.rst
 
 # Each step prints its wall time, which CI reports.
 check:

@@ -16,7 +16,7 @@ TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "templates"
 
 KEYS = ("cell", "kit", "pins", "sets", "resistors", "trim_bits", "blocks",
         "params", "layout")
-LAYOUT_KEYS = ("rows", "quiet", "segment")
+LAYOUT_KEYS = ("rows", "quiet", "noisy", "segment")
 RESISTORS = "resistors"
 SET_KEYS = ("device", "unit", "stack", "ratios", "region")
 REGIONS = ("saturation", "linear", "conducting", "cutoff", "switch", "trim")
@@ -60,6 +60,7 @@ class Layout:
     rows: list
     quiet: list
     segment_nm: int | None = None
+    noisy: list = field(default_factory=list)
 
 
 @dataclass
@@ -298,13 +299,11 @@ def _load_layout(path, data, sets, resistors):
     if missing:
         _fail(path, "layout.rows", f"never places {', '.join(missing)}")
 
-    quiet = data.get("quiet", [])
-    if not isinstance(quiet, list):
-        _fail(path, "layout.quiet", "must be a list of net names")
-    for net in quiet:
-        _name(path, "layout.quiet", net)
-    if len(set(quiet)) != len(quiet):
-        _fail(path, "layout.quiet", "names a net twice")
+    quiet, noisy = (_net_list(path, f"layout.{key}", data.get(key, []))
+                    for key in ("quiet", "noisy"))
+    both = sorted(set(quiet) & set(noisy))
+    if both:
+        _fail(path, "layout.noisy", f"{', '.join(both)} is also a quiet net")
 
     segment = None
     if resistors:
@@ -319,7 +318,17 @@ def _load_layout(path, data, sets, resistors):
     elif "segment" in data:
         _fail(path, "layout.segment", "the block has no resistors")
     return Layout(rows=[list(row) for row in rows], quiet=list(quiet),
-                  segment_nm=segment)
+                  segment_nm=segment, noisy=list(noisy))
+
+
+def _net_list(path, key, nets):
+    if not isinstance(nets, list):
+        _fail(path, key, "must be a list of net names")
+    for net in nets:
+        _name(path, key, net)
+    if len(set(nets)) != len(nets):
+        _fail(path, key, "names a net twice")
+    return nets
 
 
 def load(path):

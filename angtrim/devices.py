@@ -166,7 +166,14 @@ def draw_row(kit, cell, device, fingers, width, length, x0=0, y0=0):
 # drop a route0-route1 via only on their own.
 
 
-def route_tracks(kit, cell, row, width, rails=(), y0=0):
+def route_tracks(kit, cell, row, width, rails=(), y0=0, quiet=(), noisy=()):
+    """One route1 track a net on each side of the row, in the order that
+    the nets first appear from the left.
+
+    Where a side holds a quiet net and a noisy one, the quiet nets take
+    the outer tracks behind a track of the first rail, which shields them
+    from the swing of the noisy tracks.
+    """
     pad_reach = gate_pad_reach(kit) + kit.rule("track_clearance")
     track_width = kit.rule("track_width")
     pitch = kit.rule("track_pitch")
@@ -180,6 +187,18 @@ def route_tracks(kit, cell, row, width, rails=(), y0=0):
             order[stub.side].append(stub.net)
             tracks[key] = []
         tracks[key].append(stub)
+    shields = set()
+    if rails:
+        for side, nets in order.items():
+            inner = [net for net in nets if net not in quiet]
+            outer = [net for net in nets if net in quiet]
+            if outer and any(net in noisy for net in inner):
+                shield = rails[0]
+                if shield in inner:
+                    inner.remove(shield)
+                else:
+                    shields.add(side)
+                order[side] = inner + [shield] + outer
 
     rects = {}
     for side, nets in order.items():
@@ -191,7 +210,11 @@ def route_tracks(kit, cell, row, width, rails=(), y0=0):
             else:
                 bottom = y0 + width + offset
                 track_y = (bottom, bottom + track_width)
-            stubs = tracks[(side, net)]
+            if side in shields and net == rails[0]:
+                stubs = [stub for key, found in tracks.items()
+                         if key[0] == side for stub in found]
+            else:
+                stubs = tracks[(side, net)]
             x1 = min(s.x1 for s in stubs) - enclosure
             x2 = max(s.x2 for s in stubs) + enclosure
             shortest = kit.snap(kit.rule("route1_min_area") / track_width)
@@ -199,6 +222,8 @@ def route_tracks(kit, cell, row, width, rails=(), y0=0):
             track = cell.add("route1", Rect(x1, track_y[0], x2, track_y[1]),
                              net)
             rects[(side, net)] = track
+            if side in shields and net == rails[0]:
+                continue
             via_y = (track_y[0] + track_y[1] - via_size) // 2
             via_y -= via_y % kit.grid
             for stub in stubs:

@@ -97,6 +97,126 @@ def member_devices(text, cell, call):
             if tuple(device[1:5]) in (nets, swapped)]
 
 
+def member_chains(text, cell, call, stack, named):
+    """Chains of `stack` devices of one member, from its source to its
+    drain through nets that no template call names.
+
+    Each chain is one unit. A device on the member's gate and body that
+    starts at its source but ends elsewhere, or a chain of another
+    length, is no unit of the member.
+    """
+    candidates = [device for device in devices(text, cell)
+                  if device[2] == call.gate and device[4] == call.body]
+    chains = []
+    for start in candidates:
+        if call.source not in (start[1], start[3]):
+            continue
+        if start[1] == start[3]:
+            # a MOS capacitor joins drain and source
+            if stack == 1 and call.drain == call.source:
+                chains.append([start])
+            continue
+        chain, node = [start], start[3] if start[1] == call.source else start[1]
+        while node not in named and len(chain) <= stack:
+            step = [device for device in candidates if device not in chain
+                    and node in (device[1], device[3])]
+            if len(step) != 1:
+                break
+            chain.append(step[0])
+            node = step[0][3] if step[0][1] == node else step[0][1]
+        if node == call.drain and len(chain) == stack:
+            chains.append(chain)
+    return chains
+
+
+def check_members(text, cell, kit_name="sky130A"):
+    """Stop an extracted cell whose members differ from its block file.
+
+    Every member must have exactly its units, each a chain of its stack
+    from source to drain, and every other device must be a dummy with all
+    four terminals on one net.
+    """
+    from .circuit import load_circuit
+    from .floorplan import block_nets, template_calls
+    from .handmodel import BLOCK
+    from .kit import load_kit
+
+    circuit = load_circuit(BLOCK / f"{cell}.yaml")
+    groups = template_calls(load_kit(kit_name), circuit)
+    named = block_nets(groups)
+    found = devices(text, cell)
+    used, problems = set(), []
+    for set_name, calls in groups.items():
+        if set_name not in circuit.sets:
+            continue
+        stack = circuit.sets[set_name].stack
+        for call in calls:
+            chains = member_chains(text, cell, call, stack, named)
+            if len(chains) != call.units:
+                problems.append(f"{call.name} has {len(chains)} units of "
+                                f"{stack} devices, the block file {call.units}")
+            used |= {device[0] for chain in chains for device in chain}
+    strays = [device[0] for device in found if device[0] not in used
+              and len(set(device[1:5])) > 1]
+    if strays:
+        problems.append(f"{len(strays)} devices belong to no member "
+                        f"({', '.join(strays[:4])})")
+    if problems:
+        raise SpiceError(f"extracted {cell}: {'; '.join(problems)}")
+    return len(used)
+
+
+# ---------------------------------------------------------------------------
+# Bias outputs at one point
+# ---------------------------------------------------------------------------
+
+def bias_currents(netlist, folder, process="tt", temp=27, vdd=3.3):
+    """Currents of the four bias outputs of vthref in nA at the nominal
+    code, with the outputs held at 0.6 V and at VDD, keyed 'low' and
+    'high'."""
+    from .handmodel import Sizes
+    from .spice import OPTIONS, header, run
+
+    sizes = Sizes()
+    code = sizes.nominal_code
+    trims = " ".join(f"trim{bit}" for bit in range(sizes.bits))
+    sources = [f"vt{bit} trim{bit} 0 {vdd * ((code >> bit) & 1):g}"
+               for bit in range(sizes.bits)]
+    outputs = [f"vb{index} ibias{index} 0 0.6" for index in range(4)]
+    prints = []
+    for level, value in (("low", "0.6"), ("high", f"{vdd:g}")):
+        prints += [f"alter vb{index} dc = {value}" for index in range(4)]
+        prints += ["op"] + [f"let {level}{index} = -i(vb{index}) * 1e9"
+                            for index in range(4)]
+        prints += [f"print {level}{index}" for index in range(4)]
+    deck = "\n".join([
+        "* bias outputs at one point", header(process).rstrip(),
+        f".option {OPTIONS}", f".temp {temp}", netlist,
+        f"xdut vdd 0 vref ibias0 ibias1 ibias2 ibias3 {trims} vthref",
+        f"vdd vdd 0 {vdd:g}", *sources, *outputs,
+        ".control", *prints, ".endc", ".end", ""])
+    log = run(deck, folder)
+    found = {}
+    for line in log.splitlines():
+        name, sep, value = line.partition(" = ")
+        name = name.strip()
+        if sep and name[:-1] in ("low", "high") and name[-1:].isdigit():
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise SpiceError(f"unparsed line in {folder}/run.log: "
+                                 f"{line!r}") from None
+    result = {}
+    for level in ("low", "high"):
+        missing = [f"{level}{index}" for index in range(4)
+                   if f"{level}{index}" not in found]
+        if missing:
+            raise SpiceError(f"{folder}/run.log does not print "
+                             f"{', '.join(missing)}")
+        result[level] = [found[f"{level}{index}"] for index in range(4)]
+    return result
+
+
 # ---------------------------------------------------------------------------
 # Extractor at one point
 # ---------------------------------------------------------------------------

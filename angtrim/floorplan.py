@@ -153,7 +153,8 @@ def build_macro(kit, circuit, name, calls):
             cell, tracks, rails = matched_array(
                 kit, title, device, width, length, members,
                 {call.name: call.units for call in calls}, body, stack=stack,
-                set_name=name)
+                set_name=name, quiet=circuit.layout.quiet,
+                noisy=circuit.layout.noisy)
         else:
             members = {call.name: {"drain": call.drain, "gate": call.gate,
                                    "source": call.source, "body": call.body}
@@ -262,10 +263,12 @@ def build_macros(kit, circuit):
             raise BlockError(f"{circuit.path}: the template places no member "
                              f"of set '{name}'")
     nets = block_nets(groups)
-    unknown = [net for net in circuit.layout.quiet if net not in nets]
-    if unknown:
-        raise BlockError(f"{circuit.path}: key 'layout.quiet': "
-                         f"{', '.join(unknown)} is no net of the block")
+    for key in ("quiet", "noisy"):
+        unknown = [net for net in getattr(circuit.layout, key)
+                   if net not in nets]
+        if unknown:
+            raise BlockError(f"{circuit.path}: key 'layout.{key}': "
+                             f"{', '.join(unknown)} is no net of the block")
     macros = {name: build_macro(kit, circuit, name, calls)
               for name, calls in groups.items()}
     return macros, nets
@@ -295,5 +298,6 @@ def layout_block(kit, circuit):
     macros, nets = build_macros(kit, circuit)
     check_row_order(circuit, macros)
     cell, _ = route_block(kit, circuit.cell, circuit.layout.rows, macros,
-                          circuit.pins, circuit.layout.quiet, nets)
+                          circuit.pins, circuit.layout.quiet, nets,
+                          circuit.layout.noisy)
     return cell

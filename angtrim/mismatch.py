@@ -19,9 +19,10 @@ from .kit import KitError, load_kit
 from .regions import RegionError, devices, instance_line, load_cells, subcircuits
 from .spice import OPTIONS, SpiceError, header, netlist, run
 
-ROOT = Path(__file__).resolve().parent.parent
-WORK = ROOT / "build" / "mismatch"
-MC_STATS = ROOT / "benches" / "mc_stats.py"
+ROOT       = Path(__file__).resolve().parent.parent
+WORK       = ROOT / "build" / "mismatch"
+MC_STATS   = ROOT / "benches" / "mc_stats.py"
+BIAS_SPLIT = ROOT / "benches" / "bias_split.py"
 
 # Operating point, that of the vref bench at tt
 KIT     = "sky130A"
@@ -30,15 +31,19 @@ PROCESS = "tt"
 TEMP    = 27.0
 VDD     = 3.3
 OUTPUT  = "vref"
+BIAS_AT = 0.6        # V on every bias output in the bias run, as in the bias bench
 
 # Limits
-DELTA    = 1e-3      # V, gate-lead step of the central difference
-DRIFT    = 0.1       # V, largest move of the output under one step
-STATE    = 1e-3      # V, largest difference between the nominal runs
-AREA     = 100.0     # µm², least total gate area of a matched member
-MATTERS  = 0.01      # share of the variance at which a small member matters
-AGREE    = 0.25      # largest relative difference to the Monte Carlo sigma
-WORKERS  = 2
+DELTA         = 1e-3    # V, gate-lead step of the central difference
+DRIFT         = 0.1     # V, largest move of a voltage under one step
+STATE         = 1e-3    # V, largest difference between the nominal runs
+CURRENT_DRIFT = 0.1     # largest relative move of a current under one step
+CURRENT_STATE = 1e-3    # largest relative difference of a current between the nominal runs
+AREA          = 100.0   # µm², least total gate area of a matched member
+MATTERS       = 0.01    # share of the variance at which a small member matters
+BIAS_SHOWN    = 0.001   # share from which a member stands in the bias member table
+AGREE         = 0.25    # largest relative difference to the Monte Carlo sigma
+WORKERS       = 2
 
 MC_FIGURE  = "vref_v"
 MC_SAMPLES = 300
@@ -429,16 +434,15 @@ def nominal_deck(model_header, cells, bench, temp_c=TEMP, vdd=VDD):
         ".end", ""])
 
 
-def offset_deck(model_header, cells, bench, nodes, found, output=OUTPUT,
+def offset_deck(model_header, cells, bench, nodes, found, vectors=(f"v({OUTPUT})",),
                 temp_c=TEMP, vdd=VDD, delta=DELTA):
     """One run that steps the source of every element to +δ and -δ."""
-    control = ["set numdgt=12", "op", f"echo {LABEL} nominal", f"print v({output})",
-               "destroy all"]
+    printed = f"print {' '.join(vectors)}"
+    control = ["set numdgt=12", "op", f"echo {LABEL} nominal", printed, "destroy all"]
     for element in found:
         for sign, value in (("plus", delta), ("minus", -delta)):
             control += [f"alter {element.source} dc={value:.9g}", "op",
-                        f"echo {LABEL} {element.path} {sign}", f"print v({output})",
-                        "destroy all"]
+                        f"echo {LABEL} {element.path} {sign}", printed, "destroy all"]
         control.append(f"alter {element.source} dc=0")
     # Without nodesets every op starts from zero and needs dynamic gmin
     # stepping in hsa mode, about 1.3 s. From the nodesets it converges in
@@ -487,82 +491,131 @@ def read_nodes(log):
     return nodes
 
 
-def read_offsets(log, paths, output=OUTPUT):
-    """Output of the nominal op and of both steps of every path."""
+def read_offsets(log, paths, vectors=(f"v({OUTPUT})",)):
+    """Every vector of the nominal op and of both steps of every path.
+
+    Returns the nominal values by vector, and by path the pair of plus and
+    minus values of every vector.
+    """
+    vectors = tuple(vector.lower() for vector in vectors)
     label = re.compile(rf"^\s*{LABEL}\s+(?:(nominal)|(\S+)\s+(plus|minus))\s*$")
-    value = re.compile(rf"^\s*v\({re.escape(output)}\)\s*=\s*(\S+)\s*$", re.I)
+    names = "|".join(re.escape(vector) for vector in vectors)
+    value = re.compile(rf"^\s*({names})\s*=\s*(\S+)\s*$", re.I)
+    started = re.compile(rf"^\s*({names})", re.I)
     values, current = {}, None
+
+    def close():
+        missing = [vector for vector in vectors if vector not in values[current]]
+        if missing:
+            raise MismatchError(f"no {missing[0]} after '{' '.join(current)}'")
+
     for line in log.splitlines():
         found = label.match(line)
         if found:
             if current is not None:
-                raise MismatchError(f"no v({output}) after '{' '.join(current)}'")
+                close()
             current = ("nominal",) if found.group(1) else (found.group(2), found.group(3))
             if current in values:
                 raise MismatchError(f"'{' '.join(current)}' is printed twice")
+            values[current] = {}
             continue
         found = value.match(line)
         if found:
+            vector = found.group(1).lower()
             if current is None:
-                raise MismatchError(f"v({output}) printed without a label: '{line.strip()}'")
-            values[current] = _number(found.group(1), f"v({output}) of '{' '.join(current)}'")
-            current = None
-        elif line.strip().lower().startswith(f"v({output})"):
+                raise MismatchError(f"{vector} printed without a label: '{line.strip()}'")
+            if vector in values[current]:
+                raise MismatchError(f"{vector} is printed twice after "
+                                    f"'{' '.join(current)}'")
+            values[current][vector] = _number(found.group(2),
+                                              f"{vector} of '{' '.join(current)}'")
+            if len(values[current]) == len(vectors):
+                current = None
+        elif started.match(line.strip()):
             raise MismatchError(f"unparsed line '{line.strip()}'")
     if current is not None:
-        raise MismatchError(f"no v({output}) after '{' '.join(current)}'")
+        close()
     if ("nominal",) not in values:
-        raise MismatchError(f"the nominal v({output}) was not printed")
+        raise MismatchError(f"the nominal {vectors[0]} was not printed")
     wanted = {(path, sign) for path in paths for sign in ("plus", "minus")}
     missing = sorted(wanted - values.keys())
     if missing:
-        raise MismatchError(f"no v({output}) for {' '.join(missing[0])}"
+        raise MismatchError(f"no {vectors[0]} for {' '.join(missing[0])}"
                             + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
     extra = sorted(set(values) - wanted - {("nominal",)})
     if extra:
-        raise MismatchError(f"v({output}) printed for unknown '{' '.join(extra[0])}'")
-    return values[("nominal",)], {path: (values[(path, "plus")], values[(path, "minus")])
-                                  for path in paths}
+        raise MismatchError(f"{vectors[0]} printed for unknown '{' '.join(extra[0])}'")
+    steps = {path: {vector: (values[(path, "plus")][vector], values[(path, "minus")][vector])
+                    for vector in vectors}
+             for path in paths}
+    return values[("nominal",)], steps
 
 
-def sensitivities(nominal, steps, delta=DELTA):
+def sensitivities(nominal, steps, delta=DELTA, limit=DRIFT, what="the output"):
     """Central difference of every path, checked to stay at the operating point."""
     result = {}
     for path, (plus, minus) in steps.items():
         moved = max(abs(plus - nominal), abs(minus - nominal))
-        if moved > DRIFT:
-            raise MismatchError(f"a step of {delta * 1e3:g} mV in {path} moves the output "
-                                f"by {moved * 1e3:.1f} mV, so an op left the operating point")
+        if moved > limit:
+            raise MismatchError(f"a step of {delta * 1e3:g} mV in {path} moves {what} "
+                                f"by {moved:.4g} against {limit:.4g}, so an op left the "
+                                "operating point")
         result[path] = (plus - minus) / (2 * delta)
     return result
 
 
-def measure(model_header, cells, bench, found, folder, output=OUTPUT,
+def vector_node(vector):
+    """Name that print all gives a printed vector, and whether it is a current."""
+    found = re.fullmatch(r"([vi])\((\S+)\)", vector)
+    if not found:
+        raise MismatchError(f"{vector} is neither v(node) nor i(source)")
+    kind, name = found.groups()
+    return (f"{name}#branch", True) if kind == "i" else (name, False)
+
+
+def measure(model_header, cells, bench, found, folder, vectors=(f"v({OUTPUT})",),
             temp_c=TEMP, vdd=VDD, delta=DELTA):
-    """Node voltages and the sensitivity of `output` to every element's lead."""
+    """Node voltages, and the sensitivity of every vector to every element's lead.
+
+    A voltage may drift by DRIFT under one step and a current by
+    CURRENT_DRIFT of its value, and the runs must share their nominal
+    state to STATE or CURRENT_STATE.
+    """
     folder = Path(folder)
+    vectors = tuple(vector.lower() for vector in vectors)
     nodes = read_nodes(run(nominal_deck(model_header, cells, bench, temp_c, vdd),
                            folder / "nominal"))
-    if output not in nodes:
-        raise MismatchError(f"the operating point printed no {output}")
+    limits = {}
+    for vector in vectors:
+        name, current = vector_node(vector)
+        if name not in nodes:
+            raise MismatchError(f"the operating point printed no {name}")
+        scale = abs(nodes[name]) if current else 1.0
+        if not scale > 0:
+            raise MismatchError(f"{vector} is 0 at the operating point")
+        limits[vector] = (name, (CURRENT_DRIFT if current else DRIFT) * scale,
+                          (CURRENT_STATE if current else STATE) * scale)
     parts = [found[start::WORKERS] for start in range(WORKERS)]
     parts = [part for part in parts if part]
 
     def one(index):
-        deck = offset_deck(model_header, cells, bench, nodes, parts[index], output,
+        deck = offset_deck(model_header, cells, bench, nodes, parts[index], vectors,
                            temp_c, vdd, delta)
         log = run(deck, folder / f"offsets{index}")
-        return read_offsets(log, [element.path for element in parts[index]], output)
+        return read_offsets(log, [element.path for element in parts[index]], vectors)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(one, range(len(parts))))
-    steps = {}
+    measured = {vector: {} for vector in vectors}
     for nominal, part in results:
-        if abs(nominal - nodes[output]) > STATE:
-            raise MismatchError(f"a run settled at {output} = {nominal:.6f} V against "
-                                f"{nodes[output]:.6f} V of the nominal run")
-        steps.update(part)
-    return nodes, sensitivities(nodes[output], steps, delta)
+        for vector, (name, drift, state) in limits.items():
+            if abs(nominal[vector] - nodes[name]) > state:
+                raise MismatchError(f"a run settled at {vector} = {nominal[vector]:.6g} "
+                                    f"against {nodes[name]:.6g} of the nominal run")
+            measured[vector].update(sensitivities(
+                nodes[name], {path: pair[vector] for path, pair in part.items()},
+                delta, drift, vector))
+    return nodes, measured
 
 
 # ---------------------------------------------------------------------------
@@ -688,6 +741,7 @@ class Budget:
     terms: dict
     stepped: int = 0
     monte_carlo: MonteCarlo = None
+    bias: "BiasBudget" = None
     seconds: float = 0.0
     members: list = field(init=False)
     sets: list = field(init=False)
@@ -714,8 +768,167 @@ class Budget:
     def agrees(self):
         return self.monte_carlo is None or abs(self.ratio - 1) <= AGREE
 
+    @property
+    def bias_agrees(self):
+        return self.bias is None or self.bias.agrees
 
-def budget(work=WORK, kit_name=KIT, top=TOP, monte_carlo=None):
+
+# ---------------------------------------------------------------------------
+# Bias outputs
+# ---------------------------------------------------------------------------
+
+@dataclass
+class BiasRow:
+    """Signed contribution of every element of a row to every output, in A.
+
+    With i = c + d for each output, an element that moves the outputs by
+    x adds the variance of x across the outputs to var(d), and the square
+    of the mean of x, less that variance over the output count, to var(c).
+    These are the expectations of the Monte Carlo split, element by element.
+    """
+    key: tuple
+    vectors: list
+    areas: list
+
+    @property
+    def name(self):
+        return "/".join(self.key)
+
+    @property
+    def width(self):
+        return len(self.vectors[0])
+
+    def output_variance(self, index):
+        return sum(vector[index] ** 2 for vector in self.vectors)
+
+    @property
+    def variance(self):
+        """Mean over the outputs."""
+        return sum(self.output_variance(index) for index in range(self.width)) / self.width
+
+    @property
+    def between_variance(self):
+        total_between = 0.0
+        for vector in self.vectors:
+            mean = sum(vector) / self.width
+            total_between += sum((value - mean) ** 2 for value in vector) / (self.width - 1)
+        return total_between
+
+    @property
+    def common_variance(self):
+        means = sum((sum(vector) / self.width) ** 2 for vector in self.vectors)
+        return means - self.between_variance / self.width
+
+    @property
+    def area(self):
+        return sum(self.areas)
+
+
+def bias_rows(outputs, depth):
+    """Rows of the first `depth` fields of the key, largest mean variance first."""
+    rows = {}
+    for per_output in zip(*outputs):
+        element = per_output[0].element
+        key = element.key[:depth]
+        row = rows.setdefault(key, BiasRow(key, [], []))
+        row.vectors.append([entry.sensitivity * entry.sigma for entry in per_output])
+        row.areas.append(element.area)
+    return sorted(rows.values(), key=lambda row: (-row.variance, row.name))
+
+
+@dataclass
+class BiasMonteCarlo:
+    split: object        # Split of bias_split
+    source: str = "given by the caller"
+
+
+@dataclass
+class BiasBudget:
+    names: tuple         # output pins
+    nominal: tuple       # A, sink current of each output
+    outputs: list        # per output, the entries in the same element order
+    monte_carlo: BiasMonteCarlo = None
+    members: list = field(init=False)
+    sets: list = field(init=False)
+    total: BiasRow = field(init=False)
+
+    def __post_init__(self):
+        if len(self.names) < 2 or len(self.outputs) != len(self.names):
+            raise MismatchError(f"a bias budget needs two outputs or more, each with "
+                                f"its entries ({len(self.names)} names, "
+                                f"{len(self.outputs)} lists)")
+        paths = [[entry.element.path for entry in output] for output in self.outputs]
+        if any(order != paths[0] for order in paths[1:]):
+            raise MismatchError("the outputs of the bias budget list different elements")
+        self.members = bias_rows(self.outputs, 3)
+        self.sets = bias_rows(self.outputs, 2)
+        self.total = bias_rows(self.outputs, 0)[0]
+
+    @property
+    def mean(self):
+        return sum(self.nominal) / len(self.nominal)
+
+    def relative(self, variance):
+        """sigma/mean of a variance, 0 for a negative common part."""
+        return math.sqrt(max(variance, 0.0)) / self.mean
+
+    @property
+    def common(self):
+        return self.relative(self.total.common_variance)
+
+    @property
+    def between(self):
+        return self.relative(self.total.between_variance)
+
+    def output(self, index):
+        return math.sqrt(self.total.output_variance(index)) / self.nominal[index]
+
+    def comparison(self):
+        """Budget and Monte Carlo sigma/mean of every output and of both parts."""
+        if self.monte_carlo is None:
+            return []
+        mc = self.monte_carlo.split
+        if len(mc.totals) != len(self.names):
+            raise MismatchError(f"the Monte Carlo split holds {len(mc.totals)} outputs, "
+                                f"the budget {len(self.names)}")
+        rows = [(name, self.output(index), mc.totals[index].value)
+                for index, name in enumerate(self.names)]
+        return rows + [("common", self.common, mc.common.value),
+                       ("between", self.between, mc.between.value)]
+
+    @property
+    def agrees(self):
+        return all(monte_carlo > 0 and abs(value / monte_carlo - 1) <= AGREE
+                   for _, value, monte_carlo in self.comparison())
+
+
+def bias_budget(model_header, text, found, stand, stepped, circuit, code, terms,
+                shapes, factor, work, monte_carlo=None):
+    """Sensitivity of every sink current to every lead, outputs at BIAS_AT."""
+    names = tuple(pin for pin in circuit.pins if re.fullmatch(r"ibias\d+", pin))
+    if len(names) < 2:
+        raise MismatchError(f"{circuit.cell} has {len(names)} bias outputs, the split "
+                            "needs two or more")
+    vectors = tuple(f"i(v{name})" for name in names)
+    bench = instance_line(circuit, code, BIAS_AT)
+    nodes, measured = measure(model_header, insert_sources(text, found), bench,
+                              stepped, work, vectors)
+
+    # The sink current flows out of the held pin, against the source's
+    # branch current, so every sign turns.
+    outputs, nominal = [], []
+    for vector in vectors:
+        sensitivity = {path: -measured[vector][first] for path, first in stand.items()}
+        outputs.append(entries(found, sensitivity, terms, shapes, nodes, factor))
+        nominal.append(-nodes[vector_node(vector)[0]])
+    if min(nominal) <= 0:
+        raise MismatchError(f"a bias output sinks {min(nominal) * 1e9:.3g} nA at "
+                            f"{BIAS_AT:g} V")
+    return BiasBudget(names=names, nominal=tuple(nominal), outputs=outputs,
+                      monte_carlo=monte_carlo)
+
+
+def budget(work=WORK, kit_name=KIT, top=TOP, monte_carlo=None, bias_monte_carlo=None):
     start = time.monotonic()
     work = Path(work)
     kit = load_kit(kit_name)
@@ -744,24 +957,30 @@ def budget(work=WORK, kit_name=KIT, top=TOP, monte_carlo=None):
     stepped = [element for element in found if stand[element.path] == element.path]
     nodes, measured = measure(model_header, insert_sources(text, found), bench,
                               stepped, work)
-    sensitivity = {path: measured[first] for path, first in stand.items()}
+    sensitivity = {path: measured[f"v({OUTPUT})"][first] for path, first in stand.items()}
+    bias = bias_budget(model_header, text, found, stand, stepped, circuits[top], code,
+                       terms, shapes, factor, work / "bias", bias_monte_carlo)
     return Budget(nominal=nodes[OUTPUT], code=code, factor=factor,
                   entries=entries(found, sensitivity, terms, shapes, nodes, factor),
                   terms=terms, stepped=len(stepped), monte_carlo=monte_carlo,
-                  seconds=time.monotonic() - start)
+                  bias=bias, seconds=time.monotonic() - start)
 
 
 # ---------------------------------------------------------------------------
 # Monte Carlo
 # ---------------------------------------------------------------------------
 
-def _mc_stats(script=MC_STATS):
+def _script(script):
     if not Path(script).is_file():
         raise MismatchError(f"{script} is missing")
-    spec = importlib.util.spec_from_file_location("mc_stats", script)
+    spec = importlib.util.spec_from_file_location(Path(script).stem, script)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def _mc_stats(script=MC_STATS):
+    return _script(script)
 
 
 def read_monte_carlo(folder, samples=MC_SAMPLES, script=MC_STATS):
@@ -772,6 +991,15 @@ def read_monte_carlo(folder, samples=MC_SAMPLES, script=MC_STATS):
     except stats.StatsError as error:
         raise MismatchError(f"Monte Carlo: {error}") from None
     return MonteCarlo(sigma=sigma, mean=mean, samples=len(values), source=str(folder))
+
+
+def read_bias_monte_carlo(folder, samples=MC_SAMPLES, script=BIAS_SPLIT):
+    module = _script(script)
+    try:
+        result = module.split(module.read_table(folder, expected=samples))
+    except module.SplitError as error:
+        raise MismatchError(f"bias Monte Carlo: {error}") from None
+    return BiasMonteCarlo(split=result, source=str(folder))
 
 
 # ---------------------------------------------------------------------------
@@ -813,6 +1041,19 @@ def text_report(budget, count=10):
         lines += ["", f"Monte Carlo sigma = {_mv(mc.sigma)} mV ({mc.source}), "
                       f"budget/Monte Carlo = {budget.ratio:.3f}, "
                       f"{'within' if budget.agrees else 'NOT within'} {AGREE * 100:g} %"]
+    bias = budget.bias
+    if bias:
+        lines += ["", f"bias outputs at {BIAS_AT:g} V, sigma/mean:"]
+        lines += [f"  {name:10s} {bias.nominal[index] * 1e9:8.3f} nA  "
+                  f"{_percent(bias.output(index), 3)}"
+                  for index, name in enumerate(bias.names)]
+        lines += [f"  {'common':10s} {'':11s} {_percent(bias.common, 3)}",
+                  f"  {'between':10s} {'':11s} {_percent(bias.between, 3)}"]
+        for name, value, monte_carlo in bias.comparison():
+            lines.append(f"  {name:10s} budget/Monte Carlo = {value / monte_carlo:.3f}")
+        if bias.monte_carlo:
+            lines.append(f"  {'within' if bias.agrees else 'NOT within'} {AGREE * 100:g} % "
+                         f"of {bias.monte_carlo.source}")
     lines.append(f"run time {budget.seconds:.0f} s")
     return "\n".join(lines) + "\n"
 
@@ -956,7 +1197,129 @@ def rst_report(budget, command):
                  ["Budget over Monte Carlo", f"{budget.ratio:.3f}"],
                  ["Verdict", "met" if budget.agrees else "FAILED"]]
         lines += _table(rows)
+    if budget.bias is not None:
+        lines += bias_sections(budget, 8)
     return "\n".join(lines) + "\n"
+
+
+def _signed(variance, mean):
+    """sigma/mean in percent, negative for a negative variance."""
+    value = math.copysign(math.sqrt(abs(variance)) / mean * 100, variance)
+    text = f"{value:.3f}"
+    return "0.000" if text == "-0.000" else text
+
+
+def _share(part, whole):
+    if not whole:
+        return "-"
+    text = _percent(part / whole)
+    return "0.0 %" if text == "-0.0 %" else text
+
+
+def _shown(row, total):
+    """Whether a row holds BIAS_SHOWN of the output variance or of either part."""
+    return max(abs(_fraction(row.variance, total.variance)),
+               abs(_fraction(row.common_variance, total.common_variance)),
+               abs(_fraction(row.between_variance, total.between_variance))) >= BIAS_SHOWN
+
+
+def _rest(rows, total, what):
+    if not rows:
+        return ""
+    share = _percent(sum(row.variance for row in rows) / total.variance, 3)
+    if len(rows) == 1:
+        return f" The other {what} holds {share} of the mean output variance."
+    return (f" The other {len(rows)} {what}s hold {share} of the mean output "
+            "variance together.")
+
+
+def _bias_row(bias, row, total):
+    return [row.name,
+            *[_signed(row.output_variance(index), bias.nominal[index])
+              for index in range(len(bias.names))],
+            _signed(row.common_variance, bias.mean),
+            _share(row.common_variance, total.common_variance),
+            _signed(row.between_variance, bias.mean),
+            _share(row.between_variance, total.between_variance)]
+
+
+def bias_sections(budget, first):
+    bias, total = budget.bias, budget.bias.total
+    count = len(bias.names)
+    heading = ["Block/set", *[f"{name} (%)" for name in bias.names], "Common (%)",
+               "Share of common", "Between (%)", "Share of between"]
+
+    lines = _section(first, "Bias outputs")
+    lines += [
+        f"A second run steps the same sources with every bias output held at "
+        f"{BIAS_AT:g} V, as in the bias bench, at {PROCESS}, {TEMP:g} °C, {VDD:g} V and "
+        f"code {budget.code}. It gives the sensitivity of each sink current. Each "
+        "current is read as i = c + d, where c is common to the outputs and d belongs "
+        "to one output alone. An element that moves the outputs by x (sensitivity "
+        f"times σ, one value an output) adds the variance of x across the {count} "
+        f"outputs (divided by {count - 1}) to var(d), and the square of the mean of x "
+        f"less 1/{count} of that to var(c). These are the expected values of the "
+        "split of the Monte Carlo samples, element by element. A row whose elements "
+        "move the outputs apart has a negative common part, which is given as a "
+        "negative σ.",
+        "",
+        f"The sink currents at {BIAS_AT:g} V and their spread are given below, as σ/mean "
+        "of each output and of both parts.", ""]
+    rows = [["Quantity", "Nominal (nA)", "σ (nA)", "σ/mean"]]
+    for index, name in enumerate(bias.names):
+        sigma = math.sqrt(total.output_variance(index))
+        rows.append([name, f"{bias.nominal[index] * 1e9:.3f}", f"{sigma * 1e9:.3f}",
+                     _percent(bias.output(index), 3)])
+    rows += [["common part", f"{bias.mean * 1e9:.3f}",
+              f"{bias.common * bias.mean * 1e9:.3f}", _percent(bias.common, 3)],
+             ["between part", f"{bias.mean * 1e9:.3f}",
+              f"{bias.between * bias.mean * 1e9:.3f}", _percent(bias.between, 3)]]
+    lines += _table(rows)
+
+    lines += _section(first + 1, "Bias sets")
+    shown = [row for row in bias.sets if _shown(row, total)]
+    left = [row for row in bias.sets if row not in shown]
+    lines += [f"The sets that hold at least {BIAS_SHOWN * 100:g} % of the mean output "
+              "variance, of the common or of the between part are listed below, largest "
+              "mean variance of the outputs first. Each contribution is σ/mean in "
+              "percent, and the shares are those of the variance of the common and of "
+              "the between part." + _rest(left, total, "set"), ""]
+    lines += _table([heading] + [_bias_row(bias, row, total) for row in shown])
+
+    lines += _section(first + 2, "Bias members")
+    shown = [row for row in bias.members if _shown(row, total)]
+    left = [row for row in bias.members if row not in shown]
+    lines += [f"The members that hold at least {BIAS_SHOWN * 100:g} % of the mean output "
+              "variance, of the common or of the between part are listed below, with "
+              "their total gate area." + _rest(left, total, "member"), ""]
+    lines += _table([["Block/set/member", "Gate area (µm²)", *heading[1:]]]
+                    + [[row.name, f"{row.area:g}", *_bias_row(bias, row, total)[1:]]
+                       for row in shown])
+
+    lines += _section(first + 3, "Bias Monte Carlo comparison")
+    mc = bias.monte_carlo
+    if mc is None:
+        lines.append("No Monte Carlo split was given, so the bias budget is not compared.")
+        return lines
+    split = mc.split
+    lines += [f"The budget is compared below with the split of {split.samples} Monte "
+              f"Carlo samples of the bias bench ({mc.source}), with the "
+              f"{split.confidence * 100:g} % interval of each Monte Carlo figure. Each must agree within {AGREE * 100:g} %.", ""]
+    rows = [["Quantity", "Monte Carlo σ/mean", "Interval", "Budget σ/mean",
+             "Budget over Monte Carlo"]]
+    estimates = list(split.totals) + [split.common, split.between]
+    for (name, value, monte_carlo), estimate in zip(bias.comparison(), estimates):
+        rows.append([name, _percent(monte_carlo, 3),
+                     f"{estimate.low * 100:.3f} to {estimate.high * 100:.3f} %",
+                     _percent(value, 3),
+                     f"{value / monte_carlo:.3f}" if monte_carlo > 0 else "-"])
+    rows.append(["Verdict", "", "", "", "met" if bias.agrees else "FAILED"])
+    lines += _table(rows)
+    return lines
+
+
+def _fraction(part, whole):
+    return part / whole if whole else 0.0
 
 
 # ---------------------------------------------------------------------------
@@ -967,8 +1330,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="angtrim.mismatch")
     parser.add_argument("--mc", type=Path,
                         help="bench folder of the Monte Carlo run (make mc)")
+    parser.add_argument("--bias-mc", type=Path,
+                        help="bench folder of the bias Monte Carlo run (make biasmc)")
     parser.add_argument("--mc-samples", type=int, default=MC_SAMPLES,
-                        help="samples that the folder must hold")
+                        help="samples that each Monte Carlo folder must hold")
     parser.add_argument("--mc-sigma", type=float, help="Monte Carlo sigma of vref (V)")
     parser.add_argument("--mc-mean", type=float, help="Monte Carlo mean of vref (V)")
     parser.add_argument("--work", type=Path, default=WORK)
@@ -982,12 +1347,15 @@ def main(argv=None):
         parser.error("--mc-sigma must be positive")
 
     try:
-        monte_carlo = None
+        monte_carlo = bias_monte_carlo = None
         if args.mc:
             monte_carlo = read_monte_carlo(args.mc, args.mc_samples)
         elif args.mc_sigma is not None:
             monte_carlo = MonteCarlo(sigma=args.mc_sigma, mean=args.mc_mean)
-        result = budget(args.work, monte_carlo=monte_carlo)
+        if args.bias_mc:
+            bias_monte_carlo = read_bias_monte_carlo(args.bias_mc, args.mc_samples)
+        result = budget(args.work, monte_carlo=monte_carlo,
+                        bias_monte_carlo=bias_monte_carlo)
         document = rst_report(result, "python3 -m angtrim.mismatch " + " ".join(
             argv if argv is not None else sys.argv[1:]))
     except (MismatchError, RegionError, SpiceError, BlockError, KitError, OSError,
@@ -999,11 +1367,16 @@ def main(argv=None):
     if args.out:
         args.out.parent.mkdir(parents=True, exist_ok=True)
         args.out.write_text(document)
+    status = 0
     if not result.agrees:
         print(f"angtrim.mismatch: the budget is {result.ratio:.3f} of the Monte Carlo "
               f"sigma, outside {AGREE * 100:g} %", file=sys.stderr)
-        return 1
-    return 0
+        status = 1
+    if not result.bias_agrees:
+        print(f"angtrim.mismatch: the bias budget is not within {AGREE * 100:g} % of "
+              "the Monte Carlo split", file=sys.stderr)
+        status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -380,7 +380,7 @@ def stack_rows(kit, name, parts, device, rail):
 
 
 def matched_rows(kit, name, device, width, length, units, counts, rail,
-                 stack, rows=None):
+                 stack, rows=None, quiet=(), noisy=()):
     """Units of several members about one centre, one or more rows.
 
     `units` maps each member to its finger and `counts` to its unit count.
@@ -405,7 +405,8 @@ def matched_rows(kit, name, device, width, length, units, counts, rail,
         row = draw_row(kit, part, device, [dummy] + fingers + [dummy],
                        width, length)
         parts.append((part, route_tracks(kit, part, row, width,
-                                         rails=[rail])))
+                                         rails=[rail], quiet=quiet,
+                                         noisy=noisy)))
     if len(parts) == 1:
         part, tracks = parts[0]
         cell = Cell(name)
@@ -530,7 +531,7 @@ def mirror(kit, name, device, width, length, ratios, rail, gate, outputs,
 
 
 def matched_array(kit, name, device, width, length, members, counts, rail,
-                  stack=1, rows=None, set_name="array"):
+                  stack=1, rows=None, set_name="array", quiet=(), noisy=()):
     """Members with their own drain, gate and source nets about one centre.
 
     `members` maps each member to its nets. At most one member may have an
@@ -540,7 +541,8 @@ def matched_array(kit, name, device, width, length, members, counts, rail,
                                  [nets["gate"]] * stack, nets["drain"])
              for member, nets in members.items()}
     cell, tracks, rails = matched_rows(kit, name, device, width, length,
-                                       units, counts, rail, stack, rows)
+                                       units, counts, rail, stack, rows,
+                                       quiet, noisy)
     cell.matched_sets.append(MatchedSet(
         set_name, device, rail,
         [{"name": member, "gate": nets["gate"], "source": nets["source"],

@@ -80,12 +80,13 @@ def first_free(low, high, forbidden, grid):
 # Left-edge packing
 # ---------------------------------------------------------------------------
 
-def left_edge(segments, space, quiet=(), supply=SUPPLY, first_barred=False,
-              below=(), channel=None):
+def left_edge(segments, space, quiet=(), aggressors=(SUPPLY,),
+              first_barred=False, below=(), channel=None):
     """Tracks of a channel, each a list of Segments, from its bottom up.
 
     Segments of two nets never share a stretch of track, and a quiet net
-    never takes a track beside a segment of `supply` that it runs along.
+    never takes a track beside a segment of an aggressor (the supply, or
+    a net that the block file names noisy) that it runs along.
     `first_barred` keeps quiet nets off the lowest track, which lies
     beside a supply rail. `below` holds pairs (lower, upper) of nets whose
     columns meet in the channel from below and from above near one x, so
@@ -95,6 +96,7 @@ def left_edge(segments, space, quiet=(), supply=SUPPLY, first_barred=False,
     down; a cycle of such pairs leaves the channel unroutable.
     """
     quiet = set(quiet)
+    aggressors = set(aggressors)
     tracks = []
     waiting = sorted(segments, key=lambda s: (s.x1, s.x2, s.net))
     placed = {}
@@ -110,8 +112,8 @@ def left_edge(segments, space, quiet=(), supply=SUPPLY, first_barred=False,
                 for other in tracks[near]:
                     if not overlaps(segment, other):
                         continue
-                    if (segment.net in quiet and other.net == supply) or \
-                            (segment.net == supply and other.net in quiet):
+                    if (segment.net in quiet and other.net in aggressors) or \
+                            (segment.net in aggressors and other.net in quiet):
                         return True
         return False
 
@@ -170,9 +172,10 @@ def check_channel(channel, below, space):
 LAYERS = ("route1", "route2", "route3")
 
 
-def coupling(cell, quiet, kit, supply=SUPPLY):
-    """Places where a quiet net runs beside the supply on one layer, or
-    along it on the next layer; a crossing is allowed."""
+def coupling(cell, quiet, kit, aggressors=(SUPPLY,)):
+    """Places where a quiet net runs beside an aggressor on one layer, or
+    along it on the next layer, as (quiet net, layer, quiet rect,
+    aggressor rect, aggressor net); a crossing is allowed."""
     pitches = {"route2": kit.rule("channel_pitch"),
                "route3": kit.rule("column_pitch")}
     quiet = set(quiet)
@@ -181,7 +184,7 @@ def coupling(cell, quiet, kit, supply=SUPPLY):
         if shape.layer in shapes:
             if shape.net in quiet:
                 shapes[shape.layer][0].append(shape)
-            elif shape.net == supply:
+            elif shape.net in aggressors:
                 shapes[shape.layer][1].append(shape)
     found = []
     for layer, pitch in pitches.items():
@@ -190,7 +193,7 @@ def coupling(cell, quiet, kit, supply=SUPPLY):
                 gap_x = max(s.rect.x1 - q.rect.x2, q.rect.x1 - s.rect.x2)
                 gap_y = max(s.rect.y1 - q.rect.y2, q.rect.y1 - s.rect.y2)
                 if (gap_x < 0 <= gap_y < pitch) or (gap_y < 0 <= gap_x < pitch):
-                    found.append((q.net, layer, q.rect, s.rect))
+                    found.append((q.net, layer, q.rect, s.rect, s.net))
     for lower, upper in (("route1", "route2"), ("route2", "route3")):
         for a_layer, b_layer in ((lower, upper), (upper, lower)):
             for q in shapes[a_layer][0]:
@@ -205,7 +208,7 @@ def coupling(cell, quiet, kit, supply=SUPPLY):
                                    min(s.rect.width, s.rect.height))
                     if max(x2 - x1, y2 - y1) > crossing:
                         found.append((q.net, f"{a_layer} and {b_layer}",
-                                      q.rect, s.rect))
+                                      q.rect, s.rect, s.net))
     return found
 
 
@@ -216,13 +219,14 @@ def coupling(cell, quiet, kit, supply=SUPPLY):
 class Block:
     """Macros placed in rows from the bottom up, joined by the router."""
 
-    def __init__(self, kit, name, rows, macros, pins, quiet, nets):
+    def __init__(self, kit, name, rows, macros, pins, quiet, nets, noisy=()):
         self.kit = kit
         self.name = name
         self.rows = rows
         self.macros = macros
         self.pins = pins
         self.quiet = set(quiet)
+        self.aggressors = {SUPPLY} | set(noisy)
         self.nets = nets
         self.grid = 10
         self.columns = []
@@ -367,6 +371,11 @@ class Block:
             return ("", over.net)
         return (under.net, over.net)
 
+    def couples(self, net, other):
+        """True when one of two nets is quiet and the other an aggressor."""
+        return (net in self.quiet and other in self.aggressors) or \
+            (net in self.aggressors and other in self.quiet)
+
     def forbidden_columns(self, new):
         """Open intervals of x that the column `new` must avoid."""
         pitch = self.rule("column_pitch")
@@ -375,8 +384,7 @@ class Block:
         for old in self.columns:
             if old.span[1] < low or old.span[0] > high:
                 continue
-            if (new.net in self.quiet and old.net == SUPPLY) or \
-                    (new.net == SUPPLY and old.net in self.quiet):
+            if self.couples(new.net, old.net):
                 bars.append((old.x - 2 * pitch, old.x + 2 * pitch))
             else:
                 meeting = self.meets(new, old)
@@ -394,8 +402,7 @@ class Block:
             for shape in self.flat[name].shapes:
                 if shape.layer != "route2" or shape.rect.height <= shape.rect.width:
                     continue
-                if (new.net in self.quiet and shape.net == SUPPLY) or \
-                        (new.net == SUPPLY and shape.net in self.quiet):
+                if self.couples(new.net, shape.net):
                     bars.append((shape.rect.x1 + dx - pitch,
                                  shape.rect.x2 + dx + pitch))
         return bars
@@ -542,6 +549,7 @@ class Block:
         for index, channel in enumerate(self.channels):
             below = self.below.get(index, set())
             channel.tracks = left_edge(segments[index], space, self.quiet,
+                                       self.aggressors,
                                        first_barred=channel.bottom_rail == SUPPLY,
                                        below=below, channel=index)
             check_channel(channel, below, space)
@@ -761,9 +769,9 @@ class Block:
         return cell.add("route3", Rect(x - half, low, x + half, high), net)
 
 
-def route_block(kit, name, rows, macros, pins, quiet, nets):
+def route_block(kit, name, rows, macros, pins, quiet, nets, noisy=()):
     """Place the macros, route them and return the block's cell."""
-    block = Block(kit, name, rows, macros, pins, quiet, nets)
+    block = Block(kit, name, rows, macros, pins, quiet, nets, noisy)
     block.place_rows()
     block.find_rails()
     # the shortest pads take their columns first, because a long track
@@ -778,10 +786,10 @@ def route_block(kit, name, rows, macros, pins, quiet, nets):
     block.assign()
     block.stack_rows()
     cell = block.draw()
-    found = coupling(cell, quiet, kit)
+    found = coupling(cell, quiet, kit, block.aggressors)
     if found:
-        net, layer, rect, _ = found[0]
-        raise RouteError(f"{name}: quiet net {net} runs beside vdd on {layer} "
-                         f"at ({rect.x1 / 1000:g}, {rect.y1 / 1000:g}) um")
+        net, layer, rect, _, other = found[0]
+        raise RouteError(f"{name}: quiet net {net} runs beside {other} on "
+                         f"{layer} at ({rect.x1 / 1000:g}, {rect.y1 / 1000:g}) um")
     return cell, block
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 FIGURE = "vref_v"
 LIMIT  = 0.02
-SAMPLE = re.compile(r"_sample_([1-9][0-9]*)$")
+SAMPLE = re.compile(r"^(.+)_sample_([1-9][0-9]*)$")
 
 
 class StatsError(Exception):
@@ -52,13 +52,17 @@ def read_samples(folder, figure, expected=None):
     folder = Path(folder)
     if not folder.is_dir():
         raise StatsError(f"{folder} is not a folder")
-    runs = {}
+    runs, corners = {}, set()
     for run in folder.iterdir():
-        match = SAMPLE.search(run.name)
+        match = SAMPLE.match(run.name)
         if run.is_dir() and match:
-            runs[int(match.group(1))] = run
+            corners.add(match.group(1))
+            runs[int(match.group(2))] = run
     if not runs:
         raise StatsError(f"{folder} holds no sample runs")
+    if len(corners) > 1:
+        raise StatsError(f"{folder} holds samples of {', '.join(sorted(corners))}, "
+                         "not of one corner")
     if expected is not None and len(runs) != expected:
         raise StatsError(f"{folder} holds {len(runs)} sample runs, not {expected}")
     if len(runs) < 2:

@@ -332,7 +332,7 @@ The vref bench solves the operating point at the nominal code, and the spread ro
      - 1.47
      - 6.5 %
 
-The bias outputs miss their stretch rows, and most of their spread is common to all four outputs, because it comes from the extractor's MNE diode that every copy of I_ext shares (doc/bias.rst, section 5). Their spread rose from 1.52 % to 1.62 % before the margins step to 2.13 % to 2.30 %, which has not been analysed. This stands as a listed miss (angtrim:bias:mismatch_stretch).
+The bias outputs miss their stretch rows, and most of their spread is common to all four outputs, because it comes from the extractor's MNE diode that every copy of I_ext shares (doc/bias.rst, section 5). Their spread rose from 1.52 % to 1.62 % before the margins step to 2.13 % to 2.30 %. A split of 300 samples shows the rise to be the draw of 40 samples and not the design, and puts 95 % of the variance of each output in the part common to all four (vthref bias distribution, section 6). This stands as a listed miss (angtrim:bias:mismatch_stretch).
 
 The table below gives the output noise and the load step per corner. The load step moves ibias0 from 0.6 V to VDD and back with 100 ns edges, and the two project rows hold the settling of ibias0 and of the other outputs to at most 5 µs.
 

@@ -90,11 +90,10 @@ def test_gamma_is_drawn_as_the_trim_test_cell_is(report):
 
 def test_laid_out_blocks_carry_their_overhead(report):
     blocks = {block.name: block for block in report.blocks}
-    assert [name for name, block in blocks.items() if block.laid_out] == \
-        ["vth_extractor", "startup", "ptat_generator"]
-    assert report.overhead[1] == max(blocks["vth_extractor"].overhead,
-                                     blocks["startup"].overhead,
-                                     blocks["ptat_generator"].overhead)
+    laid_out = ["vth_extractor", "startup", "ptat_generator", "opamp",
+                "bias_distribution"]
+    assert [name for name, block in blocks.items() if block.laid_out] == laid_out
+    assert report.overhead[1] == max(blocks[name].overhead for name in laid_out)
     assert report.overhead[1] > 1
 
 

@@ -188,6 +188,15 @@ def test_missing_log_fails(tmp_path, capsys):
     assert "cannot be read" in capsys.readouterr().err
 
 
+def test_samples_of_two_corners_fail(tmp_path, capsys):
+    folder = sample_folder(tmp_path, spread_values(0.01))
+    second = folder / "ss_sample_1"
+    second.mkdir()
+    (second / "run.log").write_text("vref_v = 1.3\n")
+    assert mc_stats.main([str(folder)]) == 1
+    assert "holds samples of ss, tt" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("make, argv, reason", [
     (False, [], "is not a folder"),
     (True, [], "holds no sample runs"),

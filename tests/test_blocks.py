@@ -17,7 +17,8 @@ from angtrim.router import (Channel, RouteError, Segment, check_channel,
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "blocks" / "sky130A"
 CASES = ROOT / "tests" / "cases" / "layout"
-LAID_OUT = ("vth_extractor", "startup", "ptat_generator")
+LAID_OUT = ("vth_extractor", "startup", "ptat_generator", "opamp",
+            "bias_distribution")
 
 
 @pytest.fixture(scope="module")
@@ -40,6 +41,8 @@ def cells(kit):
     ("set_never", "layout.rows", "never places source"),
     ("unknown_set", "layout.rows[0]", "names unknown set 'mirror'"),
     ("quiet_unknown", "layout.quiet", "vbg is no net of the block"),
+    ("noisy_unknown", "layout.noisy", "vbg is no net of the block"),
+    ("noisy_quiet", "layout.noisy", "pbias is also a quiet net"),
     ("nmos_above_pmos", "layout.rows[2]",
      "NMOS set 'sink' lies above the PMOS set 'source' of layout.rows[0]"),
 ])
@@ -57,7 +60,7 @@ def test_bad_layout_stops_build(tmp_path, case, key, words, capsys):
 
 def test_forms_follow_the_sets(kit):
     forms = {}
-    for name in LAID_OUT + ("opamp", "bias_distribution"):
+    for name in LAID_OUT:
         circuit = load_circuit(BLOCKS / f"{name}.yaml")
         for set_name, calls in template_calls(kit, circuit).items():
             forms[(name, set_name)] = set_form(circuit, set_name, calls)
@@ -70,6 +73,11 @@ def test_forms_follow_the_sets(kit):
     assert forms[("ptat_generator", "logic_n")] == "switches"
     assert forms[("ptat_generator", "stack")] == "island_set"
     assert forms[("ptat_generator", "chain")] == "matched_array"
+    assert forms[("opamp", "pair")] == "abba_pair"
+    assert forms[("opamp", "load")] == "matched_array"
+    assert forms[("opamp", "miller")] == "long_l"
+    assert forms[("bias_distribution", "sink")] == "mirror"
+    assert forms[("bias_distribution", "cascode")] == "matched_array"
 
 
 def test_layout_nets_are_the_netlist_nets(kit):
@@ -126,6 +134,18 @@ def test_quiet_net_never_beside_vdd():
     assert abs(place["q"] - place["vdd"]) > 1
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_quiet_net_never_beside_a_noisy_net(order):
+    segments = [Segment("out", 0, 100), Segment("q", 10, 60)][::order]
+    tracks = left_edge(segments, 5, quiet={"q"}, aggressors={"vdd", "out"})
+    place = {s.net: index for index, t in enumerate(tracks) for s in t}
+    assert abs(place["q"] - place["out"]) > 1
+    # without the noisy net named, the two may lie side by side
+    tracks = left_edge(segments, 5, quiet={"q"})
+    place = {s.net: index for index, t in enumerate(tracks) for s in t}
+    assert abs(place["q"] - place["out"]) == 1
+
+
 def test_quiet_net_keeps_off_the_track_beside_the_rail():
     tracks = left_edge([Segment("q", 0, 50), Segment("n", 0, 50)], 5,
                        quiet={"q"}, first_barred=True)
@@ -179,6 +199,15 @@ def test_coupling_finds_a_quiet_track_beside_vdd(kit):
     assert [hit[1] for hit in coupling(cell, ["q"], kit)] == ["route2"]
 
 
+def test_coupling_finds_a_quiet_track_beside_a_noisy_net(kit):
+    cell = Cell("case")
+    cell.add("route3", Rect(0, 0, 340, 10000), "out")
+    cell.add("route3", Rect(700, 0, 1040, 10000), "q")
+    assert coupling(cell, ["q"], kit) == []
+    hits = coupling(cell, ["q"], kit, aggressors={"vdd", "out"})
+    assert [(hit[0], hit[1], hit[4]) for hit in hits] == [("q", "route3", "out")]
+
+
 def test_coupling_allows_a_crossing_and_a_far_track(kit):
     cell = Cell("case")
     cell.add("route2", Rect(0, 0, 10000, 300), "vdd")
@@ -212,10 +241,17 @@ def test_rails_stay_off_route3(cells, name):
 
 
 @pytest.mark.parametrize("name", LAID_OUT)
-def test_quiet_nets_never_run_beside_vdd(cells, name):
+def test_quiet_nets_never_run_beside_an_aggressor(cells, name):
     circuit = load_circuit(BLOCKS / f"{name}.yaml")
     assert circuit.layout.quiet
-    assert coupling(cells[name], circuit.layout.quiet, load_kit("sky130A")) == []
+    assert coupling(cells[name], circuit.layout.quiet, load_kit("sky130A"),
+                    {"vdd", *circuit.layout.noisy}) == []
+
+
+def test_bias_outputs_are_noisy():
+    circuit = load_circuit(BLOCKS / "bias_distribution.yaml")
+    assert circuit.layout.noisy == [f"ibias{index}" for index in range(4)]
+    assert {"ng", "vcas"} <= set(circuit.layout.quiet)
 
 
 @pytest.mark.parametrize("name", LAID_OUT)
@@ -227,3 +263,37 @@ def test_pins_are_route3_on_the_boundary(cells, name):
     for label in pins:
         assert label.layer == "route3"
         assert label.rect.y1 == box.y1 or label.rect.y2 == box.y2
+
+
+# ---------------------------------------------------------------------------
+# Local tracks of a set
+# ---------------------------------------------------------------------------
+
+def local_tracks(kit, quiet=(), noisy=()):
+    from angtrim.devices import draw_row, dummy_finger, route_tracks
+    from angtrim.primitives import unit_finger
+
+    cell = Cell("case")
+    fingers = [unit_finger(name, "vss", ["g"], drain)
+               for name, drain in (("a", "q"), ("b", "out"), ("c", "other"))]
+    row = draw_row(kit, cell, "nmos", [dummy_finger(1, "vss"), *fingers,
+                                       dummy_finger(1, "vss")], 2000, 1000)
+    tracks = route_tracks(kit, cell, row, 2000, rails=["vss"], quiet=quiet,
+                          noisy=noisy)
+    return {net: rect.y1 for (side, net), rect in tracks.items()
+            if side == "up"}, cell
+
+
+def test_quiet_local_track_stands_behind_a_rail_shield(kit):
+    plain, _ = local_tracks(kit, quiet=["q"])
+    assert sorted(plain, key=plain.get) == ["q", "out", "other"]
+    shielded, cell = local_tracks(kit, quiet=["q"], noisy=["out"])
+    assert sorted(shielded, key=shielded.get) == ["out", "other", "vss", "q"]
+    shield = next(s.rect for s in cell.shapes if s.layer == "route1"
+                  and s.net == "vss" and s.rect.y1 == shielded["vss"])
+    quiet = next(s.rect for s in cell.shapes if s.layer == "route1"
+                 and s.net == "q" and s.rect.y1 == shielded["q"])
+    assert shield.x1 <= quiet.x1 and shield.x2 >= quiet.x2
+    # the shield has no stubs of its own
+    assert not [c for c in cell.contacts if c.kind == "route0_route1"
+                and c.rect.y1 >= shield.y1 and c.rect.y2 <= shield.y2]

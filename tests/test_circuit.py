@@ -97,8 +97,8 @@ def test_square_ratio_of_a_stack():
 
 
 def test_build_writes_netlist_only(tmp_path):
-    build.build(BLOCKS / "opamp.yaml", tmp_path)
-    assert sorted(p.name for p in tmp_path.iterdir()) == ["opamp.spice"]
+    build.build(BLOCKS / "vthref.yaml", tmp_path)
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["vthref.spice"]
 
 
 # ---------------------------------------------------------------------------

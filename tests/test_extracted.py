@@ -5,8 +5,8 @@
 import pytest
 
 from angtrim.circuit import Call
-from angtrim.extracted import (extract, extractor_point, member_devices,
-                               substitute)
+from angtrim.extracted import (check_members, extract, extractor_point,
+                               member_devices, substitute)
 from angtrim.spice import SpiceError, netlist
 
 PARENT = """.subckt child a b c
@@ -176,3 +176,141 @@ def test_stack_without_its_source_device_fails():
     text = text.replace("n8 vdd sky130", "vdd vdd sky130")
     assert source_device(text, "ptat_generator", call, 6,
                          {"a30", "vdd"})[0] == "x2"
+
+
+# ---------------------------------------------------------------------------
+# Members of the extracted op-amp and bias block
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def laid_out(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("laid_out")
+    return extract(["opamp", "bias_distribution"], folder / "cells")
+
+
+@pytest.mark.parametrize("cell, count", [("opamp", 30), ("bias_distribution", 70)])
+def test_extracted_members_match_the_block_file(laid_out, cell, count):
+    # 30 = 2 + 6 + 4 + 4 + 4 + 4 + 4 + 2 units; 70 counts every stacked gate
+    assert check_members(laid_out[cell], cell) == count
+
+
+def first_device(text, gate, body):
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "xX" and \
+                fields[2] == gate and fields[4] == body:
+            return line
+    raise AssertionError(f"no device on gate {gate}")
+
+
+@pytest.mark.parametrize("cell, gate, body, old, new", [
+    ("opamp", "d1", "vss", " d1 vss vss ", " d2 vss vss "),
+    ("bias_distribution", "vcas", "vss", " vcas ", " ng "),
+])
+def test_a_member_on_the_wrong_net_fails(laid_out, cell, gate, body, old, new):
+    text = laid_out[cell]
+    line = first_device(text, gate, body)
+    assert old in line
+    with pytest.raises(SpiceError, match=f"extracted {cell}: .* has"):
+        check_members(text.replace(line, line.replace(old, new, 1), 1), cell)
+
+
+@pytest.mark.parametrize("cell, gate, body", [("opamp", "inp", "tail"),
+                                              ("bias_distribution", "ng", "vss")])
+def test_a_device_missing_from_the_layout_fails(laid_out, cell, gate, body):
+    text = laid_out[cell]
+    line = first_device(text, gate, body)
+    with pytest.raises(SpiceError, match=f"extracted {cell}: .* has"):
+        check_members(text.replace(line + "\n", "", 1), cell)
+
+
+def test_a_stray_device_fails(laid_out):
+    text = laid_out["opamp"].replace(
+        ".ends", "X99 out d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n.ends", 1)
+    with pytest.raises(SpiceError, match="1 devices belong to no member"):
+        check_members(text, "opamp")
+
+
+# ---------------------------------------------------------------------------
+# Op-amp in the output loop at tt and 27 °C
+# ---------------------------------------------------------------------------
+# P - V25 is the loop's offset, about 0.41 mV of systematic offset at tt.
+# Extraction adds capacitance and dummies whose four terminals share one
+# net, and the template writes the junctions that the fingers draw, so the
+# DC point moves by the leakage of wiring alone. The first run gave vref
+# and the offset equal to the printed digits (1 uV and 0.1 uV). One unit
+# of the load or the pair lost or joined to the wrong net moves the offset
+# by millivolts, so 20 uV leaves room for a re-drawn block and still
+# catches it, and 0.1 mV on vref is a tenth of the op-amp's share of the
+# mismatch budget.
+
+@pytest.fixture(scope="module")
+def loop(laid_out, tmp_path_factory):
+    from angtrim import handmodel
+
+    folder = tmp_path_factory.mktemp("loop")
+    schematic = netlist("vthref")
+    layout = substitute(schematic, {"opamp": laid_out["opamp"]})
+    assert layout != schematic
+    return {label: handmodel.operating_point("tt", 27, cells=cells,
+                                             folder=folder / label)
+            for label, cells in (("schematic", schematic), ("layout", layout))}
+
+
+def test_vref_holds_with_the_extracted_opamp(loop):
+    assert 1.1 < loop["schematic"]["vref"] < 1.3
+    assert abs(loop["layout"]["vref"] - loop["schematic"]["vref"]) < 1e-4
+
+
+def test_loop_offset_holds_with_the_extracted_opamp(loop):
+    offset = {label: point["p"] - point["v25"] for label, point in loop.items()}
+    assert abs(offset["schematic"]) < 2e-3
+    assert abs(offset["layout"] - offset["schematic"]) < 20e-6
+
+
+# ---------------------------------------------------------------------------
+# Bias outputs at tt and 27 °C
+# ---------------------------------------------------------------------------
+# The four outputs at 0.6 V and at VDD with the extracted block in place.
+# The schematic figures agree with the bias bench of sign-off at tt
+# (98.944 nA and 99.114 nA, signoff sim bias --schematic --samples 0), and
+# the first run with the extracted block gave the same currents to the
+# printed digits. One sink or cascode unit of the ten lost moves its output
+# by about 50 %, and a wiring leak would show at VDD first, so 0.1 % holds
+# both ends.
+
+@pytest.fixture(scope="module")
+def outputs(laid_out, tmp_path_factory):
+    from angtrim.extracted import bias_currents
+
+    folder = tmp_path_factory.mktemp("outputs")
+    schematic = netlist("vthref")
+    layout = substitute(schematic, {"bias_distribution":
+                                    laid_out["bias_distribution"]})
+    assert layout != schematic
+    return {label: bias_currents(cells, folder / label)
+            for label, cells in (("schematic", schematic), ("layout", layout))}
+
+
+@pytest.mark.parametrize("level", ["low", "high"])
+def test_bias_outputs_hold_with_the_extracted_block(outputs, level):
+    schematic, layout = outputs["schematic"][level], outputs["layout"][level]
+    for before, after in zip(schematic, layout):
+        assert 90 < before < 110
+        assert abs(after / before - 1) < 1e-3
+
+
+def test_bias_schematic_agrees_with_signoff(outputs):
+    assert outputs["schematic"]["low"] == pytest.approx([98.944] * 4, abs=0.002)
+    assert outputs["schematic"]["high"] == pytest.approx([99.114] * 4, abs=0.002)
+
+
+def test_a_missing_bias_figure_fails(tmp_path, monkeypatch):
+    from angtrim import extracted, spice
+
+    monkeypatch.setattr(spice, "run", lambda deck, folder: "low0 = 98.9\n")
+    with pytest.raises(SpiceError, match="does not print low1, low2, low3"):
+        extracted.bias_currents("* cells", tmp_path)
+    monkeypatch.setattr(spice, "run", lambda deck, folder: "low0 = 9x\n")
+    with pytest.raises(SpiceError, match="unparsed line"):
+        extracted.bias_currents("* cells", tmp_path)

@@ -5,6 +5,7 @@
 import math
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -13,8 +14,8 @@ from angtrim.kit import load_kit
 from angtrim.mismatch import (Budget, Element, Entry, MismatchError, MonteCarlo,
                               coefficient, entries, grouped, insert_sources,
                               measure, mismatch_factor, mismatch_terms, model_files,
-                              read_monte_carlo, read_nodes, read_offsets,
-                              resistor_shape, sensitivities, total, twins)
+                              read_bias_monte_carlo, read_monte_carlo, read_nodes,
+                              read_offsets, resistor_shape, sensitivities, total, twins)
 from angtrim.regions import load_cells
 from angtrim.spice import SpiceError, header, netlist, run
 
@@ -212,8 +213,8 @@ def test_monte_carlo_agreement_within_a_quarter(sigma, agrees):
 def test_complete_log():
     nominal, steps = read_offsets((CASES / "complete.out").read_text(),
                                   ["xa.xm1_0", "xm2_0"])
-    assert nominal == 1.2
-    found = sensitivities(nominal, steps)
+    assert nominal == {"v(vref)": 1.2}
+    found = sensitivities(1.2, {path: pair["v(vref)"] for path, pair in steps.items()})
     assert found["xa.xm1_0"] == pytest.approx(0.5)
     assert found["xm2_0"] == pytest.approx(-2.0)
 
@@ -358,8 +359,9 @@ def test_sensitivities_against_a_hand_calculation(tmp_path):
                      nets=("mid", "vss", "vss"))]
     model_header = header("tt")
     bench = "xdut out 0 cell\niin 0 out 1u"
-    nodes, found_sensitivity = measure(model_header, insert_sources(cells, found), bench,
-                                       found, tmp_path, output="out")
+    nodes, measured = measure(model_header, insert_sources(cells, found), bench,
+                              found, tmp_path, ("v(out)",))
+    found_sensitivity = measured["v(out)"]
 
     probe = f"@m.xdut.xm.m{NMOS}"
     log = run("\n".join(["* mismatch test  small-signal values of the diode",
@@ -388,7 +390,7 @@ def test_a_source_that_ngspice_does_not_know_fails(tmp_path):
                            [element("xm", nets=("out", "out", "mid", "mid"))])
     with pytest.raises(SpiceError, match="no such device or model name v.xdut.xnone.vxm"):
         measure(header("tt"), cells, "xdut out 0 cell\niin 0 out 1u",
-                [element("xnone.xm")], tmp_path, output="out")
+                [element("xnone.xm")], tmp_path, ("v(out)",))
 
 
 # ---------------------------------------------------------------------------
@@ -420,7 +422,245 @@ def test_report_sections_and_flags():
 
 @pytest.mark.parametrize("sigma_mc, status", [(1.1e-3, 0), (0.85e-3, 1)])
 def test_exit_status_follows_the_comparison(tmp_path, monkeypatch, sigma_mc, status):
-    monkeypatch.setattr(mismatch, "budget", lambda work, monte_carlo: canned(sigma_mc))
+    monkeypatch.setattr(mismatch, "budget", lambda work, **sources: canned(sigma_mc))
     out = tmp_path / "budget.rst"
     assert mismatch.main(["--mc-sigma", "1e-3", "--out", str(out)]) == status
     assert "7. Monte Carlo comparison" in out.read_text()
+
+
+# ---------------------------------------------------------------------------
+# Bias outputs
+# ---------------------------------------------------------------------------
+
+BIAS_LOG = """mismatch nominal
+i(vb0) = -1.000000000000e-07
+i(vb1) = -1.000000000000e-07
+mismatch xa_0 plus
+i(vb0) = -1.010000000000e-07
+i(vb1) = -1.010000000000e-07
+mismatch xa_0 minus
+i(vb0) = -0.990000000000e-07
+i(vb1) = -0.990000000000e-07
+mismatch xb_0 plus
+i(vb0) = -1.002000000000e-07
+i(vb1) = -1.000000000000e-07
+mismatch xb_0 minus
+i(vb0) = -0.998000000000e-07
+i(vb1) = -1.000000000000e-07
+"""
+
+
+def test_log_of_several_vectors():
+    nominal, steps = read_offsets(BIAS_LOG, ["xa_0", "xb_0"], ("i(vb0)", "i(vb1)"))
+    assert nominal == {"i(vb0)": -1e-7, "i(vb1)": -1e-7}
+    assert steps["xb_0"]["i(vb0)"] == (-1.002e-7, -0.998e-7)
+    assert steps["xb_0"]["i(vb1)"] == (-1e-7, -1e-7)
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("i(vb0) = -1.002000000000e-07\ni(vb1) = -1.000000000000e-07\n",
+     "i(vb0) = -1.002000000000e-07\n", "no i\\(vb1\\) after 'xb_0 plus'"),
+    ("mismatch xb_0 minus\ni(vb0) = -0.998000000000e-07\n",
+     "mismatch xb_0 minus\ni(vb0) = -0.998e-07\ni(vb0) = -0.998e-07\n",
+     "i\\(vb0\\) is printed twice after 'xb_0 minus'"),
+    ("i(vb1) = -0.990000000000e-07", "i(vb1) = -0.99x0e-07", "reads '-0.99x0e-07'"),
+])
+def test_a_bad_log_of_several_vectors_fails(old, new, problem):
+    assert old in BIAS_LOG
+    with pytest.raises(MismatchError, match=problem):
+        read_offsets(BIAS_LOG.replace(old, new, 1), ["xa_0", "xb_0"], ("i(vb0)", "i(vb1)"))
+
+
+def test_vectors_and_their_nodes():
+    assert mismatch.vector_node("v(vref)") == ("vref", False)
+    assert mismatch.vector_node("i(vibias0)") == ("vibias0#branch", True)
+    with pytest.raises(MismatchError, match="ibias0_na is neither v\\(node\\) nor i\\(source\\)"):
+        mismatch.vector_node("ibias0_na")
+
+
+@pytest.mark.parametrize("moved, fails", [(0.99e-8, False), (1.01e-8, True)])
+def test_a_current_step_that_leaves_the_operating_point_fails(moved, fails):
+    # a tenth of 100 nA
+    steps = {"xa_0": (-1e-7 - moved, -1e-7 + 1e-10)}
+    limit = mismatch.CURRENT_DRIFT * 1e-7
+    if fails:
+        with pytest.raises(MismatchError, match="moves i\\(vb0\\) by .* left the operating"):
+            sensitivities(-1e-7, steps, limit=limit, what="i(vb0)")
+    else:
+        sensitivities(-1e-7, steps, limit=limit, what="i(vb0)")
+
+
+def bias_entries(rows):
+    """One list of entries an output from {path: (sensitivity per output, sigma, member)}."""
+    width = len(next(iter(rows.values()))[0])
+    return [[entry(path, gains[index], sigma, member=member, set_name=set_name)
+             for path, (gains, sigma, member, set_name) in rows.items()]
+            for index in range(width)]
+
+
+def bias(rows, nominal=1e-7, monte_carlo=None):
+    outputs = bias_entries(rows)
+    return mismatch.BiasBudget(names=tuple(f"ibias{index}" for index in range(len(outputs))),
+                               nominal=(nominal,) * len(outputs), outputs=outputs,
+                               monte_carlo=monte_carlo)
+
+
+def test_bias_split_against_a_hand_calculation():
+    # 1 nA on every output from the copy, 0.4 nA on one output from each sink
+    rows = {"xc_0": ((1e-6, 1e-6, 1e-6, 1e-6), 1e-3, "mna", "copy")}
+    for index in range(4):
+        gains = tuple(1e-6 if column == index else 0.0 for column in range(4))
+        rows[f"xo{index}_0"] = (gains, 0.4e-3, f"mo{index}", "sink")
+    result = bias(rows)
+    assert result.common == pytest.approx(0.01)
+    assert result.between == pytest.approx(0.004)
+    for index in range(4):
+        assert result.output(index) == pytest.approx(math.sqrt(1 + 0.16) / 100)
+    sink = next(row for row in result.sets if row.name == "cell/sink")
+    assert sink.common_variance == pytest.approx(0.0, abs=1e-30)
+    assert sink.between_variance == pytest.approx(0.16e-18)
+    member = next(row for row in result.members if row.name == "cell/sink/mo2")
+    # one output alone: a quarter of its variance is between, none common
+    assert member.between_variance == pytest.approx(0.16e-18 / 4)
+    assert member.common_variance == pytest.approx(0.0, abs=1e-30)
+
+
+def test_an_element_that_moves_outputs_apart_has_a_negative_common_part():
+    result = bias({"xa_0": ((1e-6, -1e-6, 0.0, 0.0), 1e-3, "ma", "set")})
+    row = result.members[0]
+    assert row.between_variance == pytest.approx(2e-18 / 3)
+    assert row.common_variance == pytest.approx(-2e-18 / 12)
+    assert mismatch._signed(row.common_variance, 1e-7) == f"{-math.sqrt(2 / 12):.3f}"
+    assert result.common == 0.0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_bias_rows_largest_first_in_either_order(reverse):
+    rows = {"xa_0": ((1e-6, 1e-6), 1.00e-3, "a", "set"),
+            "xb_0": ((1e-6, 1e-6), 1.01e-3, "b", "set")}
+    if reverse:
+        rows = dict(reversed(list(rows.items())))
+    assert [row.name for row in bias(rows).members] == ["cell/set/b", "cell/set/a"]
+
+
+def test_a_bias_budget_needs_matching_outputs():
+    rows = {"xa_0": ((1e-6, 1e-6), 1e-3, "a", "set"), "xb_0": ((1e-6, 1e-6), 1e-3, "b", "set")}
+    outputs = bias_entries(rows)
+    with pytest.raises(MismatchError, match="two outputs or more"):
+        mismatch.BiasBudget(names=("ibias0",), nominal=(1e-7,), outputs=outputs[:1])
+    with pytest.raises(MismatchError, match="list different elements"):
+        mismatch.BiasBudget(names=("ibias0", "ibias1"), nominal=(1e-7, 1e-7),
+                            outputs=[outputs[0], outputs[1][::-1]])
+
+
+def estimate(value):
+    return SimpleNamespace(value=value, low=value * 0.9, high=value * 1.1)
+
+
+def split_of(totals, common, between):
+    return mismatch.BiasMonteCarlo(split=SimpleNamespace(
+        samples=300, confidence=0.95, totals=[estimate(value) for value in totals],
+        common=estimate(common), between=estimate(between)), source="bias_mc")
+
+
+def copy_and_sinks():
+    # common 1 %, between 0.4 %, each output sqrt(1.16) %
+    rows = {"xc_0": ((1e-6,) * 4, 1e-3, "mna", "copy")}
+    for index in range(4):
+        gains = tuple(1e-6 if column == index else 0.0 for column in range(4))
+        rows[f"xo{index}_0"] = (gains, 0.4e-3, f"mo{index}", "sink")
+    return rows
+
+
+@pytest.mark.parametrize("between, agrees", [(0.004 / 1.24, True), (0.004 / 1.26, False),
+                                             (0.004 / 0.76, True), (0.004 / 0.74, False)])
+def test_bias_agreement_within_a_quarter(between, agrees):
+    total = math.sqrt(1.16) / 100
+    result = bias(copy_and_sinks(), monte_carlo=split_of([total] * 4, 0.01, between))
+    assert result.agrees is agrees
+
+
+@pytest.mark.parametrize("index", [0, 3])
+def test_any_output_out_of_agreement_fails(index):
+    totals = [math.sqrt(1.16) / 100] * 4
+    totals[index] *= 1.4
+    result = bias(copy_and_sinks(), monte_carlo=split_of(totals, 0.01, 0.004))
+    assert result.agrees is False
+    with pytest.raises(MismatchError, match="holds 3 outputs, the budget 4"):
+        bias(copy_and_sinks(), monte_carlo=split_of(totals[:3], 0.01, 0.004)).comparison()
+
+
+def canned_with_bias(between_mc):
+    result = canned(1.1e-3)
+    total = math.sqrt(1.16) / 100
+    rows = copy_and_sinks()
+    # under 0.1 % of every variance, too little for the tables
+    rows["xt_0"] = ((1e-6,) * 4, 0.03e-3, "mt", "tail")
+    result.bias = bias(rows, monte_carlo=split_of([total] * 4, 0.01, between_mc))
+    return result
+
+
+def test_report_of_the_bias_outputs():
+    text = mismatch.rst_report(canned_with_bias(0.004), "x")
+    headings = [line for line in text.splitlines() if re.match(r"\d+\. ", line)]
+    assert headings[7:] == ["8. Bias outputs", "9. Bias sets", "10. Bias members",
+                            "11. Bias Monte Carlo comparison"]
+    assert "   * - cell/copy\n     - 1.000\n     - 1.000\n     - 1.000\n     - 1.000\n" \
+           "     - 1.000\n     - 99.9 %\n     - 0.000\n     - 0.0 %" in text
+    # mo3 moves ibias3 alone, a quarter of the between variance
+    assert "   * - cell/sink/mo3\n     - 8\n     - 0.000\n     - 0.000\n     - 0.000\n" \
+           "     - 0.400\n     - 0.000\n     - 0.0 %\n     - 0.200\n     - 25.0 %" in text
+    assert "     - met" in text.split("11. Bias Monte Carlo comparison")[1]
+    assert "cell/tail" not in text
+    assert "The other set holds 0.078 % of the mean output variance." in text
+    assert "The other member holds 0.078 % of the mean output variance." in text
+    failed = mismatch.rst_report(canned_with_bias(0.003), "x")
+    assert "FAILED" in failed.split("11. Bias Monte Carlo comparison")[1]
+    assert "bias outputs at 0.6 V" in mismatch.text_report(canned_with_bias(0.004))
+
+
+@pytest.mark.parametrize("between_mc, status", [(0.004, 0), (0.003, 1)])
+def test_exit_status_follows_the_bias_comparison(tmp_path, monkeypatch, capsys, between_mc,
+                                                 status):
+    monkeypatch.setattr(mismatch, "budget", lambda work, **sources: canned_with_bias(between_mc))
+    assert mismatch.main(["--mc-sigma", "1e-3", "--out", str(tmp_path / "b.rst")]) == status
+    assert ("bias budget is not within" in capsys.readouterr().err) is bool(status)
+
+
+def test_bias_monte_carlo_folder(tmp_path):
+    folder = tmp_path / "bias"
+    for number, values in enumerate([(99, 100, 101, 100), (101, 102, 100, 101),
+                                     (100, 99, 100, 101)], start=1):
+        run_folder = folder / f"tt_sample_{number}"
+        run_folder.mkdir(parents=True)
+        (run_folder / "run.log").write_text("".join(
+            f"ibias{index}_na = {value}\n" for index, value in enumerate(values)))
+    result = read_bias_monte_carlo(folder, samples=3)
+    assert result.source == str(folder) and result.split.samples == 3
+    with pytest.raises(MismatchError, match="bias Monte Carlo: .* holds 3 sample runs, not 300"):
+        read_bias_monte_carlo(folder)
+    (folder / "tt_sample_2" / "run.log").write_text("ibias0_na = 101\n")
+    with pytest.raises(MismatchError, match="bias Monte Carlo: .* prints no ibias1_na"):
+        read_bias_monte_carlo(folder, samples=3)
+
+
+def test_current_sensitivity_against_a_hand_calculation(tmp_path):
+    """The diode cell held at 0.9 V: a gate step moves its current by gm/(1 + (gm + gds)R)."""
+    cells = (CASES / "diode.spice").read_text()
+    found = [element("xm", nets=("out", "out", "mid", "mid"))]
+    model_header = header("tt")
+    bench = "xdut out 0 cell\nvhold out 0 0.9"
+    nodes, measured = measure(model_header, insert_sources(cells, found), bench, found,
+                              tmp_path, ("i(vhold)",))
+    probe = f"@m.xdut.xm.m{NMOS}"
+    log = run("\n".join(["* mismatch test  small-signal values of the held diode",
+                         model_header, ".option reltol=1e-5", ".temp 27", cells, bench,
+                         ".control", "op", f"print {probe}[gm] {probe}[gds] v(xdut.mid) "
+                         "i(vhold)", ".endc", ".end", ""]), tmp_path / "hand")
+    printed = {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", log, re.M)}
+    gm, gds = printed[f"{probe}[gm]"], printed[f"{probe}[gds]"]
+    resistance = printed["v(xdut.mid)"] / -printed["i(vhold)"]
+    assert nodes["vhold#branch"] == pytest.approx(printed["i(vhold)"], rel=1e-6)
+    # the source's branch current flows into the cell against its sign
+    assert measured["i(vhold)"]["xm"] == pytest.approx(-gm / (1 + (gm + gds) * resistance),
+                                                       rel=2e-3)
