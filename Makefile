@@ -44,7 +44,7 @@ SKY130_GDS      := $(SKY130_CELLS:%=$(SKY130_BUILD)/%.gds)
 SKY130_NETLISTS := $(SKY130_CIRCUITS:%=$(SKY130_BUILD)/%.spice)
 SKY130_VIEWS    := $(SKY130_CELLS:%=views/sky130A/%.spice) $(SKY130_CIRCUITS:%=views/sky130A/%.spice)
 
-.PHONY: all sky130A views match test check signoff pending regions mc biasmc budget handmodel area clean distclean
+.PHONY: all sky130A views match test check signoff pending regions mc biasmc budget handmodel area pictures clean distclean
 
 all: $(KITS)
 
@@ -54,6 +54,11 @@ sky130A: $(SKY130_GDS) $(foreach ext,tcl spice match.json,$(SKY130_CELLS:%=$(SKY
 $(SKY130_BUILD)/%.tcl $(SKY130_BUILD)/%.spice $(SKY130_BUILD)/%.match.json &: \
 		blocks/sky130A/%.yaml templates/%.spice.j2 $(SOURCES) | $(STAMP)
 	$(PYTHON) -m angtrim.build $< --out $(SKY130_BUILD)
+
+# The top cell draws every block and its netlist holds theirs, so it
+# follows every block file and template.
+$(SKY130_BUILD)/vthref.tcl $(SKY130_BUILD)/vthref.spice $(SKY130_BUILD)/vthref.match.json: \
+		$(SKY130_BLOCKS) $(wildcard templates/*.spice.j2)
 
 # A circuit's netlist holds those of its blocks, so it follows every block
 # file and template.
@@ -122,6 +127,10 @@ biasmc: | $(STAMP)
 	$(SIGNOFF) sim signoff/vthref_sky130.toml bias --schematic --samples 300 -j 2 \
 		--out build/signoff/bias_mc
 	$(PYTHON) benches/bias_split.py build/signoff/bias_mc/spec/bias --samples 300
+
+# Picture of the top cell in the layout document
+pictures: $(SKY130_BUILD)/vthref.gds | $(STAMP)
+	$(PYTHON) -m angtrim.picture $< --out doc/figures/vthref.png
 
 # Drawn area of every set and block, and the top-cell estimate
 area: | $(STAMP)

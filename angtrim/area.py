@@ -183,7 +183,12 @@ def worst_overhead(blocks):
     return max(measured, key=lambda item: item[1])
 
 
-def top_estimate(blocks, ratio, budget=BUDGET_UM2):
+def top_estimate(blocks, ratio, budget=BUDGET_UM2, top=None):
+    """The drawn top cell once it is laid out, or else its blocks: drawn
+    where laid out, and the sum of their sets times `ratio` elsewhere."""
+    if top is not None and top.laid_out:
+        return TopEstimate([(top.name, "drawn", top.drawn_um2)],
+                           top.drawn_um2, budget)
     parts = []
     for block in blocks:
         if block.laid_out:
@@ -202,8 +207,9 @@ def measure(block_dir=BLOCKS, budget=BUDGET_UM2):
                 for name in top.blocks] + [top]
 
     blocks = [block_area(kit, circuit) for circuit in circuits]
-    overhead = worst_overhead(blocks)
-    return Report(blocks, overhead, top_estimate(blocks, overhead[1], budget))
+    overhead = worst_overhead(blocks[:-1])
+    return Report(blocks, overhead, top_estimate(blocks, overhead[1], budget,
+                                                 top=blocks[-1]))
 
 
 # ---------------------------------------------------------------------------
@@ -255,7 +261,7 @@ def rst_table(report, command):
                 "routing overhead, the ratio of the two.")
     text.append("")
     rows = []
-    for block in report.blocks:
+    for block in report.blocks[:-1]:
         rows.append([block.name, str(len(block.sets)),
                      f"{block.sets_um2:.1f}",
                      f"{block.drawn_um2:.1f}" if block.laid_out else "not laid out",
@@ -265,11 +271,22 @@ def rst_table(report, command):
                            [24, 10, 22, 22, 22]))
     text.append("")
 
-    text.append(
-        f"The top cell is estimated in the table below from the drawn area "
-        f"of each laid-out block and, for every other block including the "
-        f"output devices of vthref itself, the sum of its sets times the "
-        f"larger measured overhead ({worst:.3f}, of {worst_name}).")
+    top_block = report.blocks[-1]
+    if top_block.laid_out:
+        inside = sum(block.drawn_um2 for block in report.blocks[:-1]) + \
+            top_block.sets_um2
+        text.append(
+            f"The top cell is laid out, so its drawn area stands in the table "
+            f"below. Its blocks and output sets are drawn at {inside:,.0f} "
+            f"µm² together, and the top cell at {top_block.drawn_um2 / inside:.2f} "
+            f"times that.")
+    else:
+        text.append(
+            f"The top cell is estimated in the table below from the drawn "
+            f"area of each laid-out block and, for every other block "
+            f"including the output devices of vthref itself, the sum of its "
+            f"sets times the larger measured overhead ({worst:.3f}, of "
+            f"{worst_name}).")
     text.append("")
     rows = [[name, basis, f"{area:.1f}"] for name, basis, area in top.parts]
     rows.append(["total", "", f"{top.total_um2:.1f}"])
@@ -286,8 +303,9 @@ def rst_table(report, command):
         text.append(f"The estimate of {top.total_um2:,.0f} µm² fails the "
                     f"budget of {top.budget_um2:,.0f} µm², which it exceeds "
                     f"by {-top.margin_um2:,.0f} µm² ({share:.1f} %).")
-    text.append("The wiring between the blocks in the top cell is not "
-                "estimated and comes on top.")
+    if not top_block.laid_out:
+        text.append("The wiring between the blocks in the top cell is not "
+                    "estimated and comes on top.")
     return "\n".join(text) + "\n"
 
 

@@ -16,7 +16,8 @@ TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "templates"
 
 KEYS = ("cell", "kit", "pins", "sets", "resistors", "trim_bits", "blocks",
         "params", "layout")
-LAYOUT_KEYS = ("rows", "quiet", "noisy", "segment")
+LAYOUT_KEYS = ("rows", "quiet", "noisy", "segment", "pin_edge")
+PIN_EDGES = ("top", "bottom")
 RESISTORS = "resistors"
 SET_KEYS = ("device", "unit", "stack", "ratios", "region")
 REGIONS = ("saturation", "linear", "conducting", "cutoff", "switch", "trim")
@@ -61,6 +62,7 @@ class Layout:
     quiet: list
     segment_nm: int | None = None
     noisy: list = field(default_factory=list)
+    pin_edge: str | None = None
 
 
 @dataclass
@@ -259,7 +261,7 @@ def load_circuit(path):
 
     layout = None
     if "layout" in data:
-        layout = _load_layout(path, data["layout"], sets, resistors)
+        layout = _load_layout(path, data["layout"], sets, resistors, blocks)
 
     return Circuit(path=path, cell=data["cell"], kit=data["kit"], pins=pins,
                    sets=sets, resistors=resistors,
@@ -267,12 +269,12 @@ def load_circuit(path):
                    blocks=blocks, params=params, layout=layout)
 
 
-def _load_layout(path, data, sets, resistors):
+def _load_layout(path, data, sets, resistors, blocks=()):
     """Rows of sets from the bottom up, each from left to right.
 
     The block's resistors are placed together as one array, under the
-    entry 'resistors'. Quiet nets are checked against the template's nets
-    when the layout is drawn.
+    entry 'resistors', and a child block by its cell name. Quiet nets are
+    checked against the template's nets when the layout is drawn.
     """
     _mapping(path, "layout", data, LAYOUT_KEYS)
     if RESISTORS in sets:
@@ -281,7 +283,10 @@ def _load_layout(path, data, sets, resistors):
     rows = data.get("rows")
     if not isinstance(rows, list) or not rows:
         _fail(path, "layout.rows", "must be a list of rows, each a list of sets")
-    placeable = set(sets) | ({RESISTORS} if resistors else set())
+    clash = sorted(set(sets) & set(blocks))
+    if clash:
+        _fail(path, f"sets.{clash[0]}", "is also the name of a block")
+    placeable = set(sets) | set(blocks) | ({RESISTORS} if resistors else set())
     where = {}
     for index, row in enumerate(rows):
         key = f"layout.rows[{index}]"
@@ -317,8 +322,11 @@ def _load_layout(path, data, sets, resistors):
                       f"{length / 1000:g} um is no whole number of segments")
     elif "segment" in data:
         _fail(path, "layout.segment", "the block has no resistors")
+    edge = data.get("pin_edge")
+    if edge is not None and edge not in PIN_EDGES:
+        _fail(path, "layout.pin_edge", f"must be top or bottom, got {edge!r}")
     return Layout(rows=[list(row) for row in rows], quiet=list(quiet),
-                  segment_nm=segment, noisy=list(noisy))
+                  segment_nm=segment, noisy=list(noisy), pin_edge=edge)
 
 
 def _net_list(path, key, nets):

@@ -245,6 +245,7 @@ def extractor_point(netlist, folder, process="tt", temp=27):
 # ---------------------------------------------------------------------------
 
 BLOCK_CELLS = {"xext": "vth_extractor", "xptat": "ptat_generator"}
+TOP = "vthref"
 
 
 def source_device(text, cell, call, stack, named):
@@ -267,33 +268,75 @@ def source_device(text, cell, call, stack, named):
     return found[0]
 
 
+def is_flat(text, top=TOP):
+    """True for a netlist whose top cell holds its blocks' devices, as
+    the extraction of the laid-out top cell does."""
+    _, found = _subckt(text, top)
+    if len(found) != 1:
+        raise SpiceError(f"no single subcircuit {top} in the netlist")
+    return not any(_subckt(text, cell)[1] for cell in BLOCK_CELLS.values())
+
+
+def flat_node(path):
+    """The name of a hierarchical node, such as xdut.xext.n3, in a flat
+    netlist of the top cell: xdut.xext_n3."""
+    parts = path.split(".")
+    return ".".join(parts[:2]) + "".join(f"_{part}" for part in parts[2:])
+
+
+def _renamed(call, outer, instance):
+    from dataclasses import replace
+
+    def rename(net):
+        return outer.get(net, f"{instance}_{net}")
+
+    if not hasattr(call, "drain"):
+        return replace(call, ends=tuple(map(rename, call.ends)),
+                       substrate=rename(call.substrate))
+    return replace(call, drain=rename(call.drain), gate=rename(call.gate),
+                   source=rename(call.source), body=rename(call.body))
+
+
 def probes_by_nets(text, probes):
     """The hand model's probes with each block device found by its nets in
-    `text`, for a netlist whose blocks may be extracted."""
+    `text`, for a netlist whose blocks may be extracted, or whose whole
+    top cell is."""
     from .circuit import load_circuit
-    from .floorplan import block_nets, template_calls
+    from .floorplan import block_instances, block_nets, template_calls
     from .handmodel import BLOCK
     from .kit import load_kit
 
     kit = load_kit("sky130A")
+    flat = is_flat(text)
+    top = load_circuit(BLOCK / f"{TOP}.yaml")
+    wiring = {instance: dict(zip(load_circuit(BLOCK / f"{cell}.yaml").pins,
+                                 nets))
+              for cell, (instance, nets) in block_instances(kit, top).items()}
     calls, named, stacks = {}, {}, {}
-    for block, cell in BLOCK_CELLS.items():
+    for block, cell in {"": TOP, **BLOCK_CELLS}.items():
         circuit = load_circuit(BLOCK / f"{cell}.yaml")
         groups = template_calls(kit, circuit)
-        named[cell] = block_nets(groups)
+        nets = block_nets(groups)
+        if flat and block:
+            nets = {wiring[block].get(net, f"{block}_{net}") for net in nets}
+        named[block] = nets
         for set_name, group in groups.items():
             for call in group:
+                if flat and block:
+                    call = _renamed(call, wiring[block], block)
                 calls[(block, call.name)] = call
                 stacks[(block, call.name)] = circuit.sets[set_name].stack \
                     if set_name in circuit.sets else 1
+    if flat:
+        named[""] = set().union(*named.values())
     found = {}
     for member, (block, device, model) in probes.items():
-        if block not in BLOCK_CELLS:
+        if block not in BLOCK_CELLS and not (flat and block == ""):
             found[member] = (block, device, model)
             continue
-        cell = BLOCK_CELLS[block]
         key = (block, member)
+        cell = TOP if flat else BLOCK_CELLS[block]
         name = source_device(text, cell, calls[key], stacks[key],
-                             named[cell])[0]
-        found[member] = (block, name, model)
+                             named["" if flat else block])[0]
+        found[member] = ("" if flat else block, name, model)
     return found

@@ -5,10 +5,10 @@
 from dataclasses import dataclass
 
 from .blockspec import BlockError
-from .circuit import RESISTORS, ResistorCall, render_body
+from .circuit import RESISTORS, ResistorCall, load_circuit, render_body
 from .cells import _resistor_ring, _ringed
 from .devices import Finger, draw_row, dummy_finger, route_tracks
-from .geometry import Cell
+from .geometry import Cell, ContactArray, Label, Shape
 from .primitives import (abba_pair, island_set, long_l, matched_array, mirror,
                          resistor_array, row_length, trim_array, trim_rows,
                          unit_finger)
@@ -27,8 +27,9 @@ class Macro:
     form: str
     device: str
     cell: Cell
-    ring: str
+    ring: str | None
     nets: set
+    pins: dict | None = None    # a block's pins: net to (edge, route3 end)
 
 
 # ---------------------------------------------------------------------------
@@ -254,15 +255,78 @@ def _resistors(kit, circuit, title, calls):
     return cell, rail
 
 
+# ---------------------------------------------------------------------------
+# Child blocks as macros
+# ---------------------------------------------------------------------------
+
+def block_instances(kit, circuit):
+    """Instance name and nets of each child block, by cell name."""
+    body, _ = render_body(kit, circuit)
+    found = {}
+    for line in body.splitlines()[1:]:
+        words = line.split()
+        if not words or not words[0].lower().startswith("x") or \
+                words[-1] not in circuit.blocks:
+            continue
+        if words[-1] in found:
+            raise BlockError(f"{circuit.path}: block {words[-1]} is placed "
+                             "twice, and a layout places each block once")
+        found[words[-1]] = (words[0], words[1:-1])
+    missing = [name for name in circuit.blocks if name not in found]
+    if missing:
+        raise BlockError(f"{circuit.path}: the template never places block "
+                         f"{', '.join(missing)}")
+    return found
+
+
+def block_macro(kit, circuit, cell_name, instance, nets):
+    """A child block drawn from its own block file, with its pins on the
+    parent's nets and its inner nets named INSTANCE_NET."""
+    child = load_circuit(circuit.path.parent / f"{cell_name}.yaml")
+    if child.layout is None:
+        raise BlockError(f"{circuit.path}: block {cell_name} has no layout "
+                         "section")
+    if len(nets) != len(child.pins):
+        raise BlockError(f"{circuit.path}: {instance} wires {len(nets)} nets "
+                         f"to the {len(child.pins)} pins of {cell_name}")
+    drawn = layout_block(kit, child)
+    outer = dict(zip(child.pins, nets))
+
+    def rename(net):
+        return None if net is None else outer.get(net, f"{instance}_{net}")
+
+    cell = Cell(f"{circuit.cell}_{instance}")
+    cell.shapes = [Shape(s.layer, s.rect, rename(s.net)) for s in drawn.shapes]
+    cell.contacts = [ContactArray(c.kind, c.rect, rename(c.net))
+                     for c in drawn.contacts]
+    cell.labels = [Label(label.layer, label.rect, rename(label.text))
+                   for label in drawn.labels]
+    box = drawn.extent()
+    pins = {}
+    for label in drawn.labels:
+        if not label.pin:
+            continue
+        net = outer[label.text]
+        if net in pins:
+            raise BlockError(f"{circuit.path}: two pins of {instance} are on "
+                             f"net {net}")
+        edge = "top" if label.rect.y2 == box.y2 else "bottom"
+        pins[net] = (edge, label.rect)
+    return Macro(cell_name, "block", "block", cell, None, set(nets), pins)
+
+
 def build_macros(kit, circuit):
-    """Every placed set of the block as a Macro, keyed by set name, and
-    the nets of the template."""
+    """Every placed set and child block of the block as a Macro, keyed by
+    set or cell name, and the nets of the template."""
     groups = template_calls(kit, circuit)
     for name in circuit.sets:
         if name not in groups:
             raise BlockError(f"{circuit.path}: the template places no member "
                              f"of set '{name}'")
     nets = block_nets(groups)
+    instances = block_instances(kit, circuit) if circuit.blocks else {}
+    for _, wired in instances.values():
+        nets |= set(wired)
     for key in ("quiet", "noisy"):
         unknown = [net for net in getattr(circuit.layout, key)
                    if net not in nets]
@@ -271,6 +335,9 @@ def build_macros(kit, circuit):
                              f"{', '.join(unknown)} is no net of the block")
     macros = {name: build_macro(kit, circuit, name, calls)
               for name, calls in groups.items()}
+    for cell_name, (instance, wired) in instances.items():
+        macros[cell_name] = block_macro(kit, circuit, cell_name, instance,
+                                        wired)
     return macros, nets
 
 
@@ -299,5 +366,5 @@ def layout_block(kit, circuit):
     check_row_order(circuit, macros)
     cell, _ = route_block(kit, circuit.cell, circuit.layout.rows, macros,
                           circuit.pins, circuit.layout.quiet, nets,
-                          circuit.layout.noisy)
+                          circuit.layout.noisy, circuit.layout.pin_edge)
     return cell

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .circuit import load_circuit
+from .extracted import flat_node, is_flat
 from .spice import OPTIONS, SpiceError, header, netlist, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -131,12 +132,12 @@ def _probe(sizes, member, parameter, probes=None):
     return f"@m.{path}[{parameter}]"
 
 
-def op_deck(cells, sizes, process, temp, models, code, probes=None):
+def op_deck(cells, sizes, process, temp, models, code, probes=None, nodes=NODES):
     probes = probes or _probes(sizes)
     trims = " ".join(f"trim{bit}" for bit in range(sizes.bits))
     sources = "\n".join(f"vt{bit} trim{bit} 0 {{vdd*{(code >> bit) & 1}}}"
                         for bit in range(sizes.bits))
-    prints = [f"print v({node})" for node in NODES.values()]
+    prints = [f"print v({node})" for node in nodes.values()]
     prints += [f"print {_probe(sizes, member, parameter, probes)}"
                for member in probes for parameter in PARAMETERS]
     return "\n".join([
@@ -166,10 +167,13 @@ def operating_point(process="tt", temp=27, models="combined", code=None,
     probes = probes or _probes(sizes)
     if cells is None:
         cells = netlist("vthref", changes=changes, folder=folder)
-    log = run(op_deck(cells, sizes, process, temp, models, code, probes),
+    nodes = NODES
+    if is_flat(cells):
+        nodes = {key: flat_node(node) for key, node in NODES.items()}
+    log = run(op_deck(cells, sizes, process, temp, models, code, probes, nodes),
               folder)
 
-    wanted = {f"v({node})" for node in NODES.values()}
+    wanted = {f"v({node})" for node in nodes.values()}
     wanted |= {_probe(sizes, member, parameter, probes)
                for member in probes for parameter in PARAMETERS}
     printed = {}
@@ -181,7 +185,7 @@ def operating_point(process="tt", temp=27, models="combined", code=None,
             except ValueError:
                 raise ModelError(f"unparsed line in {folder}/run.log: {line!r}") from None
     values = {"temp": float(temp), "code": code}
-    for key, node in NODES.items():
+    for key, node in nodes.items():
         values[key] = _take(printed, f"v({node})", folder)
     for member in probes:
         for parameter in PARAMETERS:

@@ -10,6 +10,7 @@ from .geometry import Cell, Rect
 SUPPLY = "vdd"
 UPPER_VIAS = ("route1_route2", "route2_route3")
 REACH = 2000            # nm that a via stack may stand beside a short pad
+PIN_ROOM = 400000       # nm beyond the rows where pin columns may stand
 RAIL_SIDES = {"vss": "below", "vdd": "above"}
 
 
@@ -27,6 +28,7 @@ class Access:
     y: int          # within the row until the rows are stacked
     patch: Rect | None = None
     span: tuple = ()            # levels from the row to its track or rail
+    pin: bool = False           # the end of a block's pin, on its edge
 
 
 @dataclass
@@ -219,7 +221,8 @@ def coupling(cell, quiet, kit, aggressors=(SUPPLY,)):
 class Block:
     """Macros placed in rows from the bottom up, joined by the router."""
 
-    def __init__(self, kit, name, rows, macros, pins, quiet, nets, noisy=()):
+    def __init__(self, kit, name, rows, macros, pins, quiet, nets, noisy=(),
+                 pin_edge=None):
         self.kit = kit
         self.name = name
         self.rows = rows
@@ -227,6 +230,7 @@ class Block:
         self.pins = pins
         self.quiet = set(quiet)
         self.aggressors = {SUPPLY} | set(noisy)
+        self.pin_edge = pin_edge
         self.nets = nets
         self.grid = 10
         self.columns = []
@@ -309,6 +313,15 @@ class Block:
         for net, net_rows in sorted(by_net.items()):
             if net in self.rail_nets:
                 continue
+            faced = {self.facing(name, net) for name, other in wanted
+                     if other == net and self.is_block(name)}
+            if len(faced) > 1:
+                raise RouteError(f"{self.name}: net {net} reaches block pins "
+                                 f"that face channels "
+                                 f"{', '.join(map(str, sorted(faced)))}")
+            if faced:
+                self.channel_of[net] = faced.pop()
+                continue
             if len(net_rows) == 1:
                 self.direct.add(net)
                 continue
@@ -336,7 +349,18 @@ class Block:
 
     def nearer_edge(self, level):
         bottom, top = self.edges
+        if self.pin_edge:
+            return top if self.pin_edge == "top" else bottom
         return bottom if level - bottom <= top - level else top
+
+    def is_block(self, name):
+        return self.macros[name].form == "block"
+
+    def facing(self, name, net):
+        """Channel that a block's pin of `net` faces."""
+        row = self.row_of(name)
+        edge = self.macros[name].pins[net][0]
+        return row + 1 if edge == "top" else row
 
     def column_for(self, net, start, end):
         """A Column from level `start` to level `end` of `net`, without
@@ -363,10 +387,10 @@ class Block:
                 new.side == old.side or new.end is None:
             return False
         under, over = (new, old) if new.side == "below" else (old, new)
+        if under.net == over.net and under.landing == over.landing:
+            return "aligned"
         if over.landing != "track" or under.landing == "top":
             return False
-        if under.net == over.net and under.landing == "track":
-            return "aligned"
         if under.landing == "bottom":
             return ("", over.net)
         return (under.net, over.net)
@@ -381,6 +405,14 @@ class Block:
         pitch = self.rule("column_pitch")
         low, high = new.span
         bars = []
+        # blocks that the column would cross, and the vss spine
+        for name, macro in self.macros.items():
+            level = 2 * self.row_of(name) + 1
+            if macro.form == "block" and low < level < high:
+                box = self.box(name)
+                bars.append((box.x1 - pitch, box.x2 + pitch))
+        spine = self.right + self.rule("block_gap")
+        bars.append((spine - pitch, spine + self.rule("channel_width") + pitch))
         for old in self.columns:
             if old.span[1] < low or old.span[0] > high:
                 continue
@@ -388,13 +420,16 @@ class Block:
                 bars.append((old.x - 2 * pitch, old.x + 2 * pitch))
             else:
                 meeting = self.meets(new, old)
-                if meeting is False:
+                if meeting is False or (isinstance(meeting, tuple) and
+                                        self.closes_cycle(old.end // 2, meeting)):
                     bars.append((old.x - pitch, old.x + pitch))
                 elif meeting == "aligned":
                     bars += [(old.x - pitch, old.x), (old.x, old.x + pitch)]
         # vertical route2 of the other kind inside the macros, which a
         # column would run along
         for name in self.macros:
+            if self.is_block(name):
+                continue
             level = 2 * self.row_of(name) + 1
             if not low <= level <= high:
                 continue
@@ -409,8 +444,34 @@ class Block:
 
     def pad_room(self, name, net):
         """Width of the widest route1 shape of `net` in macro `name`."""
+        if self.is_block(name):
+            return 0
         return max([s.rect.width for s in self.flat[name].shapes
                     if s.layer == "route1" and s.net == net] + [0])
+
+    def macro_target(self, name, net):
+        """Level that the column of `net` from macro `name` ends on."""
+        row = self.row_of(name)
+        if not self.is_block(name):
+            return self.target(net, row)
+        level = 2 * self.facing(name, net)
+        if net in self.rail_nets and level not in self.rail_levels(net).values():
+            raise RouteError(f"{self.name}: the {net} pin of block {name} "
+                             f"faces channel {level // 2}, which has no {net} "
+                             "rail")
+        return level
+
+    def pin_access(self, name, net, column):
+        """The end of a block's pin on its edge, where its column starts."""
+        edge, rect = self.macros[name].pins[net]
+        dx, dy = self.offsets[name]
+        x = (rect.x1 + rect.x2) // 2 + dx
+        y = (rect.y2 if edge == "top" else rect.y1) + dy
+        if any(low < x < high for low, high in self.forbidden_columns(column)):
+            raise RouteError(f"{self.name}: the {net} pin of block {name} at "
+                             f"{x / 1000:g} um meets another column")
+        return Access(net, name, self.row_of(name), x, y, span=column.span,
+                      pin=True)
 
     def find_access(self, name, net, column):
         """A via stack on a route1 shape of `net` in macro `name`.
@@ -483,6 +544,26 @@ class Block:
         raise RouteError(f"{self.name}: net {net} finds no free column on its "
                          f"tracks in set {name}")
 
+    def closes_cycle(self, channel, pair):
+        """True when the pair (lower, upper) would close a cycle of
+        vertical constraints in the channel, which no track order meets."""
+        lower, upper = pair
+        if not lower or lower == upper:
+            return False
+        above = {}
+        for low, high in self.below.get(channel, set()):
+            if low:
+                above.setdefault(low, set()).add(high)
+        seen, stack = set(), [upper]
+        while stack:
+            net = stack.pop()
+            if net == lower:
+                return True
+            if net not in seen:
+                seen.add(net)
+                stack.extend(above.get(net, ()))
+        return False
+
     def claim(self, x, column):
         """Take x for `column`, and note the order of tracks that it asks
         of every column that it meets end to end."""
@@ -520,14 +601,17 @@ class Block:
             level = 2 * channel
             column = self.column_for(net, self.nearer_edge(level), level)
             xs = [a.x for a in by_net[net]]
-            x = self.free_column(column, min(xs), self.right)
+            x = self.free_column(column, min(xs), self.right + PIN_ROOM)
             self.claim(x, column)
             self.pin_columns[net] = (x, column.span)
         for net in sorted(self.rail_nets & set(self.pins)):
             levels = self.rail_levels(net).values()
-            level = min(levels) if net == "vss" else max(levels)
+            if self.pin_edge:
+                level = max(levels) if self.pin_edge == "top" else min(levels)
+            else:
+                level = min(levels) if net == "vss" else max(levels)
             column = self.column_for(net, self.nearer_edge(level), level)
-            x = self.free_column(column, self.left, self.right)
+            x = self.free_column(column, self.left, self.right + PIN_ROOM)
             self.claim(x, column)
             self.pin_columns[net] = (x, column.span)
 
@@ -624,6 +708,9 @@ class Block:
                     x1, x2 = spine[net], self.right + 200
                 else:
                     x1, x2 = self.left - 200, spine[net] + width
+                # out to a pin column beyond the rows
+                if net in self.pin_columns:
+                    x2 = max(x2, self.pin_columns[net][0] + self.rule("route2_pad"))
                 rail = cell.add("route2", Rect(x1, y, x2, y + width), net)
                 self.rail_rects[net].append(rail)
                 self.rail_at[(net, self.rail_levels(net)[row])] = rail
@@ -636,12 +723,13 @@ class Block:
         # columns from the macros to the tracks and rails
         for access in self.accesses:
             _, dy = self.offsets[access.macro]
-            cell.add("route1", access.patch.moved(0, dy), access.net)
-            self.via_stack(cell, access.x, access.y, access.net, lower=True)
+            if not access.pin:
+                cell.add("route1", access.patch.moved(0, dy), access.net)
+                self.via_stack(cell, access.x, access.y, access.net, lower=True)
             if access.net in self.direct:
                 continue
-            target = self.target_y(access.net, self.target(access.net,
-                                                           access.row))
+            target = self.target_y(access.net, self.macro_target(access.macro,
+                                                                 access.net))
             self.via_stack(cell, access.x, target, access.net, lower=False)
             self.column(cell, access.x, access.y, target, access.net)
 
@@ -769,9 +857,10 @@ class Block:
         return cell.add("route3", Rect(x - half, low, x + half, high), net)
 
 
-def route_block(kit, name, rows, macros, pins, quiet, nets, noisy=()):
+def route_block(kit, name, rows, macros, pins, quiet, nets, noisy=(),
+                pin_edge=None):
     """Place the macros, route them and return the block's cell."""
-    block = Block(kit, name, rows, macros, pins, quiet, nets, noisy)
+    block = Block(kit, name, rows, macros, pins, quiet, nets, noisy, pin_edge)
     block.place_rows()
     block.find_rails()
     # the shortest pads take their columns first, because a long track
@@ -779,8 +868,10 @@ def route_block(kit, name, rows, macros, pins, quiet, nets, noisy=()):
     for macro, net in sorted(block.plan(),
                              key=lambda item: (block.pad_room(*item), item)):
         row = block.row_of(macro)
-        column = block.column_for(net, 2 * row + 1, block.target(net, row))
-        access = block.find_access(macro, net, column)
+        column = block.column_for(net, 2 * row + 1,
+                                  block.macro_target(macro, net))
+        access = block.pin_access(macro, net, column) \
+            if block.is_block(macro) else block.find_access(macro, net, column)
         block.claim(access.x, column)
         block.accesses.append(access)
     block.assign()

@@ -52,8 +52,7 @@ TC_ROW    = re.compile(r"(\d+)\s+(\S+)")
 UP_HEAD   = ["code", "fast_us", "slow_us", "parked"]
 UP_ROW    = re.compile(r"(\d+)\s+(\S+)\s+(\S+)\s+(\S+)((?: \((?:fast|slow) never settles\))*)")
 UNSETTLED = re.compile(r"\((fast|slow) never settles\)")
-PROBE     = re.compile(rf"(?<![\w.@]){nodeset.INSTANCE}\.[a-z0-9_]+(?:\.[a-z0-9_]+)*",
-                       re.IGNORECASE)
+CHECKED   = re.compile(r"probe_check: \d+ nets inside vthref found in cells\.spice")
 FOREACH   = re.compile(r"^\s*foreach\s+code\s+(.*)$", re.MULTILINE)
 SUFFIX    = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
              "meg": 1e6, "g": 1e9}
@@ -198,21 +197,6 @@ def deck(bench_text, where, options):
         ""])
 
 
-def probed(bench_text):
-    """Nets inside vthref that a bench probes or holds, in lower case."""
-    return sorted({name.lower() for name in PROBE.findall(bench_text)})
-
-
-def missing_probes(bench_text, netlist_text):
-    """Probed nets that the netlist lacks.
-
-    ngspice gives a node name that the netlist lacks a new, floating node,
-    so a probe or a nodeset there reads or holds nothing without a message.
-    """
-    present = nodeset.instance_nets(netlist_text)
-    return [net for net in probed(bench_text) if net not in present]
-
-
 def deck_codes(bench_text):
     found = FOREACH.findall(bench_text)
     if len(found) != 1:
@@ -265,10 +249,10 @@ class Tc:
 class Startup:
     code: int
     fast_us: float
-    slow_us: float
+    slow_us: float | None     # None where the deck runs no slow ramp
     parked: int
     fast_settled: bool
-    slow_settled: bool
+    slow_settled: bool | None
 
 
 def number(text, what):
@@ -290,8 +274,8 @@ def whole(text, what):
 def split_output(text, head, row_pattern, names):
     """Header count, table rows and figures of a post script's output.
 
-    Every non-blank line must be the table header, a row or a figure of
-    one of the expected names.
+    Every non-blank line must be the table header, a row, a figure of
+    one of the expected names or the line of benches/probe_check.py.
     """
     heads, rows, figures = 0, [], {name: [] for name in names}
     for line in text.splitlines():
@@ -299,6 +283,8 @@ def split_output(text, head, row_pattern, names):
         if not line:
             continue
         figure, row = FIGURE.fullmatch(line), row_pattern.fullmatch(line)
+        if CHECKED.fullmatch(line):
+            continue
         if line.split() == head:
             heads += 1
         elif figure:
@@ -341,7 +327,11 @@ def tc_figures(text):
 
 
 def startup_figures(text, codes=CODES):
-    """Start-up figures of the given codes from benches/startup_post.py."""
+    """Start-up figures of every code of benches/startup_post.py's table.
+
+    The given codes must be among them. A dash in the slow column marks a
+    code without a slow ramp.
+    """
     names = ("t_start_us", "t_start_slow_us", "parked")
     rows, figures = split_output(text, UP_HEAD, UP_ROW, names)
     table = []
@@ -353,20 +343,26 @@ def startup_figures(text, codes=CODES):
         parked = whole(row.group(4), f"parked of code {code}")
         if parked not in (0, 1):
             raise BenchError(f"parked of code {code} is {parked}, not 0 or 1")
+        slow = row.group(3) != "-"
+        if not slow and "slow" in marks:
+            raise BenchError(f"code {code}: a slow ramp that was not run is marked in "
+                             f"{row.group(0)!r}")
         table.append(Startup(code=code,
                              fast_us=number(row.group(2), f"fast_us of code {code}"),
-                             slow_us=number(row.group(3), f"slow_us of code {code}"),
+                             slow_us=number(row.group(3), f"slow_us of code {code}")
+                             if slow else None,
                              parked=parked, fast_settled="fast" not in marks,
-                             slow_settled="slow" not in marks))
+                             slow_settled="slow" not in marks if slow else None))
 
     # The figures repeat the table's columns in its order.
     columns = {"t_start_us": [each.fast_us for each in table],
-               "t_start_slow_us": [each.slow_us for each in table],
+               "t_start_slow_us": [each.slow_us for each in table
+                                   if each.slow_us is not None],
                "parked": [float(each.parked) for each in table]}
     for name, column in columns.items():
         values = [number(value, name) for value in figures[name]]
-        if len(values) != len(table):
-            raise BenchError(f"{len(values)} lines of {name} for {len(table)} table rows")
+        if len(values) != len(column):
+            raise BenchError(f"{len(values)} lines of {name} for {len(column)} table rows")
         if values != column:
             raise BenchError(f"the {name} lines do not follow the table")
 
@@ -378,7 +374,7 @@ def startup_figures(text, codes=CODES):
     missing = [str(code) for code in codes if code not in by_code]
     if missing:
         raise BenchError(f"no start-up figures of code {', '.join(missing)}")
-    return {code: by_code[code] for code in codes}
+    return by_code
 
 
 PARSERS = {"tc": tc_figures, "startup": startup_figures}
@@ -503,6 +499,8 @@ def ramp_cells(schematic, extracted, ramp):
 
     def shown(figure):
         value = getattr(figure, time_s)
+        if value is None:
+            return "not run"
         return f"{value:.2f}" if getattr(figure, settled) else f"not settled ({value:.0f})"
 
     if getattr(schematic, settled) and getattr(extracted, settled):
@@ -553,7 +551,7 @@ def findings(results, tc_at, startup_at, codes=CODES):
     failed = []
     for where, netlist, code in product(startup_at, NETLISTS, codes):
         figure = results[Job(netlist, "startup", where)][code]
-        if figure.parked or not figure.fast_settled or not figure.slow_settled:
+        if figure.parked or not figure.fast_settled or figure.slow_settled is False:
             failed.append(f"{netlist} {where.corner} {where.vdd:g} V code {code}")
     if failed:
         lines.append(f"A start-up failed (parked, or vref never settled) in "
@@ -640,15 +638,17 @@ def rst_report(context, command=COMMAND):
         "reports the time until vref stays within 1 % of its operating point. It was "
         f"run at {' and '.join(f'{temp:g}' for temp in temps)} °C and at "
         f"{' V and '.join(f'{vdd:g}' for vdd in vdds)} V at the corners "
-        f"{', '.join(corners)}, as the startup rows require. The deck runs the codes "
-        f"{', '.join(str(code) for code in context['deck_codes'])}, and codes "
-        f"{' and '.join(str(code) for code in CODES)} are given in the table below. "
+        f"{', '.join(corners)}, as the startup rows require. The deck runs the fast "
+        f"ramp at the codes {', '.join(str(code) for code in context['deck_codes'])} "
+        "and the slow ramp at the first of them, the nominal code, and every code is "
+        "given in the table below. "
         "A positive difference is a slower start-up. Parked is 1 when a ramp leaves "
         "the block at zero current or a loop below half its current.",
         "",
-        *rst_table(UP_HEADS, startup_rows(context["results"], startup_at)),
+        *rst_table(UP_HEADS, startup_rows(context["results"], startup_at,
+                                          context["deck_codes"])),
         "",
-        " ".join(findings(context["results"], tc_at, startup_at)),
+        " ".join(findings(context["results"], tc_at, startup_at, context["deck_codes"])),
         ""]
     return "\n".join(lines)
 
@@ -679,7 +679,7 @@ def prepare(work):
     texts = {"schematic": schematic, "extracted": substitute(schematic, extracted)}
 
     for (netlist, text), (bench, body) in product(texts.items(), bodies.items()):
-        missing = missing_probes(body, text)
+        missing = nodeset.missing_probes(body, text)
         if missing:
             raise BenchError(f"the {netlist} netlist lacks {', '.join(missing)}, which "
                              f"the {bench} bench probes or holds")
@@ -690,7 +690,7 @@ def prepare(work):
     return {"config": config, "tc_at": tc_at, "startup_at": startup_at,
             "bodies": bodies, "texts": texts, "deck_codes": codes,
             "options": config["options"] or "the default options",
-            "probed": len(set().union(*(probed(body) for body in bodies.values()))),
+            "probed": len(set().union(*(nodeset.probed(body) for body in bodies.values()))),
             "added": len(after - before), "removed": len(before - after),
             "n2v_ff": 1e15 * capacitance.get("n2v", 0.0),
             "gates_ff": 1e15 * sum(capacitance.get(f"tg{bit}", 0.0) for bit in range(6))}
@@ -737,9 +737,11 @@ def main(argv=None):
     print()
     print(text_table(TC_HEADS, tc_rows(results, context["tc_at"])))
     print()
-    print(text_table(UP_HEADS, startup_rows(results, context["startup_at"])))
+    print(text_table(UP_HEADS, startup_rows(results, context["startup_at"],
+                                            context["deck_codes"])))
     print()
-    for line in findings(results, context["tc_at"], context["startup_at"]):
+    for line in findings(results, context["tc_at"], context["startup_at"],
+                         context["deck_codes"]):
         print(line)
     print(f"wall time {time.monotonic() - started:.0f} s")
 

@@ -18,6 +18,7 @@ TRIM     = re.compile(r"trim\d+")
 MOS      = re.compile(r"[np](fet|mos)", re.IGNORECASE)
 RAILS    = {"0", "gnd"}
 COMMAND  = "python3 benches/nodeset.py"
+PROBE    = re.compile(rf"(?<![\w.@]){INSTANCE}\.[a-z0-9_]+(?:\.[a-z0-9_]+)*", re.IGNORECASE)
 
 
 class NodesetError(Exception):
@@ -72,12 +73,14 @@ def subcircuits(text):
     return found
 
 
-def devices(cells, top=CELL, instance=INSTANCE):
+def placed_devices(cells, top=CELL, instance=INSTANCE):
     """Kit devices under the top cell, with their nets named as ngspice names them.
 
     A net inside the top cell comes back as INSTANCE.NET, a pin of the top
-    cell as the bare pin name and ground as None. Each device is (kind, nets):
-    kind "mos" has drain, gate, source and body, any other its nets in order.
+    cell as the bare pin name and ground as None. Each device is a dict:
+    kind "mos" has nets drain, gate, source and body, any other its nets in
+    order; cell and words are the subcircuit and the line that hold it, and
+    path is the instance path of that subcircuit (INSTANCE for the top cell).
     """
     if top not in cells:
         raise NodesetError(f"no .subckt {top} in the netlist")
@@ -102,18 +105,25 @@ def devices(cells, top=CELL, instance=INSTANCE):
                         raise NodesetError(f"{element} in {name} has {len(nets)} nets, "
                                            f"{model} has {len(pins)} pins")
                     walk(model, f"{path}.{element}", dict(zip(pins, nets)), depth + 1)
-                else:
-                    found.append(("mos" if MOS.search(model) and len(nets) == 4 else "other",
-                                  nets))
+                    continue
+                kind = "mos" if MOS.search(model) and len(nets) == 4 else "other"
             elif element.startswith("m") and len(words) >= 6:
-                found.append(("mos", [net(word) for word in words[1:5]]))
+                kind, model, nets = "mos", words[5], [net(word) for word in words[1:5]]
             elif element[0] in "rcldvi" and len(words) >= 3:
-                found.append(("other", [net(word) for word in words[1:3]]))
+                kind, model, nets = "other", None, [net(word) for word in words[1:3]]
             else:
                 raise NodesetError(f"{name}: element {element} is not read here")
+            found.append({"kind": kind, "nets": nets, "cell": name, "path": path,
+                          "words": words, "model": model})
 
     walk(top, instance, {pin: pin for pin in cells[top]["pins"]}, 0)
     return found
+
+
+def devices(cells, top=CELL, instance=INSTANCE):
+    """Kind and nets of each device under the top cell (see placed_devices)."""
+    return [(device["kind"], device["nets"])
+            for device in placed_devices(cells, top, instance)]
 
 
 # ---------------------------------------------------------------------------
@@ -236,6 +246,48 @@ def instance_nets(text, top=CELL, instance=INSTANCE):
     found = devices(subcircuits(text), top, instance)
     return {net for _, nets in found for net in nets
             if net and net.startswith(f"{instance}.")}
+
+
+# ---------------------------------------------------------------------------
+# Probed nets
+# ---------------------------------------------------------------------------
+
+def probed(bench_text):
+    """Nets inside the top cell that a bench probes or holds, in lower case.
+
+    Comment lines are skipped. A name after @ or a dot (a device parameter
+    or a source inside the instance) is no net.
+    """
+    lines = [line.split(";")[0] for line in bench_text.splitlines()
+             if not line.lstrip().startswith("*")]
+    return sorted({name.lower() for name in PROBE.findall("\n".join(lines))})
+
+
+def flat_names(bench_text, netlist_text, top=CELL, instance=INSTANCE):
+    """The bench text with the names that a flat top cell gives its nets.
+
+    A flat extraction joins the instance path of a net with underscores
+    (xdut.xptat.n2v becomes xdut.xptat_n2v), as sign-off renames a deck
+    whose cell it extracted. A top cell that holds a subcircuit leaves the
+    text as it is.
+    """
+    cells = subcircuits(netlist_text)
+    if top not in cells:
+        raise NodesetError(f"no .subckt {top} in the netlist")
+    if any(words[0].startswith("x") and words[-1] in cells for words in cells[top]["body"]):
+        return bench_text
+    path = re.compile(rf"(?i)(?<![\w.])({re.escape(instance)}\.)((?:x[\w\[\]]*\.)+)")
+    return path.sub(lambda match: match[1] + match[2].replace(".", "_"), bench_text)
+
+
+def missing_probes(bench_text, netlist_text, top=CELL, instance=INSTANCE):
+    """Probed nets that the netlist lacks.
+
+    ngspice gives a node name that the netlist lacks a new, floating node,
+    so a probe or a nodeset there reads or holds nothing without a message.
+    """
+    present = instance_nets(netlist_text, top, instance)
+    return [net for net in probed(bench_text) if net not in present]
 
 
 def main(argv=None):

@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 TOTALS        = "noise_totals.txt"
+CELLS         = "cells.spice"
 TOTAL         = "onoise_total"
 SWITCHES      = r"\.xptat\.xmsw\d+_\d+\.m[^.]+$"
 SUM_TOLERANCE = 1e-3
@@ -55,6 +56,32 @@ def read_totals(path):
     if TOTAL not in totals:
         raise PostError(f"{path} holds no {TOTAL}")
     return totals
+
+
+def switch_pattern(text):
+    """Pattern of the noise totals of the trim switches, found by their
+    nets: a MOS with its gate on a trim pin and a terminal on n2v. In the
+    schematic they sit in xptat, in a flat extracted top cell in xdut."""
+    names, inside = [], None
+    for line in text.splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            inside = words[1]
+        elif words[0] == ".ends":
+            inside = None
+        elif inside in ("ptat_generator", "vthref") and words[0].startswith("x") \
+                and len(words) > 5 and "fet" in words[5]:
+            drain, gate, source = words[1:4]
+            if re.fullmatch(r"trim\d+", gate) and \
+                    any(net.endswith("n2v") for net in (drain, source)):
+                prefix = r"\.xptat\." if inside == "ptat_generator" else r"\.xdut\."
+                names.append(prefix + re.escape(words[0]))
+    if not names:
+        raise PostError(f"{CELLS} holds no trim switch (a MOS with its gate on "
+                        "a trim pin and a terminal on n2v)")
+    return r"(?:" + "|".join(names) + r")\.m[^.]+$"
 
 
 # ---------------------------------------------------------------------------
@@ -111,17 +138,22 @@ def check(totals, switches=SWITCHES):
 
 def main(argv=None):
     parser = Parser(prog="noise_post")
-    parser.add_argument("--switches", default=SWITCHES,
-                        help="regular expression of the trim switch device totals")
+    parser.add_argument("--switches",
+                        help="regular expression of the trim switch device "
+                             "totals, by default found in the netlist")
     try:
         args = parser.parse_args(argv)
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise PostError("SIGNOFF_DIR is not set")
+        if args.switches is None:
+            cells = Path(folder) / CELLS
+            args.switches = switch_pattern(cells.read_text()) \
+                if cells.is_file() else SWITCHES
         try:
             re.compile(args.switches)
         except re.error as error:
             raise PostError(f"--switches: {error}") from None
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise PostError("SIGNOFF_DIR is not set")
         total, switch, count = check(read_totals(Path(folder) / TOTALS),
                                      args.switches)
         if count == 0:

@@ -14,18 +14,20 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "benches"))
+import nodeset  # noqa: E402
+
 from angtrim.circuit import load_circuit  # noqa: E402
 
 CELL      = "vthref"
-AMPLIFIER = "opamp"
-BREAK_PIN = "inn"
+BREAK_NET = "p"
+OUTPUT    = "vref"
 GATE_NODE = "stb_gate"
 VPROBE    = "vstb_probe"
 IPROBE    = "istb_probe"
 LOADS_PF  = (0.5, 5.0)
 SWEEP     = "dec 20 1m 1g"
 BLOCK     = ROOT / "blocks" / "sky130A" / "vthref.yaml"
-MOS_MODEL = re.compile(r"[np](fet|mos)", re.IGNORECASE)
 FAILURES  = ("aborted", "not available", "no such vector", "cannot")
 
 
@@ -57,118 +59,95 @@ def positional(line):
     return [word for word in line.lower().split() if "=" not in word]
 
 
-def subcircuits(lines):
-    """Pins and body lines of each subcircuit, by lower-case name."""
-    found = {}
-    current = None
-    for line in lines:
-        words = positional(line)
-        if words[0] == ".subckt":
-            if current is not None:
-                raise BenchError(f"subcircuit {current} has no .ends")
-            if len(words) < 2:
-                raise BenchError(f"unnamed subcircuit: {line}")
-            current = words[1]
-            if current in found:
-                raise BenchError(f"subcircuit {current} is defined twice")
-            found[current] = {"pins": words[2:], "body": []}
-        elif words[0] == ".ends":
-            if current is None:
-                raise BenchError(".ends without .subckt")
-            current = None
-        elif current is not None:
-            found[current]["body"].append(line)
-    if current is not None:
-        raise BenchError(f"subcircuit {current} has no .ends")
-    return found
-
-
-def mos_terminals(line):
-    """Drain, gate, source, body and model of a MOS line, or None."""
-    words = positional(line)
-    if words[0].startswith("m") and len(words) >= 6:
-        return words[1:5], words[5]
-    if words[0].startswith("x") and len(words) == 6 and MOS_MODEL.search(words[5]):
-        return words[1:5], words[5]
-    return None, None
-
-
-def instance_paths(cells, top, target):
-    """Every instance path from the top cell down to the target cell."""
-    paths = []
-
-    def walk(name, path):
-        if len(path) > 20:
-            raise BenchError(f"subcircuits under {top} nest too deep")
-        for line in cells[name]["body"]:
-            words = positional(line)
-            if not words[0].startswith("x") or words[-1] not in cells:
-                continue
-            if words[-1] == target:
-                paths.append(path + [words[0]])
-            else:
-                walk(words[-1], path + [words[0]])
-
-    walk(top, [])
-    return paths
+def with_node(line, after):
+    """The line with GATE_NODE put in after its positional word number `after`."""
+    fields = line.split()
+    places = [index for index, field in enumerate(fields) if "=" not in field]
+    at = places[after] + 1
+    return " ".join(fields[:at] + [GATE_NODE] + fields[at:])
 
 
 def break_loop(text):
-    """Open the output loop at the op-amp's inverting gates.
+    """Open the output loop at every gate on the break net.
 
-    Returns the netlist with both probes in the op-amp, the instance path
-    of the op-amp below the top cell, and the name and model of each
-    Miller capacitor device (a MOS with drain, source and body joined).
+    The gates are found by net, so the same search serves the hierarchical
+    schematic and a flat extracted netlist. Each subcircuit that holds such
+    a gate, and every subcircuit above it, gets GATE_NODE as a pin of its
+    own, and both probes sit in the top cell between GATE_NODE and the
+    break net. Returns the netlist and the path, name and model of each
+    Miller capacitor device (a MOS on the output with drain, source and
+    body joined).
     """
-    lines = logical_lines(text)
-    cells = subcircuits(lines)
-    if CELL not in cells:
-        raise BenchError(f"no .subckt {CELL} in the netlist")
-    if AMPLIFIER not in cells:
-        raise BenchError(f"no .subckt {AMPLIFIER} in the netlist, so the loop "
-                         f"cannot be broken")
-    if BREAK_PIN not in cells[AMPLIFIER]["pins"]:
-        raise BenchError(f"{AMPLIFIER} has no pin {BREAK_PIN}")
-    nodes = {word for line in cells[AMPLIFIER]["body"] for word in positional(line)[1:]}
-    if GATE_NODE in nodes:
-        raise BenchError(f"{AMPLIFIER} already has a node {GATE_NODE}")
-    paths = instance_paths(cells, CELL, AMPLIFIER)
-    if len(paths) != 1:
-        raise BenchError(f"{CELL} holds {len(paths)} instances of {AMPLIFIER}, "
-                         f"not exactly one")
+    try:
+        cells = nodeset.subcircuits(text)
+        found = nodeset.placed_devices(cells, CELL)
+    except nodeset.NodesetError as error:
+        raise BenchError(str(error)) from None
+    net = f"{nodeset.INSTANCE}.{BREAK_NET}"
+    if net not in {name for device in found for name in device["nets"]}:
+        raise BenchError(f"the netlist under test has no net {BREAK_NET} inside {CELL}, "
+                         "so the loop cannot be broken")
+
+    mos = [device for device in found if device["kind"] == "mos"]
+    gates = [device for device in mos if device["nets"][1] == net]
+    if not gates:
+        raise BenchError(f"no gate inside {CELL} is on net {BREAK_NET}")
+
+    # A subcircuit line stands for every instance of its subcircuit, so it
+    # can only be moved when its gate is on the break net in all of them.
+    moved = {(device["cell"], device["words"][0]) for device in gates}
+    for device in mos:
+        key = (device["cell"], device["words"][0])
+        if key in moved and device["nets"][1] != net:
+            raise BenchError(f"the gate of {key[1]} in {key[0]} is on {net} in one "
+                             f"instance of {key[0]} and on {device['nets'][1]} in another")
+
+    miller = [device for device in mos
+              if device["nets"][0] == device["nets"][2] == device["nets"][3] != device["nets"][1]
+              and OUTPUT in (device["nets"][0], device["nets"][1])]
+    if not miller:
+        raise BenchError(f"no MOS capacitor inside {CELL} is on {OUTPUT}")
+
+    # subcircuits that pass the gate node up to the top cell
+    threaded = {cell for cell, _ in moved} - {CELL}
+    while True:
+        parents = {name for name, cell in cells.items() if name != CELL
+                   for words in cell["body"]
+                   if words[0].startswith("x") and words[-1] in threaded}
+        if parents <= threaded:
+            break
+        threaded |= parents
+    for name in threaded | {CELL}:
+        words = {word for line in cells[name]["body"] for word in line} | set(cells[name]["pins"])
+        if GATE_NODE in words:
+            raise BenchError(f"{name} already has a node {GATE_NODE}")
 
     out = []
-    gates = 0
-    miller = []
     current = None
-    for line in lines:
+    for line in logical_lines(text):
         words = positional(line)
         if words[0] == ".subckt":
             current = words[1]
-        elif words[0] == ".ends" and current == AMPLIFIER:
-            # The voltage probe joins the pin to the gates and the current
-            # probe feeds the pin side. Both stay at zero AC until the
-            # control block turns one of them on.
-            out += [f"{VPROBE} {GATE_NODE} {BREAK_PIN} dc 0 ac 0",
-                    f"{IPROBE} 0 {BREAK_PIN} dc 0 ac 0"]
+            if current in threaded:
+                line = with_node(line, len(words) - 1)
+        elif words[0] == ".ends" and current == CELL:
+            # The voltage probe joins the break net to the gates and the
+            # current probe feeds the break net. Both stay at zero AC until
+            # the control block turns one of them on.
+            out += [f"{VPROBE} {GATE_NODE} {BREAK_NET} dc 0 ac 0",
+                    f"{IPROBE} 0 {BREAK_NET} dc 0 ac 0"]
             current = None
-        elif current == AMPLIFIER:
-            terminals, model = mos_terminals(line)
-            if terminals is not None:
-                drain, gate, source, body = terminals
-                if gate == BREAK_PIN:
-                    fields = line.split()
-                    fields[2] = GATE_NODE
-                    line = " ".join(fields)
-                    gates += 1
-                elif drain == source == body != gate:
-                    miller.append((words[0], model))
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and (current, words[0]) in moved:
+            fields = line.split()
+            fields[2] = GATE_NODE
+            line = " ".join(fields)
+        elif words[0].startswith("x") and words[-1] in threaded:
+            line = with_node(line, len(words) - 2)
         out.append(line)
-    if gates == 0:
-        raise BenchError(f"no gate in {AMPLIFIER} is on {BREAK_PIN}")
-    if not miller:
-        raise BenchError(f"{AMPLIFIER} has no MOS capacitor")
-    return "\n".join(out) + "\n", ".".join(paths[0]), miller
+    return "\n".join(out) + "\n", [(device["path"], device["words"][0], device["model"])
+                                    for device in miller]
 
 
 # ---------------------------------------------------------------------------
@@ -203,17 +182,17 @@ def top_instance(pins, code):
     return f"xdut {' '.join(nodes)} {CELL}", sources
 
 
-def capacitance(scope, name, model):
+def capacitance(path, name, model):
     """cgg of one device. A kit MOS is an X line around one M device."""
     if name.startswith("m"):
-        return f"@m.{scope}.{name}[cgg]"
-    return f"@m.{scope}.{name}.m{model}[cgg]"
+        return f"@m.{path}.{name}[cgg]"
+    return f"@m.{path}.{name}.m{model}[cgg]"
 
 
-def deck(header, cells, pins, path, miller, code):
+def deck(header, cells, pins, miller, code):
     instance, sources = top_instance(pins, code)
-    scope = f"xdut.{path}"
-    cgg = " + ".join(capacitance(scope, name, model) for name, model in miller)
+    scope = nodeset.INSTANCE
+    cgg = " + ".join(capacitance(path, name, model) for path, name, model in miller)
     lines = [
         "* stability  loop gain of the vthref output loop by double injection",
         f'.include "{header}"',
@@ -370,8 +349,8 @@ def main():
             if not path.exists():
                 raise BenchError(f"{path} is missing")
         text = netlist.read_text()
-        cells, path, miller = break_loop(text)
-        pins = subcircuits(logical_lines(text))[CELL]["pins"]
+        cells, miller = break_loop(text)
+        pins = nodeset.subcircuits(text)[CELL]["pins"]
         code = int(load_circuit(BLOCK).params["nominal_code"])
 
         # Tables of an earlier run in the folder would count as this one's.
@@ -379,10 +358,14 @@ def main():
             old.unlink()
         broken = folder / "stability_cells.spice"
         broken.write_text("* stability_cells.spice  generated by benches/stability.py "
-                          f"from {netlist.name}, loop open at {AMPLIFIER} pin "
-                          f"{BREAK_PIN}\n" + cells)
-        (folder / "stability.sp").write_text(
-            deck(header.resolve(), broken.resolve(), pins, path, miller, code))
+                          f"from {netlist.name}, loop open at the gates on {BREAK_NET}\n"
+                          + cells)
+        text = deck(header.resolve(), broken.resolve(), pins, miller, code)
+        missing = nodeset.missing_probes(text, cells)
+        if missing:
+            raise BenchError(f"the broken netlist lacks {', '.join(missing)}, which the "
+                             "bench probes")
+        (folder / "stability.sp").write_text(text)
         log = simulate(folder, "stability.sp")
 
         found = re.findall(r"^stability miller_f (\S+)\s*$", log, re.MULTILINE)
@@ -395,7 +378,7 @@ def main():
                               read_table(folder / f"stb_current_{index}"))
             frequency, margin = phase_margin(table)
             results.append((load, margin, frequency))
-    except (BenchError, ValueError, KeyError, OSError) as error:
+    except (BenchError, nodeset.NodesetError, ValueError, KeyError, OSError) as error:
         print(f"stability: error: {error}", file=sys.stderr)
         return 1
 

@@ -1,8 +1,10 @@
 * startup.sp  start-up from a 10 us and a 1 ms VDD ramp
 * For each code the reference operating point comes first, held in the
-* running state by .nodeset, then both ramps start from 0 V.
-* Each run leaves startup_ref_N, startup_fast_N and startup_slow_N, which
-* benches/startup_post.py judges.
+* running state by .nodeset, then the fast ramp starts from 0 V. The slow
+* ramp runs at the nominal code only, because the trim array's capacitance
+* matters on the fast ramp.
+* Each run leaves startup_ref_N and startup_fast_N for every code and
+* startup_slow_N for the nominal code, which benches/startup_post.py judges.
 
 xdut vdd 0 vref vdd vdd vdd vdd trim0 trim1 trim2 trim3 trim4 trim5 vthref
 cload vref 0 1p
@@ -56,14 +58,18 @@ foreach code 32 0 63
   op
   wrdata startup_ref_$code v(vref) i(vpe) i(vpg) i(vpp)
 
+  * The maximum steps keep the transients cheap. Without them ngspice
+  * takes the print step as its largest.
   alter vop dc = 0
   alter vrmp dc = 10u
-  tran 0.2u 400u
+  tran 0.2u 400u 0 2u
   wrdata startup_fast_$code v(vref) i(vpe) i(vpg) i(vpp)
 
-  alter vrmp dc = 1m
-  tran 1u 1.4m
-  wrdata startup_slow_$code v(vref) i(vpe) i(vpg) i(vpp)
+  if $code = 32
+    alter vrmp dc = 1m
+    tran 1u 1.4m 0 10u
+    wrdata startup_slow_$code v(vref) i(vpe) i(vpg) i(vpp)
+  end
 end
 .endc
 .end

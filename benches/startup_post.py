@@ -16,6 +16,10 @@ from angtrim.blockspec import BlockError, read_block_file  # noqa: E402
 
 BAND     = 0.01
 FRACTION = 0.5
+
+# A reference that settled anywhere else did not find the running state.
+RUNNING_VREF  = (1.0, 1.45)     # V, the noise bench holds the same band
+LEAST_CURRENT = 0.1e-9          # A, a probe of a loop at zero current
 PROBES   = ("extractor", "generator", "opamp_bias")
 COLUMNS  = 1 + 1 + len(PROBES)
 
@@ -84,12 +88,14 @@ def reference(path):
     if len(rows) != 1:
         raise PostError(f"{path}: {len(rows)} rows, expected one")
     vref, *currents = rows[0][1:]
-    if vref <= 0:
+    low, high = RUNNING_VREF
+    if not low <= vref <= high:
         raise PostError(f"{path}: reference vref {vref:g} V is not a running "
-                        "state")
+                        f"state ({low:g} V to {high:g} V)")
     for name, current in zip(PROBES, currents):
-        if current == 0:
-            raise PostError(f"{path}: reference {name} current is zero")
+        if abs(current) < LEAST_CURRENT:
+            raise PostError(f"{path}: reference {name} current is "
+                            f"{current:g} A, below {LEAST_CURRENT:g} A")
     return vref, currents
 
 
@@ -130,20 +136,22 @@ def parked(rows, vref, currents):
 
 
 def figures(block, folder):
+    """Figures of each code. The slow ramp runs at the nominal code only."""
     results = []
-    for code in codes(block):
+    all_codes = codes(block)
+    nominal = all_codes[0]
+    for code in all_codes:
         vref, currents = reference(folder / f"startup_ref_{code}")
         fast = transient(folder / f"startup_fast_{code}", WINDOWS["fast"])
-        slow = transient(folder / f"startup_slow_{code}", WINDOWS["slow"])
-        results.append({
-            "code": code,
-            "t_start": settling_time(fast, vref),
-            "t_start_slow": settling_time(slow, vref),
-            "window": fast[-1][0],
-            "window_slow": slow[-1][0],
-            "parked": max(parked(fast, vref, currents),
-                          parked(slow, vref, currents)),
-        })
+        result = {"code": code, "t_start": settling_time(fast, vref),
+                  "window": fast[-1][0], "parked": parked(fast, vref, currents),
+                  "slow": code == nominal}
+        if code == nominal:
+            slow = transient(folder / f"startup_slow_{code}", WINDOWS["slow"])
+            result["t_start_slow"] = settling_time(slow, vref)
+            result["window_slow"] = slow[-1][0]
+            result["parked"] = max(result["parked"], parked(slow, vref, currents))
+        results.append(result)
     return results
 
 
@@ -169,23 +177,27 @@ def main(argv=None):
         return 1
 
     # A ramp that never settles prints its whole window, which fails the
-    # row and is marked in the table.
+    # row and is marked in the table. A code without a slow ramp shows a dash.
     print(f"{'code':>4}  {'fast_us':>9}  {'slow_us':>9}  parked")
     for result in results:
         fast = result["t_start"]
-        slow = result["t_start_slow"]
         result["fast_us"] = (fast if fast is not None else result["window"]) * 1e6
-        result["slow_us"] = (slow if slow is not None else result["window_slow"]) * 1e6
-        marks = ("" if fast is not None else " (fast never settles)") + \
-                ("" if slow is not None else " (slow never settles)")
+        marks = "" if fast is not None else " (fast never settles)"
+        slow_text = "-"
+        if result["slow"]:
+            slow = result["t_start_slow"]
+            result["slow_us"] = (slow if slow is not None else result["window_slow"]) * 1e6
+            marks += "" if slow is not None else " (slow never settles)"
+            slow_text = f"{result['slow_us']:.2f}"
         print(f"{result['code']:4d}  {result['fast_us']:9.2f}  "
-              f"{result['slow_us']:9.2f}  {result['parked']}{marks}")
+              f"{slow_text:>9}  {result['parked']}{marks}")
 
     # Figures
     for result in results:
         print(f"t_start_us = {result['fast_us']:.2f}")
     for result in results:
-        print(f"t_start_slow_us = {result['slow_us']:.2f}")
+        if result["slow"]:
+            print(f"t_start_slow_us = {result['slow_us']:.2f}")
     for result in results:
         print(f"parked = {result['parked']}")
     return 0

@@ -1,7 +1,5 @@
 * supply.sp  supply current of vthref from -40 to 125 C
 * The bias outputs are tied to the supply source, so their current counts.
-* istart_max_na reads the start-up pull-up (MSL) by its device name, which
-* only the schematic keeps.
 
 xdut vdd 0 vref ibias0 ibias1 ibias2 ibias3 trim0 trim1 trim2 trim3 trim4 trim5 vthref
 vdd vdd 0 {vdd}
@@ -28,11 +26,10 @@ dc temp -40 -40 5
 .include vthref_nodeset_take.inc
 reset
 
-save i(vdd) v(vref) @m.xdut.xstart.xmsl_0.msky130_fd_pr__pfet_g5v0d10v5[id]
+save i(vdd) v(vref)
 dc temp -40 125 5
 let idd = -i(vdd)
-let istart = @m.xdut.xstart.xmsl_0.msky130_fd_pr__pfet_g5v0d10v5[id]
-print v(vref) idd istart
+print v(vref) idd
 
 * A parked block draws next to nothing, so no figure is printed unless
 * every point runs.
@@ -43,8 +40,7 @@ if idd_low < 0.3e-6 or vref_low < 1.0 or vref_high > 1.45
   echo "error: vthref is not running (vref $&vref_low to $&vref_high V, least supply current $&idd_low A)"
 else
   let idd_max_ua = vecmax(idd) * 1e6
-  let istart_max_na = vecmax(istart) * 1e9
-  print idd_max_ua istart_max_na
+  print idd_max_ua
 end
 .endc
 .end

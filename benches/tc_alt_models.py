@@ -12,6 +12,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 sys.path.insert(0, str(ROOT / "benches"))
+import nodeset  # noqa: E402
 import tc_post  # noqa: E402
 
 from angtrim.spice import OPTIONS, PROCESSES, SpiceError, bench_body, header  # noqa: E402
@@ -32,8 +33,7 @@ def setting(name):
     return value
 
 
-def deck(models, netlist, temp, vdd):
-    body = bench_body(DECK)
+def deck(models, netlist, body, temp, vdd):
     return "\n".join([
         "* tc_alt_models  tc bench on the libs.tech/ngspice model set",
         models,
@@ -58,10 +58,19 @@ def main():
         netlist = Path(setting("SIGNOFF_NETLIST"))
         models = header(process, resistor, "ngspice")
 
+        # The nodeset files are written in, so that a flat netlist's names
+        # reach them too.
+        text = netlist.read_text()
+        body = nodeset.flat_names(bench_body(DECK, inline=True), text)
+        missing = nodeset.missing_probes(body, text)
+        if missing:
+            raise BenchError(f"the netlist under test lacks {', '.join(missing)}, which "
+                             "the tc bench probes or holds")
+
         # Sweeps of an earlier run in the folder would count as this one's.
         for old in folder.glob("tc_code_*"):
             old.unlink()
-        (folder / "tc_alt_models.sp").write_text(deck(models, netlist, temp, vdd))
+        (folder / "tc_alt_models.sp").write_text(deck(models, netlist, body, temp, vdd))
         run = subprocess.run(["ngspice", "-b", "tc_alt_models.sp"], cwd=folder,
                              capture_output=True, text=True,
                              env=dict(os.environ, OMP_NUM_THREADS="1"))
@@ -72,7 +81,7 @@ def main():
         if run.returncode != 0 or errors:
             raise BenchError(f"ngspice failed ({run.returncode}): "
                              f"{errors[0] if errors else 'see tc_alt_models.log'}")
-    except (BenchError, SpiceError, ValueError, OSError) as error:
+    except (BenchError, SpiceError, nodeset.NodesetError, ValueError, OSError) as error:
         print(f"tc_alt_models: error: {error}", file=sys.stderr)
         return 1
     return tc_post.main(["--block", str(ROOT / "blocks" / "sky130A" / "vthref.yaml")])

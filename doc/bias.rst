@@ -164,7 +164,7 @@ The branch currents at tt, 27 °C and 3.3 V with the outputs at 0.6 V are given 
 
 The bias bench (benches/bias.sp) holds the four outputs at 0.6 V, runs an operating point, then moves them to VDD and runs a second one. Each mismatch row takes one value a run, so ibiasN_na is the current at 0.6 V, and the current at VDD is printed as ibiasN_vdd_na. ibias_shift_pct is the largest change of one output between the two ends. Without mismatch the four outputs are equal, so one column stands for all four in the tables below.
 
-The first table is from `signoff sim signoff/vthref_sky130.toml bias --schematic --samples 0`, at each corner's own temperature and supply. The runs of this document were made at nominal code 16 and before the op-amp was resized, neither of which touches the bias chain, and the mismatch figures of the final schematic are in section 6 of the schematic results.
+The first table is from `signoff sim signoff/vthref_sky130.toml bias --schematic --samples 0`, at each corner's own temperature and supply. The runs of this document were made at nominal code 16 and before the op-amp was resized, neither of which touches the bias chain, and the mismatch figures of the final schematic are in section 6 of the results.
 
 .. list-table::
    :header-rows: 1
@@ -401,7 +401,7 @@ The common part comes from the copy of nbias. MNE, the extractor's diode, sets n
 6.2 Rise of the 40-sample figures
 ---------------------------------
 
-The 40-sample sign-off figures were 1.52 % to 1.62 % before the even unit counts and the chain re-design, and 2.13 % to 2.30 % after them at commit a417604 (section 6 of the schematic results). The present schematic gives 1.97 % to 2.19 % with the same 40 seeds. The rise comes from the draws and not from the design, as far as 300 samples can resolve. A change of the netlist deals the random draws to the devices anew, so two schematics with the same seeds are independent draws. Because the four outputs share 95 % of their variance, the four figures of one draw of 40 samples move together, and each has a standard error of about 11 %. The schematic before those changes (the committed view of commit 8d37fac, written out with ``git show 8d37fac:views/sky130A/vthref.spice``) was run with ``signoff sim signoff/vthref_sky130.toml bias --schematic --samples 300 -j 2 --out build/signoff/bias_mc_8d37fac -D vthref_netlist=<that view>``. The table below compares the two schematics over the first 40 samples, which are the draws of the sign-off rows, and over all 300.
+The 40-sample sign-off figures were 1.52 % to 1.62 % before the even unit counts and the chain re-design, and 2.13 % to 2.30 % after them at commit a417604 (section 6 of the results). The present schematic gives 1.97 % to 2.19 % with the same 40 seeds. The rise comes from the draws and not from the design, as far as 300 samples can resolve. A change of the netlist deals the random draws to the devices anew, so two schematics with the same seeds are independent draws. Because the four outputs share 95 % of their variance, the four figures of one draw of 40 samples move together, and each has a standard error of about 11 %. The schematic before those changes (the committed view of commit 8d37fac, written out with ``git show 8d37fac:views/sky130A/vthref.spice``) was run with ``signoff sim signoff/vthref_sky130.toml bias --schematic --samples 300 -j 2 --out build/signoff/bias_mc_8d37fac -D vthref_netlist=<that view>``. The table below compares the two schematics over the first 40 samples, which are the draws of the sign-off rows, and over all 300.
 
 .. list-table::
    :header-rows: 1

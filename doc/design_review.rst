@@ -25,7 +25,7 @@ The table below lists the findings of the first review with the test or run that
      - With 0.2 V of overdrive, each stacked PMOS of the extractor loop needs 1.39 V at ss and -40 °C, so two of them leave nothing for the I2 sink at 2.7 V and every bias current follows VDD.
      - high
      - Each stacked loop device is held at or below 1.25 V at that crossing (about 70 mV of overdrive at 27 °C), or at most one source-gate voltage sits above a sink. The hand model states the moderate-inversion error.
-     - Closed on the sky130A schematic for the extractor loop: the region report (angtrim.regions, ``make regions``, tests/test_regions.py) reads every transistor at ss, -40 °C, 2.7 V with both resistor corners, and every loop and sink device is in its intended region. The report still fails on MR1, whose drain element leaves the linear region by 10 mV to 13 mV (a listed miss, section 7 of the schematic results). Open after extraction and on ihp-sg13g2.
+     - Closed on the sky130A schematic for the extractor loop: the region report (angtrim.regions, ``make regions``, tests/test_regions.py) reads every transistor at ss, -40 °C, 2.7 V with both resistor corners, and every loop and sink device is in its intended region. The report still fails on MR1, whose drain element leaves the linear region by 10 mV to 13 mV (a listed miss, section 7 of the results). Open after extraction and on ihp-sg13g2.
    * - 2
      - V25 that follows T^m/R27 alone leaves 74 to 104 ppm/°C on ihp-sg13g2 and 138 to 172 ppm/°C on sky130A with the real resistor coefficient, and the thesis condition a = tcr·T0 mixes units.
      - high
@@ -40,7 +40,7 @@ The table below lists the findings of the first review with the test or run that
      - With M1B at 1:1, I_ext rises about 19 % but V25 and Vref hardly move, and the trim search absorbs the rest, so the fault can pass the tc and spread rows.
      - high
      - The fault is simulated on the schematic first. A tc or spread entry is written only where that row catches it, and the extractor hand-model test catches it as a command fault.
-     - Closed on sky130A: the m1b_one_to_one fault entry runs ``make handmodel``, whose extractor relation fails on the patched copy. The schematic run of the patch is in section 8 of the schematic results: the tc and spread rows pass with it, so they carry no entry and stand as a listed miss.
+     - Closed on sky130A: the m1b_one_to_one fault entry runs ``make handmodel``, whose extractor relation fails on the patched copy. The schematic run of the patch is in section 8 of the results: the tc and spread rows pass with it, so they carry no entry and stand as a listed miss.
    * - 5
      - With the injector removed, the reference operating point can itself converge to zero current, so the parked flag stays 0. A generator left off alone still draws 68 % of the reference supply current.
      - high
@@ -55,7 +55,7 @@ The table below lists the findings of the first review with the test or run that
      - A start-up resistor that passes at most 20 nA at 3.6 V, ff and 125 °C needs at least 158 Mohm, which is 60,700 µm² of rhigh and exceeds the 50,000 µm² stretch row.
      - medium
      - The start-up pull-up is a long-L MOS load or a mirror of the core current.
-     - Open for the area. On the sky130A schematic the pull-up is a long-L PMOS (60 devices of 0.42 µm by 20 µm) below a PMOS diode, with no resistor, and its steady current, printed by the supply bench as istart_max_na, is 17.8 nA at most over the corners at 3.6 V. The area figure waits for the layout.
+     - Open for the area. On the sky130A schematic the pull-up is a long-L PMOS (60 devices of 0.42 µm by 20 µm) below a PMOS diode, with no resistor, and its steady current, which the project test tests/test_startup_current.py reads at 3.6 V over temperature, is 17.8 nA at most over the corners. The area figure waits for the layout.
    * - 8
      - The sign-off model set of sky130A gives a flat res_xhigh_po (2.581 Mohm at -40, 27 and 125 °C for 0.35 µm by 350 µm), while the libs.tech/ngspice set gives 2.220, 1.999 and 1.763 Mohm, so a design trimmed on the first can miss by over 100 ppm/°C.
      - medium
@@ -130,7 +130,7 @@ The change that followed cases 9 and 10 was reviewed once by a reviewer who had 
      - 63 units of 200 µm² add about 23 pF to a self-biased mirror node, and a 150 nA branch needs about 190 µs to move it at ss and -40 °C, so a part trimmed to a high code misses the start-up row.
      - medium
      - The trim unit is sized from the accuracy of the least significant bit (near 10 µm²), and the startup bench also runs at the lowest and highest codes.
-     - The unit is 1 µm by 10 µm (10 µm²), 630 µm² of gate for all 63 units. The startup bench runs codes 19, 0 and 63 at every corner at -40 °C, and the slowest start from the 10 µs ramp is 149.9 µs (ss, 2.7 V), with at most 3.5 µs between the codes of one corner (schematic results, section 4).
+     - The unit is 1 µm by 10 µm (10 µm²), 630 µm² of gate for all 63 units. The startup bench runs codes 19, 0 and 63 at every corner at -40 °C, and the slowest start from the 10 µs ramp is 149.9 µs (ss, 2.7 V), with at most 3.5 µs between the codes of one corner (results, section 4).
    * - 17
      - One tc run of 64 codes at 34 temperatures and 5 corners is 10,880 points, run twice on sky130A and again under a fault, which at 30 ms to 50 ms a point takes 11 to 27 minutes of CI.
      - medium
@@ -183,3 +183,33 @@ One reviewer read the requirements, the plan's sections on block layout, area, e
      - high
      - The templates write ad, as, pd and ps from the finger geometry of the primitives for every device, and the chain is re-designed so that the junctions cost at most 0.5 mV of Vref at 125 °C at every corner.
      - Closed on the schematic: tests/test_junctions.py holds the written values to Magic's extraction of mirror_test, and ``python3 -m angtrim.margins junctions`` gives a cost of -0.08 mV to -0.39 mV at 125 °C over the five corners at commit a417604, against -1.29 mV to -2.21 mV before the chain was re-designed (the same command on the block files of commit 76704e2). The tc bench at every corner runs on the schematic with its junctions.
+
+6. Review of the top-cell plan
+==============================
+
+The same review of the block-layout plan raised the findings below against the step that lays out the top cell. Each is covered by the test or run named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The faults step was bound by startup_removed, ten serial runs of three codes of a 400 µs and a 1.4 ms transient, which with the top cell extracted would take about 1,500 s and put both kits over 60 minutes.
+     - high
+     - The start-up deck gets explicit maximum steps, the slow ramp runs at the nominal code only and codes 0 and 63 the fast ramp, and every bench is budgeted at about 2.5 times its schematic cost.
+     - Closed on sky130A: on the schematic the cheaper deck moved no start-up time by more than 0.85 µs (fast) or 0.70 µs (slow), one maximum step, left parked unchanged, and halved the whole startup bench from 201 s to 105 s (results, section 4). On the extracted top cell the fault startup_removed parks all ten runs and fails spec:startup_parked in 285 s. The step times of the clean-clone CI run are in the results, section 10.
+   * - 25
+     - Every set macro under its own ring sums to about 66,000 µm², so drawing rules alone leave the top cell near 60,000 µm² to 65,000 µm² against the 50,000 µm² stretch row.
+     - medium
+     - The estimate is made from set sums, and the area step cuts gate area where the bias study shows that it is not needed.
+     - Open: the laid-out top cell measures 171,443 µm² (the stretch row vthref.area_um2 of sign-off), listed as angtrim:layout:area_budget. The bias study that the area step uses is in the bias datasheet, section 6.
+   * - 26
+     - Under a layout fault only the nets labelled in the top cell keep their names, so a probe of an inner net such as xptat.n2v reads a floating node and never flags a parked block, and a .nodeset on a missing net stops ngspice.
+     - medium
+     - The top cell labels every probed or held inner net inside its block macro, and every bench checks first that each net that it probes or holds exists in the netlist under test.
+     - Closed on sky130A: the top cell labels every inner net of every block as INSTANCE_NET on its own wire (block layout datasheet, section 4.1), benches/probe_check.py stops the tc, supply, line and startup benches on a missing net and stability.py and tc_alt_models.py check their own, and tests/test_probe_check.py runs the line bench on a copy of the view without n2v and expects the failure. The fault startup_removed, under which LVS of the patched top cell still matches, fails spec:startup_parked on the extracted netlist.

@@ -25,6 +25,8 @@ The keys of the layout section are given in the table below.
      - nets that swing with a load outside the block (the bias outputs), which the router treats as it treats vdd
    * - segment
      - segment length of the resistor array in µm; every resistor must be a whole number of segments
+   * - pin_edge
+     - top or bottom, the edge of the block on which every pin ends; without it each pin ends on the edge nearer to its track
 
 The block files of test cells and of circuits are read by one reader, which tells them apart by the primitive key that only a test cell has. The build stops with one error naming the file and key, and writes nothing, for a set placed twice or never, a row that names an unknown set, a quiet or noisy net that is no net of the block, a net that is both quiet and noisy, and an NMOS set in a row above a PMOS set.
 
@@ -101,7 +103,7 @@ The numbers that the router adds to the kit file are listed in the table below.
 4. Laid-out blocks
 ==================
 
-Every block of vthref is laid out on sky130A: vth_extractor, startup, ptat_generator, opamp and bias_distribution. Each is a cell of its own in the sign-off library with its own schematic view, and each passes DRC, LVS and extraction in sign-off. The figures below are from ``signoff run signoff/vthref_sky130.toml --only drc,lvs,pex`` at the commit that laid out each block, and the wiring is the sum of the capacitors of its extracted subcircuit.
+Every block of vthref is laid out on sky130A: vth_extractor, startup, ptat_generator, opamp and bias_distribution, and the top cell places them (section 4.1). Each is a cell of its own in the sign-off library with its own schematic view, and each passes DRC, LVS and extraction in sign-off. The figures below are from ``signoff run signoff/vthref_sky130.toml --only drc,lvs,pex`` at the commit that laid out the top cell, and the wiring is the sign-off figure of each cell (CELL.wiring_fF).
 
 .. list-table::
    :header-rows: 1
@@ -115,36 +117,38 @@ Every block of vthref is laid out on sky130A: vth_extractor, startup, ptat_gener
      - Wiring (fF)
    * - vth_extractor
      - sink; resistors, loop; source
-     - 110.6 by 89.6
-     - 9,911
+     - 110.6 by 89.5
+     - 9,893
      - 27
-     - 792.8
+     - 797
    * - startup
      - detect, inject, drop; load
-     - 197.5 by 52.2
-     - 10,315
+     - 197.5 by 51.8
+     - 10,221
      - 63
-     - 1,584
+     - 1,603
    * - ptat_generator
      - gamma, logic_n, flip; chain, sink; gate, linear; gamma_diode, drive, logic_p; source, follower, follower_cap; square, stack, resistors; diode30
-     - 245.3 by 174.4
-     - 42,785
+     - 245.3 by 174.2
+     - 42,743
      - 192
-     - 2,938
+     - 3,000
    * - opamp
      - load; pair, miller; source
-     - 176.9 by 57.6
-     - 10,197
+     - 176.9 by 57.5
+     - 10,170
      - 30
-     - 905
+     - 915
    * - bias_distribution
      - cascode, filter; sink; cascode_bias, copy; fold
-     - 174.5 by 141.4
-     - 24,679
+     - 174.5 by 141.2
+     - 24,650
      - 70
-     - 1,513
+     - 1,547
 
-R_ext is drawn as 34 segments of 50 µm between two dummy segments, and LVS merges them into the schematic's single resistor of 1,700 µm. The loop of the extractor takes the multi-well form with five islands (n1, vdd, n3, vdd, n1 from the top). The start-up load of 60 devices of 0.42 µm by 20 µm stays the long-L device, folded across rows, because a mirror of the core current has no current to mirror while the loop is at zero current, so it cannot start the block. The startup and supply benches therefore need no new run on the schematic. The load alone takes 7,558 µm² of the start-up block's 10,315 µm², against 504 µm² of gate area.
+The pins of ptat_generator, bias_distribution and startup end on their top edges and those of vth_extractor and opamp on their bottom edges (the key pin_edge), so that each faces the channel of the top cell. Moving the pins to one edge changed the areas of the first layouts of these blocks by less than 1 %.
+
+R_ext is drawn as 34 segments of 50 µm between two dummy segments, and LVS merges them into the schematic's single resistor of 1,700 µm. The loop of the extractor takes the multi-well form with five islands (n1, vdd, n3, vdd, n1 from the top). The start-up load of 60 devices of 0.42 µm by 20 µm stays the long-L device, folded across rows, because a mirror of the core current has no current to mirror while the loop is at zero current, so it cannot start the block. The startup and supply benches therefore need no new run on the schematic. The load alone takes 7,558 µm² of the start-up block's 10,221 µm², against 504 µm² of gate area.
 
 In the PTAT generator, MG30 and the six trim bits form the trim array of the test cell trim_array_test (2 and 63 units of 1 µm by 10 µm), here in five rows, and the trim gate switches are two switch rows (logic_p and logic_n). MD111 and MG32 were moved out of the gamma set into a mirror of their own with units of 4 µm by 10 µm (12 and 8 units, the same total widths as before), because the top-cell estimate is far over its budget (section 7). The 2·VthP stack takes the multi-well form (islands on vdd and s206), MCF sits in an n-well island of its own tied to vss, and MG25 in one tied to s25. R27 is 42 segments of 50 µm. The trim pins and v25 are route3 pins on the boundary, and af, v25b and v25 are quiet nets. The fault trim_bit_short_generator joins the gate tracks of bits 1 and 2 of this trim array with a route2 bar and fails lvs:ptat_generator with DRC clean.
 
@@ -155,6 +159,41 @@ In the bias block, the reference device MBR and the four sinks MO0 to MO3 form o
 With the gamma mirror split, the tc bench on the schematic chooses code 35 at tt (1.63 ppm/°C), 53 at ss, 21 at ff, 47 at sf and 24 at fs, every code inside the trim margin of 4 to 59 (`signoff sim signoff/vthref_sky130.toml tc --schematic` at the commit that laid out the generator). ``make mc`` gives 3σ/mean of 1.5245 % for vref with 300 samples, against 1.377 % before the split, while the linear budget of ``make budget`` stays at 5.739 mV. The move changes the gate area of no device that matters to the spread, so the rise lies within the scatter between two draws of 300 samples, but it leaves the Monte Carlo figure just above the 1.5 % that the plan holds the schematic to before layout.
 
 Sign-off DRC does not see a missing HVNTM (125/20). Magic ignores HVNTM when it reads GDS and grows it again around the MV N+ diffusion, and the kit's KLayout deck checks only the width and spacing of HVNTM, so a layout with the only HVNTM shape of vth_extractor deleted passed the matching check, DRC and LVS. ``make match`` therefore also runs ``python3 -m angtrim.checks.hvntm`` on every built cell, which requires every HV N+ diffusion (diff under hvi and nsdm, outside nwell) of the written GDS to lie at least 0.185 µm inside HVNTM (hvntm.3). Every built cell with such diffusion meets it at exactly 0.185 µm, the enclosure that Magic writes.
+
+4.1 Top cell
+------------
+
+vthref is laid out by the same router, with each block as a macro drawn from its own block file and the output devices MR1, MR2 and MRS as sets of its own block file. The blocks stand in two rows, and every pin of a block in the lower row ends on its top edge and every pin of a block in the upper row on its bottom edge, so every net between blocks runs in the one channel between the rows. A column from a block's pin runs straight from the pin's end into that channel, and no column of another net crosses a block, because the blocks route their own columns on route3. The output sets stand beside the op-amp, and their vss ring puts the vss rail in the channel, where every block's vss pin lands. vdd is a track of the channel. The pins of vthref end on the bottom edge, in the gaps between the blocks or beyond the right end of the lower row. v25, p and vref are quiet nets.
+
+Every inner net of a block keeps a label of the top cell on its wire inside the macro, named after the instance and the net (xptat_n2v for n2v of xptat), which is the name that sign-off gives the net in the extracted top cell. A bench that probes or holds an inner net therefore finds it in the extracted netlist, also under a layout fault that breaks LVS.
+
+The figures of the top cell below are from ``signoff run signoff/vthref_sky130.toml --only drc,lvs,pex`` at the commit that laid out the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Value
+   * - rows, bottom up
+     - ptat_generator, bias_distribution, startup; vth_extractor, opamp, output_linear, output_diode, output_sink
+   * - size
+     - 631.1 µm by 273.1 µm
+   * - area
+     - 171,443 µm², 1.72 times the 99,446 µm² of its drawn blocks and output sets
+   * - channel between the rows
+     - 14 tracks for 17 nets, and the vss rail
+   * - wiring
+     - 8,877 fF, of which 1,015 fF lie outside the blocks' own wiring
+   * - devices
+     - 594 in the extracted netlist, dummies included
+
+The picture below is written from the built GDS by ``make pictures`` (``python3 -m angtrim.picture``), and is committed with that command. The lower row holds the PTAT generator, the bias block and the start-up circuit, and the upper row the extractor, the op-amp and the output devices.
+
+.. image:: figures/vthref.png
+   :width: 100%
+
+The top cell fails the area budget of 40,000 µm² and the stretch row of 50,000 µm² (angtrim:layout:area_budget). The unequal heights of the two rows leave the space above the bias block and the start-up circuit empty, and each block is drawn at 3.6 to 19.8 times its gate area.
 
 5. Extracted blocks against the schematic
 ==========================================

@@ -280,7 +280,7 @@ The least margin is 60.9° (ff and fs at 125 °C with 5 pF). The margin falls st
 5. Method
 =========
 
-The stability bench (benches/stability.py) is a command bench. It copies the netlist under test, finds the op-amp subcircuit and its one instance below vthref, and moves the gate of every MOS on the pin inn onto a new node. A zero-volt source joins that node to inn, and a current source feeds inn. Two AC runs from 1 mHz to 1 GHz (20 points a decade) drive first the voltage probe and then the current probe, and the loop gain follows from Middlebrook's double injection
+The stability bench (benches/stability.py) is a command bench. It copies the netlist under test and finds by net every MOS whose gate is on net p of vthref. In the hierarchical schematic the walk goes through the instance pins, so it finds the gates of mi1 on the op-amp's inverting input inn. A flat extracted netlist has no op-amp subcircuit, and there the gates sit on the top-level net p directly. Every such gate moves onto a new node stb_gate, and each subcircuit between those gates and the top cell passes stb_gate up as a pin of its own. In the top cell a zero-volt source joins stb_gate to p, and a current source feeds p. Two AC runs from 1 mHz to 1 GHz (20 points a decade) drive first the voltage probe and then the current probe, and the loop gain follows from Middlebrook's double injection
 
 .. code-block:: text
 
@@ -288,14 +288,14 @@ The stability bench (benches/stability.py) is a command bench. It copies the net
 
 with va the gate-side voltage of the first run and i the current through the voltage probe (ngspice's sense) in the second. The break keeps the load of every node, so T is exact for the single loop. log |T| and the unwrapped phase are interpolated linearly in log f, and the bench reports the least margin over every crossing of |T| = 1. The trim pins take the nominal code and the bias outputs are tied to vdd.
 
-The bench fails when the netlist has no op-amp subcircuit, no pin or gate on inn, no MOS capacitor or more than one op-amp instance, when ngspice reports an error, when a table is missing or unreadable, when |T| does not cross 1 in the sweep, or when the phase at 1 mHz is beyond ±135° (a loop of the wrong sign).
+The Miller capacitors are found by net as well: every MOS with its drain, source and body on one net and its gate or drain on vref. The bench fails when the netlist has no net p inside vthref, no gate on p, a device line whose gate is on p in one instance of its subcircuit and on another net in another, or no MOS capacitor on vref, when the deck names a net that the broken netlist lacks, when ngspice reports an error, when a table is missing or unreadable, when |T| does not cross 1 in the sweep, or when the phase at 1 mHz is beyond ±135° (a loop of the wrong sign).
 
-At tt, 27 °C the bench agrees with a conventional break (a 1 TH choke and a 1 TF coupling capacitor at the same gates) within 0.7° and 0.2 %, and the Miller capacitance agrees with an AC measurement of the mcc devices alone at the same bias within 1 %. tests/test_stability.py holds these comparisons and the hand model of section 2 (crossover within 20 %, margin within 6°).
+The break by net gave the same phase margins, crossovers and Miller capacitances as the earlier break at the op-amp's pin, to the last printed digit at all 20 points of the row (``signoff sim signoff/vthref_sky130.toml stability --schematic -j 3`` at commit 3adf419 with either break). The same held on the netlist that benches/extracted_blocks.py writes, with the extracted op-amp and bias block in place (the same command with ``-D vthref_netlist=`` naming it, 46.67° at worst). tests/test_stability.py flattens the schematic into one subcircuit with renumbered devices and requires the same figures from it at tt, 27 °C. At tt, 27 °C the bench agrees with a conventional break (a 1 TH choke and a 1 TF coupling capacitor at the same gates) within 0.7° and 0.2 %, and the Miller capacitance agrees with an AC measurement of the mcc devices alone at the same bias within 1 %. tests/test_stability.py holds these comparisons and the hand model of section 2 (crossover within 20 %, margin within 6°).
 
 6. Commands
 ===========
 
-Every figure of sections 3 and 4 comes from the schematic (views/sky130A/vthref.spice) with the combined model set, reltol = 1e-5 and the nominal code of that run, 16. The nominal code has since moved to 19, and the phase margins of the final schematic are in section 5 of the schematic results. The table below names the command behind each figure.
+Every figure of sections 3 and 4 comes from the schematic (views/sky130A/vthref.spice) with the combined model set, reltol = 1e-5 and the nominal code of that run, 16. The nominal code has since moved to 19, and the phase margins of the final schematic are in section 5 of the results. The table below names the command behind each figure.
 
 .. list-table::
    :header-rows: 1

@@ -92,9 +92,24 @@ def test_laid_out_blocks_carry_their_overhead(report):
     blocks = {block.name: block for block in report.blocks}
     laid_out = ["vth_extractor", "startup", "ptat_generator", "opamp",
                 "bias_distribution"]
-    assert [name for name, block in blocks.items() if block.laid_out] == laid_out
+    assert [name for name, block in blocks.items() if block.laid_out] == \
+        laid_out + ["vthref"]
     assert report.overhead[1] == max(blocks[name].overhead for name in laid_out)
     assert report.overhead[1] > 1
+    # the laid-out top cell is its own estimate
+    assert report.top.parts == [("vthref", "drawn", blocks["vthref"].drawn_um2)]
+    assert report.top.total_um2 > sum(blocks[name].drawn_um2 for name in laid_out)
+
+
+def test_a_laid_out_top_cell_stands_for_its_blocks():
+    blocks = [laid_out("a", 1000.0, 1500.0)]
+    top = laid_out("top", 100.0, 2500.0)
+    estimate = top_estimate(blocks + [top], 1.5, top=top)
+    assert estimate.total_um2 == pytest.approx(2500.0)
+    unplaced = BlockArea("top", [SetArea("top", "set", "long_l", "m 1",
+                                         1.0, 100.0)])
+    estimate = top_estimate(blocks + [unplaced], 1.5, top=unplaced)
+    assert estimate.total_um2 == pytest.approx(1500.0 + 150.0)
 
 
 # ---------------------------------------------------------------------------
@@ -179,4 +194,4 @@ def test_table_is_a_generated_fragment(tmp_path):
                                "'python3 -m angtrim.area --out ")
     assert not any(set(line) == {"="} for line in lines)
     assert sum(line == ".. list-table::" for line in lines) == 3
-    assert any("is not estimated" in line for line in lines)
+    assert any("The top cell is laid out" in line for line in lines)

@@ -55,6 +55,13 @@ def test_startup_runs_nominal_lowest_and_highest():
         [[NOMINAL, 0, 2 ** BITS - 1]]
 
 
+def test_startup_runs_the_slow_ramp_at_the_nominal_code_only():
+    text = (ROOT / "benches" / "startup.sp").read_text()
+    ramps = re.findall(r"^ *if \$code = (\d+)\n *alter vrmp dc = 1m$", text, re.MULTILINE)
+    assert ramps == [str(NOMINAL)]
+    assert text.count("alter vrmp dc = 1m") == 1
+
+
 # ---------------------------------------------------------------------------
 # The reader itself
 # ---------------------------------------------------------------------------

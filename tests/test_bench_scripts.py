@@ -4,6 +4,7 @@
 
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -219,3 +220,27 @@ def test_single_sample_fails(tmp_path, capsys):
     folder = sample_folder(tmp_path, [1.2])
     assert mc_stats.main([str(folder)]) == 1
     assert "at least two samples" in capsys.readouterr().err
+
+
+FLAT_CELLS = """.subckt vthref vdd vss vref trim0
+X7 xptat_tg0 trim0 xptat_n2v vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+X8 xptat_tg0 xptat_tb0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+.ends vthref
+"""
+
+
+@pytest.mark.parametrize("cells, device", [
+    (".subckt ptat_generator vdd vss trim0\n"
+     "xmsw0_0 tg0 trim0 n2v vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n"
+     ".ends\n", "onoise_total.m.xdut.xptat.xmsw0_0.msky130_fd_pr__nfet_g5v0d10v5"),
+    (FLAT_CELLS, "onoise_total.m.xdut.x7.msky130_fd_pr__nfet_g5v0d10v5"),
+])
+def test_switches_are_found_by_their_nets(cells, device):
+    pattern = re.compile(noise_post.switch_pattern(cells))
+    assert pattern.search(device)
+    assert not pattern.search(device.replace("x7.", "x8.").replace("xmsw0_0", "xmpd0_0"))
+
+
+def test_a_netlist_without_switches_fails():
+    with pytest.raises(noise_post.PostError, match="holds no trim switch"):
+        noise_post.switch_pattern(FLAT_CELLS.replace("trim0 xptat_n2v", "xptat_tb0 xptat_n2v"))

@@ -192,25 +192,16 @@ def operating_point(models, cells, folder, temp, vdd, probes):
     return [found[f"probe{index}"] for index in range(len(probes))]
 
 
-def test_supply_agrees_with_an_operating_point_and_a_replica(models, cells, tmp_path):
+def test_supply_agrees_with_an_operating_point(models, cells, tmp_path):
     log, failed = simulate(bench_deck("supply", cells, vdd=3.6, models=models),
                            tmp_path / "bench")
     found = figures(log)
     assert not failed
 
-    # At tt both currents peak at -40 °C.
-    idd, nbias, start = operating_point(
-        models, cells, tmp_path / "op", -40, 3.6,
-        ["-i(vdd)", "v(xdut.nbias)", "v(xdut.start)"])
+    # At tt the supply current peaks at -40 °C.
+    idd, = operating_point(models, cells, tmp_path / "op", -40, 3.6, ["-i(vdd)"])
     assert found["idd_max_ua"] == pytest.approx(idd * 1e6, rel=1e-3)
-
-    # A copy of the start-up block on its own supply, with the extractor's
-    # nodes held at their operating point.
-    replica = ["xcopy own 0 nbias start startup", "vown own 0 3.6",
-               f"vnbias nbias 0 {nbias:.9g}", f"vstart start 0 {start:.9g}",
-               ".control", "set numdgt=12", "op", "let pull_up = -i(vown)", "print pull_up", ".endc"]
-    log = run(plain_deck(models, cells, -40, replica), tmp_path / "replica")
-    assert found["istart_max_na"] == pytest.approx(figures(log)["pull_up"] * 1e9, rel=1e-3)
+    assert "istart_max_na" not in found
 
 
 def test_line_agrees_with_two_operating_points(models, cells, tmp_path):

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from angtrim import build
+from angtrim.blockspec import BlockError
 from angtrim.circuit import load_circuit
 from angtrim.floorplan import build_macros, layout_block, set_form, template_calls
 from angtrim.geometry import Cell, Rect
@@ -17,8 +18,9 @@ from angtrim.router import (Channel, RouteError, Segment, check_channel,
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "blocks" / "sky130A"
 CASES = ROOT / "tests" / "cases" / "layout"
-LAID_OUT = ("vth_extractor", "startup", "ptat_generator", "opamp",
-            "bias_distribution")
+BLOCK_CELLS = ("vth_extractor", "startup", "ptat_generator", "opamp",
+               "bias_distribution")
+LAID_OUT = BLOCK_CELLS + ("vthref",)
 
 
 @pytest.fixture(scope="module")
@@ -60,7 +62,7 @@ def test_bad_layout_stops_build(tmp_path, case, key, words, capsys):
 
 def test_forms_follow_the_sets(kit):
     forms = {}
-    for name in LAID_OUT:
+    for name in BLOCK_CELLS:
         circuit = load_circuit(BLOCKS / f"{name}.yaml")
         for set_name, calls in template_calls(kit, circuit).items():
             forms[(name, set_name)] = set_form(circuit, set_name, calls)
@@ -83,7 +85,7 @@ def test_forms_follow_the_sets(kit):
 def test_layout_nets_are_the_netlist_nets(kit):
     """Every net that a macro reaches is a node of the rendered block, so
     the layout takes its connectivity from the template alone."""
-    for name in LAID_OUT:
+    for name in BLOCK_CELLS:
         circuit = load_circuit(BLOCKS / f"{name}.yaml")
         view = (ROOT / "views" / "sky130A" / f"{name}.spice").read_text()
         nodes = {word for line in view.splitlines()
@@ -297,3 +299,127 @@ def test_quiet_local_track_stands_behind_a_rail_shield(kit):
     # the shield has no stubs of its own
     assert not [c for c in cell.contacts if c.kind == "route0_route1"
                 and c.rect.y1 >= shield.y1 and c.rect.y2 <= shield.y2]
+
+
+# ---------------------------------------------------------------------------
+# Top cell
+# ---------------------------------------------------------------------------
+
+def test_blocks_face_the_channel_between_the_rows():
+    top = load_circuit(BLOCKS / "vthref.yaml")
+    for index, row in enumerate(top.layout.rows):
+        for name in row:
+            if name in top.blocks:
+                edge = load_circuit(BLOCKS / f"{name}.yaml").layout.pin_edge
+                assert edge == ("top" if index == 0 else "bottom"), name
+
+
+def test_block_macro_names_inner_nets_after_its_instance(kit):
+    from angtrim.floorplan import block_macro
+
+    top = load_circuit(BLOCKS / "vthref.yaml")
+    macro = block_macro(kit, top, "startup", "xstart",
+                        ["vdd", "vss", "nbias", "start"])
+    nets = {shape.net for shape in macro.cell.shapes if shape.net}
+    assert {"vdd", "vss", "nbias", "start", "xstart_det", "xstart_top"} <= nets
+    assert "det" not in nets and "top" not in nets
+    assert sorted(macro.pins) == ["nbias", "start", "vdd", "vss"]
+    assert {edge for edge, _ in macro.pins.values()} == {"top"}
+    assert not [label for label in macro.cell.labels if label.pin]
+    assert macro.cell.matched_sets == []
+
+
+def test_block_macro_needs_a_net_a_pin(kit):
+    from angtrim.floorplan import block_macro
+
+    top = load_circuit(BLOCKS / "vthref.yaml")
+    with pytest.raises(BlockError, match="wires 3 nets to the 4 pins of startup"):
+        block_macro(kit, top, "startup", "xstart", ["vdd", "vss", "nbias"])
+
+
+@pytest.mark.parametrize("edge, words", [
+    ("side", "must be top or bottom, got 'side'"),
+])
+def test_bad_pin_edge_stops(tmp_path, edge, words):
+    text = (BLOCKS / "startup.yaml").read_text().replace(
+        "pin_edge: top", f"pin_edge: {edge}")
+    path = tmp_path / "startup.yaml"
+    path.write_text(text)
+    with pytest.raises(BlockError, match=words):
+        load_circuit(path)
+
+
+def top_case(tmp_path, old, new):
+    """A copy of the sky130A block files with one edit to vthref's."""
+    import shutil
+
+    folder = tmp_path / "blocks"
+    shutil.copytree(BLOCKS, folder)
+    path = folder / "vthref.yaml"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return load_circuit(path)
+
+
+def test_net_on_block_pins_facing_two_channels_stops(tmp_path, kit):
+    # startup moves to the upper row, where its pins still face up
+    circuit = top_case(tmp_path,
+                       "    - [ptat_generator, bias_distribution, startup]\n"
+                       "    - [vth_extractor, opamp,",
+                       "    - [ptat_generator, bias_distribution]\n"
+                       "    - [vth_extractor, startup, opamp,")
+    with pytest.raises(RouteError, match="reaches block pins that face "
+                                         "channels 1, 2"):
+        layout_block(kit, circuit)
+
+
+def test_vss_pin_facing_a_channel_without_its_rail_stops(tmp_path, kit):
+    # the output sets move below, so their vss rail leaves channel 1
+    circuit = top_case(tmp_path,
+                       "    - [ptat_generator, bias_distribution, startup]\n"
+                       "    - [vth_extractor, opamp, output_linear, "
+                       "output_diode, output_sink]",
+                       "    - [output_linear, output_diode, output_sink]\n"
+                       "    - [ptat_generator, bias_distribution, startup]\n"
+                       "    - [vth_extractor, opamp]")
+    with pytest.raises(RouteError, match="faces channel 2, which has no vss rail"):
+        layout_block(kit, circuit)
+
+
+def test_top_cell_keeps_foreign_columns_off_the_blocks(kit):
+    from angtrim.router import route_block
+
+    top = load_circuit(BLOCKS / "vthref.yaml")
+    macros, nets = build_macros(kit, top)
+    cell, block = route_block(kit, "vthref", top.layout.rows, macros, top.pins,
+                              top.layout.quiet, nets, top.layout.noisy)
+    blocks = [name for name, macro in macros.items() if macro.form == "block"]
+    assert sorted(blocks) == sorted(BLOCK_CELLS)
+    for name in blocks:
+        box = block.box(name)
+        own = {shape.net for shape in macros[name].cell.shapes}
+        for shape in cell.shapes:
+            rect = shape.rect
+            if shape.layer == "route3" and shape.net not in own and \
+                    rect.x1 < box.x2 and rect.x2 > box.x1 and \
+                    rect.y1 < box.y2 and rect.y2 > box.y1:
+                raise AssertionError(f"{shape.net} runs over {name}")
+    pins = [label for label in cell.labels if label.pin]
+    assert sorted(label.text for label in pins) == sorted(top.pins)
+
+
+@pytest.mark.parametrize("pairs, pair, closes", [
+    ({("a", "b")}, ("b", "a"), True),
+    ({("a", "b"), ("b", "c")}, ("c", "a"), True),
+    ({("a", "b"), ("b", "c")}, ("a", "c"), False),
+    ({("", "a")}, ("a", "b"), False),
+    (set(), ("a", "a"), False),
+])
+def test_a_meeting_that_closes_a_cycle_is_barred(kit, pairs, pair, closes):
+    from angtrim.router import Block
+
+    block = Block(kit, "case", [], {}, [], [], set())
+    block.below = {1: set(pairs)}
+    assert block.closes_cycle(1, pair) is closes
+    assert block.closes_cycle(2, pair) is False

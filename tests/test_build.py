@@ -152,7 +152,9 @@ def test_committed_netlist_is_current(tmp_path, block):
 def test_every_block_is_signed_off():
     with open(ROOT / "signoff" / "vthref_sky130.toml", "rb") as stream:
         config = tomllib.load(stream)
-    assert sorted(config["library"]["cells"]) == sorted(p.stem for p in LAYOUTS)
+    cells = config["library"]["cells"] + [cell["name"] for cell in config["cell"]
+                                          if cell.get("layout") != ""]
+    assert sorted(cells) == sorted(p.stem for p in LAYOUTS)
 
 
 @pytest.mark.parametrize("block", LAYOUTS, ids=lambda p: p.stem)

@@ -97,8 +97,16 @@ def test_square_ratio_of_a_stack():
 
 
 def test_build_writes_netlist_only(tmp_path):
-    build.build(BLOCKS / "vthref.yaml", tmp_path)
-    assert sorted(p.name for p in tmp_path.iterdir()) == ["vthref.spice"]
+    # a circuit without a layout section, here vthref without its own
+    import shutil
+
+    blocks = tmp_path / "blocks"
+    shutil.copytree(BLOCKS, blocks)
+    text = (blocks / "vthref.yaml").read_text()
+    (blocks / "vthref.yaml").write_text(text[:text.index("\nlayout:")] + "\n")
+    out = tmp_path / "out"
+    build.build(blocks / "vthref.yaml", out)
+    assert sorted(p.name for p in out.iterdir()) == ["vthref.spice"]
 
 
 # ---------------------------------------------------------------------------

@@ -314,3 +314,83 @@ def test_a_missing_bias_figure_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", lambda deck, folder: "low0 = 9x\n")
     with pytest.raises(SpiceError, match="unparsed line"):
         extracted.bias_currents("* cells", tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# The laid-out top cell at tt and 27 °C
+# ---------------------------------------------------------------------------
+# The extraction of vthref is flat: every device stands in the top cell,
+# renumbered, and the inner nets of a block are named INSTANCE_NET. The
+# hand model finds its devices by their nets and reads its nodes under
+# those names. The first run gave vref 34 uV above the schematic, gamma
+# 7e-5 higher and the extractor condition 2e-6 apart, from the wiring of
+# R_ext and R27 in segments and the junctions of the routed nets. The
+# tolerances are those of the blocks above, and 0.5 mV on vref, a tenth of
+# the spread that the mismatch budget allows.
+
+TOP_RELATIONS = {
+    "extractor condition I1/(W/L)M1A over 4·I2/(W/L)M1B": 1e-3,
+    "gamma from the four mirror ratios": 1e-3,
+}
+
+
+@pytest.fixture(scope="module")
+def top_cell(tmp_path_factory):
+    from angtrim import handmodel
+    from angtrim.extracted import probes_by_nets
+
+    folder = tmp_path_factory.mktemp("top")
+    sizes = handmodel.Sizes()
+    found = {}
+    layout = extract(["vthref"], folder / "cells")["vthref"]
+    for label, cells in (("schematic", netlist("vthref")), ("layout", layout)):
+        probes = probes_by_nets(cells, handmodel._probes(sizes))
+        points = {temp: handmodel.operating_point(
+            "tt", temp, cells=cells, probes=probes,
+            folder=folder / f"{label}{temp}") for temp in (-40, 27, 125)}
+        found[label] = ({r.name: r for r in handmodel.relations(
+            sizes, points[27], points[-40], points[125])}, points[27], probes)
+    return found
+
+
+def test_top_cell_is_flat(top_cell):
+    _, _, probes = top_cell["layout"]
+    assert probes["m1a"][0] == "" and probes["mr2"][0] == ""
+    assert probes["m1a"][1] != "xm1a_0"
+
+
+def test_vref_holds_in_the_extracted_top_cell(top_cell):
+    _, schematic, _ = top_cell["schematic"]
+    _, layout, _ = top_cell["layout"]
+    assert abs(layout["vref"] - schematic["vref"]) < 0.5e-3
+
+
+@pytest.mark.parametrize("name", list(TOP_RELATIONS))
+def test_relation_holds_in_the_extracted_top_cell(top_cell, name):
+    schematic, _, _ = top_cell["schematic"]
+    layout, _, _ = top_cell["layout"]
+    assert layout[name].holds
+    assert abs(layout[name].simulated - schematic[name].simulated) \
+        < TOP_RELATIONS[name]
+
+
+def test_flat_node_names():
+    from angtrim.extracted import flat_node
+
+    assert flat_node("xdut.xext.n3") == "xdut.xext_n3"
+    assert flat_node("xdut.v25") == "xdut.v25"
+    assert flat_node("vref") == "vref"
+
+
+def test_a_block_device_off_its_net_in_the_top_cell_fails(top_cell, tmp_path):
+    from angtrim.extracted import is_flat, probes_by_nets
+    from angtrim import handmodel
+
+    text = extract(["vthref"], tmp_path / "cells")["vthref"]
+    assert is_flat(text)
+    line = next(line for line in text.splitlines()
+                if line.split()[1:5] == ["nbias", "start", "xext_n3", "xext_n3"])
+    text = text.replace(line, line.replace(" xext_n3 xext_n3 ", " xext_n3 vdd ", 1), 1)
+    with pytest.raises(SpiceError, match="1 devices of m1a next to its source "
+                                         "in vthref, for 2 units"):
+        probes_by_nets(text, handmodel._probes(handmodel.Sizes()))

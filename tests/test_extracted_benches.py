@@ -59,6 +59,13 @@ def test_a_garbled_tc_output_fails(old, new, message):
         benches.tc_figures(edited(TC, old, new))
 
 
+def test_the_probe_check_line_is_read_over():
+    text = "probe_check: 38 nets inside vthref found in cells.spice\n" + TC
+    assert benches.tc_figures(text) == benches.Tc(tc_ppm=1.629, trim_code=35)
+    with pytest.raises(benches.BenchError, match="unparsed line"):
+        benches.tc_figures("probe_check: some nets found\n" + TC)
+
+
 def test_an_unexpected_figure_fails():
     with pytest.raises(benches.BenchError, match="unexpected figure"):
         benches.tc_figures(TC + "tc_best = 1.629\n")
@@ -75,38 +82,45 @@ def test_empty_tc_output_fails():
 
 def test_startup_case_figures():
     found = benches.startup_figures(UP)
-    assert sorted(found) == [0, 63]
-    assert found[0] == benches.Startup(code=0, fast_us=142.20, slow_us=1015.75, parked=0,
-                                       fast_settled=True, slow_settled=True)
-    assert (found[63].fast_us, found[63].slow_us) == (146.70, 1018.85)
+    assert sorted(found) == [0, 32, 63]
+    assert found[0] == benches.Startup(code=0, fast_us=142.20, slow_us=None, parked=0,
+                                       fast_settled=True, slow_settled=None)
+    assert found[32] == benches.Startup(code=32, fast_us=144.05, slow_us=1016.55, parked=0,
+                                        fast_settled=True, slow_settled=True)
+    assert (found[63].fast_us, found[63].slow_us) == (146.70, None)
 
 
 def test_a_ramp_that_never_settles_is_marked():
-    text = edited(UP, "  63     146.70    1018.85  0",
-                  "  63     400.00    1018.85  1 (fast never settles)")
+    text = edited(UP, "  63     146.70          -  0",
+                  "  63     400.00          -  1 (fast never settles)")
     text = edited(text, "t_start_us = 146.70", "t_start_us = 400.00")
     text = edited(text, "parked = 0\nparked = 0\nparked = 0",
                   "parked = 0\nparked = 0\nparked = 1")
     found = benches.startup_figures(text)[63]
-    assert (found.fast_settled, found.slow_settled, found.parked) == (False, True, 1)
+    assert (found.fast_settled, found.slow_settled, found.parked) == (False, None, 1)
 
 
 def test_a_code_that_was_not_run_fails():
     text = UP
-    for line in ("  63     146.70    1018.85  0\n", "t_start_us = 146.70\n",
-                 "t_start_slow_us = 1018.85\n", "parked = 0\n"):
+    for line in ("  63     146.70          -  0\n", "t_start_us = 146.70\n", "parked = 0\n"):
         text = edited(text, line, "")
     with pytest.raises(benches.BenchError, match="no start-up figures of code 63"):
         benches.startup_figures(text)
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("  63     146.70    1018.85  0\n", "", "3 lines of t_start_us for 2 table rows"),
-    ("t_start_slow_us = 1015.75\n", "", "2 lines of t_start_slow_us"),
+    ("  63     146.70          -  0\n", "", "3 lines of t_start_us for 2 table rows"),
+    ("t_start_slow_us = 1016.55\n", "", "0 lines of t_start_slow_us for 1 table rows"),
+    ("   0     142.20          -", "   0     142.20    1015.75",
+     "1 lines of t_start_slow_us for 2 table rows"),
+    ("  32     144.05    1016.55", "  32     144.05          -",
+     "1 lines of t_start_slow_us for 0 table rows"),
+    ("   0     142.20          -  0", "   0     142.20          -  0 (slow never settles)",
+     "slow ramp that was not run"),
     ("t_start_us = 142.20", "t_start_us = 142.30", "do not follow the table"),
     ("t_start_us = 142.20", "t_start_us = 14x.20", "not a number"),
-    ("   0     142.20    1015.75  0", "   0     142.20    1015.75  2", "not 0 or 1"),
-    ("   0     142.20    1015.75  0", "   0     142.20", "unparsed line"),
+    ("   0     142.20          -  0", "   0     142.20          -  2", "not 0 or 1"),
+    ("   0     142.20          -  0", "   0     142.20", "unparsed line"),
     ("parked = 0\n", "", "2 lines of parked"),
     ("code    fast_us", "code    fast", "unparsed line"),
 ])
@@ -182,23 +196,16 @@ def test_an_unsettled_ramp_has_no_difference():
     assert benches.ramp_cells(settled, unsettled, "slow") == ["1015.75", "1015.75", "same"]
 
 
+def test_a_slow_ramp_that_was_not_run_has_no_difference():
+    run = benches.Startup(32, 144.05, 1016.55, 0, True, True)
+    fast_only = benches.Startup(32, 144.05, None, 0, True, None)
+    assert benches.ramp_cells(run, fast_only, "slow") == ["1016.55", "not run", "n/a"]
+    assert benches.ramp_cells(fast_only, run, "slow") == ["not run", "1016.55", "n/a"]
+
+
 # ---------------------------------------------------------------------------
-# Probed nets and wiring
+# Wiring
 # ---------------------------------------------------------------------------
-
-BENCH = "xpg dpg xdut.xptat.n2v 0 0 nfet\n.nodeset v(xdut.nbias)=0.8 v(xdut.v25)=0.35\n" \
-        "alterparam ns_v25 = $&xdut.v25\n"
-
-
-def test_probes_are_found():
-    assert benches.probed(BENCH) == ["xdut.nbias", "xdut.v25", "xdut.xptat.n2v"]
-    assert benches.missing_probes(BENCH, SMALL) == []
-
-
-def test_a_missing_probed_net_is_named():
-    text = SMALL.replace("n2v", "net_12_5")
-    assert benches.missing_probes(BENCH, text) == ["xdut.xptat.n2v"]
-
 
 def test_wiring_capacitance_per_net():
     found = benches.wiring(SMALL, "ptat_generator")
@@ -251,8 +258,10 @@ def report_context(extracted_code=35, parked=0):
     tc_at = [benches.Point("tt", "tt", "typical", 3.3, 27.0, False)]
     startup_at = [benches.Point("tt", "tt", "typical", 2.7, -40.0, True)]
     up = benches.startup_figures(UP)
-    late = {code: benches.Startup(code, each.fast_us + 1, each.slow_us - 1, parked,
-                                  True, True) for code, each in up.items()}
+    late = {code: benches.Startup(code, each.fast_us + 1,
+                                  None if each.slow_us is None else each.slow_us - 1,
+                                  parked, True, each.slow_settled)
+            for code, each in up.items()}
     results = {
         benches.Job("schematic", "tc", tc_at[0]): benches.Tc(1.629, 35),
         benches.Job("extracted", "tc", tc_at[0]): benches.Tc(1.702, extracted_code),

@@ -108,3 +108,42 @@ def test_wiring_sums_the_capacitors():
     assert blocks.wiring(text) == pytest.approx(4.0)
     with pytest.raises(blocks.BenchError, match="unread capacitor line"):
         blocks.wiring("Cw0 x y 1.5f\n")
+
+
+# ---------------------------------------------------------------------------
+# A sign-off run against a schematic run
+# ---------------------------------------------------------------------------
+
+SCHEMATIC_RUN = """row,where,value,unit,netlist
+stability,ff temp=125,66.98,°,schematic
+stability,ff temp=125,49.56,°,schematic
+startup,ss temp=-40 vdd=2.7,175.7,µs,schematic
+"""
+LAYOUT_RUN = """row,where,value,unit,netlist
+stability,ff temp=125,65.47,°,layout
+stability,ff temp=125,45.6,°,layout
+startup,ss temp=-40 vdd=2.7,84.92,µs,layout
+area,the bounding box of vthref,171443.2,µm²,layout
+"""
+
+
+def test_runs_compare_place_by_place():
+    lines, only = blocks.compare_runs(SCHEMATIC_RUN, LAYOUT_RUN, blocks.read_limits())
+    found = {line.row: line for line in lines}
+    assert found["stability"].schematic == 49.56
+    assert found["stability"].extracted == 45.6
+    assert found["startup"].extracted == 84.92
+    assert only == [(("area", "the bounding box of vthref"), 171443.2)]
+    text = blocks.runs_report(lines, only, "run a", "run b", "command")
+    assert "45.6 at ff temp=125" in text and "area is measured on the layout only" in text
+
+
+def test_runs_of_the_wrong_netlist_fail():
+    with pytest.raises(blocks.BenchError, match="netlist 'schematic', expected 'layout'"):
+        blocks.compare_runs(SCHEMATIC_RUN, SCHEMATIC_RUN, blocks.read_limits())
+
+
+def test_a_place_missing_from_one_run_fails():
+    layout = LAYOUT_RUN.replace("startup,ss temp=-40 vdd=2.7,84.92,µs,layout\n", "")
+    with pytest.raises(blocks.BenchError, match="other rows or places"):
+        blocks.compare_runs(SCHEMATIC_RUN, layout, blocks.read_limits())

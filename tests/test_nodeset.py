@@ -77,6 +77,53 @@ def test_plain_elements_are_read():
     assert held(text) == ["xdut.g"]
 
 
+def test_placed_devices_keep_their_cell_and_path():
+    text = cell("xb g out blk", f"xm0 g g vdd vdd {NMOS}") + \
+        cell(f"xm1 b a 0 0 {NMOS}", "r1 a b 1k", name="blk", pins="a b")
+    found = {device["words"][0]: device
+             for device in nodeset.placed_devices(nodeset.subcircuits(text), top="top")}
+    assert (found["xm1"]["cell"], found["xm1"]["path"], found["xm1"]["nets"]) == \
+        ("blk", "xdut.xb", ["out", "xdut.g", None, None])
+    assert (found["xm0"]["kind"], found["xm0"]["model"], found["r1"]["kind"]) == \
+        ("mos", "sky130_fd_pr__nfet_g5v0d10v5", "other")
+
+
+# ---------------------------------------------------------------------------
+# Probed nets
+# ---------------------------------------------------------------------------
+
+SMALL = (ROOT / "tests" / "cases" / "extracted_benches" / "small_vthref.spice").read_text()
+BENCH = "xpg dpg xdut.xptat.n2v 0 0 nfet\n.nodeset v(xdut.nbias)=0.8 v(xdut.v25)=0.35\n" \
+        "alterparam ns_v25 = $&xdut.v25\n"
+
+
+def test_probes_are_found():
+    assert nodeset.probed(BENCH) == ["xdut.nbias", "xdut.v25", "xdut.xptat.n2v"]
+    assert nodeset.missing_probes(BENCH, SMALL) == []
+
+
+def test_a_missing_probed_net_is_named():
+    text = SMALL.replace("n2v", "net_12_5")
+    assert nodeset.missing_probes(BENCH, text) == ["xdut.xptat.n2v"]
+
+
+def test_comments_and_device_parameters_are_no_probes():
+    text = "* v(xdut.gone) in a comment\nlet a = @m.xdut.xptat.xm1[id] ; v(xdut.gone2)\n" \
+           "alter v.xdut.vprobe acmag = 1\nprint v(xdut.nbias)\n"
+    assert nodeset.probed(text) == ["xdut.nbias"]
+
+
+def test_a_flat_top_cell_gets_joined_names():
+    flat = cell(f"xm1 xa_n xa_n vss vss {NMOS}", f"xm2 out xa_n vss vss {NMOS}")
+    text = "v(xdut.xa.n) v(xdut.xa.xb.m) v(xdut.p) @m.xdut.xa.xm1[id]"
+    assert nodeset.flat_names(text, flat, top="top") == \
+        "v(xdut.xa_n) v(xdut.xa_xb_m) v(xdut.p) @m.xdut.xa.xm1[id]"
+    hierarchical = cell("xa vss blk") + cell(f"xm1 n n v v {NMOS}", name="blk", pins="v")
+    assert nodeset.flat_names(text, hierarchical, top="top") == text
+    with pytest.raises(nodeset.NodesetError, match="no .subckt vthref"):
+        nodeset.flat_names(text, flat)
+
+
 # ---------------------------------------------------------------------------
 # Garbled netlists
 # ---------------------------------------------------------------------------

@@ -7,6 +7,7 @@ import importlib.util
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -20,6 +21,9 @@ CASES  = ROOT / "tests" / "cases" / "stability"
 spec = importlib.util.spec_from_file_location("stability", SCRIPT)
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
+
+sys.path.insert(0, str(CASES.parent))
+from flat_netlist import flatten  # noqa: E402
 
 
 def gain_table(name):
@@ -150,35 +154,72 @@ def test_garbled_probe_run_fails(name, reason):
 # Break point
 # ---------------------------------------------------------------------------
 
+def body(cells, name):
+    return cells.split(f".subckt {name} ", 1)[1].split(".ends", 1)[0]
+
+
 def test_break_on_the_schematic(tmp_path):
     text = netlist(folder=tmp_path)
-    cells, path, miller = bench.break_loop(text)
-    assert path == "xamp"
-    assert miller and all(name.startswith("xmcc_") for name, _ in miller)
-    body = cells.split(".subckt opamp", 1)[1].split(".ends", 1)[0]
-    gates = [line.split()[0] for line in body.splitlines()
+    cells, miller = bench.break_loop(text)
+    assert miller and all(path == "xdut.xamp" and name.startswith("xmcc_")
+                          for path, name, _ in miller)
+    opamp = body(cells, "opamp")
+    assert opamp.startswith("vdd vss pbias inp inn out stb_gate\n")
+    gates = [line.split()[0] for line in opamp.splitlines()
              if line.startswith("x") and " stb_gate " in line]
     assert gates and all(name.startswith("xmi1_") for name in gates)
-    assert not re.search(r"^x\S+ \S+ inn ", body, re.MULTILINE)
-    assert "vstb_probe stb_gate inn" in body and "istb_probe 0 inn" in body
+    assert not re.search(r"^x\S+ \S+ inn ", opamp, re.MULTILINE)
+    top = body(cells, "vthref")
+    assert "xamp vdd vss pbias v25 p vref stb_gate opamp" in top
+    assert "vstb_probe stb_gate p dc 0 ac 0" in top and "istb_probe 0 p dc 0 ac 0" in top
 
 
 def test_break_one_level_down_with_a_continuation():
-    cells, path, _ = bench.break_loop((CASES / "nested_opamp.spice").read_text())
-    assert path == "xcore.xamp"
-    assert cells.count(" stb_gate ") == 3
+    cells, miller = bench.break_loop((CASES / "nested_opamp.spice").read_text())
+    assert [path for path, _, _ in miller] == ["xdut.xcore.xamp"]
+    assert cells.count(" stb_gate ") == 5
+    assert "xcore vdd vss pbias v25 p vref stb_gate core" in body(cells, "vthref")
+    assert body(cells, "core").startswith("vdd vss pbias v25 p vref stb_gate\n")
+
+
+def test_the_pin_name_of_the_break_does_not_matter():
+    cells, _ = bench.break_loop((CASES / "opamp_without_inn.spice").read_text())
+    assert "xmi1_0 d1 stb_gate tail tail" in body(cells, "opamp")
+
+
+def test_break_on_a_flat_netlist():
+    cells, miller = bench.break_loop((CASES / "flat_vthref.spice").read_text())
+    assert miller == [("xdut", "x3", "sky130_fd_pr__pfet_g5v0d10v5")]
+    top = body(cells, "vthref")
+    assert [line.split()[0] for line in top.splitlines() if " stb_gate " in line] == \
+        ["X0", "X2", "vstb_probe"]
+    assert top.startswith("vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5\n")
+    assert "X6 vref vref p vss" in top and "X7 p vref vss vss" in top
 
 
 @pytest.mark.parametrize("name, reason", [
-    ("no_opamp.spice", "no .subckt opamp"),
-    ("opamp_without_inn.spice", "has no pin inn"),
-    ("no_gate_on_inn.spice", "no gate in opamp is on inn"),
-    ("two_opamps.spice", "2 instances of opamp"),
-    ("no_miller.spice", "no MOS capacitor"),
+    ("flat_no_gate_on_p.spice", "no gate inside vthref is on net p"),
+    ("no_opamp.spice", "no gate inside vthref is on net p"),
+    ("no_gate_on_inn.spice", "no gate inside vthref is on net p"),
+    ("two_opamps.spice", "xmi1_0 in opamp is on xdut.p in one instance of opamp and on "
+                         "xdut.out in another"),
+    ("no_miller.spice", "no MOS capacitor inside vthref is on vref"),
 ])
 def test_netlist_without_a_break_point_fails(name, reason):
     with pytest.raises(bench.BenchError, match=reason):
         bench.break_loop((CASES / name).read_text())
+
+
+def test_flat_netlist_without_the_net_fails():
+    text = re.sub(r" p(?= )", " xamp_inn", (CASES / "flat_vthref.spice").read_text())
+    with pytest.raises(bench.BenchError, match="has no net p inside vthref"):
+        bench.break_loop(text)
+
+
+def test_a_taken_gate_node_fails():
+    text = (CASES / "nested_opamp.spice").read_text().replace("tail", "stb_gate")
+    with pytest.raises(bench.BenchError, match="opamp already has a node stb_gate"):
+        bench.break_loop(text)
 
 
 @pytest.mark.parametrize("pins, reason", [
@@ -237,11 +278,15 @@ def test_missing_header_fails(corner, monkeypatch, capsys, tmp_path):
     assert "is missing" in err and figures(out) == {}
 
 
-def test_netlist_without_the_opamp_fails(corner, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "no_opamp.spice"))
+@pytest.mark.parametrize("name, reason", [
+    ("no_opamp.spice", "no gate inside vthref is on net p"),
+    ("flat_no_gate_on_p.spice", "no gate inside vthref is on net p"),
+])
+def test_netlist_without_a_gate_on_p_fails(corner, monkeypatch, capsys, name, reason):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / name))
     assert bench.main() == 1
     out, err = capsys.readouterr()
-    assert "cannot be broken" in err and figures(out) == {}
+    assert reason in err and figures(out) == {}
 
 
 def test_ngspice_error_fails(corner, monkeypatch, capsys):
@@ -249,6 +294,20 @@ def test_ngspice_error_fails(corner, monkeypatch, capsys):
     assert bench.main() == 1
     out, err = capsys.readouterr()
     assert "stability: error: ngspice failed" in err and figures(out) == {}
+
+
+def test_flat_netlist_gives_the_same_margins(corner, monkeypatch, capsys, tmp_path):
+    assert bench.main() == 0
+    hierarchical = figures(capsys.readouterr().out)
+    flat = tmp_path / "flat.spice"
+    flat.write_text(flatten((tmp_path / "cells.spice").read_text()))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(flat))
+    assert bench.main() == 0
+    found = figures(capsys.readouterr().out)
+    assert "opamp" not in flat.read_text()
+    assert sorted(found) == sorted(hierarchical)
+    for name, values in hierarchical.items():
+        assert found[name] == pytest.approx(values, abs=0.011), name
 
 
 def device_sum(opamp, prefix, parameter):

@@ -49,11 +49,11 @@ def write(path, rows):
 
 
 def folder_with(tmp_path, fast=None, slow=None, reference=None):
+    """Files of a run. The slow ramp runs at the nominal code only."""
     for code in CODES:
         write(tmp_path / f"startup_ref_{code}", [reference or row(1.6, VREF)])
         write(tmp_path / f"startup_fast_{code}", fast or settle(20e-6, 400e-6))
-        write(tmp_path / f"startup_slow_{code}",
-              slow or settle(300e-6, 1.4e-3, step=2e-6))
+    write(tmp_path / f"startup_slow_{CODES[0]}", slow or settle(300e-6, 1.4e-3, step=2e-6))
     return tmp_path
 
 
@@ -143,8 +143,27 @@ def test_slow_ramp_alone_can_park(tmp_path):
     stuck = [row(t * 1e-6, 0.0, 0.0) for t in range(2, 1402, 2)]
     result = run(folder_with(tmp_path, slow=stuck))
     assert result.returncode == 0, result.stderr
-    assert printed(result, "parked") == [1, 1, 1]
+    assert printed(result, "parked") == [1, 0, 0]
     assert max(printed(result, "t_start_us")) < 200
+
+
+def test_slow_ramp_at_the_nominal_code_only(tmp_path):
+    result = run(folder_with(tmp_path))
+    assert result.returncode == 0, result.stderr
+    tau = 300e-6
+    assert printed(result, "t_start_slow_us") == pytest.approx([tau * math.log(100) * 1e6],
+                                                               abs=2.5)
+    rows = [line.split() for line in result.stdout.splitlines()[1:4]]
+    assert [(int(words[0]), words[2]) for words in rows][1:] == [(0, "-"), (63, "-")]
+    assert rows[0][0] == "16" and rows[0][2] != "-"
+
+
+def test_slow_files_of_other_codes_are_not_read(tmp_path):
+    folder = folder_with(tmp_path)
+    (folder / "startup_slow_0").write_text("garbled\n")
+    result = run(folder)
+    assert result.returncode == 0, result.stderr
+    assert printed(result, "parked") == [0, 0, 0]
 
 
 def test_one_code_parked_in_either_order(tmp_path):
@@ -160,12 +179,13 @@ def test_one_code_parked_in_either_order(tmp_path):
 # Bad input
 # ---------------------------------------------------------------------------
 
-def test_missing_file_fails(tmp_path):
+@pytest.mark.parametrize("name", ["startup_slow_16", "startup_fast_63", "startup_ref_0"])
+def test_missing_file_fails(tmp_path, name):
     folder = folder_with(tmp_path)
-    (folder / "startup_slow_63").unlink()
+    (folder / name).unlink()
     result = run(folder)
     assert result.returncode == 1
-    assert "startup_slow_63" in result.stderr
+    assert name in result.stderr
 
 
 def test_garbled_line_fails(tmp_path):
@@ -188,7 +208,29 @@ def test_reference_in_the_zero_state_fails(tmp_path):
     folder = folder_with(tmp_path, reference=row(1.6, 1e-6, 0.0))
     result = run(folder)
     assert result.returncode == 1
-    assert "current is zero" in result.stderr
+    assert "is not a running state" in result.stderr
+
+
+@pytest.mark.parametrize("vref, passes", [(0.99, False), (1.0, True),
+                                          (1.45, True), (1.46, False),
+                                          (0.039, False)])
+def test_reference_vref_just_past_the_running_band(tmp_path, vref, passes):
+    folder = folder_with(tmp_path, reference=row(1.6, vref))
+    result = run(folder)
+    assert (result.returncode == 0) is passes
+    if not passes:
+        assert "is not a running state" in result.stderr
+
+
+@pytest.mark.parametrize("scale, passes", [(0.09e-9 / 4e-9, False),
+                                           (0.11e-9 / 4e-9, True)])
+def test_reference_current_just_past_its_floor(tmp_path, scale, passes):
+    # the generator probe (4 nA) is the smallest of the three
+    folder = folder_with(tmp_path, reference=row(1.6, VREF, scale))
+    result = run(folder)
+    assert (result.returncode == 0) is passes
+    if not passes:
+        assert "generator current is" in result.stderr
 
 
 def test_reference_with_two_rows_fails(tmp_path):

@@ -4,6 +4,8 @@
 
 import importlib.util
 import os
+import re
+import sys
 from pathlib import Path
 
 import pytest
@@ -18,6 +20,9 @@ NETLIST = ROOT / "views" / "sky130A" / "vthref.spice"
 spec = importlib.util.spec_from_file_location("tc_alt_models", SCRIPT)
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
+
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+from flat_netlist import flatten  # noqa: E402
 
 
 @pytest.fixture
@@ -62,8 +67,9 @@ def test_bad_setting_fails(corner, monkeypatch, capsys, name, value, reason):
 
 def test_ngspice_error_fails(corner, monkeypatch, capsys, tmp_path):
     broken = tmp_path / "broken.spice"
-    broken.write_text(".subckt vthref vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5\n"
-                      "xbad vref vss nokit_device\n.ends\n")
+    broken.write_text(NETLIST.read_text().replace(
+        "xmsl_0 top top vdd vdd sky130_fd_pr__pfet_g5v0d10v5",
+        "xmsl_0 top top vdd vdd nokit__pfet"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(broken))
     assert bench.main() == 1
     out, err = capsys.readouterr()
@@ -84,10 +90,40 @@ def test_ngspice_runs_on_one_thread(corner, monkeypatch, capsys):
     assert "stopped here" in capsys.readouterr().err
 
 
-def test_deck_reaches_the_nodeset_files():
-    text = bench.deck("* models", NETLIST, 27.0, 3.3)
-    for name in ("vthref_nodeset.inc", "vthref_nodeset_take.inc"):
-        assert f'.include "{ROOT / "benches" / name}"' in text
+def stopped_deck(monkeypatch, capsys, corner):
+    """The deck that main writes, with ngspice stopped before it runs."""
+    def fake_run(command, **options):
+        raise OSError("stopped here")
+
+    monkeypatch.setattr(bench.subprocess, "run", fake_run)
+    assert bench.main() == 1
+    assert "stopped here" in capsys.readouterr().err
+    return (corner / "tc_alt_models.sp").read_text()
+
+
+def test_deck_holds_the_nodeset_files(corner, monkeypatch, capsys):
+    text = stopped_deck(monkeypatch, capsys, corner)
+    assert "rns_xptat_n2v xdut.xptat.n2v nsn_xptat_n2v {nodeset_ohms}" in text
+    assert "alterparam ns_xptat_n2v = $&xdut.xptat.n2v" in text
+    assert ".include vthref_nodeset" not in text
+
+
+def test_a_flat_netlist_gets_its_own_names(corner, monkeypatch, capsys, tmp_path):
+    flat = tmp_path / "flat.spice"
+    flat.write_text(flatten(NETLIST.read_text()))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(flat))
+    text = stopped_deck(monkeypatch, capsys, corner)
+    assert "alterparam ns_xptat_n2v = $&xdut.xptat_n2v" in text
+    assert "xdut.xptat.n2v" not in text
+
+
+def test_a_missing_held_net_fails(corner, monkeypatch, capsys, tmp_path):
+    moved = tmp_path / "moved.spice"
+    moved.write_text(re.sub(r"\bn2v\b", "n2v_moved", NETLIST.read_text()))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(moved))
+    assert bench.main() == 1
+    out, err = capsys.readouterr()
+    assert "the netlist under test lacks xdut.xptat.n2v" in err and figures(out) == {}
 
 
 # ---------------------------------------------------------------------------

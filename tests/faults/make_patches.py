@@ -101,8 +101,8 @@ FAULTS = {
                  "beside the centre of the array, which the schematic does",
                  "not have."],
         "edits": [
-            ("from .geometry import Cell\n",
-             "from .geometry import Cell, Rect\n"),
+            ("from .geometry import Cell, ContactArray, Label, Shape\n",
+             "from .geometry import Cell, ContactArray, Label, Rect, Shape\n"),
             ("                                     base.gate, gates, rows)\n",
              "                                     base.gate, gates, rows)\n"
              "    size = kit.rule(\"via1_size\")\n"

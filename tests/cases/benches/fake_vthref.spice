@@ -1,8 +1,8 @@
 * fake_vthref.spice  stand-in for vthref in the bench tests
 * vref is vref_set at 3.3 V and moves by line_set per volt of vdd. The
 * supply current is i_load and that of rload, whose tc1 gives it a slope
-* over temperature. The start-up pull-up and a trim switch carry the device
-* names that the supply and noise benches read, from a supply of their own.
+* over temperature. A trim switch carries the device name that the noise
+* bench reads, from a supply of its own.
 
 .param vref_set=1.2 line_set=1e-3 i_load=1u r_load=1e15 tc_load=0
 
@@ -13,13 +13,7 @@ rout top vref 1k
 iload vdd vss {i_load}
 rload vdd vss {r_load} tc1={tc_load}
 vown own vss 3.3
-xstart own vss startup
 xptat own vss ptat_generator
-.ends
-
-.subckt startup vdd vss
-xmsl_0 top top vdd vdd fake_pfet
-rdet top vss 10meg
 .ends
 
 .subckt ptat_generator vdd vss

@@ -1,9 +1,11 @@
-==================================
-vthref schematic results, sky130A
-==================================
+=========================
+vthref results, sky130A
+=========================
 
 1. Circuit
 ==========
+
+vthref is laid out whole on sky130A, and every row of the specification is met on the netlist that sign-off extracts from the laid-out top cell, at the five locked corners and with 40 mismatch samples. Section 10 gives every row at every corner after extraction against the schematic. Sections 2 to 9 give the schematic figures of the benches, from which the design was sized, and the figures after extraction differ from them by the amounts of section 10.
 
 The sky130A schematic of vthref is complete: the Vth extractor with its start-up circuit, the PTAT generator with V25a, V25b and the 6-bit trim, the two-stage op-amp, the output pair MR1 and MR2, and the bias distribution with four cascoded 100 nA sinks. Every block is a YAML file in blocks/sky130A/ with one Jinja2 template, and no block holds an ideal element. Every MOS device carries the junction areas and perimeters of the finger that its primitive will draw, and every set has at most one member with an odd unit count. The figures below are those of this schematic with the combined model set, reltol = 1e-5 and the nominal trim code 32, the code that the tc bench chooses at tt. Unless a section names another command, every figure comes from one run of ``signoff run signoff/vthref_sky130.toml`` (``make signoff``) at commit a417604, which left SIGNOFF OPEN with every row of the specification met on the schematic and the faults check passing 6 of 6. The benches are described in doc/benches.rst, doc/bias.rst and doc/stability.rst, and the bench of each row is named in its table.
 
@@ -105,7 +107,7 @@ The worst corner is sf with 8.09 ppm/°C, which also meets the stretch row of 20
 3. Supply current, line regulation and supply rejection
 =======================================================
 
-The supply bench sweeps the temperature at 3.6 V with the four bias outputs tied to the supply source and prints the largest supply current (idd_max_ua) and the largest current of the start-up block (istart_max_na). The line bench sweeps VDD from 2.7 V to 3.6 V at each temperature of the row, and the psrr bench gives the rejection at 1 kHz with 1 pF on vref. The table below gives the figures per corner, each the worst over the temperatures and supplies of its row.
+The supply bench sweeps the temperature at 3.6 V with the four bias outputs tied to the supply source and prints the largest supply current (idd_max_ua). The largest steady current of the start-up block comes from the project test of the bench document (vthref supply, start-up current, line, PSRR, noise and vref, section 3), and its column was taken with ``python3 benches/startup_current.py`` at commit 3adf419. That test gave the same figures to the digit shown as the supply bench's earlier read of MSL (istart_max_na), 14.79 nA to 17.75 nA. The line bench sweeps VDD from 2.7 V to 3.6 V at each temperature of the row, and the psrr bench gives the rejection at 1 kHz with 1 pF on vref. The table below gives the figures per corner, each the worst over the temperatures and supplies of its row.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +148,7 @@ Both currents peak at -40 °C at every corner. The supply current includes the f
 4. Start-up
 ===========
 
-The startup bench (benches/startup.sp with benches/startup_post.py) solves a reference operating point at each code, held in the running state by .nodeset, then ramps VDD from 0 V in 10 µs and in 1 ms at -40 °C. The start-up time counts from the start of the ramp until vref stays within 1 % of the reference. A run is parked when, at the end of either ramp (400 µs after the fast one starts, 1.4 ms after the slow one), vref is off by more than 1 % or a probe of the extractor, generator or op-amp bias current reads less than half of its reference. The table below gives the start-up time from the fast ramp at the nominal, lowest and highest codes, and the longest from the slow ramp.
+The startup bench (benches/startup.sp with benches/startup_post.py) solves a reference operating point at each code, held in the running state by .nodeset, then ramps VDD from 0 V in 10 µs at the nominal, lowest and highest codes and in 1 ms at the nominal code, at -40 °C. The start-up time counts from the start of the ramp until vref stays within 1 % of the reference. A run is parked when, at the end of a ramp (400 µs after the fast one starts, 1.4 ms after the slow one), vref is off by more than 1 % or a probe of the extractor, generator or op-amp bias current reads less than half of its reference. The figures of this section come from ``signoff sim signoff/vthref_sky130.toml startup --schematic -j 3`` at commit 3adf419 with the deck of this section. The table below gives the start-up time from the fast ramp at each code and from the slow ramp at the nominal code.
 
 .. list-table::
    :header-rows: 1
@@ -154,65 +156,108 @@ The startup bench (benches/startup.sp with benches/startup_post.py) solves a ref
    * - Corner
      - VDD (V)
      - Fast ramp, codes 32, 0, 63 (µs, at most 200)
-     - Slow ramp, longest (µs)
+     - Slow ramp, code 32 (µs)
      - Parked
    * - tt
      - 2.7
-     - 144.0, 142.4, 146.8
-     - 1018.8
+     - 144.0, 142.2, 146.7
+     - 1016.7
      - 0
    * - tt
      - 3.6
-     - 95.0, 94.1, 97.0
-     - 807.2
+     - 95.4, 94.4, 97.1
+     - 804.5
      - 0
    * - ss
      - 2.7
-     - 172.3, 170.4, 175.6
-     - 1063.5
+     - 172.7, 170.4, 175.7
+     - 1062.1
      - 0
    * - ss
      - 3.6
-     - 110.1, 109.2, 112.5
-     - 844.8
+     - 110.5, 109.9, 112.6
+     - 842.4
      - 0
    * - ff
      - 2.7
-     - 121.0, 119.2, 123.6
-     - 976.0
+     - 121.3, 119.7, 123.6
+     - 973.5
      - 0
    * - ff
      - 3.6
-     - 81.8, 80.9, 83.9
-     - 771.4
+     - 81.9, 80.9, 83.8
+     - 768.7
      - 0
    * - sf
      - 2.7
-     - 162.2, 162.0, 162.7
-     - 1068.8
+     - 162.5, 162.0, 163.5
+     - 1068.6
      - 0
    * - sf
      - 3.6
-     - 96.7, 96.6, 97.0
-     - 842.6
+     - 96.6, 96.7, 97.2
+     - 841.9
      - 0
    * - fs
      - 2.7
-     - 137.8, 134.4, 141.2
-     - 964.8
+     - 138.6, 134.3, 141.4
+     - 963.0
      - 0
    * - fs
      - 3.6
-     - 91.4, 91.5, 91.1
-     - 768.3
+     - 91.6, 91.9, 91.1
+     - 765.4
      - 0
 
-The slowest start is 175.6 µs at ss and 2.7 V, against 149.9 µs before the margins step. The longer MD30 stack, the larger op-amp pair and the larger chain add capacitance to the self-biased nodes, which the start-up has to charge. From the slow ramp vref reaches its band near the end of the ramp, because the stacks need most of the final supply before vref comes within 1 %. The trim code moves the start-up time by at most 6.7 µs. With the injector disabled (the startup_removed fault), every one of the ten runs parks.
+The slowest start is 175.7 µs at ss and 2.7 V, against 149.9 µs before the margins step. The longer MD30 stack, the larger op-amp pair and the larger chain add capacitance to the self-biased nodes, which the start-up has to charge. From the slow ramp vref reaches its band near the end of the ramp, because the stacks need most of the final supply before vref comes within 1 %. The trim code moves the fast start-up time by at most 7.1 µs. With the injector disabled (the startup_removed fault, simulated on a copy of the view with the gate of MSI on vss), every one of the ten runs parks on both ramps (the same command with ``-D vthref_netlist=`` naming the copy, 54 s for the ten runs, three at once).
+
+The transients of the deck carry explicit maximum steps (``tran 0.2u 400u 0 2u`` and ``tran 1u 1.4m 0 10u``). Without them ngspice takes the print step as its largest, 0.2 µs on the fast ramp. The slow ramp runs at the nominal code only, because the capacitance of the trim array matters on the fast ramp, where codes 0 and 63 still run. The change must move no start-up time by more than one maximum step (2 µs on the fast ramp, 10 µs on the slow one) and must leave every parked figure unchanged. The table below compares the deck before and after the change at tt and ss, each run as ``signoff sim signoff/vthref_sky130.toml startup --schematic --corner tt`` (and ``--corner ss``) with ``-j 2`` at commit 3adf419.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - Fast ramp before, codes 32, 0, 63 (µs)
+     - Fast ramp after (µs)
+     - Slow ramp before, code 32 (µs)
+     - Slow ramp after (µs)
+     - Parked before, after
+   * - tt
+     - 2.7
+     - 144.05, 142.20, 146.70
+     - 143.99, 142.19, 146.74
+     - 1016.55
+     - 1016.66
+     - 0, 0
+   * - tt
+     - 3.6
+     - 95.03, 94.14, 97.03
+     - 95.38, 94.43, 97.07
+     - 805.22
+     - 804.52
+     - 0, 0
+   * - ss
+     - 2.7
+     - 172.52, 170.25, 175.66
+     - 172.73, 170.41, 175.73
+     - 1062.10
+     - 1062.06
+     - 0, 0
+   * - ss
+     - 3.6
+     - 110.32, 109.34, 112.42
+     - 110.47, 109.86, 112.57
+     - 842.60
+     - 842.42
+     - 0, 0
+
+Over all ten runs of the bench the fast start-up times moved by at most 0.85 µs (sf, 2.7 V, code 63) and the slow ones by at most 0.70 µs (tt, 3.6 V), and no run parked. Before the change the slow ramp at codes 0 and 63 lay within 2.5 µs of that at code 32 at every corner. The wall time of one corner (two runs at once) fell from 57.8 s to 29.6 s at tt and from 55.4 s to 27.2 s at ss, and that of the whole bench (ten runs, three at once) from 201.0 s to 104.6 s.
 
 5. Stability
 ============
 
-The stability bench (benches/stability.py) breaks the output loop at the inverting input inside the op-amp of the netlist and measures the loop gain by double injection, with 0.5 pF and 5 pF on vref. The table below gives the phase margin and the unity-gain frequency at each corner at -40 °C and 125 °C, against the project row of at least 45°, with the Miller capacitance read at the operating point.
+The stability bench (benches/stability.py) breaks the output loop at every gate on net p, which it finds by net, and measures the loop gain by double injection, with 0.5 pF and 5 pF on vref. The table below gives the phase margin and the unity-gain frequency at each corner at -40 °C and 125 °C, against the project row of at least 45°, with the Miller capacitance read at the operating point.
 
 .. list-table::
    :header-rows: 1
@@ -273,7 +318,7 @@ The stability bench (benches/stability.py) breaks the output loop at the inverti
      - 67.2°, 16.0 kHz
      - 49.6°, 14.5 kHz
 
-The least margin is 49.6° with 5 pF at ff and fs, 125 °C, against 60.9° before the margins step. The op-amp's larger load and pair add capacitance at the first stage, and m7 lost one unit to the supply budget (the sign-off run at commit 36a4b0b, with seven units and otherwise close sizes, gave 52.4°). The budget behind the sizing of the Miller capacitor and of the second stage is in doc/stability.rst. The follower of V25b is a second local loop, which no bench opens. Trial transients of the whole block at ss, -40 °C, 2.7 V and at ff, 125 °C, 3.6 V after MCF was placed showed every node of the generator steady to four digits, where it had rung at about 2 MHz before (scratch decks, not committed).
+The least margin is 49.6° with 5 pF at ff and fs, 125 °C, against 60.9° before the margins step. The break by net gave the same figures as the earlier break at the op-amp's pin inn at all 20 points, with 49.56° at worst (``signoff sim signoff/vthref_sky130.toml stability --schematic -j 3`` at commit 3adf419, before and after the change). The op-amp's larger load and pair add capacitance at the first stage, and m7 lost one unit to the supply budget (the sign-off run at commit 36a4b0b, with seven units and otherwise close sizes, gave 52.4°). The budget behind the sizing of the Miller capacitor and of the second stage is in doc/stability.rst. The follower of V25b is a second local loop, which no bench opens. Trial transients of the whole block at ss, -40 °C, 2.7 V and at ff, 125 °C, 3.6 V after MCF was placed showed every node of the generator steady to four digits, where it had rung at about 2 MHz before (scratch decks, not committed).
 
 6. Mismatch, bias outputs and noise
 ===================================
@@ -418,3 +463,13 @@ Neither row catches the fault, because the trim search absorbs the change of slo
 The PTAT generator is the first block of vthref whose layout carries the trim array on the mirror node n2v and the laid-out V25b chain, so the tc and startup benches were run with its extracted netlist in place of its schematic before the top cell exists. The figures below come from ``python3 benches/extracted_benches.py -j 3`` at commit 97e9044, on the schematic of that commit, in which MD111 and MG32 have a mirror of their own with units of 4 µm by 10 µm (the block layout document, section 4). On that schematic the tc bench chooses code 35 at tt, so the figures of section 1, which name commit a417604, no longer hold exactly for the generator. The sign-off rows themselves still judge the schematic, because vthref has no layout yet.
 
 .. include:: extracted_generator.rst
+
+
+10. Every row after extraction
+==============================
+
+The laid-out top cell places every block as a macro (block layout datasheet, section 4.1), and sign-off simulates each bench on the flat netlist that it extracts from it, with the wiring capacitance, the drawn junctions and the dummies of every block. The benches find every net that they probe or hold by its name in either netlist, and stop when a net is missing (benches datasheet).
+
+.. include:: extracted_results.rst
+
+Every binding and project row is met after extraction. The phase margin of the output loop has the least margin, 45.6° at ff and 125 °C with 5 pF on vref against 49.56° on the schematic. Of the 3.9° that it lost, 2.9° come from the op-amp's own wiring and the well of MCC on d2 (46.67° with the extracted op-amp and bias block alone, block layout datasheet, section 6), and the rest from the wiring of the top cell on p and vref. Start-up is faster on the extracted netlist (84.9 µs against 175.7 µs at ss, 2.7 V), and the loadstep settling slower (2.87 µs against 0.78 µs at its worst corner). With the extracted bias block alone it settled in 1.83 µs, where each output wire couples 3 fF to 4 fF onto vcas. The bias stretch rows stay missed, with the split of their spread in the bias datasheet, section 6.
