@@ -473,3 +473,101 @@ The laid-out top cell places every block as a macro (block layout datasheet, sec
 .. include:: extracted_results.rst
 
 Every binding and project row is met after extraction. The phase margin of the output loop has the least margin, 45.6° at ff and 125 °C with 5 pF on vref against 49.56° on the schematic. Of the 3.9° that it lost, 2.9° come from the op-amp's own wiring and the well of MCC on d2 (46.67° with the extracted op-amp and bias block alone, block layout datasheet, section 6), and the rest from the wiring of the top cell on p and vref. Start-up is faster on the extracted netlist (84.9 µs against 175.7 µs at ss, 2.7 V), and the loadstep settling slower (2.87 µs against 0.78 µs at its worst corner). With the extracted bias block alone it settled in 1.83 µs, where each output wire couples 3 fF to 4 fF onto vcas. The bias stretch rows stay missed, with the split of their spread in the bias datasheet, section 6.
+
+10.1 Cost of the run
+--------------------
+
+The steps of the clean-clone run of .ci/run at the commit that laid out the top cell are given in the table below against the sky130A budget of the angtrim architecture, section 5.6. That run ended with SIGNOFF PASS for vthref_sky130 and every fault caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Measured (s)
+     - Budget (s)
+   * - unit tests
+     - 257
+     - 240
+   * - build all views and the matching check
+     - 2
+     - 60
+   * - DRC, LVS and extraction
+     - 50
+     - 240
+   * - specification rows, 5 corners and 40 samples
+     - 424
+     - 900
+   * - faults
+     - 406
+     - 400
+   * - total of .ci/run
+     - 1,090
+     - 1,840
+
+The cost of each bench is given below as the sum of the durations of its ngspice runs, on the schematic from the ``signoff sim`` run of this section (two runs at once) and on the extracted top cell from the sign-off run of .ci/run (up to eight at once, with the unit tests of a second checkout running beside it). Both columns carry the load of the other runs, so the ratio is an upper bound of the cost that extraction adds, and it lies above the 2.5 times of the plan for every bench except stability.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Schematic (s)
+     - Extracted (s)
+     - Ratio
+   * - tc
+     - 5
+     - 119
+     - 385
+     - 3.2
+   * - tc_alt_models
+     - 5
+     - 85
+     - 379
+     - 4.4
+   * - supply
+     - 5
+     - 14
+     - 67
+     - 4.7
+   * - line
+     - 15
+     - 44
+     - 137
+     - 3.1
+   * - psrr
+     - 30
+     - 66
+     - 241
+     - 3.7
+   * - startup
+     - 10
+     - 247
+     - 800
+     - 3.2
+   * - vref
+     - 40
+     - 61
+     - 172
+     - 2.8
+   * - bias
+     - 40
+     - 94
+     - 328
+     - 3.5
+   * - noise
+     - 5
+     - 12
+     - 37
+     - 3.2
+   * - loadstep
+     - 5
+     - 97
+     - 430
+     - 4.4
+   * - stability
+     - 10
+     - 48
+     - 129
+     - 2.7
+
+The specification rows take 424 s against their 900 s, so the step is within budget although each bench costs more than the plan assumed. The faults step runs its rows on the results of the specification step, and startup_removed alone runs spec:startup_parked on the extracted top cell, all ten runs parked. It is 6 s over its 400 s, and the unit tests 17 s over their 240 s, after the top cell added the extracted comparisons of tests/test_extracted.py and the benches gained their probe checks. Both stay over until they are measured again (angtrim:ci:step_budget).

@@ -345,11 +345,11 @@ def top_cell(tmp_path_factory):
     layout = extract(["vthref"], folder / "cells")["vthref"]
     for label, cells in (("schematic", netlist("vthref")), ("layout", layout)):
         probes = probes_by_nets(cells, handmodel._probes(sizes))
-        points = {temp: handmodel.operating_point(
-            "tt", temp, cells=cells, probes=probes,
-            folder=folder / f"{label}{temp}") for temp in (-40, 27, 125)}
-        found[label] = ({r.name: r for r in handmodel.relations(
-            sizes, points[27], points[-40], points[125])}, points[27], probes)
+        point = handmodel.operating_point("tt", 27, cells=cells, probes=probes,
+                                          folder=folder / label)
+        found[label] = ({r.name: r for r in handmodel.relations(sizes, point)},
+                        point, probes)
+    found["text"] = layout
     return found
 
 
@@ -382,11 +382,11 @@ def test_flat_node_names():
     assert flat_node("vref") == "vref"
 
 
-def test_a_block_device_off_its_net_in_the_top_cell_fails(top_cell, tmp_path):
+def test_a_block_device_off_its_net_in_the_top_cell_fails(top_cell):
     from angtrim.extracted import is_flat, probes_by_nets
     from angtrim import handmodel
 
-    text = extract(["vthref"], tmp_path / "cells")["vthref"]
+    text = top_cell["text"]
     assert is_flat(text)
     line = next(line for line in text.splitlines()
                 if line.split()[1:5] == ["nbias", "start", "xext_n3", "xext_n3"])
