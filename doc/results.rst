@@ -477,7 +477,7 @@ Every binding and project row is met after extraction. The phase margin of the o
 10.1 Cost of the run
 --------------------
 
-The steps of the clean-clone run of .ci/run at the commit that laid out the top cell are given in the table below against the sky130A budget of the angtrim architecture, section 5.6. That run ended with SIGNOFF PASS for vthref_sky130 and every fault caught.
+The steps of the clean-clone run of .ci/run at the commit that completed the top cell are given in the table below against the sky130A budget of the angtrim architecture, section 5.6. That run ended with SIGNOFF PASS for vthref_sky130 and every fault caught.
 
 .. list-table::
    :header-rows: 1
@@ -486,25 +486,25 @@ The steps of the clean-clone run of .ci/run at the commit that laid out the top 
      - Measured (s)
      - Budget (s)
    * - unit tests
-     - 257
+     - 228
      - 240
    * - build all views and the matching check
      - 2
      - 60
    * - DRC, LVS and extraction
-     - 50
+     - 52
      - 240
    * - specification rows, 5 corners and 40 samples
-     - 424
+     - 364
      - 900
    * - faults
-     - 406
+     - 420
      - 400
    * - total of .ci/run
-     - 1,090
+     - 1,016
      - 1,840
 
-The cost of each bench is given below as the sum of the durations of its ngspice runs, on the schematic from the ``signoff sim`` run of this section (two runs at once) and on the extracted top cell from the sign-off run of .ci/run (up to eight at once, with the unit tests of a second checkout running beside it). Both columns carry the load of the other runs, so the ratio is an upper bound of the cost that extraction adds, and it lies above the 2.5 times of the plan for every bench except stability.
+The cost of each bench is given below as the sum of the durations of its ngspice runs, on the schematic from the ``signoff sim`` run of this section (two runs at once) and on the extracted top cell from the sign-off run of that .ci/run (up to eight at once). Both columns carry the load of the other runs, so the ratio is an upper bound of the cost that extraction adds. It lies above the 2.5 times of the plan for most benches.
 
 .. list-table::
    :header-rows: 1
@@ -517,13 +517,13 @@ The cost of each bench is given below as the sum of the durations of its ngspice
    * - tc
      - 5
      - 119
-     - 385
+     - 381
      - 3.2
    * - tc_alt_models
      - 5
      - 85
-     - 379
-     - 4.4
+     - 293
+     - 3.4
    * - supply
      - 5
      - 14
@@ -532,42 +532,42 @@ The cost of each bench is given below as the sum of the durations of its ngspice
    * - line
      - 15
      - 44
-     - 137
-     - 3.1
+     - 103
+     - 2.3
    * - psrr
      - 30
      - 66
-     - 241
-     - 3.7
+     - 182
+     - 2.8
    * - startup
      - 10
      - 247
-     - 800
-     - 3.2
+     - 678
+     - 2.7
    * - vref
      - 40
      - 61
-     - 172
-     - 2.8
+     - 148
+     - 2.4
    * - bias
      - 40
      - 94
-     - 328
-     - 3.5
+     - 200
+     - 2.1
    * - noise
      - 5
      - 12
-     - 37
-     - 3.2
+     - 29
+     - 2.5
    * - loadstep
      - 5
      - 97
-     - 430
-     - 4.4
+     - 343
+     - 3.5
    * - stability
      - 10
      - 48
-     - 129
-     - 2.7
+     - 101
+     - 2.1
 
-The specification rows take 424 s against their 900 s, so the step is within budget although each bench costs more than the plan assumed. The faults step runs its rows on the results of the specification step, and startup_removed alone runs spec:startup_parked on the extracted top cell, all ten runs parked. It is 6 s over its 400 s, and the unit tests 17 s over their 240 s, after the top cell added the extracted comparisons of tests/test_extracted.py and the benches gained their probe checks. Both stay over until they are measured again (angtrim:ci:step_budget).
+The specification rows take 364 s against their 900 s, so the step is within budget although several benches cost more than the plan assumed. The faults step runs its rows on the results of the specification step, and startup_removed alone runs spec:startup_parked on the extracted top cell, all ten runs parked. The faults step is 20 s over its 400 s (angtrim:ci:step_budget). The unit tests were 257 s in the run before, and came under their budget when the top-cell comparison of tests/test_extracted.py read its extraction once and at 27 °C only.
