@@ -88,15 +88,6 @@ def devices(text, cell):
     return result
 
 
-def member_devices(text, cell, call):
-    """Devices of one template call: those on its drain, gate, source and
-    body nets, with drain and source in either order."""
-    nets = (call.drain, call.gate, call.source, call.body)
-    swapped = (call.source, call.gate, call.drain, call.body)
-    return [device for device in devices(text, cell)
-            if tuple(device[1:5]) in (nets, swapped)]
-
-
 def member_chains(text, cell, call, stack, named):
     """Chains of `stack` devices of one member, from its source to its
     drain through nets that no template call names.
@@ -251,30 +242,29 @@ TOP = "vthref"
 def source_device(text, cell, call, stack, named):
     """The device of a member's first unit that is next to its source.
 
-    For a stack that is the device with the member's gate and body whose
-    other terminal is an inner node of the stack, which no template call
-    names.
+    Every unit must be a whole chain of the member's stack (see
+    member_chains), so a unit that the layout cut short or joined to a
+    foreign net is not counted.
     """
-    if stack == 1:
-        found = member_devices(text, cell, call)
-    else:
-        found = [device for device in devices(text, cell)
-                 if device[2] == call.gate and device[4] == call.body
-                 and call.source in (device[1], device[3])
-                 and ({device[1], device[3]} - {call.source}).isdisjoint(named)]
-    if len(found) != call.units:
-        raise SpiceError(f"{len(found)} devices of {call.name} next to its "
+    chains = member_chains(text, cell, call, stack, named)
+    if len(chains) != call.units:
+        raise SpiceError(f"{len(chains)} devices of {call.name} next to its "
                          f"source in {cell}, for {call.units} units")
-    return found[0]
+    return chains[0][0]
 
 
 def is_flat(text, top=TOP):
-    """True for a netlist whose top cell holds its blocks' devices, as
-    the extraction of the laid-out top cell does."""
+    """True for a netlist whose top cell places no subcircuit of its own,
+    as the extraction of the laid-out top cell does. benches/nodeset.py
+    renames the probes of a bench by the same rule."""
     _, found = _subckt(text, top)
     if len(found) != 1:
         raise SpiceError(f"no single subcircuit {top} in the netlist")
-    return not any(_subckt(text, cell)[1] for cell in BLOCK_CELLS.values())
+    defined = {match.lower() for match in
+               re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+    return not any(words and words[0].lower().startswith("x")
+                   and words[-1].lower() in defined
+                   for words in map(str.split, found[0].splitlines()[1:]))
 
 
 def flat_node(path):

@@ -9,7 +9,6 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,6 +17,9 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from angtrim.extracted import check_members, extract, substitute  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import extracted_benches  # noqa: E402
 from angtrim.spice import SpiceError  # noqa: E402
 
 CONFIG    = "signoff/vthref_sky130.toml"
@@ -53,21 +55,13 @@ class Limit:
 # Rows and their figures
 # ---------------------------------------------------------------------------
 
-def read_toml(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{path}: {error}") from None
-
-
 def read_limits(path=ROOT / CONFIG):
     """Limit of every row of the configuration and its included limits,
     by row name."""
-    data = read_toml(path)
-    included = data.get("include", [])
-    rows = list(data.get("spec", []))
-    for name in [included] if isinstance(included, str) else included:
-        rows += read_toml(ROOT / name).get("spec", [])
+    try:
+        rows = extracted_benches.load_config(path)["rows"]
+    except extracted_benches.BenchError as error:
+        raise BenchError(str(error)) from None
     limits = {}
     for row in rows:
         senses = [sense for sense in ("min", "max") if sense in row]
@@ -190,17 +184,14 @@ def simulate(bench, netlist, folder, jobs, variable=None):
     return values.read_text()
 
 
-def wiring(text):
+def wiring(text, cell):
     """Total wiring capacitance of one extracted subcircuit in fF."""
-    total = 0.0
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("c") and len(words) >= 4:
-            try:
-                total += float(words[3])
-            except ValueError:
-                raise BenchError(f"unread capacitor line {line.strip()!r}") from None
-    return total * 1e15
+    try:
+        by_net = extracted_benches.wiring(text, cell)
+    except extracted_benches.BenchError as error:
+        raise BenchError(str(error)) from None
+    # each capacitor counts once at either end
+    return sum(by_net.values()) / 2 * 1e15
 
 
 # ---------------------------------------------------------------------------
@@ -348,7 +339,7 @@ def main(argv=None):
     try:
         limits = read_limits()
         extracted = extract(args.cells, args.work / "cells")
-        counts = {cell: (check_members(text, cell), wiring(text))
+        counts = {cell: (check_members(text, cell), wiring(text, cell))
                   for cell, text in extracted.items()}
         netlist = args.work / "vthref.spice"
         netlist.write_text(substitute(SCHEMATIC.read_text(), extracted))

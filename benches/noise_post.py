@@ -9,6 +9,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import nodeset  # noqa: E402
+
 TOTALS        = "noise_totals.txt"
 CELLS         = "cells.spice"
 TOTAL         = "onoise_total"
@@ -60,28 +63,23 @@ def read_totals(path):
 
 def switch_pattern(text):
     """Pattern of the noise totals of the trim switches, found by their
-    nets: a MOS with its gate on a trim pin and a terminal on n2v. In the
-    schematic they sit in xptat, in a flat extracted top cell in xdut."""
-    names, inside = [], None
-    for line in text.splitlines():
-        words = line.lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt" and len(words) > 1:
-            inside = words[1]
-        elif words[0] == ".ends":
-            inside = None
-        elif inside in ("ptat_generator", "vthref") and words[0].startswith("x") \
-                and len(words) > 5 and "fet" in words[5]:
-            drain, gate, source = words[1:4]
-            if re.fullmatch(r"trim\d+", gate) and \
-                    any(net.endswith("n2v") for net in (drain, source)):
-                prefix = r"\.xptat\." if inside == "ptat_generator" else r"\.xdut\."
-                names.append(prefix + re.escape(words[0]))
+    nets: a MOS with its gate on a trim pin and a terminal on n2v, in the
+    schematic inside xptat and in a flat extracted top cell in xdut."""
+    try:
+        found = nodeset.placed_devices(nodeset.subcircuits(text))
+    except nodeset.NodesetError as error:
+        raise PostError(f"{CELLS}: {error}") from None
+    names = []
+    for device in found:
+        drain, gate, source, _ = device["nets"] if device["kind"] == "mos" \
+            else (None, None, None, None)
+        if gate and re.fullmatch(r"trim\d+", gate) and \
+                any(net and net.endswith("n2v") for net in (drain, source)):
+            names.append(re.escape(f".{device['path']}.{device['words'][0]}."))
     if not names:
         raise PostError(f"{CELLS} holds no trim switch (a MOS with its gate on "
                         "a trim pin and a terminal on n2v)")
-    return r"(?:" + "|".join(names) + r")\.m[^.]+$"
+    return r"(?:" + "|".join(names) + r")m[^.]+$"
 
 
 # ---------------------------------------------------------------------------

@@ -232,6 +232,10 @@ X8 xptat_tg0 xptat_tb0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
 @pytest.mark.parametrize("cells, device", [
     (".subckt ptat_generator vdd vss trim0\n"
      "xmsw0_0 tg0 trim0 n2v vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n"
+     "xmpd0_0 tg0 tb0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n"
+     ".ends\n"
+     ".subckt vthref vdd vss vref trim0\n"
+     "xptat vdd vss trim0 ptat_generator\n"
      ".ends\n", "onoise_total.m.xdut.xptat.xmsw0_0.msky130_fd_pr__nfet_g5v0d10v5"),
     (FLAT_CELLS, "onoise_total.m.xdut.x7.msky130_fd_pr__nfet_g5v0d10v5"),
 ])
@@ -244,3 +248,5 @@ def test_switches_are_found_by_their_nets(cells, device):
 def test_a_netlist_without_switches_fails():
     with pytest.raises(noise_post.PostError, match="holds no trim switch"):
         noise_post.switch_pattern(FLAT_CELLS.replace("trim0 xptat_n2v", "xptat_tb0 xptat_n2v"))
+    with pytest.raises(noise_post.PostError, match="no .subckt vthref"):
+        noise_post.switch_pattern(FLAT_CELLS.replace("vthref", "other"))

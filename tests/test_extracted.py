@@ -6,7 +6,7 @@ import pytest
 
 from angtrim.circuit import Call
 from angtrim.extracted import (check_members, extract, extractor_point,
-                               member_devices, substitute)
+                               member_chains, substitute)
 from angtrim.spice import SpiceError, netlist
 
 PARENT = """.subckt child a b c
@@ -52,7 +52,8 @@ def test_members_are_found_by_their_nets():
             "X4 nbias start n3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10\n"
             ".ends\n")
     call = Call("loop", "m1a", 2, "nbias", "start", "n3", "n3")
-    assert [d[0] for d in member_devices(text, "vth_extractor", call)] == \
+    chains = member_chains(text, "vth_extractor", call, 1, {"nbias", "start", "n3"})
+    assert [chain[0][0] for chain in chains] == \
         ["x1", "x2"]
 
 
@@ -172,10 +173,13 @@ def test_stack_without_its_source_device_fails():
             ".ends\n")
     call = Call("diode30", "md30", 1, "a30", "a30", "vdd", "vdd")
     with pytest.raises(SpiceError, match="0 devices of md30 next to its source"):
-        source_device(text, "ptat_generator", call, 6, {"a30", "vdd"})
+        source_device(text, "ptat_generator", call, 2, {"a30", "vdd"})
     text = text.replace("n8 vdd sky130", "vdd vdd sky130")
-    assert source_device(text, "ptat_generator", call, 6,
+    assert source_device(text, "ptat_generator", call, 2,
                          {"a30", "vdd"})[0] == "x2"
+    # a chain shorter than the member's stack is no unit of it
+    with pytest.raises(SpiceError, match="0 devices of md30 next to its source"):
+        source_device(text, "ptat_generator", call, 6, {"a30", "vdd"})
 
 
 # ---------------------------------------------------------------------------

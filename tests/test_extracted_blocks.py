@@ -104,10 +104,12 @@ def test_compare_needs_the_same_places_and_known_rows():
 
 
 def test_wiring_sums_the_capacitors():
-    text = ".subckt a x y\nCw0 x y 1.5e-15\nCw1 x 0 2.5e-15\nX0 x y 0 0 m\n.ends a\n"
-    assert blocks.wiring(text) == pytest.approx(4.0)
+    text = ".subckt a x y\nCw0 x y 1.5e-15\nCw1 x 0 2.5f\nX0 x y 0 0 m\n.ends a\n"
+    assert blocks.wiring(text, "a") == pytest.approx(4.0)
+    with pytest.raises(blocks.BenchError, match="not a number"):
+        blocks.wiring(text.replace("2.5f", "2.x5"), "a")
     with pytest.raises(blocks.BenchError, match="unread capacitor line"):
-        blocks.wiring("Cw0 x y 1.5f\n")
+        blocks.wiring(text.replace("Cw1 x 0 2.5f", "Cw1 x 0"), "a")
 
 
 # ---------------------------------------------------------------------------
