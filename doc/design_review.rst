@@ -213,3 +213,21 @@ The same review of the block-layout plan raised the findings below against the s
      - medium
      - The top cell labels every probed or held inner net inside its block macro, and every bench checks first that each net that it probes or holds exists in the netlist under test.
      - Closed on sky130A: the top cell labels every inner net of every block as INSTANCE_NET on its own wire (block layout datasheet, section 4.1), benches/probe_check.py stops the tc, supply, line and startup benches on a missing net and stability.py and tc_alt_models.py check their own, and tests/test_probe_check.py runs the line bench on a copy of the view without n2v and expects the failure. The fault startup_removed, under which LVS of the patched top cell still matches, fails spec:startup_parked on the extracted netlist.
+
+7. Review of the documents of vthref
+====================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - No document gave the trim input levels or the vref load; the bias datasheet gave the schematic's load step as the block's.
+     - low
+     - A pin table, and the extracted load step.
+     - Closed: results, section 1; bias datasheet, section 7.

@@ -7,6 +7,31 @@ vthref results, sky130A
 
 vthref is laid out whole on sky130A, and every row of the specification is met on the netlist that sign-off extracts from the laid-out top cell, at the five locked corners and with 40 mismatch samples. Section 10 gives every row at every corner after extraction against the schematic. Sections 2 to 9 give the schematic figures of the benches, from which the design was sized, and the figures after extraction differ from them by the amounts of section 10.
 
+The pins of vthref are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Use
+   * - vdd
+     - supply
+     - 2.7 V to 3.6 V
+   * - vss
+     - ground
+     - ground and substrate
+   * - vref
+     - output
+     - unbuffered, no DC load, 0.5 pF to 5 pF to vss. The benches load vref with 1 pF, and the stability bench with 0.5 pF and 5 pF (section 5).
+   * - ibias0 to ibias3
+     - output
+     - 100 nA cascoded current sinks, from 0.6 V to vdd (bias datasheet)
+   * - trim0 to trim5
+     - input
+     - static trim code, trim0 the least significant bit, CMOS levels from vss to the vdd of vthref. A high level below vdd makes the trim switch draw supply current.
+
 The sky130A schematic of vthref is complete: the Vth extractor with its start-up circuit, the PTAT generator with V25a, V25b and the 6-bit trim, the two-stage op-amp, the output pair MR1 and MR2, and the bias distribution with four cascoded 100 nA sinks. Every block is a YAML file in blocks/sky130A/ with one Jinja2 template, and no block holds an ideal element. Every MOS device carries the junction areas and perimeters of the finger that its primitive will draw, and every set has at most one member with an odd unit count. The figures below are those of this schematic with the combined model set, reltol = 1e-5 and the nominal trim code 32, the code that the tc bench chooses at tt. Unless a section names another command, every figure comes from one run of ``signoff run signoff/vthref_sky130.toml`` (``make signoff``) at commit a417604, which left SIGNOFF OPEN with every row of the specification met on the schematic and the faults check passing 6 of 6. The benches are described in doc/benches.rst, doc/bias.rst and doc/stability.rst, and the bench of each row is named in its table.
 
 The margins step before layout changed the sizes below. The reasons and the runs behind them are in the TC study (doc/tc_study.rst, section 8), the mismatch budget (doc/mismatch_budget.rst) and the design review (doc/design_review.rst, section 5).
@@ -460,7 +485,7 @@ Neither row catches the fault, because the trim search absorbs the change of slo
 9. PTAT generator after extraction
 ==================================
 
-The PTAT generator is the first block of vthref whose layout carries the trim array on the mirror node n2v and the laid-out V25b chain, so the tc and startup benches were run with its extracted netlist in place of its schematic before the top cell exists. The figures below come from ``python3 benches/extracted_benches.py -j 3`` at commit 97e9044, on the schematic of that commit, in which MD111 and MG32 have a mirror of their own with units of 4 µm by 10 µm (the block layout document, section 4). On that schematic the tc bench chooses code 35 at tt, so the figures of section 1, which name commit a417604, no longer hold exactly for the generator. The sign-off rows themselves still judge the schematic, because vthref has no layout yet.
+The PTAT generator is the first block of vthref whose layout carries the trim array on the mirror node n2v and the laid-out V25b chain, so the tc and startup benches were run with its extracted netlist in place of its schematic before the top cell existed. The figures below come from ``python3 benches/extracted_benches.py -j 3`` at commit 97e9044, on the schematic of that commit, in which MD111 and MG32 have a mirror of their own with units of 4 µm by 10 µm (the block layout document, section 4). On that schematic the tc bench chooses code 35 at tt, so the figures of section 1, which name commit a417604, no longer hold exactly for the generator. Section 10 gives every row on the extracted top cell.
 
 .. include:: extracted_generator.rst
 

@@ -1,6 +1,6 @@
 # angtrim
 
-angtrim is a Python library of analog layout primitives and, built from it, a micropower threshold-voltage reference with a bias block (four 100 nA cascoded sinks) for an always-on domain of 2.7 V to 3.6 V from -40 °C to 125 °C. The targets are sky130A and ihp-sg13g2. The top cell is `vthref`.
+angtrim is a Python library of analog layout primitives and, built from it, a micropower threshold-voltage reference with a bias block (four 100 nA cascoded sinks) for an always-on domain of 2.7 V to 3.6 V from -40 °C to 125 °C. The targets are sky130A and ihp-sg13g2. The top cell is `vthref`. Its pins, with the load that vref may drive and the input levels of the trim code, are in the pin table of the vthref results, section 1.
 
 Each primitive is a Python function that draws its cell from the rules in the kit file (kits/KIT.yaml). A back-end writes that one description for a kit: a Magic Tcl script for sky130A, and later a klayout.db script for ihp-sg13g2. A block is described by a YAML file (blocks/KIT/CELL.yaml), which drives both the layout generator and the Jinja2 template of its schematic netlist (templates/CELL.spice.j2).
 
