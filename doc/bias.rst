@@ -474,7 +474,7 @@ The load-step bench (benches/loadstep.sp) holds ibias1 to ibias3 at 0.6 V with 1
    * - vref_settle_us
      - until vref stays within 0.1 mV of its value before the edge
 
-The table below is the schematic's, from `signoff sim signoff/vthref_sky130.toml loadstep --schematic --samples 0`. On the netlist that sign-off extracts from the laid-out top cell the same bench gives settle_us of 2.036 µs to 2.866 µs and others_settle_us of 1.941 µs to 2.286 µs over the five corners (results, section 10). The project rows loadstep_settle and loadstep_others hold settle_us and others_settle_us to at most 5 µs at every corner, and both are met on the schematic and after extraction.
+The table below is the schematic's, from `signoff sim signoff/vthref_sky130.toml loadstep --schematic --samples 0`. The project rows loadstep_settle and loadstep_others hold settle_us and others_settle_us to at most 5 µs at every corner, and both are met on the schematic and on the netlist that sign-off extracts from the laid-out top cell, where the outputs settle in about 2 µs to 3 µs (results, section 10).
 
 .. list-table::
    :header-rows: 1
@@ -525,6 +525,6 @@ The bench uses Gear integration with steps of at most 20 ns, because trapezoidal
 
 The items below are open.
 
-- The block is laid out and its extracted cell gives the schematic's currents at tt (block layout datasheet, sections 4 to 6), but every figure of this document is from the schematic, except the extracted load step of section 7.
+- The block is laid out and its extracted cell gives the schematic's currents at tt (block layout datasheet, sections 4 to 6), and every figure of this document is from the schematic.
 - The stretch rows bias0_mismatch to bias3_mismatch are missed (sections 5 and 6). 95 % of the output variance is common to the four outputs, and three quarters of that comes from the copy of nbias by MNA against the extractor's MNE.
 - The crossings of section 5.2 of the angtrim architecture were not run through a project command for this block. An ad hoc operating point of the schematic gave 141.4 nA at ss, -40 °C, 2.7 V with low resistors and 58.5 nA at ff, 125 °C, 2.7 V with high resistors, each with a shift below 0.03 % from 0.6 V to VDD.

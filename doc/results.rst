@@ -24,7 +24,7 @@ The pins of vthref are given in the table below.
      - ground and substrate
    * - vref
      - output
-     - unbuffered, no DC load, 0.5 pF to 5 pF to vss. The benches load vref with 1 pF, and the stability bench with 0.5 pF and 5 pF (section 5).
+     - unbuffered, no DC load, 0.5 pF to 5 pF to vss
    * - ibias0 to ibias3
      - output
      - 100 nA cascoded current sinks, from 0.6 V to vdd (bias datasheet)
